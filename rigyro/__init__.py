@@ -1,0 +1,1 @@
+"""rigyro: gyrator-C floating active inductors on IHP SG13G2."""
