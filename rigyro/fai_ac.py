@@ -1,0 +1,187 @@
+"""FAI small-signal bench and figures"""
+
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import equations, fit
+from .kit import SimulationError, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "fai_ac.sp"
+COLUMNS = ("gm1r", "gm1i", "gm2r", "gm2i", "y1r", "y1i", "y2r", "y2i", "zr", "zi",
+           "gc1r", "gc1i", "gc2r", "gc2i", "yc1r", "yc1i", "yc2r", "yc2i")
+
+
+class BenchError(RuntimeError):
+    """A bench run whose figures cannot be trusted"""
+
+
+def deck(header, netlist, ibias_a, data, f_start, f_stop, points=60):
+    text = DECK.read_text()
+    fields = dict(HEADER=header, NETLIST=netlist, IBIAS=f"{ibias_a:.6g}", DATA=data,
+                  FSTART=f"{f_start:.6g}", FSTOP=f"{f_stop:.6g}", POINTS=str(points))
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise BenchError(f"the fai_ac deck kept unfilled fields {' '.join(left)}")
+    return text
+
+
+def read_data(path):
+    """The frequency column and the complex vectors that the deck wrote"""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"ngspice wrote no data file {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if names[1:] != list(COLUMNS):
+        raise BenchError(f"{path}: unexpected columns {' '.join(names)}")
+    try:
+        table = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise BenchError(f"{path}: an unreadable line ({error})") from None
+    if table.ndim != 2 or table.shape[1] != len(COLUMNS) + 1 or len(table) < 10:
+        raise BenchError(f"{path}: {len(table)} rows, too few to judge")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: a value is not finite")
+    f = table[:, 0]
+    data = {"f": f}
+    for i in range(0, len(COLUMNS), 2):
+        data[COLUMNS[i][:-1]] = table[:, i + 1] + 1j * table[:, i + 2]
+    return data
+
+
+def at(f, vector, f0):
+    """Complex value at f0, interpolated on a logarithmic frequency axis"""
+    x = np.log(f)
+    return complex(np.interp(math.log(f0), x, vector.real), np.interp(math.log(f0), x, vector.imag))
+
+
+def figures(data, op, f0, l_target=None):
+    """Stage figures at f0, the fitted network and its agreement with the equations"""
+    f = data["f"]
+    w0 = 2 * math.pi * f0
+    gm1 = at(f, data["gm1"], f0).real
+    gm2 = at(f, data["gm2"], f0).real
+    y1 = at(f, data["y1"], f0)
+    y2 = at(f, data["y2"], f0)
+    c1, go1 = y1.imag / w0, y1.real
+    c2, go2 = y2.imag / w0, y2.real
+    if gm1 <= 0 or gm2 <= 0 or c1 <= 0 or c2 <= 0:
+        raise BenchError(f"stage figures out of sense: gm1 {gm1:.3g} S, gm2 {gm2:.3g} S, C1 {c1:.3g} F, C2 {c2:.3g} F")
+
+    # equation values from the stage figures
+    model = dict(l=equations.inductance(c1, gm1, gm2),
+                 rs=equations.series_resistance(go1, gm1, gm2) if go1 > 0 else float("nan"),
+                 cp=equations.parallel_capacitance(c2),
+                 rp=equations.parallel_resistance(go2) if go2 > 0 else float("nan"))
+
+    # fit the port impedance below its resonance
+    z = data["z"]
+    f_res = fit.resonance(f, z)
+    f_low = f0 / 4
+    fit.check_inductive(f, z, f_low, f_res)
+    guess = dict(l=model["l"], rs=model["rs"] if model["rs"] > 0 else 10.0, cp=model["cp"],
+                 rp=model["rp"] if model["rp"] > 0 else 1e4)
+    fitted = fit.fit(f, z, f_low, min(1.5 * f0, 0.9 * f_res), guess)
+    z0 = at(f, z, f0)
+    f_check = f_res / 6
+    z_check = at(f, z, f_check)
+
+    # check the fitted L against Im(Z)/omega at one frequency
+    out = {
+        "l_nh": fitted["l"] * 1e9,
+        "rs_ohm": fitted["rs"],
+        "cp_ff": fitted["cp"] * 1e15,
+        "rp_kohm": fitted["rp"] * 1e-3,
+        "fit_rms_pct": fitted["rms_pct"],
+        "l_model_nh": model["l"] * 1e9,
+        "l_model_err_pct": 100 * abs(fitted["l"] - model["l"]) / model["l"],
+        "rs_model_err_pct": 100 * abs(fitted["rs"] - model["rs"]) / model["rs"] if model["rs"] > 0 else float("nan"),
+        "cp_model_err_pct": 100 * abs(fitted["cp"] - model["cp"]) / model["cp"],
+        "rp_model_err_pct": 100 * abs(fitted["rp"] - model["rp"]) / model["rp"] if model["rp"] > 0 else float("nan"),
+        "q": z0.imag / z0.real,
+        "l_im_nh": z_check.imag / (2 * math.pi * f_check) * 1e9,
+        "l_im_ghz": f_check * 1e-9,
+        "gm1_ms": gm1 * 1e3,
+        "gm2_ms": gm2 * 1e3,
+        "c1_ff": c1 * 1e15,
+        "c2_ff": c2 * 1e15,
+        "go1_ms": go1 * 1e3,
+        "go2_ms": go2 * 1e3,
+        "go1_c1_per_ns": go1 / c1 * 1e-9,
+        "fsr_ghz": f_res * 1e-9,
+        "dc_conductance_ms": 2 * gm1 * gm2 / go1 * 1e3 if go1 > 0 else float("nan"),
+    }
+    if l_target:
+        out["l_target_nh"] = l_target * 1e9
+        out["l_target_err_pct"] = 100 * abs(fitted["l"] - l_target) / l_target
+
+    # common-mode loop gain at the lowest frequency
+    gc1, gc2, yc1, yc2 = (data[k][0] for k in ("gc1", "gc2", "yc1", "yc2"))
+    out["cm_loop_gain"] = (gc1 * gc2 / (yc1 * yc2)).real
+    out.update(op)
+    return out
+
+
+def run(header, netlist, ibias_a, folder, f0, l_target=None):
+    """Run the bench once and return its figures"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    data_file = folder / "fai_ac.data"
+    if data_file.exists():
+        data_file.unlink()
+    text = deck(Path(header).resolve(), Path(netlist).resolve(), ibias_a, data_file.name, f0 / 100, f0 * 8)
+    log, values = ngspice(text, folder, "fai_ac")
+    if values.get("fai_ac_done") != 1:
+        raise BenchError(f"the fai_ac deck stopped early; see {folder / 'fai_ac.log'}")
+    try:
+        op = dict(idd_ma=values["idd_fai"] * 1e3, vcm_port_v=values["vcm_port"],
+                  vcm_internal_v=values["vcm_internal"], voff_port_mv=values["voff_port"] * 1e3)
+    except KeyError as missing:
+        raise BenchError(f"the operating point lacks {missing}; see {folder / 'fai_ac.log'}") from None
+    return figures(read_data(data_file), op, f0, l_target)
+
+
+def load_sizing(path):
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"no sizing record at {path}: run make first")
+    try:
+        record = json.loads(path.read_text())
+        return record, float(record["bias"]["ibias_ua"]) * 1e-6, float(record["target"]["f_ghz"]) * 1e9, \
+            float(record["target"]["l_nh"]) * 1e-9
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: not a readable sizing record ({error})") from None
+
+
+def main(argv=None):
+    """The bench as signoff runs it: header, netlist and folder from the environment"""
+    argv = sys.argv[1:] if argv is None else argv
+    sizing = argv[0] if argv else "build/sizing/fai.json"
+    try:
+        header, netlist, folder = (os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        print(f"fai_ac: {missing} is not set; signoff sets it for a command bench", file=sys.stderr)
+        return 2
+    try:
+        _, ibias, f0, l_target = load_sizing(sizing)
+        print(f"fai_ac: corner {os.environ.get('SIGNOFF_CORNER', '?')}, bias {ibias * 1e6:.1f} uA, f0 {f0 * 1e-9:.3f} GHz", flush=True)
+        result = run(header, netlist, ibias, folder, f0, l_target)
+    except (BenchError, SimulationError, fit.FitError) as error:
+        print(f"fai_ac: FAIL: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

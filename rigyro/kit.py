@@ -1,0 +1,105 @@
+"""Kit and ngspice access"""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / KIT / "libs.tech" / "ngspice" / "models"
+OSDI = PDK_ROOT / KIT / "libs.tech" / "ngspice" / "osdi"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.()\[\]@:-]*)\s*=\s*({NUMBER})\s*$", re.M)
+ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
+                        r"Unable to open input file|no such command|could not find a valid modelname|"
+                        r"^Undefined parameter|Too (few|many) parameters for subcircuit", re.M)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that gave no usable result"""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    vdd: float = 1.2
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 27),
+    "slow_hot": Corner("slow_hot", "ss", 85, "wcs", "wcs"),
+    "fast_cold": Corner("fast_cold", "ff", 0, "bcs", "bcs"),
+}
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise ValueError(f"unknown corner '{name}': choose one of {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def header(which, seed=None):
+    """Model, temperature and supply lines of one corner, as signoff writes them for its own runs"""
+    c = corner(which) if isinstance(which, str) else which
+    mismatch = "_mismatch" if seed is not None else ""
+    lines = [
+        f".lib cornerMOSlv.lib mos_{c.process}{mismatch}",
+        f".lib cornerRES.lib res_{c.res}{mismatch}",
+        f".lib cornerCAP.lib cap_{c.cap}{mismatch}",
+        f".option seed={seed or 1}",
+        f".temp {c.temp}",
+        f".param vdd={c.vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             f"setcs sourcepath = ( $sourcepath {MODELS} )"]
+    lines += [f"osdi '{path}'" for path in sorted(OSDI.glob("*.osdi"))]
+    return "\n".join(lines) + "\n"
+
+
+def ngspice(deck_text, folder, name="run", timeout=600):
+    """Run one deck in its own folder with one thread; return the log text and the name = value figures"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # write the start-up file beside the deck
+    (folder / ".spiceinit").write_text(spiceinit())
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    env = dict(os.environ, PDK=KIT, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+
+    # run ngspice
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
+                              timeout=timeout)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past {timeout} s on {deck}") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+
+    # refuse a run with errors
+    bad = [m.group(0).strip() for m in ERROR_LINE.finditer(log)]
+    if done.returncode or bad:
+        detail = "; ".join(bad[:3]) or f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {deck}: {detail}")
+    return log, values(log)
+
+
+def values(log):
+    """The figures a log prints as name = number"""
+    found = {}
+    for match in VALUE_LINE.finditer(log):
+        found[match.group(1).lower()] = float(match.group(2))
+    return found
