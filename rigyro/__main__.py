@@ -12,7 +12,7 @@ def size_fai(args):
             target = sizing.target_from_design(args.design)
         else:
             if args.nh is None or args.ghz is None or args.load_ff is None:
-                print("size-fai: give --nh, --ghz and --load-ff, or --design FILE", file=sys.stderr)
+                print("size-fai: error: give --nh, --ghz and --load-ff, or --design FILE", file=sys.stderr)
                 return 2
             target = sizing.Target(args.nh, args.ghz, args.load_ff, args.c1_ff or 0.0, args.swing_mvpp)
         record = sizing.size(target, out=args.out)

@@ -82,8 +82,8 @@ FAI_PINS = ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS")
 
 def fai(sizing):
     """The floating active inductor of a sizing record: two degenerated pseudo-differential NMOS stages,
-    gm1 crossed, PMOS current-source loads, a diode plus cross-coupled PMOS common-mode load on each node
-    pair, C1 on the internal nodes, and a replica bias that sets the load current from IBIAS"""
+    gm1 crossed, PMOS current-source loads mirrored from IBIAS, a diode plus cross-coupled PMOS
+    common-mode load on each node pair, and C1 on the internal nodes"""
     s = sizing["devices"]
     k = s["fingers"]
     block = Block("fai", FAI_PINS, source=sizing.get("source", ""))
@@ -111,16 +111,9 @@ def fai(sizing):
         add(Device(f"MD{node}", PMOS, dict(d=node, g=node, s="VDD", b="VDD"), w=s["diode_w"], l=s["cm_l"], ng=k, group="cm"))
         add(Device(f"MX{node}", PMOS, dict(d=node, g=other, s="VDD", b="VDD"), w=s["cross_w"], l=s["cm_l"], ng=k, group="cm"))
 
-    # replica bias: one finger of each core device
+    # bias: IBIAS sets the load current through one finger of the load row
     finger = s["pair_w"] / k
-    add(Device("MR", NMOS, dict(d="IBIAS", g="IBIAS", s="SR", b="VSS"), w=finger, l=s["pair_l"], group="bias"))
-    add(Device("MR2", NMOS, dict(d="VBP", g="IBIAS", s="SQ", b="VSS"), w=finger, l=s["pair_l"], group="bias"))
-    for string, top in (("RR", "SR"), ("RQ", "SQ")):
-        for i in range(k):
-            upper = top if i == 0 else f"{top}{i}"
-            lower = "VSS" if i == k - 1 else f"{top}{i + 1}"
-            add(Device(f"{string}{i + 1}", RPPD, {"1": upper, "2": lower, "bn": "VSS"}, group="bias", **degeneration))
-    add(Device("MPD", PMOS, dict(d="VBP", g="IBIAS", s="VDD", b="VDD"), w=s["diode_w"] / k, l=s["cm_l"], group="bias"))
-    add(Device("MPX", PMOS, dict(d="VBP", g="IBIAS", s="VDD", b="VDD"), w=s["cross_w"] / k, l=s["cm_l"], group="bias"))
+    add(Device("MR", NMOS, dict(d="IBIAS", g="IBIAS", s="VSS", b="VSS"), w=finger, l=s["pair_l"], group="bias"))
+    add(Device("MR2", NMOS, dict(d="VBP", g="IBIAS", s="VSS", b="VSS"), w=finger, l=s["pair_l"], group="bias"))
     add(Device("MPM", PMOS, dict(d="VBP", g="VBP", s="VDD", b="VDD"), w=s["load_w"] / k, l=s["load_l"], group="bias"))
     return block

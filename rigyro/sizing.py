@@ -10,14 +10,18 @@ from pathlib import Path
 
 from . import blocks, equations, fai_ac, kit
 
-# densities of the reference cell, per 80 uA of bias current (640 uA in each pair device);
-# the sizer scales every width with the bias current and keeps these lengths
+# widths of the reference cell, which carries 640 uA in each pair device; the sizer scales every
+# width with the device current and keeps these lengths
 FINGERS = 8
 PAIR_L = 0.2
 LOAD_L = 0.3
 CM_L = 0.13
-REFERENCE_BIAS_UA = 80.0
+REFERENCE_DEVICE_MA = 0.64
 REFERENCE = dict(pair_w=32.0, rdeg_w=2.0, load_w=20.0, diode_w=24.0, cross_w=27.0)
+
+# the PMOS current sources carry this share of a node's current and the common-mode load the rest;
+# a larger share lifts the node voltage and weakens the common-mode load at slow_hot
+LOAD_SHARE = 0.35
 RDEG_L_START = 1.0
 
 # the cross-coupled load is 12.5% wider than the diode, so it cancels part of the node loss
@@ -32,7 +36,7 @@ CURRENT_MARGIN = 1.5
 MIM_MIN_UM = 1.64  # the TopMetal1 top plate sets this, not MIM.a
 MIM_FF_PER_UM2 = 1.5
 MIM_FF_PER_UM = 0.04
-MAX_STEPS = 16
+MAX_STEPS = 24
 
 
 class SizingError(ValueError):
@@ -126,7 +130,8 @@ def size(target, out=None, progress=print, keep=None):
     omega = 2 * math.pi * target.f_ghz * 1e9
     r_goal = CURRENT_MARGIN * target.swing_mvpp * 0.5e-3
     l_goal = target.l_nh * 1e-9
-    scale, rdeg_l, cm = i_goal / (FINGERS * REFERENCE_BIAS_UA * 1e-6), RDEG_L_START, 1.0
+    scale, rdeg_l, cm = i_goal / (REFERENCE_DEVICE_MA * 1e-3), RDEG_L_START, 1.0
+    ibias = LOAD_SHARE * i_goal / FINGERS
     mim = mim_side(target.c1_ff * 0.3)
     progress(f"size-fai: L {target.l_nh:.3f} nH at {target.f_ghz:.3f} GHz, load {target.load_ff:g} fF, "
              f"C1 {target.c1_ff:g} fF, swing {target.swing_mvpp:g} mVpp")
@@ -136,7 +141,7 @@ def size(target, out=None, progress=print, keep=None):
         header = work / "header.spice"
         header.write_text(kit.header("tt"))
         for step in range(1, MAX_STEPS + 1):
-            record = dict(devices=devices(scale, rdeg_l, cm, mim), bias=dict(ibias_ua=round(REFERENCE_BIAS_UA * scale, 3)))
+            record = dict(devices=devices(scale, rdeg_l, cm, mim), bias=dict(ibias_ua=round(ibias * 1e6, 3)))
             netlist = work / "fai.spice"
             netlist.write_text(blocks.fai(record).spice())
             r = fai_ac.run(header, netlist, record["bias"]["ibias_ua"] * 1e-6, work / f"step{step}", omega / (2 * math.pi), l_goal)
@@ -169,7 +174,8 @@ def size(target, out=None, progress=print, keep=None):
             if not loop_ok:
                 cm *= math.sqrt(r["cm_loop_gain"] / (0.9 * CM_LOOP_TARGET))
             mim = mim_next
-            scale *= math.sqrt(1 + l_err) * (1 if mim else math.sqrt(c1_goal / c1))
+            scale *= (1 + l_err) ** 0.4 * (1 if mim else math.sqrt(c1_goal / c1))
+            ibias = LOAD_SHARE * i_device * (1 + l_err) ** 0.4 / FINGERS
         else:
             raise SizingError(f"the sizing did not settle in {MAX_STEPS} steps; last L {r['l_nh']:.2f} nH against {l_goal * 1e9:.2f} nH")
 

@@ -1,0 +1,37 @@
+# rigyro: build every view of the default design, then test and sign off
+PYTHON ?= python3
+SOURCES := $(wildcard rigyro/*.py rigyro/layout/*.py) benches/fai_ac.sp
+
+.PHONY: all sizing netlist layout test pytest signoff pending clean
+
+all: sizing netlist layout
+
+sizing: build/sizing/fai.json
+netlist: build/spice/fai.spice
+layout: build/gds/fai.gds
+
+build/sizing/fai.json: design/vco.toml $(SOURCES)
+	$(PYTHON) -m rigyro size-fai --design design/vco.toml --out $@
+
+build/spice/fai.spice: build/sizing/fai.json rigyro/blocks.py
+	$(PYTHON) -m rigyro netlist --sizing $< --out $@
+
+build/gds/fai.gds: build/sizing/fai.json rigyro/blocks.py $(wildcard rigyro/layout/*.py)
+	$(PYTHON) -m rigyro layout --sizing $< --out $@
+
+# every test, every sign-off, then the open list; a failure still prints the list
+test: all
+	status=0; \
+	$(PYTHON) -m pytest -q -rxs tests || status=1; \
+	for config in signoff/fai.toml signoff/vco.toml; do \
+		echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending (open items)"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,111 @@
+"""FAI operating point and common-mode studies"""
+
+import numpy as np
+import pytest
+
+from rigyro import blocks, fai_ac, fai_studies, kit
+from tests.build import NETLIST, built, sizing
+
+T_STEP = 2e-9
+
+
+def response(shape):
+    t = np.linspace(0, 12e-9, 2000)
+    after = np.clip((t - T_STEP) / 0.3e-9, 0, None)
+    return t, 0.65 + 0.01 * shape(after) * (t >= T_STEP)
+
+
+def test_monotone_step_is_clean():
+    print("a first-order step")
+    t, v = response(lambda x: 1 - np.exp(-x))
+    f = fai_studies.step_figures(t, v, T_STEP)
+    assert f["overshoot"] < 1e-9 and not fai_studies.rings(f)
+    assert f["change_mv"] == pytest.approx(10.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("peak, rings", [(0.049, False), (0.051, True)])
+def test_overshoot_either_side_of_the_limit(peak, rings):
+    print(f"a step that overshoots by {peak:.1%}")
+    t, v = response(lambda x: np.minimum(x, 1) + peak * np.exp(-((x - 3) / 0.7) ** 2))
+    f = fai_studies.step_figures(t, v, T_STEP)
+    assert fai_studies.rings(f) is rings
+
+
+def test_falling_step_is_judged_the_same_way():
+    print("a negative step with ringing")
+    t, v = response(lambda x: -(1 - np.exp(-x) * np.cos(2 * x)))
+    assert fai_studies.rings(fai_studies.step_figures(t, v, T_STEP))
+
+
+def test_response_still_moving_rings():
+    print("a response that is not settled by the end")
+    t, v = response(lambda x: 1 + 0.2 * np.sin(0.5 * x))
+    assert fai_studies.rings(fai_studies.step_figures(t, v, T_STEP))
+
+
+def test_step_too_small_to_judge_fails():
+    print("a response that does not move")
+    t = np.linspace(0, 12e-9, 200)
+    with pytest.raises(fai_studies.StudyError, match="too little"):
+        fai_studies.step_figures(t, np.full_like(t, 0.65), T_STEP)
+
+
+def test_unreadable_step_data_fails(tmp_path):
+    print("step data that is absent or garbled")
+    with pytest.raises(fai_studies.StudyError, match="no data file"):
+        fai_studies.read_step(tmp_path / "none.data")
+    bad = tmp_path / "bad.data"
+    bad.write_text(" time vcm vdm\n" + "\n".join("1 2 x" for _ in range(30)))
+    with pytest.raises(fai_studies.StudyError, match="unreadable"):
+        fai_studies.read_step(bad)
+
+
+def test_saturation_faults_in_both_orders():
+    print("margins just either side of 50 mV")
+    margins = {"MA": 0.049, "MB": 0.051, "MC": -0.02}
+    assert fai_studies.saturation_faults(margins) == [(-0.02, "MC"), (0.049, "MA")]
+    assert fai_studies.saturation_faults(dict(reversed(list(margins.items())))) == [(-0.02, "MC"), (0.049, "MA")]
+
+
+@pytest.fixture(scope="module")
+def setup(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("studies")
+    record = sizing()
+    headers = {}
+    for corner in kit.CORNERS:
+        headers[corner] = folder / f"header_{corner}.spice"
+        headers[corner].write_text(kit.header(corner))
+    return folder, record, headers
+
+
+@pytest.mark.parametrize("corner", ["slow_hot", "fast_cold", "tt"])
+def test_every_device_is_saturated_with_margin(setup, corner):
+    folder, record, headers = setup
+    block = blocks.fai(record)
+    margins = fai_studies.op_margins(block, headers[corner], built(NETLIST), record["bias"]["ibias_ua"] * 1e-6,
+                                     folder / f"op_{corner}")
+    worst = min(margins, key=margins.get)
+    print(f"{corner}: {len(margins)} devices, least Vds - Vdsat {margins[worst] * 1e3:.0f} mV on {worst}")
+    assert len(margins) == sum(d.model in (blocks.NMOS, blocks.PMOS) for d in block.devices)
+    assert fai_studies.saturation_faults(margins) == []
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+@pytest.mark.parametrize("pair", [("P", "N"), ("XP", "XN")])
+def test_common_mode_step_settles_without_ringing(setup, corner, pair):
+    folder, record, headers = setup
+    f = fai_studies.cm_step(headers[corner], built(NETLIST), record["bias"]["ibias_ua"] * 1e-6,
+                            folder / f"step_{corner}_{pair[0]}", pair)
+    print(f"{corner} {pair[0]}/{pair[1]}: {f['change_mv']:.2f} mV, overshoot {f['overshoot']:.3f}, "
+          f"settled in {f['settle_ns']:.2f} ns, differential {f['dm_peak_mv']:.3f} mV")
+    assert not fai_studies.rings(f)
+    assert f["dm_peak_mv"] < 0.01 * abs(f["change_mv"])
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+def test_common_mode_loop_gain_stays_under_one(setup, corner):
+    folder, record, headers = setup
+    r = fai_ac.run(headers[corner], built(NETLIST), record["bias"]["ibias_ua"] * 1e-6, folder / f"ac_{corner}",
+                   2.5e9)
+    print(f"{corner}: common-mode loop gain {r['cm_loop_gain']:.3f} at the lowest frequency")
+    assert 0 < r["cm_loop_gain"] < 1
