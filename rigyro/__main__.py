@@ -51,6 +51,29 @@ def netlist(args):
     return 0
 
 
+def layout(args):
+    import json
+    from pathlib import Path
+    from . import blocks
+    from .layout import fai
+    try:
+        record = json.loads(Path(args.sizing).read_text())
+        block = blocks.fai(record)
+    except FileNotFoundError:
+        print(f"layout: no sizing record {args.sizing}: run size-fai first", file=sys.stderr)
+        return 1
+    except (ValueError, KeyError, TypeError) as error:
+        print(f"layout: {args.sizing} is not a readable sizing record ({error})", file=sys.stderr)
+        return 1
+    try:
+        out = fai.write(block, args.out)
+    except fai.LayoutError as error:
+        print(f"layout: error: {error}", file=sys.stderr)
+        return 1
+    print(f"layout: wrote {out} ({len(block.devices)} devices)")
+    return 0
+
+
 def number(text):
     try:
         return float(text)
@@ -74,6 +97,10 @@ def main(argv=None):
     p.add_argument("--sizing", default="build/sizing/fai.json")
     p.add_argument("--out", default="build/spice/fai.spice")
     p.set_defaults(run=netlist)
+    p = sub.add_parser("layout", help="write the GDS layout of a sized FAI")
+    p.add_argument("--sizing", default="build/sizing/fai.json")
+    p.add_argument("--out", default="build/gds/fai.gds")
+    p.set_defaults(run=layout)
     args = parser.parse_args(argv)
     return args.run(args)
 
