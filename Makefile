@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SOURCES := $(wildcard rigyro/*.py rigyro/layout/*.py) benches/fai_ac.sp
 
-.PHONY: all sizing netlist layout test pytest signoff pending clean
+.PHONY: all sizing netlist layout extracted test pending clean
 
 all: sizing netlist layout
 
@@ -19,8 +19,14 @@ build/spice/fai.spice: build/sizing/fai.json rigyro/blocks.py
 build/gds/fai.gds: build/sizing/fai.json rigyro/blocks.py $(wildcard rigyro/layout/*.py)
 	$(PYTHON) -m rigyro layout --sizing $< --out $@
 
+# the extracted netlist that signoff characterises, for the project's own comparisons
+extracted: build/extracted/fai.spice
+
+build/extracted/fai.spice: build/spice/fai.spice build/gds/fai.gds signoff/fai.toml
+	signoff extract signoff/fai.toml fai
+
 # every test, every sign-off, then the open list; a failure still prints the list
-test: all
+test: all extracted
 	status=0; \
 	$(PYTHON) -m pytest -q -rxs tests || status=1; \
 	for config in signoff/fai.toml signoff/vco.toml; do \

@@ -1,0 +1,150 @@
+Design review
+=============
+
+This table follows each finding of the design review of the plan (DR1 to DR14), the cases of the
+second review of the plan (R2.1 and R2.2), and the findings made while the FAI cell was built (F1
+and F2). Each row names the test or run that covers it. Where the covering part is not built yet,
+the row says so and names the part. The tests named here are in ``tests/`` and run in CI with
+``make test``; the sign-off runs are ``signoff run signoff/fai.toml`` and ``signoff run signoff/vco.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The FAI cannot carry the tank current at the design swing: a stage clips, its gm halves and L
+       doubles.
+     - serious
+     - The sizer sets each pair device's current to 1.5 times its peak signal current at the design
+       swing (device current over stage gm of at least 0.45 V at 600 mVpp), with rppd source
+       degeneration for linear range.
+     - ``test_sizing.py::test_sizing_meets_its_aims`` holds the rule. The large-signal FAI bench
+       (L from the fundamental within 10% of the small-signal fit) is not built yet; it comes with
+       the FAI studies of the table-driven sizer.
+   * - DR2
+     - The cross-coupled pair has a loop gain of about 1.
+     - serious
+     - PMOS current-source loads raise the tank resistance; the pair runs at gm/ID of about 18.
+     - Not built yet: the VCO schematic and its loop-gain test.
+   * - DR3
+     - An AC-coupled FAI is open at DC, so the pair can latch.
+     - serious
+     - Both stages are DC-coupled (block description), so the FAI is a differential short at DC.
+       ``fai_ac`` prints its DC conductance ``dc_conductance_ms`` (19 mS at tt).
+     - ``test_blocks.py::test_stages_are_dc_coupled_and_degenerated``. The DC sweep without
+       hysteresis and the EN ramps are not built yet: they come with the VCO.
+   * - DR4
+     - Resistive loads make the FAI lossy, which pulls the resonance low and caps Q.
+     - serious
+     - PMOS current-source loads with a diode plus cross-coupled common-mode load; the cross device
+       is 12.5% wider than the diode, so it cancels part of the node loss. In design mode the sizer
+       aims L at the lossy resonance, omega^2 = 1/(L C) - (go1/C1)^2.
+     - ``test_sizing.py::test_sizing_aims_at_the_lossy_resonance``; ``fai_ac`` prints
+       ``go1_c1_per_ns``. The Q row (stretch, at least 10) is unmet: Q at 2.5 GHz is about 2 at tt,
+       because the cell's self-resonance lies at 2.6 GHz. The VCO transient within 3% of the
+       predicted frequency is not built yet.
+   * - DR5
+     - Device probes do not exist on an extracted netlist, so model values cannot be formed.
+     - serious
+     - XP and XN are pins. ``fai_ac`` measures each stage on the named nets with the other node
+       pair held at AC ground by bench capacitors, then fits the port impedance.
+     - Row l_agreement of ``signoff/fai.toml`` on the extracted netlist at three corners;
+       ``test_extracted.py`` holds the extracted fit within 5% of the schematic run;
+       ``test_fai_ac.py::test_factor_two_in_the_equation_shows_as_half`` and the fault
+       ``sizer_factor_two`` (l_model_err_pct about 50%).
+   * - DR6
+     - The coarse search at fine code 1000 leaves frequencies without a code in the window.
+     - serious
+     - The coarse search runs at fine code 0000; each coarse step must be smaller than the fine
+       range less 2%.
+     - Not built yet: the trim search and the 8 by 16 sweep come with the VCO.
+   * - DR7
+     - The startup bench starts from solver noise.
+     - moderate
+     - A differential current kick worth 0.2 mV, 3 ns after EN.
+     - Not built yet: the startup bench comes with the VCO.
+   * - DR8
+     - A halved gm1 can be trimmed back into the window.
+     - moderate
+     - The same patch gets a second entry on the FAI's l_target row.
+     - Not built yet: both fault entries come with the VCO trim bench.
+   * - DR9
+     - The bank swap can land in the window by chance.
+     - moderate
+     - A second entry on trimmed_error_mc if the first misses.
+     - Not built yet: comes with the cap bank and trim search.
+   * - DR10
+     - Two plain stages make a latch, not an inductor.
+     - moderate
+     - Exactly one stage (gm1) is crossed in the block description.
+     - ``test_blocks.py::test_exactly_one_stage_is_crossed``; ``fai_ac`` fails when the port is not
+       inductive or when Im(Z) falls with frequency below resonance
+       (``test_fai_ac.py::test_negative_inductance_fails``,
+       ``test_falling_reactance_below_resonance_fails``,
+       ``test_two_plain_stages_fail_the_bench``).
+   * - DR11
+     - CI time on two cores was underestimated.
+     - moderate
+     - Short benches; CI is timed on two cores whenever a bench is added.
+     - ``taskset -c 0,1 bash .ci/run``, timed at each delivery that adds a bench.
+   * - DR12
+     - A stacked tail under the degenerated pair has no headroom at 1.2 V.
+     - serious
+     - Pseudo-differential stages with degeneration to VSS, no tail.
+     - ``test_fai_studies.py::test_every_device_is_saturated_with_margin`` (Vds above Vdsat plus
+       50 mV on every MOS device of the FAI at the operating point, at tt, slow_hot and fast_cold).
+       The check at the swing peaks comes with the VCO.
+   * - DR13
+     - The measured frequency depends on the time step by about 1%.
+     - serious
+     - The trim bench's step is chosen so that halving it moves the frequency by less than 0.1%.
+     - Not built yet: comes with the trim bench.
+   * - DR14
+     - The common mode of a pseudo-differential gyrator is a positive-feedback loop.
+     - serious
+     - A diode plus cross-coupled PMOS load on each node pair, sized by the sizer for a
+       common-mode loop gain of 0.3 at tt.
+     - ``test_fai_studies.py::test_common_mode_step_settles_without_ringing`` (both node pairs,
+       three corners) and ``test_common_mode_loop_gain_stays_under_one`` (0.22 to 0.39 over the
+       corners in the run of the current sizing).
+   * - R2.1
+     - Coarse and fine ranges together do not cover the planned corner spread.
+     - serious
+     - The case holds, and more so in this cell (see F1): the stage current moves gm little, and
+       the FAI's L spreads from 34 nH (fast_cold) to 61 nH (slow_hot) at fixed bias. The coarse
+       code must switch part of C1, or the bank must widen, with a total ratio of at least 1.48
+       plus overlap.
+     - Not built yet: the VCO's coarse path and the DR6 sweep. Rows vco:spec:trim_reach and
+       vco:spec:trimmed_error stay open.
+   * - R2.2
+     - PMOS load headroom runs out at the highest coarse code.
+     - serious
+     - The case holds: see F1. The FAI's current no longer scales with a coarse code; its loads
+       are mirrored from a fixed IBIAS.
+     - ``test_fai_studies.py::test_every_device_is_saturated_with_margin`` at the one bias the FAI
+       now has. The VCO's coarse path is not built yet.
+   * - F1
+     - With the plan's bias (loads set to the replica current minus the common-mode load's current,
+       so that the node sits at a replica voltage) the common-mode load at fast_cold carries more
+       than the whole device current at that voltage, the loads switch off and the bias devices
+       fall into triode. At 1.75 times the bias current the common-mode loop gain reached 1.25 at
+       tt, and at slow_hot the port was no longer inductive below resonance. Both were seen in
+       schematic runs of the first sizing.
+     - serious
+     - The PMOS loads carry a fixed 35% of the node current, mirrored from IBIAS, and the
+       common-mode load sets the node voltage itself. All devices then stay saturated at all three
+       corners, and the common-mode loop gain stays between 0.22 and 0.39.
+     - ``test_fai_studies.py`` (margins, steps and loop gain at three corners).
+   * - F2
+     - The FAI's own port capacitance C2 (166 fF at tt) and its self-resonance (2.6 GHz at tt)
+       leave almost nothing of the 180 fF tank budget for the pair, the bank and the 20 fF load.
+       The cell's parasitic C1 alone is 166 fF, so only 13 fF of C1 is a cap_cmim.
+     - serious
+     - Open. The tank needs an FAI with less capacitance per unit of gm, or a tank plan that uses
+       the FAI's own capacitance. This is settled with the VCO schematic.
+     - Not built yet: the VCO schematic. Rows vco:spec:* stay open.
