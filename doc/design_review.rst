@@ -7,6 +7,11 @@ and F2). Each row names the test or run that covers it. Where the covering part 
 the row says so and names the part. The tests named here are in ``tests/`` and run in CI with
 ``make test``; the sign-off runs are ``signoff run signoff/fai.toml`` and ``signoff run signoff/vco.toml``.
 
+Figures quoted below come from two runs on the sizing of design/vco.toml. The schematic figures are
+from ``signoff sim signoff/fai.toml fai_ac --schematic`` at tt, slow_hot and fast_cold. The sizing
+figures (parasitic C1, the cap_cmim) are the sizer's last step at tt, as build/sizing/fai.json
+records them.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 24 8 30 32
@@ -35,7 +40,7 @@ the row says so and names the part. The tests named here are in ``tests/`` and r
      - An AC-coupled FAI is open at DC, so the pair can latch.
      - serious
      - Both stages are DC-coupled (block description), so the FAI is a differential short at DC.
-       ``fai_ac`` prints its DC conductance ``dc_conductance_ms`` (19 mS at tt).
+       ``fai_ac`` prints its DC conductance ``dc_conductance_ms`` (20 mS at tt, schematic run).
      - ``test_blocks.py::test_stages_are_dc_coupled_and_degenerated``. The DC sweep without
        hysteresis and the EN ramps are not built yet: they come with the VCO.
    * - DR4
@@ -45,8 +50,9 @@ the row says so and names the part. The tests named here are in ``tests/`` and r
        is 12.5% wider than the diode, so it cancels part of the node loss. In design mode the sizer
        aims L at the lossy resonance, omega^2 = 1/(L C) - (go1/C1)^2.
      - ``test_sizing.py::test_sizing_aims_at_the_lossy_resonance``; ``fai_ac`` prints
-       ``go1_c1_per_ns``. The Q row (stretch, at least 10) is unmet: Q at 2.5 GHz is about 2 at tt,
-       because the cell's self-resonance lies at 2.6 GHz. The VCO transient within 3% of the
+       ``go1_c1_per_ns``. The Q row (stretch, at least 10) is unmet: Q at 2.5 GHz is 2.0 at tt in the
+       schematic run, because the cell's self-resonance lies at 2.6 GHz. The fit also puts the
+       whole loss into Rs and leaves Rp unbounded, so the stretch row rp_agreement is unmet too. The VCO transient within 3% of the
        predicted frequency is not built yet.
    * - DR5
      - Device probes do not exist on an extracted netlist, so model values cannot be formed.
@@ -111,12 +117,13 @@ the row says so and names the part. The tests named here are in ``tests/`` and r
        common-mode loop gain of 0.3 at tt.
      - ``test_fai_studies.py::test_common_mode_step_settles_without_ringing`` (both node pairs,
        three corners) and ``test_common_mode_loop_gain_stays_under_one`` (0.22 to 0.39 over the
-       corners in the run of the current sizing).
+       corners in the schematic run).
    * - R2.1
      - Coarse and fine ranges together do not cover the planned corner spread.
      - serious
      - The case holds, and more so in this cell (see F1): the stage current moves gm little, and
-       the FAI's L spreads from 34 nH (fast_cold) to 61 nH (slow_hot) at fixed bias. The coarse
+       the FAI's L spreads from 34 nH (fast_cold) to 61 nH (slow_hot) at fixed bias in the schematic
+       run. The coarse
        code must switch part of C1, or the bank must widen, with a total ratio of at least 1.48
        plus overlap.
      - Not built yet: the VCO's coarse path and the DR6 sweep. Rows vco:spec:trim_reach and
@@ -134,16 +141,17 @@ the row says so and names the part. The tests named here are in ``tests/`` and r
        than the whole device current at that voltage, the loads switch off and the bias devices
        fall into triode. At 1.75 times the bias current the common-mode loop gain reached 1.25 at
        tt, and at slow_hot the port was no longer inductive below resonance. Both were seen in
-       schematic runs of the first sizing.
+       fai_ac runs on the schematic netlist of the first sizing, which had that bias.
      - serious
      - The PMOS loads carry a fixed 35% of the node current, mirrored from IBIAS, and the
        common-mode load sets the node voltage itself. All devices then stay saturated at all three
-       corners, and the common-mode loop gain stays between 0.22 and 0.39.
+       corners, and the common-mode loop gain stays between 0.22 and 0.39 in the schematic run.
      - ``test_fai_studies.py`` (margins, steps and loop gain at three corners).
    * - F2
-     - The FAI's own port capacitance C2 (166 fF at tt) and its self-resonance (2.6 GHz at tt)
-       leave almost nothing of the 180 fF tank budget for the pair, the bank and the 20 fF load.
-       The cell's parasitic C1 alone is 166 fF, so only 13 fF of C1 is a cap_cmim.
+     - The FAI's own port capacitance C2 (166 fF at tt) and its self-resonance (2.6 GHz at tt, both
+       from the schematic run) leave almost nothing of the 180 fF tank budget for the pair, the bank and the 20 fF load.
+       The cell's parasitic C1 alone is 166 fF in the sizing record, so only 14 fF of C1 is a
+       cap_cmim.
      - serious
      - Open. The tank needs an FAI with less capacitance per unit of gm, or a tank plan that uses
        the FAI's own capacitance. This is settled with the VCO schematic.

@@ -50,6 +50,25 @@ whole stage (output current at one side per volt of differential input):
 | Cp | C2 / 2 |
 | Rp | 2 / go2 |
 
+## Figures of the default design
+
+These come from `signoff run signoff/fai.toml` on the extracted netlist of the sizing of
+design/vco.toml (fai_ac at each corner, `build/signoff/fai/spec/fai_ac/CORNER/command.log`).
+
+| figure | tt | slow_hot | fast_cold | row |
+|---|---|---|---|---|
+| fitted L (nH) | 45.65 | 63.47 | 33.83 | |
+| fitted L against the equation (%) | 0.15 | 0.49 | 0.62 | l_agreement, at most 20 |
+| fitted L against the sizer's target of 44.80 nH (%) | 1.9 | | | l_target, at most 20, tt only |
+| C1 per internal node (fF) | 182.5 | 182.8 | 182.5 | |
+| C2 per port (fF) | 169.9 | 168.8 | 171.2 | |
+| self-resonance (GHz) | 2.56 | 2.19 | 2.96 | |
+| Q at 2.5 GHz | 0.77 | -9.1 | 4.4 | q, at least 10 (stretch, unmet) |
+
+The same run gives a cell area of 1369 um2 and 106.7 fF of extracted wiring capacitance. The spread of L
+over the corners is for the VCO's trim to absorb. The cell resonates on its own near 2.5 GHz, so Q at
+2.5 GHz is low and changes sign at slow_hot; doc/design_review.rst (F2) follows this.
+
 ## Sizing
 
     python3 -m rigyro size-fai --nh 45 --ghz 2.5 --load-ff 180
