@@ -30,20 +30,28 @@ def size_fai(args):
     return 0
 
 
-def netlist(args):
+def load_block(command, path):
+    """The FAI block of a sizing record, or None after a clear message"""
     import json
     from pathlib import Path
     from . import blocks
     try:
-        record = json.loads(Path(args.sizing).read_text())
-        block = blocks.fai(record)
+        block = blocks.fai(json.loads(Path(path).read_text()))
     except FileNotFoundError:
-        print(f"netlist: no sizing record {args.sizing}: run size-fai first", file=sys.stderr)
-        return 1
+        print(f"{command}: no sizing record {path}: run size-fai first", file=sys.stderr)
+        return None
     except (ValueError, KeyError, TypeError) as error:
-        print(f"netlist: {args.sizing} is not a readable sizing record ({error})", file=sys.stderr)
+        print(f"{command}: {path} is not a readable sizing record ({error})", file=sys.stderr)
+        return None
+    block.source = path
+    return block
+
+
+def netlist(args):
+    from pathlib import Path
+    block = load_block("netlist", args.sizing)
+    if block is None:
         return 1
-    block.source = args.sizing
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(block.spice())
@@ -52,18 +60,9 @@ def netlist(args):
 
 
 def layout(args):
-    import json
-    from pathlib import Path
-    from . import blocks
     from .layout import fai
-    try:
-        record = json.loads(Path(args.sizing).read_text())
-        block = blocks.fai(record)
-    except FileNotFoundError:
-        print(f"layout: no sizing record {args.sizing}: run size-fai first", file=sys.stderr)
-        return 1
-    except (ValueError, KeyError, TypeError) as error:
-        print(f"layout: {args.sizing} is not a readable sizing record ({error})", file=sys.stderr)
+    block = load_block("layout", args.sizing)
+    if block is None:
         return 1
     try:
         out = fai.write(block, args.out)

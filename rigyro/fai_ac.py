@@ -3,14 +3,13 @@
 import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import equations, fit
-from .kit import SimulationError, ngspice
+from .kit import SimulationError, fill, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "fai_ac.sp"
@@ -23,15 +22,8 @@ class BenchError(RuntimeError):
 
 
 def deck(header, netlist, ibias_a, data, f_start, f_stop, points=60):
-    text = DECK.read_text()
-    fields = dict(HEADER=header, NETLIST=netlist, IBIAS=f"{ibias_a:.6g}", DATA=data,
-                  FSTART=f"{f_start:.6g}", FSTOP=f"{f_stop:.6g}", POINTS=str(points))
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z]+@", text)
-    if left:
-        raise BenchError(f"the fai_ac deck kept unfilled fields {' '.join(left)}")
-    return text
+    return fill(DECK, HEADER=header, NETLIST=netlist, IBIAS=f"{ibias_a:.6g}", DATA=data,
+                FSTART=f"{f_start:.6g}", FSTOP=f"{f_stop:.6g}", POINTS=str(points))
 
 
 def read_data(path):

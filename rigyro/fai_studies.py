@@ -1,12 +1,11 @@
 """FAI operating-point and common-mode studies"""
 
-import re
 from pathlib import Path
 
 import numpy as np
 
 from . import blocks
-from .kit import SimulationError, ngspice
+from .kit import fill, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 OP_DECK = ROOT / "benches" / "fai_op.sp"
@@ -22,16 +21,6 @@ SETTLE_BAND = 0.02
 
 class StudyError(RuntimeError):
     """A study that could not be run or read"""
-
-
-def fill(template, **fields):
-    text = template.read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise StudyError(f"{template.name} kept unfilled fields {' '.join(left)}")
-    return text
 
 
 def op_margins(block, header, netlist, ibias_a, folder):

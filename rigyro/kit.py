@@ -97,6 +97,17 @@ def ngspice(deck_text, folder, name="run", timeout=600):
     return log, values(log)
 
 
+def fill(template, **fields):
+    """A deck template with its @NAME@ fields filled; a field left over is an error"""
+    text = Path(template).read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise SimulationError(f"{Path(template).name} kept unfilled fields {' '.join(left)}")
+    return text
+
+
 def values(log):
     """The figures a log prints as name = number"""
     found = {}
