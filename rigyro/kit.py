@@ -46,7 +46,7 @@ def corner(name):
 
 
 def header(which, seed=None):
-    """Model, temperature and supply lines of one corner, as signoff writes them for its own runs"""
+    """Model, temperature and supply lines of one corner, for the project's own runs"""
     c = corner(which) if isinstance(which, str) else which
     mismatch = "_mismatch" if seed is not None else ""
     lines = [

@@ -124,9 +124,9 @@ def check_supply(target):
     return gm, i_device
 
 
-def size(target, out=None, progress=print, keep=None):
+def size(target, out=None, progress=print):
     """Close the sizing on ngspice operating points and small-signal runs at tt; return the record"""
-    gm_goal, i_goal = check_supply(target)
+    _, i_goal = check_supply(target)
     omega = 2 * math.pi * target.f_ghz * 1e9
     r_goal = CURRENT_MARGIN * target.swing_mvpp * 0.5e-3
     l_goal = target.l_nh * 1e-9
@@ -201,8 +201,6 @@ def size(target, out=None, progress=print, keep=None):
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(json.dumps(record, indent=1) + "\n")
             progress(f"size-fai: wrote {out}")
-        if keep:
-            shutil.copytree(work / f"step{step}", Path(keep), dirs_exist_ok=True)
         return record
     finally:
         shutil.rmtree(work, ignore_errors=True)
