@@ -1,17 +1,24 @@
 # rigyro: build every view of the default design, then test and sign off
 PYTHON ?= python3
 SOURCES := $(wildcard rigyro/*.py rigyro/layout/*.py) benches/fai_ac.sp
+TABLES := build/tables/passives_tt.csv
 
-.PHONY: all sizing netlist layout extracted test pending clean
+.PHONY: all tables sizing netlist layout extracted test pending clean
 
-all: sizing netlist layout
+all: tables sizing netlist layout
 
+tables: $(TABLES)
 sizing: build/sizing/fai.json
 netlist: build/spice/fai.spice
 layout: build/gds/fai.gds
 
-build/sizing/fai.json: design/vco.toml $(SOURCES)
-	$(PYTHON) -m rigyro size-fai --design design/vco.toml --out $@
+# gm/ID, gds and capacitance tables of both devices at every corner
+$(TABLES): rigyro/tables.py rigyro/kit.py benches/device_sweep.sp
+	$(PYTHON) -m rigyro tables --out build/tables
+
+# size from the tables at tt, then close on fai_ac runs at tt
+build/sizing/fai.json: design/vco.toml $(TABLES) $(SOURCES)
+	$(PYTHON) -m rigyro size-fai --design design/vco.toml --fit --out $@
 
 build/spice/fai.spice: build/sizing/fai.json rigyro/blocks.py
 	$(PYTHON) -m rigyro netlist --sizing $< --out $@

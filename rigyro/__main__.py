@@ -1,9 +1,12 @@
 """rigyro command line"""
 
 import argparse
+import json
 import sys
+from pathlib import Path
 
-from . import sizing
+from . import lattice, sizing, tables
+from .kit import SimulationError
 
 
 def size_fai(args):
@@ -14,29 +17,37 @@ def size_fai(args):
             if args.nh is None or args.ghz is None or args.load_ff is None:
                 print("size-fai: error: give --nh, --ghz and --load-ff, or --design FILE", file=sys.stderr)
                 return 2
-            target = sizing.Target(args.nh, args.ghz, args.load_ff, args.c1_ff or 0.0, args.swing_mvpp)
-        record = sizing.size(target, out=args.out)
-    except sizing.SizingError as error:
+            target = sizing.Target(args.nh, args.ghz, args.load_ff, args.c1_ff or 0.0, args.swing_mvpp,
+                                   coarse_span=args.coarse_span, supply_ma=args.supply_ma)
+        out = args.out or ("build/sizing/fai.json" if args.design else
+                           f"build/sizing/fai_{args.nh:g}nh_{args.ghz:g}ghz.json")
+        record = sizing.size(target, out=out, tables_dir=args.tables, fit=args.fit)
+    except (sizing.SizingError, tables.TableError, SimulationError) as error:
         print(f"size-fai: error: {error}", file=sys.stderr)
         return 1
     d, p = record["devices"], record["predicted"]
-    print(f"pair_w_um = {d['pair_w']:.3f}")
-    print(f"rdeg = w {d['rdeg_w']:.2f} um, l {d['rdeg_l']:.2f} um")
-    print(f"c1_mim_um = {d['c1_w']:.2f}")
-    print(f"ibias_ua = {record['bias']['ibias_ua']:.2f}")
-    print(f"device_current_ma = {record['device_current_ma']:.4f}")
-    for name in ("l_nh", "gm1_ms", "c1_ff", "go1_ms", "q", "idd_ma"):
+    print(f"topology = {d['topology']}")
+    for name, value in d.items():
+        if name.endswith(("_w", "_l")):
+            print(f"{name}_um = {value:.3f}")
+    print(f"ibias_ua = {record['bias']['ibias_ua']:.3f}")
+    for name in ("l_aim_nh", "gm1_ms", "device_current_ma", "c1_ff", "c1_parasitic_ff", "go1_ms", "vnode_v",
+                 "idd_ma"):
         print(f"{name} = {p[name]:.4g}")
+    if args.fit:
+        first, fitted = record["first_pass"], record["fitted"]
+        print(f"first_pass_l_err_pct = {first['l_err_pct']:.3f}")
+        for name in ("q", "fsr_ghz", "cm_loop_gain", "dc_conductance_ms", "go1_c1_per_ns"):
+            print(f"{name} = {fitted[name]:.4g}")
+        print(f"fitted_l_nh = {fitted['l_nh']:.4f}")
     return 0
 
 
 def load_block(command, path):
     """The FAI block of a sizing record, or None after a clear message"""
-    import json
-    from pathlib import Path
     from . import blocks
     try:
-        block = blocks.fai(json.loads(Path(path).read_text()))
+        block = blocks.block(json.loads(Path(path).read_text()))
     except FileNotFoundError:
         print(f"{command}: no sizing record {path}: run size-fai first", file=sys.stderr)
         return None
@@ -48,7 +59,6 @@ def load_block(command, path):
 
 
 def netlist(args):
-    from pathlib import Path
     block = load_block("netlist", args.sizing)
     if block is None:
         return 1
@@ -63,6 +73,11 @@ def layout(args):
     from .layout import fai
     block = load_block("layout", args.sizing)
     if block is None:
+        return 1
+    topology = json.loads(Path(args.sizing).read_text())["devices"].get("topology", "degenerated")
+    if topology != "degenerated":
+        print(f"layout: error: {args.sizing} is a {topology} cell, and the layout generator draws only the "
+              f"degenerated one", file=sys.stderr)
         return 1
     try:
         out = fai.write(block, args.out)
@@ -88,10 +103,18 @@ def main(argv=None):
     p.add_argument("--ghz", type=number, help="frequency in GHz")
     p.add_argument("--load-ff", type=number, help="load capacitance per port in fF")
     p.add_argument("--c1-ff", type=number, help="C1 per internal node in fF (default: the load)")
-    p.add_argument("--swing-mvpp", type=number, default=600.0, help="design swing, differential mVpp")
-    p.add_argument("--design", help="a design file (design/vco.toml) in place of the three targets")
-    p.add_argument("--out", default="build/sizing/fai.json", help="sizing record to write")
+    p.add_argument("--swing-mvpp", type=number, help="design swing, differential mVpp (default: a small-signal target)")
+    p.add_argument("--coarse-span", type=number, default=1.0, help="highest coarse code's stage current over the lowest's")
+    p.add_argument("--supply-ma", type=number, help="supply row to hold at the highest coarse code, in mA")
+    p.add_argument("--design", help="a design file (design/vco.toml) in place of the targets")
+    p.add_argument("--tables", default=str(sizing.TABLES), help="folder of the device tables")
+    p.add_argument("--fit", action="store_true", help="close the sizing on fai_ac runs at tt and print the fitted L")
+    p.add_argument("--out", help="sizing record to write (default: build/sizing/fai.json for a design file, "
+                                 "build/sizing/fai_Lnh_Fghz.json otherwise)")
     p.set_defaults(run=size_fai)
+    p = sub.add_parser("tables", help="sweep the kit devices into gm/ID, gds and capacitance tables")
+    tables.add_arguments(p)
+    p.set_defaults(run=tables.run)
     p = sub.add_parser("netlist", help="write the SPICE netlist of a sized FAI")
     p.add_argument("--sizing", default="build/sizing/fai.json")
     p.add_argument("--out", default="build/spice/fai.spice")
@@ -100,6 +123,7 @@ def main(argv=None):
     p.add_argument("--sizing", default="build/sizing/fai.json")
     p.add_argument("--out", default="build/gds/fai.gds")
     p.set_defaults(run=layout)
+    lattice.add_parser(sub)
     args = parser.parse_args(argv)
     return args.run(args)
 

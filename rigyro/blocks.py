@@ -117,3 +117,64 @@ def fai(sizing):
     add(Device("MR2", NMOS, dict(d="VBP", g="IBIAS", s="VSS", b="VSS"), w=finger, l=s["pair_l"], group="bias"))
     add(Device("MPM", PMOS, dict(d="VBP", g="VBP", s="VDD", b="VDD"), w=s["load_w"] / k, l=s["load_l"], group="bias"))
     return block
+
+
+def fai_tailed(sizing):
+    """The floating active inductor with tailed NMOS pairs: gm1 crossed, PMOS current-source loads mirrored
+    from IBIAS, and rppd sense resistors on each node pair whose divided midpoint drives that pair's tail"""
+    s = sizing["devices"]
+    k = s["fingers"]
+    block = Block("fai", FAI_PINS, source=sizing.get("source", ""))
+    add = block.devices.append
+
+    # place the gm stages on their own tails
+    pair = dict(w=s["pair_w"], l=s["pair_l"], ng=s["pair_ng"])
+    wiring = [("1A", "XN", "P"), ("1B", "XP", "N"), ("2A", "P", "XP"), ("2B", "N", "XN")]
+    for tag, drain, gate in wiring:
+        add(Device(f"M{tag}", NMOS, dict(d=drain, g=gate, s=f"T{tag[0]}", b="VSS"), group=f"gm{tag[0]}", **pair))
+    for stage in ("1", "2"):
+        add(Device(f"MT{stage}", NMOS, dict(d=f"T{stage}", g=f"B{stage}", s="VSS", b="VSS"), w=s["tail_w"],
+                   l=s["tail_l"], ng=s["tail_ng"], group=f"gm{stage}"))
+    block.stages = [Stage("gm1", ("P", "N"), ("XP", "XN"), ("M1A", "M1B")),
+                    Stage("gm2", ("XP", "XN"), ("P", "N"), ("M2A", "M2B"))]
+
+    # sense each node pair onto its tail
+    sense = dict(w=s["sense_w"], l=s["sense_l"])
+    for stage, nodes in (("1", ("XP", "XN")), ("2", ("P", "N"))):
+        for node in nodes:
+            add(Device(f"RS{node}", RPPD, {"1": node, "2": f"S{stage}", "bn": "VSS"}, group="cm", **sense))
+        add(Device(f"RT{stage}", RPPD, {"1": f"S{stage}", "2": f"B{stage}", "bn": "VSS"}, w=s["divider_w"],
+                   l=s["divider_top_l"], group="cm"))
+        add(Device(f"RB{stage}", RPPD, {"1": f"B{stage}", "2": "VSS", "bn": "VSS"}, w=s["divider_w"],
+                   l=s["divider_bottom_l"], group="cm"))
+
+    # fill C1 on the internal nodes
+    if s["c1_w"] > 0:
+        for node in ("XP", "XN"):
+            add(Device(f"C1{node[1]}", CMIM, dict(plus=node, minus="VSS"), w=s["c1_w"], l=s["c1_l"], group="c1"))
+
+    # load every node, one bias line a node pair
+    for node, line in (("P", "VBP"), ("N", "VBP"), ("XP", "VBX"), ("XN", "VBX")):
+        add(Device(f"ML{node}", PMOS, dict(d=node, g=line, s="VDD", b="VDD"), w=s["load_w"], l=s["load_l"], ng=k,
+                   group="loads"))
+
+    # mirror IBIAS into one load finger on each line
+    # The rppd between diode and line lets the line follow its pair's common mode through the sources'
+    # Cgd, which loads the common mode and not the difference.
+    finger = s["pair_w"] / s["pair_ng"]
+    add(Device("MR", NMOS, dict(d="IBIAS", g="IBIAS", s="VSS", b="VSS"), w=finger, l=s["pair_l"], group="bias"))
+    for mirror, diode, resistor, line in (("MR2", "MPM", "RLP", "VBP"), ("MR3", "MPMX", "RLX", "VBX")):
+        add(Device(mirror, NMOS, dict(d=f"D{line}", g="IBIAS", s="VSS", b="VSS"), w=finger, l=s["pair_l"],
+                   group="bias"))
+        add(Device(diode, PMOS, dict(d=f"D{line}", g=f"D{line}", s="VDD", b="VDD"), w=s["load_w"] / k, l=s["load_l"],
+                   group="bias"))
+        add(Device(resistor, RPPD, {"1": f"D{line}", "2": line, "bn": "VSS"}, w=s["line_w"], l=s["line_l"],
+                   group="bias"))
+    return block
+
+
+def block(sizing):
+    """The FAI cell that a sizing record describes"""
+    if sizing["devices"].get("topology") == "tailed":
+        return fai_tailed(sizing)
+    return fai(sizing)

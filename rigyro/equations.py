@@ -24,8 +24,8 @@ def parallel_resistance(go2):
 
 
 def stage_gm_for(l_target, c1):
-    """Equal gm1 = gm2 that gives the target inductance from C1"""
-    return math.sqrt(c1 / (2 * l_target))
+    """Equal gm1 = gm2 that gives the target inductance from C1, through the same inductance equation"""
+    return math.sqrt(inductance(c1, 1.0, 1.0) / l_target)
 
 
 def lossy_resonance(l, c_diff, go1, c1):

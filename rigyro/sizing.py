@@ -1,42 +1,52 @@
-"""First FAI sizer"""
+"""Table-driven FAI sizer"""
 
 import json
 import math
 import shutil
 import tempfile
 import tomllib
-from dataclasses import dataclass, asdict
+from dataclasses import dataclass, asdict, field
 from pathlib import Path
 
-from . import blocks, equations, fai_ac, kit
+from . import blocks, equations, fai_ac, kit, tables
 
-# widths of the reference cell, which carries 640 uA in each pair device; the sizer scales every
-# width with the device current and keeps these lengths
+TABLES = Path("build/tables")
 FINGERS = 8
 PAIR_L = 0.2
 LOAD_L = 0.3
 CM_L = 0.13
-REFERENCE_DEVICE_MA = 0.64
-REFERENCE = dict(pair_w=32.0, rdeg_w=2.0, load_w=20.0, diode_w=24.0, cross_w=27.0)
 
 # the PMOS current sources carry this share of a node's current and the common-mode load the rest;
 # a larger share lifts the node voltage and weakens the common-mode load at slow_hot
 LOAD_SHARE = 0.35
-RDEG_L_START = 1.0
 
 # the cross-coupled load is 12.5% wider than the diode, so it cancels part of the node loss
-CROSS_TO_DIODE = 27.0 / 24.0
+CROSS_TO_DIODE = 1.125
 
-# a common-mode loop gain of 0.3 at tt stays under 1 at slow_hot (0.7 in the reference cell)
+# a common-mode loop gain of 0.3 at tt stays under 1 at slow_hot
 CM_LOOP_TARGET = 0.30
 
-# one pair device must carry 1.5 times its peak signal current at the design swing
+# one pair device must carry 1.5 times its peak signal current at the design swing; a target without a
+# swing is sized for this one, which sets the degenerated cell's linear range
 CURRENT_MARGIN = 1.5
+LINEAR_MVPP = 600.0
+
+# the current sources run at this gm/ID, which keeps their Vdsat under the node headroom
+LOAD_GM_ID = 6.0
+
+# rppd width per mA of device current, and the shortest body the sizer draws
+RDEG_UM_PER_MA = 3.125
+RDEG_MIN_W = 0.5
+RDEG_MIN_L = 0.5
+
+# the devices may put more than the asked C1 on a node, and then C1 grows with the gm; past this
+# factor the cell is out of its depth
+C1_GROWTH_LIMIT = 3.0
 
 MIM_MIN_UM = 1.64  # the TopMetal1 top plate sets this, not MIM.a
-MIM_FF_PER_UM2 = 1.5
-MIM_FF_PER_UM = 0.04
-MAX_STEPS = 24
+SATURATION_MARGIN_V = 0.05
+MAX_PASSES = 8
+SETTLED_PCT = 1.0
 
 
 class SizingError(ValueError):
@@ -49,25 +59,30 @@ class Target:
     f_ghz: float
     load_ff: float
     c1_ff: float = 0.0
-    swing_mvpp: float = 600.0
+    swing_mvpp: float | None = None
     vdd: float = 1.2
-    coarse_span: float = 1.75
-    supply_ma: float = 6.0
+    coarse_span: float = 1.0
+    supply_ma: float | None = None
     resonate: bool = False
 
     def __post_init__(self):
-        for name in ("l_nh", "f_ghz", "load_ff", "swing_mvpp", "vdd", "coarse_span", "supply_ma"):
+        names = ["l_nh", "f_ghz", "load_ff", "vdd", "coarse_span"]
+        names += [name for name in ("swing_mvpp", "supply_ma") if getattr(self, name) is not None]
+        for name in names:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise SizingError(f"{name} must be a number, not {value!r}")
             if value <= 0:
                 raise SizingError(f"{name} must be positive, not {value}")
-        if not isinstance(self.c1_ff, (int, float)) or self.c1_ff < 0 or not math.isfinite(self.c1_ff):
+        if isinstance(self.c1_ff, bool) or not isinstance(self.c1_ff, (int, float)) or self.c1_ff < 0 \
+                or not math.isfinite(self.c1_ff):
             raise SizingError(f"c1_ff must be zero (the load) or a positive number, not {self.c1_ff!r}")
         if self.c1_ff == 0:
             self.c1_ff = self.load_ff
         if self.f_ghz > 20:
             raise SizingError(f"f_ghz = {self.f_ghz} is beyond what sg13_lv devices can serve as an FAI (20 GHz at most)")
+        if self.swing_mvpp is not None and self.swing_mvpp > 1000 * self.vdd:
+            raise SizingError(f"swing_mvpp = {self.swing_mvpp} is more than the {self.vdd} V supply")
         if self.coarse_span < 1:
             raise SizingError(f"coarse_span = {self.coarse_span} must be 1 or more")
 
@@ -91,116 +106,283 @@ def target_from_design(path):
     return Target(l_nh, f, tank, tank, swing, vdd, span, supply, resonate=True)
 
 
-def mim_ff(side_um):
-    return MIM_FF_PER_UM2 * side_um ** 2 + MIM_FF_PER_UM * 4 * side_um
+@dataclass
+class Corrections:
+    """Measured over predicted, from the last fit; all 1 on the first pass"""
+    gm: float = 1.0
+    l_equation: float = 1.0
+    c_parasitic: float = 1.0
+    cm_loop: float = 1.0
+    go: float = 1.0
 
 
-def mim_side(c_ff):
+def mim_side(c_ff, tab):
     """Side of a square cap_cmim of c_ff, or 0 where it is under the kit's smallest"""
-    if c_ff < mim_ff(MIM_MIN_UM):
+    if c_ff < tab.cmim_ff(MIM_MIN_UM):
         return 0.0
-    a, b = MIM_FF_PER_UM2, 4 * MIM_FF_PER_UM
+    a, b = tab.passives["cmim_ff_per_um2"], 4 * tab.passives["cmim_ff_per_um"]
     return round((-b + math.sqrt(b * b + 4 * a * c_ff)) / (2 * a), 2)
 
 
-def devices(scale, rdeg_l, cm, mim):
-    def fingers(width):
-        return FINGERS * round(width / FINGERS, 2)
-    return dict(fingers=FINGERS, pair_w=fingers(REFERENCE["pair_w"] * scale), pair_l=PAIR_L,
-                rdeg_w=round(REFERENCE["rdeg_w"] * scale, 2), rdeg_l=round(rdeg_l, 2),
-                load_w=fingers(REFERENCE["load_w"] * scale), load_l=LOAD_L,
-                diode_w=fingers(REFERENCE["diode_w"] * scale * cm), cross_w=fingers(REFERENCE["diode_w"] * scale * cm * CROSS_TO_DIODE),
-                cm_l=CM_L, c1_w=mim, c1_l=mim)
+def fingers(width):
+    return FINGERS * round(width / FINGERS, 2)
 
 
-def check_supply(target):
-    """Refuse a target whose gm stages alone would pass the supply row at the highest coarse code"""
-    gm = equations.stage_gm_for(target.l_nh * 1e-9, target.c1_ff * 1e-15)
-    i_device = CURRENT_MARGIN * gm * target.swing_mvpp * 0.5e-3
-    top = 4 * i_device * target.coarse_span * 1e3
-    if top > target.supply_ma:
-        raise SizingError(f"the target needs {top:.2f} mA in the gm stages at the highest coarse code "
-                          f"(stage gm {gm * 1e3:.2f} mS), over the {target.supply_ma:g} mA supply row")
-    return gm, i_device
+def finger(table, width):
+    """Finger width of a device, held to the table's range: wider fingers are looked up at its widest"""
+    return min(max(width / FINGERS, table.fingers[0]), table.fingers[-1])
 
 
-def size(target, out=None, progress=print):
-    """Close the sizing on ngspice operating points and small-signal runs at tt; return the record"""
-    _, i_goal = check_supply(target)
-    omega = 2 * math.pi * target.f_ghz * 1e9
-    r_goal = CURRENT_MARGIN * target.swing_mvpp * 0.5e-3
-    l_goal = target.l_nh * 1e-9
-    scale, rdeg_l, cm = i_goal / (REFERENCE_DEVICE_MA * 1e-3), RDEG_L_START, 1.0
-    ibias = LOAD_SHARE * i_goal / FINGERS
-    mim = mim_side(target.c1_ff * 0.3)
-    progress(f"size-fai: L {target.l_nh:.3f} nH at {target.f_ghz:.3f} GHz, load {target.load_ff:g} fF, "
-             f"C1 {target.c1_ff:g} fF, swing {target.swing_mvpp:g} mVpp")
+def pair_bias(tab, vnode, i_over_gm, width):
+    """Vgs of a pair device whose Vgs plus its degeneration drop equals the node voltage, and that drop"""
+    n = tab.nmos
+    f = finger(n, width)
 
-    work = Path(tempfile.mkdtemp(prefix="rigyro-size-"))
+    def source(vgs):
+        a = n.at(PAIR_L, vgs, vgs, f)
+        return (a["gm_id"] * i_over_gm - 1) / (a["gm_id"] + a["gmb_id"])
+
+    # the drop vanishes where gm/ID falls to Gm / I; past that no degeneration gives the stage gm
     try:
-        header = work / "header.spice"
-        header.write_text(kit.header("tt"))
-        for step in range(1, MAX_STEPS + 1):
-            record = dict(devices=devices(scale, rdeg_l, cm, mim), bias=dict(ibias_ua=round(ibias * 1e6, 3)))
-            netlist = work / "fai.spice"
-            netlist.write_text(blocks.fai(record).spice())
-            r = fai_ac.run(header, netlist, record["bias"]["ibias_ua"] * 1e-6, work / f"step{step}", omega / (2 * math.pi), l_goal)
-
-            # stage figures of this step
-            gm = (r["gm1_ms"] + r["gm2_ms"]) / 2e3
-            c1 = r["c1_ff"] * 1e-15
-            go1 = r["go1_ms"] * 1e-3
-            i_device = (r["idd_ma"] * 1e-3 - 2 * record["bias"]["ibias_ua"] * 1e-6) / 4
-            ratio = i_device / gm
-            c1_parasitic = c1 - mim_ff(mim) * 1e-15 if mim else c1
-            if target.resonate:
-                l_goal = equations.inductance_for_resonance(omega, target.load_ff * 0.5e-15, go1, max(c1, 1e-18))
-            progress(f"  step {step}: L {r['l_nh']:.2f} nH (aim {l_goal * 1e9:.2f}), stage gm {gm * 1e3:.3f} mS, "
-                     f"C1 {r['c1_ff']:.1f} fF (parasitic {c1_parasitic * 1e15:.1f}), I/gm {ratio:.3f} V (aim {r_goal:.3f}), "
-                     f"CM loop {r['cm_loop_gain']:.2f}, idd {r['idd_ma']:.2f} mA")
-
-            # judge convergence on the fitted L
-            l_err = r["l_nh"] * 1e-9 / l_goal - 1
-            ratio_ok = 0 <= ratio / r_goal - 1 < 0.03
-            loop_ok = 0.8 * CM_LOOP_TARGET <= r["cm_loop_gain"] <= CM_LOOP_TARGET
-            c1_goal = max(target.c1_ff * 1e-15, c1_parasitic)
-            mim_next = mim_side((c1_goal - c1_parasitic) * 1e15)
-            if abs(l_err) < 0.01 and ratio_ok and loop_ok and abs(mim_next - mim) <= 0.05:
-                break
-
-            # move degeneration, common-mode load, C1 and scale
-            rdeg_l *= (r_goal / ratio) ** 1.2
-            rdeg_l = min(max(rdeg_l, 0.3), 4.0)
-            if not loop_ok:
-                cm *= math.sqrt(r["cm_loop_gain"] / (0.9 * CM_LOOP_TARGET))
-            mim = mim_next
-            scale *= (1 + l_err) ** 0.4 * (1 if mim else math.sqrt(c1_goal / c1))
-            ibias = LOAD_SHARE * i_device * (1 + l_err) ** 0.4 / FINGERS
+        top = n.vgs_for(PAIR_L, 1 / i_over_gm, finger_um=f)
+    except tables.TableError as error:
+        raise SizingError(f"the pair cannot give the stage gm at this current ({error})") from None
+    if top < vnode:
+        raise SizingError(f"the common-mode load holds the nodes at {vnode:.3f} V, above the {top:.3f} V of an "
+                          f"undegenerated pair at this current")
+    low = max(n.vgs[0], n.vds[0])
+    if low + source(low) > vnode:
+        raise SizingError(f"the common-mode load holds the nodes at {vnode:.3f} V, under the pair's Vgs plus "
+                          f"degeneration drop even at Vgs = {low:.3f} V ({low + source(low):.3f} V)")
+    for _ in range(60):
+        mid = 0.5 * (low + top)
+        if mid + source(mid) > vnode:
+            top = mid
         else:
-            raise SizingError(f"the sizing did not settle in {MAX_STEPS} steps; last L {r['l_nh']:.2f} nH against {l_goal * 1e9:.2f} nH")
+            low = mid
+    vgs = 0.5 * (low + top)
+    return vgs, source(vgs)
 
-        # check the supply row with the sized cell
-        top = r["idd_ma"] * target.coarse_span
-        if top > target.supply_ma:
-            raise SizingError(f"the sized FAI draws {top:.2f} mA at the highest coarse code, over the {target.supply_ma:g} mA supply row")
 
-        record.update(
-            source="rigyro.sizing (first sizer, ngspice at tt)",
-            target=dict(asdict(target), l_nh=l_goal * 1e9, l_given_nh=target.l_nh),
-            predicted={k: r[k] for k in ("l_nh", "l_model_nh", "gm1_ms", "gm2_ms", "c1_ff", "c2_ff", "go1_ms", "go2_ms",
-                                         "q", "fsr_ghz", "cm_loop_gain", "idd_ma", "vcm_port_v", "go1_c1_per_ns")},
-            c1_parasitic_ff=c1_parasitic * 1e15,
-            device_current_ma=i_device * 1e3,
-            steps=step,
-        )
+def design(target, tab, corrections=None, progress=None):
+    """One sizing of the cell from the tables; returns the record's devices, bias and predictions"""
+    c = corrections or Corrections()
+    vdd = target.vdd
+    vpk = (target.swing_mvpp or LINEAR_MVPP) * 0.5e-3
+    l_target = target.l_nh * 1e-9
+    omega = 2 * math.pi * target.f_ghz * 1e9
+    c1_goal = target.c1_ff * 1e-15
+    c1 = c1_goal
+    go1 = 0.0
+    loop_aim = CM_LOOP_TARGET / c.cm_loop
+    w_pair, w_cm, w_load = 3 * FINGERS, 6 * FINGERS, 2 * FINGERS
+    for _ in range(60):
+        l_aim = equations.inductance_for_resonance(omega, target.load_ff * 0.5e-15, go1, c1) \
+            if target.resonate else l_target
+        g = equations.stage_gm_for(l_aim / c.l_equation, c1) / c.gm
+        i = CURRENT_MARGIN * g * vpk
+        gm_device = 2 * g
+
+        # common-mode load: its conductance over the pair's common-mode gm sets the loop gain
+        cm_current = (1 - LOAD_SHARE) * i
+        gm_id_p = gm_device / math.sqrt(loop_aim) / cm_current
+        try:
+            vsg = tab.pmos.vgs_for(CM_L, gm_id_p, finger_um=finger(tab.pmos, w_cm / 2))
+        except tables.TableError as error:
+            raise SizingError(f"the common-mode load cannot reach the loop gain of {loop_aim:.2f} ({error})") from None
+        vnode = vdd - vsg
+        vgs, vsource = pair_bias(tab, vnode, i / gm_device, w_pair)
+        pair = tab.nmos.at(PAIR_L, vgs, vgs, finger(tab.nmos, w_pair))
+        gm_n = pair["gm_id"] * i
+        gmb_n = pair["gmb_id"] * i
+        r = (gm_n / gm_device - 1) / (gm_n + gmb_n)
+        w_pair = i / pair["id_a_per_um"]
+
+        # PMOS loads
+        cm = tab.pmos.at(CM_L, vsg, vsg, finger(tab.pmos, w_cm / 2))
+        w_cm = cm_current / cm["id_a_per_um"]
+        w_diode = w_cm / (1 + CROSS_TO_DIODE)
+        w_cross = w_cm - w_diode
+        vsd = vdd - vnode
+        try:
+            vsg_load = tab.pmos.vgs_for(LOAD_L, LOAD_GM_ID, vsd, finger(tab.pmos, w_load))
+        except tables.TableError as error:
+            raise SizingError(f"the current sources find no bias at Vsd = {vsd:.3f} V ({error})") from None
+        load = tab.pmos.at(LOAD_L, vsg_load, vsd, finger(tab.pmos, w_load))
+        w_load = LOAD_SHARE * i / load["id_a_per_um"]
+
+        # capacitance of one node, differential: diode shorts its Cgd, cross devices double theirs
+        a = gm_n * r / (1 + (gm_n + gmb_n) * r)
+        gate_n = pair["cgd_ff_per_um"] + (pair["cgg_ff_per_um"] - pair["cgd_ff_per_um"]) * (1 - a)
+        parts = dict(pair_drain=pair["cdd_ff_per_um"] * w_pair, pair_gate=gate_n * w_pair,
+                     load=load["cdd_ff_per_um"] * w_load,
+                     diode=(cm["cgg_ff_per_um"] + cm["cdd_ff_per_um"] - 2 * cm["cgd_ff_per_um"]) * w_diode,
+                     cross=(cm["cgg_ff_per_um"] + cm["cdd_ff_per_um"] + 2 * cm["cgd_ff_per_um"]) * w_cross)
+        c_parasitic = sum(parts.values()) * 1e-15 * c.c_parasitic
+        c1_next = max(c1_goal, c_parasitic)
+
+        # node conductance, differential: the cross device cancels part of the diode
+        gds_pair = pair["gds_id"] * i / (1 + (gm_n + gmb_n) * r)
+        go = (gds_pair + load["gds_id"] * LOAD_SHARE * i + cm["gm_id"] * cm_current * (1 - CROSS_TO_DIODE) / (1 + CROSS_TO_DIODE)
+              + cm["gds_id"] * cm_current) * c.go
+        settled = abs(c1_next / c1 - 1) < 1e-4 and abs(go - go1) <= 1e-4 * go
+        c1, go1 = c1_next, go
+        if c1 > C1_GROWTH_LIMIT * c1_goal:
+            raise SizingError(f"the devices alone put {c_parasitic * 1e15:.0f} fF on each internal node, more than "
+                              f"{C1_GROWTH_LIMIT:g} times the {target.c1_ff:g} fF asked, so the target is out of reach "
+                              f"with this cell")
+        if settled:
+            break
+    else:
+        raise SizingError(f"the cell's own capacitance grows faster than its gm: C1 reached {c1 * 1e15:.0f} fF "
+                          f"against {target.c1_ff:g} fF, so the target is out of reach with this cell")
+
+    # degeneration resistor
+    ohm = r
+    w_r = max(RDEG_MIN_W, round(RDEG_UM_PER_MA * i * 1e3, 2))
+    l_r = tab.rppd_length(w_r, ohm)
+    if l_r < RDEG_MIN_L:
+        w_r = max(RDEG_MIN_W, round((tab.passives["rppd_sheet_ohm"] * RDEG_MIN_L + tab.passives["rppd_end_ohm_um"]) / ohm, 2))
+        l_r = tab.rppd_length(w_r, ohm)
+    if l_r < RDEG_MIN_L:
+        raise SizingError(f"the pair needs only {ohm:.1f} Ohm of degeneration, less than the shortest rppd gives")
+
+    # C1 fill and bias
+    mim = mim_side((c1 - c_parasitic) * 1e15, tab)
+    ibias = LOAD_SHARE * i / FINGERS
+    devices = dict(fingers=FINGERS, pair_w=fingers(w_pair), pair_l=PAIR_L, rdeg_w=round(w_r, 2), rdeg_l=round(l_r, 2),
+                   load_w=fingers(w_load), load_l=LOAD_L, diode_w=fingers(w_diode), cross_w=fingers(w_cross),
+                   cm_l=CM_L, c1_w=mim, c1_l=mim)
+    headroom = dict(pair=vgs - pair["vdsat"], load=vsd - load["vdsat"] - vpk / 2, cm=vsg - cm["vdsat"])
+    predicted = dict(l_nh=equations.inductance(c1, g * c.gm, g * c.gm) * 1e9, l_aim_nh=l_aim * 1e9,
+                     gm1_ms=g * c.gm * 1e3, c1_ff=c1 * 1e15, c1_parasitic_ff=c_parasitic * 1e15, c2_ff=c_parasitic * 1e15,
+                     go1_ms=go1 * 1e3, device_current_ma=i * 1e3, vnode_v=vnode, vgs_pair_v=vgs, vsource_v=vsource,
+                     rdeg_ohm=ohm, gm_id_pair=pair["gm_id"], gm_id_cm=gm_id_p, cm_loop_aim=loop_aim,
+                     idd_ma=(4 * i + 2 * ibias) * 1e3,
+                     **{f"c_{k}_ff": v * c.c_parasitic for k, v in parts.items()},
+                     **{f"headroom_{k}_v": v for k, v in headroom.items()})
+    predicted = {k: float(v) for k, v in predicted.items()}
+    if progress:
+        progress(f"  tables: stage gm {g * 1e3:.3f} mS, device {i * 1e3:.3f} mA at gm/ID {pair['gm_id']:.2f}, "
+                 f"nodes {vnode:.3f} V, Rdeg {ohm:.1f} Ohm, C1 parasitic {c_parasitic * 1e15:.1f} fF, "
+                 f"cap_cmim {mim:.2f} um, go1 {go1 * 1e3:.3f} mS")
+    return dict(devices=devices, bias=dict(ibias_ua=round(ibias * 1e6, 3)), predicted=predicted)
+
+
+def check_supply(target, record, span=None):
+    """Refuse a sizing whose cell passes the supply row at the highest coarse code"""
+    if target.supply_ma is None:
+        return
+    top = record["predicted"]["idd_ma"] * (span or target.coarse_span)
+    if top > target.supply_ma:
+        raise SizingError(f"the sized FAI draws {top:.2f} mA at the highest coarse code "
+                          f"(stage gm {record['predicted']['gm1_ms']:.2f} mS), over the {target.supply_ma:g} mA supply row")
+
+
+def measure(record, folder, target, corner="tt"):
+    """fai_ac at one corner on the netlist of a record"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(kit.header(corner))
+    netlist = folder / "fai.spice"
+    netlist.write_text(blocks.block(record).spice())
+    l_goal = record["predicted"]["l_aim_nh"] * 1e-9
+    return fai_ac.run(header, netlist, record["bias"]["ibias_ua"] * 1e-6, folder / "fai_ac", target.f_ghz * 1e9, l_goal)
+
+
+def cells():
+    """The cells the sizer knows, in the order it tries them: name and design function"""
+    from . import sizing_tailed
+    return [("degenerated", design), ("tailed", sizing_tailed.design)]
+
+
+def first_design(target, tab, corrections, progress, only=None):
+    """The first cell that reaches the target; the refusals of the earlier ones are printed"""
+    refusals = []
+    for name, function in cells():
+        if only and name != only:
+            continue
+        try:
+            record = function(target, tab, corrections, progress)
+        except SizingError as error:
+            refusals.append(f"{name}: {error}")
+            progress(f"  {name} cell refused: {error}")
+            continue
+        record["devices"].setdefault("topology", name)
+        return name, record
+    raise SizingError("no cell reaches the target; " + "; ".join(refusals))
+
+
+def settled(record, r):
+    """The fitted L is on its aim and the common-mode loop gain is where the cell wants it"""
+    p = record["predicted"]
+    l_err = 100 * (r["l_nh"] / p["l_aim_nh"] - 1)
+    if p.get("cm_loop_aim") is None:
+        loop_ok = r["cm_loop_gain"] < CM_LOOP_TARGET
+    else:
+        loop_ok = 0.8 * CM_LOOP_TARGET <= r["cm_loop_gain"] <= CM_LOOP_TARGET
+    return abs(l_err) < SETTLED_PCT and loop_ok, l_err
+
+
+def size(target, out=None, tables_dir=TABLES, fit=False, cell=None, progress=print):
+    """Size from the tables; with fit, close on fai_ac at tt and report the first pass; return the record"""
+    tab = tables_dir if isinstance(tables_dir, tables.Kit) else tables.load(tables_dir, "tt")
+    swing = f"{target.swing_mvpp:g} mVpp" if target.swing_mvpp else "small-signal"
+    progress(f"size-fai: L {target.l_nh:.4g} nH at {target.f_ghz:.4g} GHz, load {target.load_ff:g} fF, "
+             f"C1 {target.c1_ff:g} fF, swing {swing}, tables of {tab.corner}")
+    corrections = Corrections()
+    name, record = first_design(target, tab, corrections, progress, cell)
+    if not fit:
+        check_supply(target, record)
+    passes = []
+    if fit:
+        work = Path(tempfile.mkdtemp(prefix="rigyro-size-"))
+        try:
+            for step in range(1, MAX_PASSES + 1):
+                r = measure(record, work / f"pass{step}", target)
+                p = record["predicted"]
+                done, l_err = settled(record, r)
+                passes.append(dict(l_nh=r["l_nh"], l_aim_nh=p["l_aim_nh"], l_err_pct=l_err, gm1_ms=r["gm1_ms"],
+                                   c1_ff=r["c1_ff"], cm_loop_gain=r["cm_loop_gain"], idd_ma=r["idd_ma"]))
+                progress(f"  pass {step}: fitted L {r['l_nh']:.4g} nH against {p['l_aim_nh']:.4g} nH "
+                         f"({l_err:+.2f}%), {r['l_nh'] / r['l_model_nh']:.3f} of the equation's, gm {r['gm1_ms']:.3f} mS, "
+                         f"C1 {r['c1_ff']:.1f} fF, CM loop {r['cm_loop_gain']:.3f}, idd {r['idd_ma']:.2f} mA")
+                if done:
+                    break
+
+                # fold the measured over predicted ratios into the next pass
+                mim_ff = tab.cmim_ff(record["devices"]["c1_w"]) if record["devices"]["c1_w"] else 0.0
+                corrections.gm *= (r["gm1_ms"] + r["gm2_ms"]) / 2 / p["gm1_ms"]
+                # aim past the equation's own disagreement with the fit, which fai_ac reports as
+                # l_model_err_pct, so that a wrong equation still leaves a cell at its target L
+                corrections.l_equation = r["l_nh"] / r["l_model_nh"]
+                corrections.c_parasitic *= (r["c1_ff"] - mim_ff) / p["c1_parasitic_ff"]
+                corrections.go *= r["go1_ms"] / p["go1_ms"]
+                if p.get("cm_loop_aim") is not None:
+                    corrections.cm_loop = r["cm_loop_gain"] / p["cm_loop_aim"]
+                _, record = first_design(target, tab, corrections, progress, name)
+            else:
+                raise SizingError(f"the sizing did not settle in {MAX_PASSES} passes; last L {r['l_nh']:.4g} nH "
+                                  f"against {p['l_aim_nh']:.4g} nH, CM loop {r['cm_loop_gain']:.3f}")
+        finally:
+            shutil.rmtree(work, ignore_errors=True)
+        record["fitted"] = {k: float(r[k]) for k in ("l_nh", "l_model_nh", "gm1_ms", "gm2_ms", "c1_ff", "c2_ff", "go1_ms",
+                                                     "go2_ms", "q", "fsr_ghz", "cm_loop_gain", "idd_ma", "vcm_port_v",
+                                                     "go1_c1_per_ns", "dc_conductance_ms")}
+        record["first_pass"] = passes[0]
+        check_supply(target, dict(predicted=dict(idd_ma=r["idd_ma"], gm1_ms=r["gm1_ms"])))
         if target.resonate:
-            record["predicted"]["lossy_resonance_ghz"] = equations.lossy_resonance(
-                r["l_nh"] * 1e-9, target.load_ff * 0.5e-15, go1, c1) / (2 * math.pi) * 1e-9
-        if out:
-            out = Path(out)
-            out.parent.mkdir(parents=True, exist_ok=True)
-            out.write_text(json.dumps(record, indent=1) + "\n")
-            progress(f"size-fai: wrote {out}")
-        return record
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
+            f = record["fitted"]
+            f["lossy_resonance_ghz"] = equations.lossy_resonance(
+                f["l_nh"] * 1e-9, target.load_ff * 0.5e-15, f["go1_ms"] * 1e-3, f["c1_ff"] * 1e-15) / (2 * math.pi) * 1e-9
+
+    record.update(source=f"rigyro.sizing ({name} cell, tables at tt" + (", closed on fai_ac at tt)" if fit else ")"),
+                  target=dict(asdict(target), l_nh=record["predicted"]["l_aim_nh"], l_given_nh=target.l_nh),
+                  tables=str(tab.nmos.path.parent), corrections=asdict(corrections), passes=passes)
+    if out:
+        out = Path(out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(record, indent=1) + "\n")
+        progress(f"size-fai: wrote {out}")
+    return record

@@ -102,10 +102,61 @@ def test_common_mode_step_settles_without_ringing(setup, corner, pair):
     assert f["dm_peak_mv"] < 0.01 * abs(f["change_mv"])
 
 
-@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
-def test_common_mode_loop_gain_stays_under_one(setup, corner):
+@pytest.fixture(scope="module")
+def small_signal(setup):
     folder, record, headers = setup
-    r = fai_ac.run(headers[corner], built(NETLIST), record["bias"]["ibias_ua"] * 1e-6, folder / f"ac_{corner}",
-                   2.5e9)
+    runs = {}
+
+    def run(corner):
+        if corner not in runs:
+            runs[corner] = fai_ac.run(headers[corner], built(NETLIST), record["bias"]["ibias_ua"] * 1e-6,
+                                      folder / f"ac_{corner}", record["target"]["f_ghz"] * 1e9)
+        return runs[corner]
+    return run
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+def test_common_mode_loop_gain_stays_under_one(small_signal, corner):
+    r = small_signal(corner)
     print(f"{corner}: common-mode loop gain {r['cm_loop_gain']:.3f} at the lowest frequency")
     assert 0 < r["cm_loop_gain"] < 1
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+def test_dc_conductance_loss_and_q(small_signal, corner):
+    # the DC conductance is for the VCO to hold against its pair; the loss term pulls the tank's resonance
+    r = small_signal(corner)
+    print(f"{corner}: 2 gm1 gm2 / go1 = {r['dc_conductance_ms']:.2f} mS, go1/C1 = {r['go1_c1_per_ns']:.3f} /ns, "
+          f"Q at 2.5 GHz = {r['q']:.2f}, self-resonance {r['fsr_ghz']:.3f} GHz")
+    assert r["dc_conductance_ms"] == pytest.approx(2 * r["gm1_ms"] * r["gm2_ms"] / r["go1_ms"], rel=1e-9)
+    assert r["dc_conductance_ms"] > 0 and r["go1_c1_per_ns"] > 0
+    assert r["go1_c1_per_ns"] == pytest.approx(r["go1_ms"] / r["c1_ff"] * 1e3, rel=1e-9)
+
+
+DC_DECK = """fai dc conductance
+.include "{header}"
+.include "{netlist}"
+X1 P N XP XN VDD 0 IBIAS fai
+Vdd VDD 0 {{vdd}}
+Ib VDD IBIAS {ibias}
+Iin N P dc {current}
+.control
+op
+let vdiff = v(P) - v(N)
+print vdiff
+.endc
+.end
+"""
+
+
+def test_dc_conductance_against_a_dc_run(setup, small_signal, tmp_path):
+    # a differential DC current into the ports, against 2 gm1 gm2 / go1 from the 2.5 GHz stage figures
+    folder, record, headers = setup
+    r = small_signal("tt")
+    current = 10e-6
+    text = DC_DECK.format(header=headers["tt"], netlist=built(NETLIST), ibias=record["bias"]["ibias_ua"] * 1e-6,
+                          current=current)
+    _, values = kit.ngspice(text, tmp_path / "dc", "dc")
+    measured = current / values["vdiff"] * 1e3
+    print(f"tt: DC run {measured:.2f} mS against {r['dc_conductance_ms']:.2f} mS from the stage figures")
+    assert measured == pytest.approx(r["dc_conductance_ms"], rel=0.25)

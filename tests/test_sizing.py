@@ -1,4 +1,4 @@
-"""First FAI sizer"""
+"""Table-driven FAI sizer"""
 
 import json
 import math
@@ -7,13 +7,23 @@ import sys
 
 import pytest
 
-from rigyro import equations, sizing
+from rigyro import equations, sizing, tables
+from tests.build import ROOT, sizing as built_sizing
 
-from tests.build import ROOT
+SMALL = ROOT / "tests" / "cases" / "tables"
+FULL = ROOT / "build" / "tables"
+
+
+@pytest.fixture(scope="module")
+def full():
+    if not (FULL / "passives_tt.csv").exists():
+        pytest.fail("build/tables is missing: run make first", pytrace=False)
+    return tables.load(FULL, "tt")
 
 
 @pytest.mark.parametrize("field, value", [("l_nh", 0), ("l_nh", -45), ("f_ghz", "2.5"), ("load_ff", float("nan")),
-                                          ("swing_mvpp", True), ("f_ghz", 25.0), ("c1_ff", -1.0)])
+                                          ("swing_mvpp", True), ("swing_mvpp", 1201.0), ("f_ghz", 25.0),
+                                          ("c1_ff", -1.0), ("supply_ma", 0.0), ("coarse_span", 0.99)])
 def test_bad_targets_are_refused(field, value):
     print(f"target with {field} = {value!r}")
     values = dict(l_nh=45.0, f_ghz=2.5, load_ff=180.0)
@@ -23,21 +33,20 @@ def test_bad_targets_are_refused(field, value):
 
 
 def test_supply_row_just_past_and_just_inside():
-    # 4 devices x 1.5 x gm x 0.3 V x 1.75 = 6 mA at gm = 1.905 mS, which is 24.80 nH on 180 fF
-    print("gm stages at the highest coarse code against the 6 mA row")
-    limit = 180e-15 / (2 * (6e-3 / (4 * 1.5 * 0.3 * 1.75)) ** 2)
-    assert limit == pytest.approx(24.80e-9, rel=1e-3)
+    # 6 mA over a span of 1.75 leaves 3.4286 mA for the cell at the lowest coarse code
+    print("cell current at the highest coarse code against the 6 mA row")
+    target = sizing.Target(45.0, 2.5, 180.0, coarse_span=1.75, supply_ma=6.0)
     with pytest.raises(sizing.SizingError, match="supply row"):
-        sizing.check_supply(sizing.Target(limit * 1e9 * 0.99, 2.5, 180.0))
-    gm, current = sizing.check_supply(sizing.Target(limit * 1e9 * 1.01, 2.5, 180.0))
-    assert 4 * current * 1.75 < 6e-3
+        sizing.check_supply(target, dict(predicted=dict(idd_ma=3.4300, gm1_ms=1.4)))
+    sizing.check_supply(target, dict(predicted=dict(idd_ma=3.4270, gm1_ms=1.4)))
+    sizing.check_supply(sizing.Target(45.0, 2.5, 180.0), dict(predicted=dict(idd_ma=99.0, gm1_ms=1.4)))
 
 
-def test_design_file_gives_the_tank_inductance(tmp_path):
+def test_design_file_gives_the_tank_inductance():
     print("L of a 180 fF tank at 2.5 GHz")
     target = sizing.target_from_design(ROOT / "design" / "vco.toml")
     assert target.l_nh == pytest.approx(1e9 / ((2 * math.pi * 2.5e9) ** 2 * 90e-15), rel=1e-9)
-    assert target.resonate
+    assert target.resonate and target.swing_mvpp == 600 and target.supply_ma == 6
 
 
 @pytest.mark.parametrize("text", ["[target]\nfrequency_ghz = 2.5\n", "not toml at all [", ""])
@@ -55,49 +64,134 @@ def test_missing_design_file_fails(tmp_path):
         sizing.target_from_design(tmp_path / "none.toml")
 
 
-@pytest.mark.parametrize("args", [["--nh", "-1", "--ghz", "2.5", "--load-ff", "180"],
-                                  ["--nh", "abc", "--ghz", "2.5", "--load-ff", "180"],
-                                  ["--nh", "10", "--ghz", "2.5", "--load-ff", "180"],
-                                  ["--ghz", "2.5", "--load-ff", "180"]])
-def test_command_refuses_and_writes_nothing(tmp_path, args):
+def command(tmp_path, *args):
     out = tmp_path / "fai.json"
-    print("size-fai", " ".join(args))
     done = subprocess.run([sys.executable, "-m", "rigyro", "size-fai", *args, "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True)
+    return done, out
+
+
+@pytest.mark.parametrize("args", [["--nh", "-1", "--ghz", "2.5", "--load-ff", "180"],
+                                  ["--nh", "abc", "--ghz", "2.5", "--load-ff", "180"],
+                                  ["--nh", "10", "--ghz", "2.5", "--load-ff", "180", "--swing-mvpp", "600",
+                                   "--coarse-span", "1.75", "--supply-ma", "6"],
+                                  ["--ghz", "2.5", "--load-ff", "180"]])
+def test_command_refuses_and_writes_nothing(tmp_path, args):
+    print("size-fai", " ".join(args))
+    done, out = command(tmp_path, *args, "--tables", str(SMALL))
+    print(done.stderr.strip().split("\n")[-1])
     assert done.returncode != 0
     assert "error" in done.stderr.lower()
     assert not out.exists()
 
 
-def test_mim_side_below_the_smallest_plate_is_zero():
+def test_command_without_tables_fails(tmp_path):
+    print("size-fai with a tables folder that holds nothing")
+    done, out = command(tmp_path, "--nh", "45", "--ghz", "2.5", "--load-ff", "180", "--tables", str(tmp_path))
+    assert done.returncode == 1 and "no device table" in done.stderr
+    assert not out.exists()
+
+
+def test_command_with_a_garbled_table_fails(tmp_path):
+    print("size-fai with a table cut in half")
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for path in SMALL.iterdir():
+        (folder / path.name).write_text(path.read_text())
+    nmos = folder / "sg13_lv_nmos_tt.csv"
+    lines = nmos.read_text().split("\n")
+    nmos.write_text("\n".join(lines[: len(lines) // 2]))
+    done, out = command(tmp_path, "--nh", "45", "--ghz", "2.5", "--load-ff", "180", "--tables", str(folder))
+    assert done.returncode == 1 and "do not fill a grid" in done.stderr
+    assert not out.exists()
+
+
+def test_command_prints_the_sizing(tmp_path):
+    print("size-fai from the small committed tables, without a fit")
+    done, out = command(tmp_path, "--nh", "45", "--ghz", "2.5", "--load-ff", "180", "--swing-mvpp", "600",
+                        "--tables", str(SMALL))
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    assert "pair_w_um = " in done.stdout and "fitted_l_nh" not in done.stdout
+    assert json.loads(out.read_text())["devices"]["topology"] == "degenerated"
+
+
+def test_mim_side_below_the_smallest_plate_is_zero(full):
     print("cap_cmim sides around the 1.64 um plate")
-    assert sizing.mim_side(sizing.mim_ff(1.64) * 0.99) == 0.0
-    side = sizing.mim_side(50.0)
-    assert sizing.mim_ff(side) == pytest.approx(50.0, abs=0.1)
+    assert sizing.mim_side(full.cmim_ff(1.64) * 0.99, full) == 0.0
+    side = sizing.mim_side(50.0, full)
+    assert full.cmim_ff(side) == pytest.approx(50.0, abs=0.1)
 
 
-@pytest.fixture(scope="module")
-def sized(tmp_path_factory):
-    out = tmp_path_factory.mktemp("sizing") / "fai.json"
-    record = sizing.size(sizing.target_from_design(ROOT / "design" / "vco.toml"), out=out)
-    return record, out
+def test_design_holds_the_large_signal_current(full):
+    print("device current over stage gm at 600 and 400 mVpp")
+    for swing in (600.0, 400.0):
+        try:
+            p = sizing.design(sizing.Target(45.0, 2.5, 180.0, swing_mvpp=swing), full)["predicted"]
+        except sizing.SizingError as error:
+            print(f"  {swing:g} mVpp refused: {error}")
+            continue
+        ratio = p["device_current_ma"] / p["gm1_ms"]
+        print(f"  {swing:g} mVpp: {ratio:.4f} V")
+        assert ratio == pytest.approx(sizing.CURRENT_MARGIN * swing * 0.5e-3, rel=1e-6)
 
 
-def test_sizing_meets_its_aims(sized):
-    record, out = sized
-    print("sizing of the default design at tt")
-    assert json.loads(out.read_text()) == record
-    p, t = record["predicted"], record["target"]
-    assert abs(p["l_nh"] / t["l_nh"] - 1) < 0.01
-    assert record["device_current_ma"] / p["gm1_ms"] >= 0.45 * 0.999
-    assert 0.8 * sizing.CM_LOOP_TARGET <= p["cm_loop_gain"] <= sizing.CM_LOOP_TARGET
+def test_growth_of_c1_just_past_its_limit_fails(full, monkeypatch):
+    print("a target whose devices put more than the allowed multiple of C1 on the node")
+    target = sizing.Target(45.0, 2.5, 60.0, swing_mvpp=600.0)
+    p = sizing.design(target, full)["predicted"]
+    growth = p["c1_ff"] / 60.0
+    print(f"  C1 grows to {p['c1_ff']:.1f} fF, {growth:.3f} times the 60 fF asked")
+    assert growth > 1
+    monkeypatch.setattr(sizing, "C1_GROWTH_LIMIT", growth * 1.01)
+    sizing.design(target, full)
+    monkeypatch.setattr(sizing, "C1_GROWTH_LIMIT", growth * 0.99)
+    with pytest.raises(sizing.SizingError, match="out of reach"):
+        sizing.design(target, full)
 
 
-def test_sizing_aims_at_the_lossy_resonance(sized):
-    record, _ = sized
-    print("tank resonance with the loss term")
-    p, t = record["predicted"], record["target"]
+def test_node_too_high_for_the_pair_is_refused(full):
+    print("a swing so small that the common-mode load holds the nodes above an undegenerated pair")
+    with pytest.raises(sizing.SizingError, match="common-mode load"):
+        sizing.design(sizing.Target(45.0, 2.5, 180.0, swing_mvpp=200.0), full)
+
+
+def test_lossy_resonance_aim_includes_the_loss(full):
+    print("design mode aims L below the lossless 1 / (w^2 C)")
+    target = sizing.target_from_design(ROOT / "design" / "vco.toml")
+    p = sizing.design(target, full)["predicted"]
+    lossless = 1 / ((2 * math.pi * 2.5e9) ** 2 * 90e-15)
     aim = equations.inductance_for_resonance(2 * math.pi * 2.5e9, 90e-15, p["go1_ms"] * 1e-3, p["c1_ff"] * 1e-15)
-    assert t["l_nh"] == pytest.approx(aim * 1e9, rel=2e-3)
-    assert t["l_nh"] < t["l_given_nh"]
-    assert p["lossy_resonance_ghz"] == pytest.approx(2.5, rel=0.01)
+    print(f"  aim {p['l_aim_nh']:.3f} nH against {lossless * 1e9:.3f} nH lossless")
+    assert p["l_aim_nh"] == pytest.approx(aim * 1e9, rel=1e-3)
+    assert p["l_aim_nh"] < lossless * 1e9
+
+
+def test_built_sizing_meets_its_aims():
+    record = built_sizing()
+    p, f, t = record["predicted"], record["fitted"], record["target"]
+    first = record["first_pass"]
+    print(f"built sizing: first pass {first['l_err_pct']:+.2f}% from the tables alone, "
+          f"{len(record['passes'])} passes, fitted L {f['l_nh']:.3f} nH against {t['l_nh']:.3f} nH")
+    assert abs(f["l_nh"] / t["l_nh"] - 1) < sizing.SETTLED_PCT / 100
+    assert 0.8 * sizing.CM_LOOP_TARGET <= f["cm_loop_gain"] <= sizing.CM_LOOP_TARGET
+    assert p["device_current_ma"] / p["gm1_ms"] >= sizing.CURRENT_MARGIN * 0.3 * 0.999
+    assert f["lossy_resonance_ghz"] == pytest.approx(2.5, rel=0.01)
+
+
+def test_first_pass_of_the_built_sizing_is_within_ten_percent():
+    record = built_sizing()
+    first = record["first_pass"]
+    print(f"first-pass L error {first['l_err_pct']:+.2f}% at tt, from the tables alone")
+    assert abs(first["l_err_pct"]) <= 10
+
+
+def test_table_prediction_against_the_fit():
+    # the last pass's table figures against the fai_ac run that closed it
+    record = built_sizing()
+    p, f = record["predicted"], record["fitted"]
+    print(f"gm {p['gm1_ms']:.3f} mS predicted against {f['gm1_ms']:.3f} mS fitted, C1 {p['c1_ff']:.1f} fF "
+          f"against {f['c1_ff']:.1f} fF, go1 {p['go1_ms']:.3f} against {f['go1_ms']:.3f} mS")
+    assert p["gm1_ms"] == pytest.approx(f["gm1_ms"], rel=0.03)
+    assert p["c1_ff"] == pytest.approx(f["c1_ff"], rel=0.03)
+    assert p["go1_ms"] == pytest.approx(f["go1_ms"], rel=0.1)
