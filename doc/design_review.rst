@@ -2,15 +2,17 @@ Design review
 =============
 
 This table follows each finding of the design review of the plan (DR1 to DR14), the cases of the
-second review of the plan (R2.1 and R2.2), and the findings made while the FAI cell was built (F1
-and F2). Each row names the test or run that covers it. Where the covering part is not built yet,
+second review of the plan (R2.1 and R2.2), the findings made while the FAI cell was built (F1 and F2),
+and those made with the device tables and the table-driven sizer (F3 to F6). Each row names the test or run that covers it. Where the covering part is not built yet,
 the row says so and names the part. The tests named here are in ``tests/`` and run in CI with
 ``make test``; the sign-off runs are ``signoff run signoff/fai.toml`` and ``signoff run signoff/vco.toml``.
 
-Figures quoted below come from two runs on the sizing of design/vco.toml. The schematic figures are
-from ``signoff sim signoff/fai.toml fai_ac --schematic`` at tt, slow_hot and fast_cold. The sizing
-figures (parasitic C1, the cap_cmim) are the sizer's last step at tt, as build/sizing/fai.json
-records them.
+Figures quoted below come from these runs. The schematic figures of the first cell are from
+``signoff sim signoff/fai.toml fai_ac --schematic`` at tt, slow_hot and fast_cold, on the first sizer's
+record. The sizing figures are the table-driven sizer's passes at tt, as ``make sizing`` prints them and
+build/sizing/fai.json records them. The large-signal figures are from
+``tests/test_fai_large_signal.py``, and the lattice cell's from
+``python3 -m rigyro size-fai --nh 1.047 --ghz 3.6 --load-ff 105 --fit``.
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +30,14 @@ records them.
      - The sizer sets each pair device's current to 1.5 times its peak signal current at the design
        swing (device current over stage gm of at least 0.45 V at 600 mVpp), with rppd source
        degeneration for linear range.
-     - ``test_sizing.py::test_sizing_meets_its_aims`` holds the rule. The large-signal FAI bench
-       (L from the fundamental within 10% of the small-signal fit) is not built yet; it comes with
-       the FAI studies of the table-driven sizer.
+     - ``test_sizing.py::test_design_holds_the_large_signal_current`` and
+       ``test_built_sizing_meets_its_aims`` hold the rule. The large-signal bench (rigyro/fai_large.py)
+       drives the port with 600 mVpp at 2.5 GHz, at IBIAS x1 and x1.75, at three corners:
+       ``test_fai_large_signal.py::test_inductance_holds_at_design_swing`` puts L from the fundamental
+       4.4% to 4.9% under the small-signal fit, with the node common modes moving by 7 to 37 mV.
+       ``test_small_drive_agrees_with_small_signal_fit`` holds a 20 mVpp drive within 3% of the fit.
+       The first cell has no coarse code, so the row rigyro:fai_large_signal stays open until the
+       chosen FAI's extreme codes run.
    * - DR2
      - The cross-coupled pair has a loop gain of about 1.
      - serious
@@ -41,16 +48,22 @@ records them.
      - serious
      - Both stages are DC-coupled (block description), so the FAI is a differential short at DC.
        ``fai_ac`` prints its DC conductance ``dc_conductance_ms`` (20 mS at tt, schematic run).
-     - ``test_blocks.py::test_stages_are_dc_coupled_and_degenerated``. The DC sweep without
-       hysteresis and the EN ramps are not built yet: they come with the VCO.
+     - ``test_blocks.py::test_stages_are_dc_coupled_and_degenerated``.
+       ``test_fai_studies.py::test_dc_conductance_loss_and_q`` prints 2 gm1 gm2 / go1 at three corners
+       (19.8, 16.1 and 21.8 mS at tt, slow_hot and fast_cold), and
+       ``test_dc_conductance_against_a_dc_run`` holds it within 25% of a DC run with a differential
+       current into the ports (20.8 mS against 19.8 mS at tt). The DC sweep without hysteresis and the
+       EN ramps are not built yet: they come with the VCO.
    * - DR4
      - Resistive loads make the FAI lossy, which pulls the resonance low and caps Q.
      - serious
      - PMOS current-source loads with a diode plus cross-coupled common-mode load; the cross device
        is 12.5% wider than the diode, so it cancels part of the node loss. In design mode the sizer
        aims L at the lossy resonance, omega^2 = 1/(L C) - (go1/C1)^2.
-     - ``test_sizing.py::test_sizing_aims_at_the_lossy_resonance``; ``fai_ac`` prints
-       ``go1_c1_per_ns``. The Q row (stretch, at least 10) is unmet: Q at 2.5 GHz is 2.0 at tt in the
+     - ``test_sizing.py::test_lossy_resonance_aim_includes_the_loss`` and
+       ``test_built_sizing_meets_its_aims`` (the fitted L's lossy resonance within 1% of 2.5 GHz);
+       ``test_fai_studies.py::test_dc_conductance_loss_and_q`` prints go1/C1 and Q at 2.5 GHz at three
+       corners (1.12, 0.99 and 1.36 per ns; Q 1.65, -6.65 and 4.66). The Q row (stretch, at least 10) is unmet: Q at 2.5 GHz is 2.0 at tt in the
        schematic run, because the cell's self-resonance lies at 2.6 GHz. The fit also puts the
        whole loss into Rs and leaves Rp unbounded, so the stretch row rp_agreement is unmet too. The VCO transient within 3% of the
        predicted frequency is not built yet.
@@ -62,7 +75,9 @@ records them.
      - Row l_agreement of ``signoff/fai.toml`` on the extracted netlist at three corners;
        ``test_extracted.py`` holds the extracted fit within 5% of the schematic run;
        ``test_fai_ac.py::test_factor_two_in_the_equation_shows_as_half`` and the fault
-       ``sizer_factor_two`` (l_model_err_pct about 50%).
+       ``sizer_factor_two`` (l_model_err_pct about 50%). The sizer's closing aims past the fit's
+       disagreement with the equation, so under this fault the cell still reaches its L and the
+       sizer prints 0.498 of the equation's L at every pass; l_agreement is what catches it.
    * - DR6
      - The coarse search at fine code 1000 leaves frequencies without a code in the window.
      - serious
@@ -156,3 +171,49 @@ records them.
      - Open. The tank needs an FAI with less capacitance per unit of gm, or a tank plan that uses
        the FAI's own capacitance. This is settled with the VCO schematic.
      - Not built yet: the VCO schematic. Rows vco:spec:* stay open.
+   * - F3
+     - The operating-point capacitances of the kit's PSP model leave out overlap and fringe. For a
+       10 um by 0.13 um sg13_lv_nmos at Vgs 0.6 V and Vds 0.65 V at tt, ``op`` reports Cgg 3.9 fF while
+       the gate current at 100 MHz gives 13 fF; Cgd is 0.46 fF/um of it. The revision's claim that the
+       first cell's gm per unit of node capacitance is a quarter of what the devices allow rests on the
+       3.7 fF figure. The 13 um device that gives 2.83 mS has about 16 fF of Cgg from the tables, not
+       4.8 fF, so that room is about 3.4 times smaller.
+     - serious
+     - rigyro's tables take Cgg, Cdd and Cgd from AC currents at every bias
+       (``python3 -m rigyro tables``). The topology study must size its candidates from these.
+     - ``test_tables.py::test_interpolation_against_a_fresh_operating_point`` holds the tables' Cgg
+       within 3% of a fresh AC run, and their current and gm/ID within 3% of a fresh operating point.
+   * - F4
+     - The NMOS current per um of width depends on the finger width: 25.7, 31.1 and 42.8 uA/um at 0.5, 2
+       and 10 um fingers, L = 0.16 um, Vgs 0.6125 V and Vds 0.575 V at tt (eight fingers each, ngspice
+       ``op``). A table of one finger width mispredicts the pair's width by up to 9%.
+     - moderate
+     - The finger width is an axis of the tables (0.5 to 8 um), and the sizer looks each device up at
+       its own finger width.
+     - ``test_tables.py::test_interpolation_against_a_fresh_operating_point`` (3 um fingers, between
+       the table's 2 and 4 um).
+   * - F5
+     - The lattice FAI (1.047 nH at 3.6 GHz, C1 of 105 fF) cannot be built on the degenerated cell.
+       Its common-mode load must have about 1.8 times the pair's gm for a loop gain of 0.3, and the
+       node then carries some 30 fF per mS of gm. The least C1 of a cell with k fF per mS of node
+       capacitance is 2 k^2 / L, several pF here, and the sizer's own fixed point puts 894 fF on each
+       node.
+     - serious
+     - The sizer tries its cells in order and takes the first that reaches the target. The tailed
+       cell (each pair on its own tail, PMOS current sources, rppd sense resistors and a divider into
+       the tail) reaches 1.0486 nH at tt with C1 of 206 fF and 9.3 mA, and its first pass from the
+       tables alone was 2.1% off.
+     - ``test_lattice_fai.py::test_lattice_study`` runs the command and holds the fitted L within 20%,
+       the common-mode loop gain under 1 and every MOS device 50 mV above Vdsat at tt.
+   * - F6
+     - The tailed lattice cell is sized at tt only. Run unchanged at slow_hot, its loads keep 3 mV
+       above Vdsat and L rises 29%; at fast_cold its tails keep 40 mV and L falls 20%, because the
+       divider multiplies the tail's Vgs shift by about 1.8 at the node. Its common-mode step first
+       rises to the level of the fast common-mode conductance and then settles back through the
+       divider loop in 7.3 ns, which the 5% overshoot rule reads as an overshoot of 1.37.
+     - moderate
+     - Open. The lattice filter's own delivery must size the cell over corners; the step rule needs a
+       form for cells with common-mode feedback. These corner runs were made once while the cell was
+       designed and are not repeated in CI.
+     - ``test_lattice_fai.py::test_common_mode_step_settles_without_ringing`` fails and is a listed
+       miss in signoff/pending.

@@ -236,7 +236,7 @@ def build(out, corners=tuple(kit.CORNERS), devices=(NMOS, PMOS), grid_name="full
     work = Path(work) if work else WORK
     command = f"python3 -m rigyro tables --grid {grid_name} --corners {','.join(corners)} --out {out}"
     runs = [(device, corner) for corner in corners for device in devices]
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(runs)))
+    jobs = max(1, min(jobs or len(os.sched_getaffinity(0)), len(runs)))
     progress(f"tables: {len(runs)} sweeps of {len(grid.fingers)} finger widths x {len(grid.lengths)} lengths x {len(grid.vgs)} Vgs x {len(grid.vds)} Vds "
              f"on {jobs} workers")
     written = []
@@ -421,7 +421,7 @@ def add_arguments(parser):
     parser.add_argument("--out", default="build/tables", help="folder of the tables")
     parser.add_argument("--grid", default="full", choices=sorted(GRIDS), help="sweep grid")
     parser.add_argument("--corners", default=",".join(kit.CORNERS), help="comma-separated corners")
-    parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores)")
+    parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores this process may use)")
     parser.add_argument("--work", default=None, help=f"folder of the runs (default: {WORK})")
 
 
