@@ -43,7 +43,7 @@ RPPD_AREA_FF_PER_UM2 = 0.09
 RPPD_EDGE_FF_PER_UM = 0.025
 RPPD_HEAD_UM = 0.86
 
-# the tables sweep fingers of 2 um, so the cell draws fingers near that width
+# the cell draws fingers near 2 um and looks every device up at that finger width
 FINGER_UM = 2.0
 
 
@@ -82,7 +82,7 @@ def bisect(function, low, high, count=60):
 
 def table_point(table, l_um, vgs, vds, what):
     try:
-        return table.at(l_um, vgs, vds)
+        return table.at(l_um, vgs, vds, FINGER_UM)
     except tables.TableError as error:
         raise SizingError(f"the {what} lies outside the tables ({error})") from None
 
@@ -92,7 +92,7 @@ def tail_bias(n):
     vds = 0.2
     for _ in range(20):
         try:
-            vgs = n.vgs_for(TAIL_L, TAIL_GM_ID, vds)
+            vgs = n.vgs_for(TAIL_L, TAIL_GM_ID, vds, FINGER_UM)
         except tables.TableError as error:
             raise SizingError(f"the tail finds no bias at gm/ID {TAIL_GM_ID:g} ({error})") from None
         vds = table_point(n, TAIL_L, vgs, vds, "tail")["vdsat"] + MARGIN_AIM_V
@@ -104,7 +104,7 @@ def pair_bias(n, gm_id, v_tail):
     vgs = 0.6
     for _ in range(20):
         try:
-            vgs0 = n.vgs_for(PAIR_L, gm_id, vgs)
+            vgs0 = n.vgs_for(PAIR_L, gm_id, vgs, FINGER_UM)
         except tables.TableError as error:
             raise SizingError(f"the pair finds no bias at gm/ID {gm_id:.3g} ({error})") from None
         point = table_point(n, PAIR_L, vgs0, vgs, "pair")
