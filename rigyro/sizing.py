@@ -5,7 +5,7 @@ import math
 import shutil
 import tempfile
 import tomllib
-from dataclasses import dataclass, asdict, field
+from dataclasses import dataclass, asdict
 from pathlib import Path
 
 from . import blocks, equations, fai_ac, kit, tables

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from rigyro import fai_ac, fai_large, fit, kit
-from tests.build import NETLIST, built, sizing
+from tests.build import corner_headers, NETLIST, built, sizing
 
 F0 = 2.5e9
 PERIODS = fai_large.PERIODS
@@ -144,12 +144,7 @@ def test_unreachable_swing_fails(monkeypatch, tmp_path):
 @pytest.fixture(scope="module")
 def setup(tmp_path_factory):
     folder = tmp_path_factory.mktemp("large")
-    record = sizing()
-    headers = {}
-    for corner in kit.CORNERS:
-        headers[corner] = folder / f"header_{corner}.spice"
-        headers[corner].write_text(kit.header(corner))
-    return folder, record, headers
+    return folder, sizing(), corner_headers(folder)
 
 
 def test_ngspice_failure_is_raised(setup, tmp_path):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rigyro import blocks, fai_ac, fai_studies, kit
-from tests.build import NETLIST, built, sizing
+from tests.build import corner_headers, NETLIST, built, sizing
 
 T_STEP = 2e-9
 
@@ -70,12 +70,7 @@ def test_saturation_faults_in_both_orders():
 @pytest.fixture(scope="module")
 def setup(tmp_path_factory):
     folder = tmp_path_factory.mktemp("studies")
-    record = sizing()
-    headers = {}
-    for corner in kit.CORNERS:
-        headers[corner] = folder / f"header_{corner}.spice"
-        headers[corner].write_text(kit.header(corner))
-    return folder, record, headers
+    return folder, sizing(), corner_headers(folder)
 
 
 @pytest.mark.parametrize("corner", ["slow_hot", "fast_cold", "tt"])
