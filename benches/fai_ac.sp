@@ -4,7 +4,7 @@ fai_ac: stage and port small-signal bench of the floating active inductor
 .include "@NETLIST@"
 
 * stage 1 bench: P and N driven, XP and XN held at AC ground by bench capacitors
-X1 P1 N1 XP1 XN1 VDD1 0 IB1 fai
+X1 P1 N1 XP1 XN1 VDD1 0 IB1@PINS@ fai
 Vdd1 VDD1 0 {vdd}
 Ib1 VDD1 IB1 @IBIAS@
 Cd1p P1 d1p 1
@@ -17,7 +17,7 @@ Ch1n XN1 h1n 1
 Vh1n h1n 0 dc 0 ac 0
 
 * stage 2 bench: XP and XN driven, P and N held
-X2 P2 N2 XP2 XN2 VDD2 0 IB2 fai
+X2 P2 N2 XP2 XN2 VDD2 0 IB2@PINS@ fai
 Vdd2 VDD2 0 {vdd}
 Ib2 VDD2 IB2 @IBIAS@
 Cd2p XP2 d2p 1
@@ -30,13 +30,13 @@ Ch2n N2 h2n 1
 Vh2n h2n 0 dc 0 ac 0
 
 * port bench: a differential AC current into P, out of N, both internal nodes free
-X3 P3 N3 XP3 XN3 VDD3 0 IB3 fai
+X3 P3 N3 XP3 XN3 VDD3 0 IB3@PINS@ fai
 Vdd3 VDD3 0 {vdd}
 Ib3 VDD3 IB3 @IBIAS@
 Iin3 N3 P3 dc 0 ac 1
 
 * common-mode bench of stage 1: P and N driven together, XP and XN held
-X4 P4 N4 XP4 XN4 VDD4 0 IB4 fai
+X4 P4 N4 XP4 XN4 VDD4 0 IB4@PINS@ fai
 Vdd4 VDD4 0 {vdd}
 Ib4 VDD4 IB4 @IBIAS@
 Cd4p P4 d4p 1
@@ -49,7 +49,7 @@ Ch4n XN4 h4n 1
 Vh4n h4n 0 dc 0 ac 0
 
 * common-mode bench of stage 2: XP and XN driven together, P and N held
-X5 P5 N5 XP5 XN5 VDD5 0 IB5 fai
+X5 P5 N5 XP5 XN5 VDD5 0 IB5@PINS@ fai
 Vdd5 VDD5 0 {vdd}
 Ib5 VDD5 IB5 @IBIAS@
 Cd5p XP5 d5p 1
@@ -60,6 +60,10 @@ Ch5p P5 h5p 1
 Vh5p h5p 0 dc 0 ac 0
 Ch5n N5 h5n 1
 Vh5n h5n 0 dc 0 ac 0
+
+* coarse code levels and the VCO pair's DC current out of every port
+@CODE@
+@SINKS@
 
 .control
 set wr_singlescale

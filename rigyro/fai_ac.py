@@ -21,9 +21,37 @@ class BenchError(RuntimeError):
     """A bench run whose figures cannot be trusted"""
 
 
-def deck(header, netlist, ibias_a, data, f_start, f_stop, points=60):
+CODE_BITS = 3
+
+
+def code_pins(code):
+    """Extra pins of a cell with a coarse code, or none"""
+    return "" if code is None else "".join(f" CB{k}" for k in range(CODE_BITS))
+
+
+def code_sources(code):
+    """Sources that set C[2:0] to a code, C0 the least significant bit"""
+    if code is None:
+        return ""
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < 2 ** CODE_BITS:
+        raise BenchError(f"coarse code {code!r} is not a whole number from 0 to {2 ** CODE_BITS - 1}")
+    return "\n".join(f"Vcb{k} CB{k} 0 {{vdd * {(code >> k) & 1}}}" for k in range(CODE_BITS))
+
+
+def port_sinks(ports, sink_a):
+    """DC current sinks out of each port node, the share of the VCO pair's current"""
+    if sink_a < 0:
+        raise BenchError(f"a port sink of {sink_a} A is negative")
+    if not sink_a:
+        return ""
+    return "\n".join(f"Isink{node} {node} 0 dc {sink_a:.6g}" for node in ports)
+
+
+def deck(header, netlist, ibias_a, data, f_start, f_stop, points=60, code=None, sink_a=0.0):
+    ports = [f"{side}{k}" for k in range(1, 6) for side in ("P", "N")]
     return fill(DECK, HEADER=header, NETLIST=netlist, IBIAS=f"{ibias_a:.6g}", DATA=data,
-                FSTART=f"{f_start:.6g}", FSTOP=f"{f_stop:.6g}", POINTS=str(points))
+                FSTART=f"{f_start:.6g}", FSTOP=f"{f_stop:.6g}", POINTS=str(points), PINS=code_pins(code),
+                CODE=code_sources(code), SINKS=port_sinks(ports, sink_a))
 
 
 def read_data(path):
@@ -123,14 +151,16 @@ def figures(data, op, f0, l_target=None):
     return out
 
 
-def run(header, netlist, ibias_a, folder, f0, l_target=None):
-    """Run the bench once and return its figures"""
+def run(header, netlist, ibias_a, folder, f0, l_target=None, code=None, sink_a=0.0):
+    """Run the bench once and return its figures; code sets C[2:0] of a cell that has them, and sink_a
+    draws that DC current out of each port"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     data_file = folder / "fai_ac.data"
     if data_file.exists():
         data_file.unlink()
-    text = deck(Path(header).resolve(), Path(netlist).resolve(), ibias_a, data_file.name, f0 / 100, f0 * 8)
+    text = deck(Path(header).resolve(), Path(netlist).resolve(), ibias_a, data_file.name, f0 / 100, f0 * 8,
+                code=code, sink_a=sink_a)
     log, values = ngspice(text, folder, "fai_ac")
     if values.get("fai_ac_done") != 1:
         raise BenchError(f"the fai_ac deck stopped early; see {folder / 'fai_ac.log'}")

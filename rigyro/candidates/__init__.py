@@ -1,0 +1,1 @@
+"""FAI candidates for the VCO tank"""
