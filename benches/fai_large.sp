@@ -2,9 +2,13 @@ fai_large: floating active inductor under a large differential sine
 * rigyro.fai_large fills the fields between at-signs before each run
 .include "@HEADER@"
 .include "@NETLIST@"
-X1 P N XP XN VDD 0 IBIAS fai
+X1 P N XP XN VDD 0 IBIAS@PINS@ fai
 Vdd VDD 0 {vdd}
 Ib VDD IBIAS @IBIAS@
+
+* coarse code levels and the VCO pair's DC current out of the ports
+@CODE@
+@SINKS@
 
 * a floating sine source behind a resistor, so the cell alone sets the port common mode
 Vdrive DN N sin(0 @AMPLITUDE@ @FREQ@)
@@ -20,7 +24,8 @@ let vcm_port_op = (v(P) + v(N)) / 2
 let vcm_internal_op = (v(XP) + v(XN)) / 2
 print vcm_port_op vcm_internal_op
 
-* run at a fixed step
+* run at a fixed step, keeping the probes of the device margins
+@SAVES@
 tran @STEP@ @T_STOP@ 0 @STEP@
 
 * write port and internal waveforms
@@ -30,6 +35,9 @@ let vcm = (v(P) + v(N)) / 2
 let xdm = v(XP) - v(XN)
 let xcm = (v(XP) + v(XN)) / 2
 wrdata @DATA@ vdm idrive vcm xdm xcm
+
+* least margin of each device over the measured periods
+@MARGINS@
 echo "fai_large_done = 1"
 .endc
 .end

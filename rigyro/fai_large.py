@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fai_ac, fit, kit
+from . import blocks, fai_ac, fai_studies, fit, kit
 from .kit import SimulationError, fill, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -158,18 +158,36 @@ def port_impedance(small_signal, f0):
                                small_signal["rp_kohm"] * 1e3))
 
 
+def margin_probes(block, t_from, t_to):
+    """Save lines and measures of Vds minus Vdsat of every MOS device of a block over a window"""
+    if block is None:
+        return "", ""
+    devices = fai_studies.mos_devices(block)
+    saves = "save all " + " ".join(f"{path}[vds] {path}[vdss]" for _, path in devices)
+    lines = []
+    for name, path in devices:
+        low = name.lower()
+        lines += [f"let margin_{low} = abs({path}[vds]) - abs({path}[vdss])",
+                  f"meas tran peak_margin_{low} min margin_{low} from={t_from:.6g} to={t_to:.6g}",
+                  f"print peak_margin_{low}"]
+    return saves, "\n".join(lines)
+
+
 def simulate(header, netlist, ibias_a, folder, f0, amplitude_v, step=STEP_S, settle=SETTLE_S, periods=PERIODS,
-             rsource=RSOURCE_OHM):
-    """One transient at one drive amplitude; returns the raw figures of its measured window"""
+             rsource=RSOURCE_OHM, code=None, sink_a=0.0, block=None):
+    """One transient at one drive amplitude; returns the raw figures of its measured window, with the least
+    Vds minus Vdsat of each MOS device of block over that window"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / "fai_large.data"
     if data.exists():
         data.unlink()
     t_stop = settle + periods / f0
+    saves, margins = margin_probes(block, settle, t_stop)
     text = fill(DECK, HEADER=Path(header).resolve(), NETLIST=Path(netlist).resolve(), IBIAS=f"{ibias_a:.6g}",
                 AMPLITUDE=f"{amplitude_v:.6g}", RSOURCE=f"{rsource:.6g}", FREQ=f"{f0:.6g}", STEP=f"{step:.6g}",
-                T_STOP=f"{t_stop:.6g}", DATA=data.name)
+                T_STOP=f"{t_stop:.6g}", DATA=data.name, PINS=fai_ac.code_pins(code), CODE=fai_ac.code_sources(code),
+                SINKS=fai_ac.port_sinks(("P", "N"), sink_a), SAVES=saves, MARGINS=margins)
     _, values = ngspice(text, folder, "fai_large")
     if values.get("fai_large_done") != 1:
         raise BenchError(f"the fai_large deck stopped early; see {folder / 'fai_large.log'}")
@@ -185,7 +203,13 @@ def simulate(header, netlist, ibias_a, folder, f0, amplitude_v, step=STEP_S, set
     i1 = fundamental(t, wave["idrive"], f0, periods)
     if abs(i1) == 0 or abs(v1) == 0:
         raise BenchError(f"no fundamental to compare: V1 {abs(v1):.3g} V, I1 {abs(i1):.3g} A")
-    return dict(z1=v1 / i1, v1=v1, i1=i1,
+    peaks = {}
+    for name, _ in fai_studies.mos_devices(block) if block is not None else []:
+        key = f"peak_margin_{name.lower()}"
+        if key not in values:
+            raise BenchError(f"the run printed no margin for {name}; see {folder / 'fai_large.log'}")
+        peaks[name] = values[key]
+    return dict(z1=v1 / i1, v1=v1, i1=i1, peak_margins=peaks,
                 vpp_mv=peak_to_peak(t, wave["vdm"], f0, periods) * 1e3,
                 internal_vpp_mv=peak_to_peak(t, wave["xdm"], f0, periods) * 1e3,
                 cm_port_shift_mv=(mean(t, wave["vcm"], f0, periods) - op_port) * 1e3,
@@ -194,7 +218,7 @@ def simulate(header, netlist, ibias_a, folder, f0, amplitude_v, step=STEP_S, set
 
 
 def run(header, netlist, ibias_a, folder, f0, swing_mvpp, small_signal, step=STEP_S, settle=SETTLE_S,
-        periods=PERIODS, tries=TRIES, rsource=RSOURCE_OHM):
+        periods=PERIODS, tries=TRIES, rsource=RSOURCE_OHM, code=None, sink_a=0.0, block=None):
     """Drive the port to the swing, then compare L from the fundamental with the small-signal fit"""
     folder = Path(folder)
     if swing_mvpp <= 0:
@@ -209,7 +233,7 @@ def run(header, netlist, ibias_a, folder, f0, swing_mvpp, small_signal, step=STE
     for attempt in range(tries):
         drive = amplitude
         raw = simulate(header, netlist, ibias_a, folder / f"drive{attempt}", f0, drive, step, settle, periods,
-                       rsource)
+                       rsource, code, sink_a, block)
         reached.append(raw["vpp_mv"])
         if abs(raw["vpp_mv"] / swing_mvpp - 1) <= SWING_AIM:
             break
@@ -232,6 +256,10 @@ def run(header, netlist, ibias_a, folder, f0, swing_mvpp, small_signal, step=STE
     bad = [name for name, value in figures.items() if not math.isfinite(value)]
     if bad:
         raise BenchError(f"figures not finite: {' '.join(bad)}")
+    if raw["peak_margins"]:
+        worst = min(raw["peak_margins"], key=raw["peak_margins"].get)
+        figures["peak_margin_mv"] = raw["peak_margins"][worst] * 1e3
+        figures["peak_margin_device"] = worst
     return figures
 
 
@@ -252,12 +280,12 @@ def main(argv=None):
         print(f"fai_large: corner {corner}, bias {ibias * scale * 1e6:.1f} uA, {swing:.0f} mVpp at "
               f"{f0 * 1e-9:.3f} GHz", flush=True)
         small = fai_ac.run(header, netlist, ibias * scale, folder / "ac", f0)
-        result = run(header, netlist, ibias * scale, folder / "tran", f0, swing, small)
+        result = run(header, netlist, ibias * scale, folder / "tran", f0, swing, small, block=blocks.block(record))
     except (BenchError, fai_ac.BenchError, SimulationError, fit.FitError, ValueError, KeyError) as error:
         print(f"fai_large: FAIL: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value}" if isinstance(value, str) else f"{name} = {value:.6g}")
     return 0 if passes(result) else 1
 
 

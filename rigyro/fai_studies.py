@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks
+from . import blocks, fai_ac
 from .kit import fill, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,29 +23,46 @@ class StudyError(RuntimeError):
     """A study that could not be run or read"""
 
 
-def op_margins(block, header, netlist, ibias_a, folder):
-    """Vds minus Vdsat of every MOS device at the operating point, in volts, on a schematic netlist"""
+def mos_devices(block):
+    """The MOS devices of a block with the probe path of each in a deck that names the cell X1"""
+    return [(d.name, f"@n.x1.x{d.name.lower()}.n{d.model}") for d in block.devices
+            if d.model in (blocks.NMOS, blocks.PMOS)]
+
+
+def op_point(block, header, netlist, ibias_a, folder, code=None, sink_a=0.0):
+    """Vds minus Vdsat (V) and drain current (A) of every MOS device at the operating point, on a
+    schematic netlist"""
     probes, names = [], []
-    for device in block.devices:
-        if device.model not in (blocks.NMOS, blocks.PMOS):
-            continue
-        path = f"@n.x1.x{device.name.lower()}.n{device.model}"
-        probes.append(f"let {device.name.lower()}_vds = abs({path}[vds])")
-        probes.append(f"let {device.name.lower()}_vdss = abs({path}[vdss])")
-        probes.append(f"print {device.name.lower()}_vds {device.name.lower()}_vdss")
-        names.append(device.name)
+    for name, path in mos_devices(block):
+        low = name.lower()
+        probes += [f"let {low}_vds = abs({path}[vds])", f"let {low}_vdss = abs({path}[vdss])",
+                   f"let {low}_ids = abs({path}[ids])", f"print {low}_vds {low}_vdss {low}_ids"]
+        names.append(name)
     text = fill(OP_DECK, HEADER=Path(header).resolve(), NETLIST=Path(netlist).resolve(), IBIAS=f"{ibias_a:.6g}",
-                PROBES="\n".join(probes))
+                PROBES="\n".join(probes), PINS=fai_ac.code_pins(code), CODE=fai_ac.code_sources(code),
+                SINKS=fai_ac.port_sinks(("P", "N"), sink_a))
     _, values = ngspice(text, folder, "fai_op")
     if values.get("fai_op_done") != 1:
         raise StudyError(f"the operating point stopped early; see {Path(folder) / 'fai_op.log'}")
-    margins = {}
+    margins, currents = {}, {}
     for name in names:
+        low = name.lower()
         try:
-            margins[name] = values[f"{name.lower()}_vds"] - values[f"{name.lower()}_vdss"]
+            margins[name] = values[f"{low}_vds"] - values[f"{low}_vdss"]
+            currents[name] = values[f"{low}_ids"]
         except KeyError:
-            raise StudyError(f"the operating point printed no vds or vdss for {name}") from None
-    return margins
+            raise StudyError(f"the operating point printed no vds, vdss or ids for {name}") from None
+    return margins, currents
+
+
+def op_margins(block, header, netlist, ibias_a, folder, code=None, sink_a=0.0):
+    """Vds minus Vdsat of every MOS device at the operating point, in volts, on a schematic netlist"""
+    return op_point(block, header, netlist, ibias_a, folder, code, sink_a)[0]
+
+
+def stage_currents(block, currents):
+    """Current of each gm stage, the sum over the devices that the block's stages name"""
+    return {stage.name: sum(currents[name] for name in stage.devices) for stage in block.stages}
 
 
 def saturation_faults(margins, limit=SATURATION_MARGIN_V):
@@ -96,7 +113,8 @@ def rings(figures):
         figures["tail_ripple"] > SETTLE_BAND
 
 
-def cm_step(header, netlist, ibias_a, folder, pair=("P", "N"), step_a=20e-6, t_step=2e-9, t_stop=12e-9):
+def cm_step(header, netlist, ibias_a, folder, pair=("P", "N"), step_a=20e-6, t_step=2e-9, t_stop=12e-9, code=None,
+            sink_a=0.0):
     """Transient of a common-mode current step into one node pair; returns the step figures"""
     folder = Path(folder)
     data = folder / "fai_cmstep.data"
@@ -104,7 +122,8 @@ def cm_step(header, netlist, ibias_a, folder, pair=("P", "N"), step_a=20e-6, t_s
         data.unlink()
     text = fill(STEP_DECK, HEADER=Path(header).resolve(), NETLIST=Path(netlist).resolve(), IBIAS=f"{ibias_a:.6g}",
                 NODE_A=pair[0], NODE_B=pair[1], STEP=f"{step_a:.6g}", T_STEP=f"{t_step:.6g}",
-                T_EDGE=f"{t_step + 20e-12:.6g}", T_STOP=f"{t_stop:.6g}", DATA=data.name)
+                T_EDGE=f"{t_step + 20e-12:.6g}", T_STOP=f"{t_stop:.6g}", DATA=data.name, PINS=fai_ac.code_pins(code),
+                CODE=fai_ac.code_sources(code), SINKS=fai_ac.port_sinks(("P", "N"), sink_a))
     _, values = ngspice(text, folder, "fai_cmstep")
     if values.get("fai_cmstep_done") != 1:
         raise StudyError(f"the step run stopped early; see {folder / 'fai_cmstep.log'}")
