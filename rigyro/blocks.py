@@ -175,6 +175,10 @@ def fai_tailed(sizing):
 
 def block(sizing):
     """The FAI cell that a sizing record describes"""
-    if sizing["devices"].get("topology") == "tailed":
+    from . import candidates
+    topology = sizing["devices"].get("topology")
+    if topology == "tailed":
         return fai_tailed(sizing)
+    if topology in candidates.NAMES:
+        return candidates.module(topology).block(sizing)
     return fai(sizing)

@@ -64,6 +64,7 @@ class Target:
     coarse_span: float = 1.0
     supply_ma: float | None = None
     resonate: bool = False
+    port_sink_ma: float = 0.0
 
     def __post_init__(self):
         names = ["l_nh", "f_ghz", "load_ff", "vdd", "coarse_span"]
@@ -83,6 +84,9 @@ class Target:
             raise SizingError(f"f_ghz = {self.f_ghz} is beyond what sg13_lv devices can serve as an FAI (20 GHz at most)")
         if self.swing_mvpp is not None and self.swing_mvpp > 1000 * self.vdd:
             raise SizingError(f"swing_mvpp = {self.swing_mvpp} is more than the {self.vdd} V supply")
+        if isinstance(self.port_sink_ma, bool) or not isinstance(self.port_sink_ma, (int, float)) \
+                or not 0 <= self.port_sink_ma < 100:
+            raise SizingError(f"port_sink_ma must be a number from 0 to 100, not {self.port_sink_ma!r}")
         if self.coarse_span < 1:
             raise SizingError(f"coarse_span = {self.coarse_span} must be 1 or more")
 
@@ -279,8 +283,13 @@ def check_supply(target, record, span=None):
                           f"(stage gm {record['predicted']['gm1_ms']:.2f} mS), over the {target.supply_ma:g} mA supply row")
 
 
+# a cell with a coarse code is closed at the middle code, C = 100
+MIDDLE_CODE = 4
+
+
 def measure(record, folder, target, corner="tt"):
-    """fai_ac at one corner on the netlist of a record"""
+    """fai_ac at one corner on the netlist of a record, at the middle code of a cell that has one and with
+    the target's port sinks"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
@@ -288,13 +297,16 @@ def measure(record, folder, target, corner="tt"):
     netlist = folder / "fai.spice"
     netlist.write_text(blocks.block(record).spice())
     l_goal = record["predicted"]["l_aim_nh"] * 1e-9
-    return fai_ac.run(header, netlist, record["bias"]["ibias_ua"] * 1e-6, folder / "fai_ac", target.f_ghz * 1e9, l_goal)
+    code = MIDDLE_CODE if "code" in record else None
+    return fai_ac.run(header, netlist, record["bias"]["ibias_ua"] * 1e-6, folder / "fai_ac", target.f_ghz * 1e9, l_goal,
+                      code=code, sink_a=target.port_sink_ma * 1e-3)
 
 
 def cells():
     """The cells the sizer knows, in the order it tries them: name and design function"""
-    from . import sizing_tailed
-    return [("degenerated", design), ("tailed", sizing_tailed.design)]
+    from . import candidates, sizing_tailed
+    known = [("degenerated", design), ("tailed", sizing_tailed.design)]
+    return known + [(name, lambda *a, name=name: candidates.module(name).design(*a)) for name in candidates.NAMES]
 
 
 def first_design(target, tab, corrections, progress, only=None):
