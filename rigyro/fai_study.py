@@ -1,0 +1,312 @@
+"""FAI topology study"""
+
+import argparse
+import dataclasses
+import json
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import blocks, candidates, fai_ac, fai_large, fai_studies, fit, kit, sizing, tables
+from .kit import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "vco.toml"
+DOC = ROOT / "doc" / "fai_topologies.md"
+RESULTS = Path("build") / "study" / "fai_topologies.json"
+WORK = Path("build") / "runs" / "study"
+REFERENCE = "first_cell"
+
+# the design swing of the revision, and the VCO pair's DC current out of each port
+SWING_MVPP = 500.0
+SINK_A = 0.2e-3
+CODES = (0, 7)
+
+# limits of the revision's rules
+CM_LOOP_MAX = 0.5
+MARGIN_MIN_V = 0.05
+L_FUND_MAX_PCT = 10.0
+CM_SHIFT_MAX_MV = 50.0
+C2_MAX_FF = 0.4 * 180.0
+FSR_MIN_GHZ = 4.0
+SUPPLY_MAX_MA = 5.4 - 0.4
+SPAN_TOLERANCE = 0.10
+
+
+class StudyError(RuntimeError):
+    """A study that could not be run or read"""
+
+
+def target():
+    """The VCO's FAI target at the revision's design swing, with the pair's current through the ports"""
+    base = sizing.target_from_design(DESIGN)
+    return dataclasses.replace(base, swing_mvpp=SWING_MVPP, port_sink_ma=SINK_A * 1e3)
+
+
+def size(name, tables_dir, out, progress=print):
+    """The sizing record of a candidate, closed on fai_ac at tt; the reference is the built first cell"""
+    if name == REFERENCE:
+        path = ROOT / "build" / "sizing" / "fai.json"
+        if not path.exists():
+            raise StudyError(f"no sizing record {path}: run make first")
+        return json.loads(path.read_text())
+    return sizing.size(target(), out=out, tables_dir=tables_dir, fit=True, cell=name, progress=progress)
+
+
+def measure_point(block, record, netlist, corner, code, folder):
+    """Every figure of one corner and code: fai_ac, operating point, common-mode steps and the
+    large-signal run, all with the port sinks"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(kit.header(corner))
+    ibias = record["bias"]["ibias_ua"] * 1e-6
+    f0 = record["target"]["f_ghz"] * 1e9
+    out = dict(corner=corner, code=code)
+    small = fai_ac.run(header, netlist, ibias, folder / "ac", f0, code=code, sink_a=SINK_A)
+    for key in ("l_nh", "gm1_ms", "gm2_ms", "c1_ff", "c2_ff", "go1_ms", "q", "fsr_ghz", "cm_loop_gain", "idd_ma",
+                "rs_ohm", "cp_ff", "vcm_port_v", "vcm_internal_v"):
+        out[key] = small[key]
+    out["fsr_hand_ghz"] = 1 / (2 * math.pi * math.sqrt(small["l_nh"] * 1e-9 * small["cp_ff"] * 1e-15)) * 1e-9
+    margins, currents = fai_studies.op_point(block, header, netlist, ibias, folder / "op", code, SINK_A)
+    worst = min(margins, key=margins.get)
+    out.update(op_margin_mv=margins[worst] * 1e3, op_margin_device=worst)
+    out.update({f"stage_{k}_ma": v * 1e3 for k, v in fai_studies.stage_currents(block, currents).items()})
+    rings = []
+    for pair in (("P", "N"), ("XP", "XN")):
+        step = fai_studies.cm_step(header, netlist, ibias, folder / f"step_{pair[0]}", pair, code=code, sink_a=SINK_A)
+        out[f"step_{pair[0]}_overshoot"] = step["overshoot"]
+        if fai_studies.rings(step):
+            rings.append(pair[0])
+    out["step_rings"] = ",".join(rings)
+    large = fai_large.run(header, netlist, ibias, folder / "large", f0, SWING_MVPP, small, code=code, sink_a=SINK_A,
+                          block=block)
+    for key in ("l_fund_err_pct", "l_fund_nh", "vpp_mv", "cm_port_shift_mv", "cm_internal_shift_mv",
+                "peak_margin_mv", "peak_margin_device"):
+        out[key] = large[key]
+    return out
+
+
+def code_currents(block, record, netlist, corner, folder):
+    """Stage currents at every code from the operating point, in mA"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(kit.header(corner))
+    levels = []
+    for code in range(2 ** fai_ac.CODE_BITS):
+        _, currents = fai_studies.op_point(block, header, netlist, record["bias"]["ibias_ua"] * 1e-6,
+                                           folder / f"code{code}", code, SINK_A)
+        stages = fai_studies.stage_currents(block, currents)
+        levels.append(dict(code=code, **{f"{k}_ma": v * 1e3 for k, v in stages.items()}))
+    return levels
+
+
+def study(name, tables_dir, work, jobs=1, progress=print):
+    """Size one candidate and measure it at three corners and both extreme codes"""
+    work = Path(work) / name
+    record = size(name, tables_dir, work / f"{name}.json", progress)
+    block = blocks.block(record)
+    netlist = ROOT / "build" / "spice" / "fai.spice" if name == REFERENCE else work / "fai.spice"
+    if name != REFERENCE:
+        netlist.write_text(block.spice())
+    has_code = "code" in record
+    codes = CODES if has_code else (None,)
+    points = [(corner, code) for corner in kit.CORNERS for code in codes]
+    progress(f"study: {name}, {len(points)} points on {jobs} workers")
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(measure_point, block, record, netlist, corner, code,
+                               work / f"{corner}_c{'x' if code is None else code}") for corner, code in points]
+        if has_code:
+            ladders = {corner: pool.submit(code_currents, block, record, netlist, corner, work / f"{corner}_codes")
+                       for corner in kit.CORNERS}
+        results = []
+        for future in futures:
+            results.append(future.result())
+            r = results[-1]
+            progress(f"  {name} {r['corner']} C={r['code']}: L {r['l_nh']:.2f} nH, CM loop {r['cm_loop_gain']:.3f}, "
+                     f"C2 {r['c2_ff']:.1f} fF, fsr {r['fsr_ghz']:.2f} GHz, idd {r['idd_ma']:.2f} mA, "
+                     f"L at {SWING_MVPP:g} mVpp {r['l_fund_err_pct']:.1f}% off, margins {r['op_margin_mv']:.0f} / "
+                     f"{r['peak_margin_mv']:.0f} mV ({time.monotonic() - start:.0f} s)")
+        ladder = {corner: future.result() for corner, future in ladders.items()} if has_code else {}
+    return dict(name=name, title=title(name), record=dict(devices=record["devices"], bias=record["bias"],
+                                                            code=record.get("code"), source=record.get("source"),
+                                                            first_pass=record.get("first_pass"),
+                                                            target=record.get("target")),
+                points=results, ladder=ladder)
+
+
+def title(name):
+    if name == REFERENCE:
+        return "first cell (degenerated pseudo-differential, reference)"
+    return candidates.module(name).TITLE
+
+
+# judging
+
+def worst(points, key, pick=max, where=lambda point: True):
+    """The worst value of a figure over the points that where selects, and the point that gave it"""
+    chosen = [p for p in points if where(p)]
+    if not chosen:
+        raise StudyError(f"no point to judge {key} on")
+    found = [p for p in chosen if key not in p or not isinstance(p[key], (int, float)) or not math.isfinite(p[key])]
+    if found:
+        raise StudyError(f"{key} is missing or not finite at {found[0]['corner']} C={found[0]['code']}")
+    point = pick(chosen, key=lambda p: p[key])
+    return point[key], point
+
+
+def where_text(point):
+    return f"{point['corner']}, C={'-' if point['code'] is None else format(point['code'], '03b')}"
+
+
+def judge(result):
+    """One row a rule: rule, figure, limit, met, where"""
+    points, rows = result["points"], []
+
+    def row(rule, figure, limit, met, at):
+        rows.append(dict(rule=rule, figure=figure, limit=limit, met=bool(met), at=at))
+
+    # common-mode loop gain and steps
+    value, point = worst(points, "cm_loop_gain")
+    ringing = [where_text(p) + " " + p["step_rings"] for p in points if p["step_rings"]]
+    row("cm_loop_gain", f"{value:.3f}", f"at most {CM_LOOP_MAX}", value <= CM_LOOP_MAX, where_text(point))
+    row("cm_step", "rings at " + "; ".join(ringing) if ringing else "no ringing", "no ringing of either node pair",
+        not ringing, "every corner and code")
+
+    # coarse path from the code ladder
+    if result["ladder"]:
+        planned = result["record"]["code"]["span"]
+        texts, met = [], True
+        for corner, ladder in result["ladder"].items():
+            for stage in ("gm1", "gm2"):
+                levels = [step[f"{stage}_ma"] for step in ladder]
+                ratio = levels[-1] / levels[0]
+                monotone = all(b > a for a, b in zip(levels, levels[1:]))
+                met = met and monotone and abs(ratio / planned - 1) <= SPAN_TOLERANCE
+                texts.append(f"{corner} {stage} {ratio:.2f}{'' if monotone else ' (not monotone)'}")
+        row("coarse_path", "; ".join(texts), f"monotone, ratio within {SPAN_TOLERANCE:.0%} of the planned {planned:.2f}",
+            met, "three corners, eight codes")
+    else:
+        row("coarse_path", "no coarse code", "C[2:0] sets the stage current", False, "-")
+
+    # headroom at the operating point and the swing peaks
+    value, point = worst(points, "op_margin_mv", min)
+    row("headroom_op", f"{value:.0f} mV on {point['op_margin_device']}", f"at least {MARGIN_MIN_V * 1e3:.0f} mV",
+        value >= MARGIN_MIN_V * 1e3, where_text(point))
+    value, point = worst(points, "peak_margin_mv", min)
+    row("headroom_peak", f"{value:.0f} mV on {point['peak_margin_device']}", f"at least {MARGIN_MIN_V * 1e3:.0f} mV",
+        value >= MARGIN_MIN_V * 1e3, where_text(point))
+
+    # linear range at the design swing
+    value, point = worst(points, "l_fund_err_pct")
+    row("linear_range_l", f"{value:.1f} %", f"at most {L_FUND_MAX_PCT:g} %", value <= L_FUND_MAX_PCT, where_text(point))
+    shifts = [dict(p, cm_shift_mv=max(abs(p["cm_port_shift_mv"]), abs(p["cm_internal_shift_mv"]))) for p in points]
+    value, point = worst(shifts, "cm_shift_mv")
+    row("linear_range_cm", f"{value:.1f} mV", f"at most {CM_SHIFT_MAX_MV:g} mV", value <= CM_SHIFT_MAX_MV,
+        where_text(point))
+
+    # port capacitance, self-resonance, Q and supply
+    value, point = worst(points, "c2_ff", where=lambda p: p["corner"] == "tt")
+    row("c2_ff", f"{value:.1f} fF", f"at most {C2_MAX_FF:g} fF at tt", value <= C2_MAX_FF, where_text(point))
+    lowest = min(p["code"] for p in points) if points[0]["code"] is not None else None
+    value, point = worst(points, "fsr_ghz", min, lambda p: p["corner"] == "slow_hot" and p["code"] == lowest)
+    row("fsr_ghz", f"{value:.2f} GHz", f"at least {FSR_MIN_GHZ:g} GHz at slow_hot, lowest code", value >= FSR_MIN_GHZ,
+        where_text(point))
+    value, point = worst(points, "q", min, lambda p: p["corner"] == "tt")
+    row("q", f"{value:.2f}", "printed (stretch row at least 10)", True, where_text(point))
+    highest = max(p["code"] for p in points) if points[0]["code"] is not None else None
+    value, point = worst(points, "idd_ma", max, lambda p: p["corner"] == "fast_cold" and p["code"] == highest)
+    row("supply", f"{value:.2f} mA", f"at most {SUPPLY_MAX_MA:g} mA at fast_cold, highest code",
+        value <= SUPPLY_MAX_MA, where_text(point))
+    return rows
+
+
+def choose(judged):
+    """The candidate that meets every rule, else the one with the fewest misses; ties go to the lower supply"""
+    def supply(name):
+        return float(next(r["figure"].split()[0] for r in judged[name] if r["rule"] == "supply"))
+    ranked = sorted((name for name in judged if name != REFERENCE),
+                    key=lambda name: (sum(not r["met"] for r in judged[name]), supply(name)))
+    if not ranked:
+        raise StudyError("no candidate to choose from")
+    return ranked[0]
+
+
+# report
+
+def write_doc(results, path, command):
+    judged = {r["name"]: judge(r) for r in results}
+    chosen = choose(judged)
+    lines = [f"*Generated by `{command}` (rigyro/fai_study.py). Run the command again rather than editing this file.*",
+             "", "# FAI topology study", "",
+             "Every candidate of the revision is sized by rigyro from its own tables for the VCO's tank "
+             f"(L at the lossy resonance of 180 fF per port at 2.5 GHz, design swing {SWING_MVPP:g} mVpp) and "
+             f"closed on fai_ac at tt at C = 100. Each is then measured at tt, slow_hot and fast_cold at C = 000 "
+             f"and C = 111, with {SINK_A * 1e3:g} mA drawn out of each port for the VCO pair's current in every "
+             "bench. The first cell, sized for 600 mVpp and without a coarse code, is measured at its one bias "
+             "for reference. Every figure below comes from the command in the first line, which writes its "
+             f"raw figures to {RESULTS}.", ""]
+    for result in results:
+        name = result["name"]
+        misses = [r["rule"] for r in judged[name] if not r["met"]]
+        lines += [f"## {result['title']}", "",
+                  f"`{name}`: {len(judged[name]) - len(misses)} of {len(judged[name])} rules met"
+                  + (f", missed: {', '.join(misses)}." if misses else "."), "",
+                  "| rule | figure | limit | met | worst at |", "|---|---|---|---|---|"]
+        for r in judged[name]:
+            lines.append(f"| {r['rule']} | {r['figure']} | {r['limit']} | {'pass' if r['met'] else 'miss'} | {r['at']} |")
+        lines += ["", "| corner | C | L (nH) | gm1 (mS) | C1 (fF) | C2 (fF) | fsr (GHz) | fsr from L and Cp (GHz) | "
+                      "Q | CM loop | idd (mA) | gm1 stage (mA) |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for p in result["points"]:
+            code = "-" if p["code"] is None else format(p["code"], "03b")
+            lines.append(f"| {p['corner']} | {code} | {p['l_nh']:.2f} | {p['gm1_ms']:.3f} | {p['c1_ff']:.1f} | "
+                         f"{p['c2_ff']:.1f} | {p['fsr_ghz']:.2f} | {p['fsr_hand_ghz']:.2f} | {p['q']:.2f} | "
+                         f"{p['cm_loop_gain']:.3f} | {p['idd_ma']:.2f} | {p['stage_gm1_ma']:.3f} |")
+        lines.append("")
+    miss = [r for r in judged[chosen] if not r["met"]]
+    lines += ["## Choice", "", f"The study chooses `{chosen}` ({title(chosen)}). "
+              + ("It meets every rule." if not miss else
+                 f"No candidate meets every rule; it misses the fewest ({len(miss)}), and each miss stays a "
+                 "pending row with its figure: " + "; ".join(f"{r['rule']} at {r['figure']}" for r in miss) + "."),
+              ""]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return chosen, judged
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rigyro.fai_study", description="run the FAI topology study")
+    parser.add_argument("--candidates", default=",".join((REFERENCE,) + candidates.NAMES))
+    parser.add_argument("--tables", default=str(sizing.TABLES))
+    parser.add_argument("--out", default=str(DOC))
+    parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the usable cores)")
+    args = parser.parse_args(argv)
+    names = [n for n in args.candidates.split(",") if n]
+    jobs = args.jobs or len(__import__("os").sched_getaffinity(0))
+    command = "python3 -m rigyro.fai_study" + ("" if args.candidates == parser.get_default("candidates")
+                                                else f" --candidates {args.candidates}")
+    try:
+        results = [study(name, args.tables, WORK, jobs) for name in names]
+        RESULTS.parent.mkdir(parents=True, exist_ok=True)
+        RESULTS.write_text(json.dumps(results, indent=1, default=float) + "\n")
+        chosen, judged = write_doc(results, args.out, command)
+    except (StudyError, sizing.SizingError, tables.TableError, SimulationError, fai_ac.BenchError, fit.FitError,
+            fai_large.BenchError, fai_studies.StudyError, ValueError) as error:
+        print(f"fai_study: error: {error}", file=sys.stderr)
+        return 1
+    for name in names:
+        misses = [r["rule"] for r in judged[name] if not r["met"]]
+        print(f"{name}: {len(misses)} misses" + (f" ({', '.join(misses)})" if misses else ""))
+    print(f"chosen = {chosen}")
+    print(f"fai_study: wrote {args.out} and {RESULTS}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
