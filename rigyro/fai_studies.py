@@ -29,29 +29,35 @@ def mos_devices(block):
             if d.model in (blocks.NMOS, blocks.PMOS)]
 
 
-def op_point(block, header, netlist, ibias_a, folder, code=None, sink_a=0.0):
-    """Vds minus Vdsat (V) and drain current (A) of every MOS device at the operating point, on a
-    schematic netlist"""
-    probes, names = [], []
+def op_figures(block, header, netlist, ibias_a, folder, code=None, sink_a=0.0, names=("vds", "vdss", "ids")):
+    """The named operating-point figures (magnitudes) of every MOS device, on a schematic netlist"""
+    probes, devices = [], []
     for name, path in mos_devices(block):
         low = name.lower()
-        probes += [f"let {low}_vds = abs({path}[vds])", f"let {low}_vdss = abs({path}[vdss])",
-                   f"let {low}_ids = abs({path}[ids])", f"print {low}_vds {low}_vdss {low}_ids"]
-        names.append(name)
+        probes += [f"let {low}_{figure} = abs({path}[{figure}])" for figure in names]
+        probes.append("print " + " ".join(f"{low}_{figure}" for figure in names))
+        devices.append(name)
     text = fill(OP_DECK, HEADER=Path(header).resolve(), NETLIST=Path(netlist).resolve(), IBIAS=f"{ibias_a:.6g}",
                 PROBES="\n".join(probes), PINS=fai_ac.code_pins(code), CODE=fai_ac.code_sources(code),
                 SINKS=fai_ac.port_sinks(("P", "N"), sink_a))
     _, values = ngspice(text, folder, "fai_op")
     if values.get("fai_op_done") != 1:
         raise StudyError(f"the operating point stopped early; see {Path(folder) / 'fai_op.log'}")
-    margins, currents = {}, {}
-    for name in names:
-        low = name.lower()
+    out = {}
+    for name in devices:
         try:
-            margins[name] = values[f"{low}_vds"] - values[f"{low}_vdss"]
-            currents[name] = values[f"{low}_ids"]
-        except KeyError:
-            raise StudyError(f"the operating point printed no vds, vdss or ids for {name}") from None
+            out[name] = {figure: values[f"{name.lower()}_{figure}"] for figure in names}
+        except KeyError as missing:
+            raise StudyError(f"the operating point printed no {missing} for {name}") from None
+    return out
+
+
+def op_point(block, header, netlist, ibias_a, folder, code=None, sink_a=0.0):
+    """Vds minus Vdsat (V) and drain current (A) of every MOS device at the operating point, on a
+    schematic netlist"""
+    figures = op_figures(block, header, netlist, ibias_a, folder, code, sink_a)
+    margins = {name: f["vds"] - f["vdss"] for name, f in figures.items()}
+    currents = {name: f["ids"] for name, f in figures.items()}
     return margins, currents
 
 

@@ -155,3 +155,27 @@ def test_dc_conductance_against_a_dc_run(setup, small_signal, tmp_path):
     measured = current / values["vdiff"] * 1e3
     print(f"tt: DC run {measured:.2f} mS against {r['dc_conductance_ms']:.2f} mS from the stage figures")
     assert measured == pytest.approx(r["dc_conductance_ms"], rel=0.25)
+
+
+def test_undegenerated_pseudo_differential_stage_latches(setup, tmp_path):
+    # the review's case: without degeneration the common mode of the two stages is a loop of gain above 1
+    from tests.cases import undegenerated
+    _, _, headers = setup
+    netlist = tmp_path / "undegenerated.spice"
+    netlist.write_text(undegenerated.block().spice())
+    r = fai_ac.run(headers["tt"], netlist, undegenerated.RECORD["bias"]["ibias_ua"] * 1e-6, tmp_path / "ac", 2.5e9)
+    print(f"tt: common-mode loop gain {r['cm_loop_gain']:.2f} without degeneration, ports at {r['vcm_port_v']:.3f} V, "
+          f"{r['idd_ma']:.2f} mA")
+    assert r["cm_loop_gain"] > 1
+
+    # hand figure from the operating point: each stage's gm over its node's common-mode conductance
+    op = fai_studies.op_figures(undegenerated.block(), headers["tt"], netlist,
+                                undegenerated.RECORD["bias"]["ibias_ua"] * 1e-6, tmp_path / "op",
+                                names=("gm", "gds"))
+    hand = 1.0
+    for pair, node in (("M1A", "XN"), ("M2A", "P")):
+        load = op[f"MD{node}"]["gm"] + op[f"MX{node}"]["gm"]
+        load += sum(op[name]["gds"] for name in (pair, f"MD{node}", f"MX{node}", f"ML{node}"))
+        hand *= op[pair]["gm"] / load
+    print(f"tt: product of gm over the node's common-mode conductance {hand:.2f}")
+    assert r["cm_loop_gain"] == pytest.approx(hand, rel=0.2)
