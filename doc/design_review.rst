@@ -64,8 +64,11 @@ build/sizing/fai.json records them. The large-signal figures are from
        ``test_built_sizing_meets_its_aims`` (the fitted L's lossy resonance within 1% of 2.5 GHz);
        ``test_fai_studies.py::test_dc_conductance_loss_and_q`` prints go1/C1 and Q at 2.5 GHz at three
        corners (1.12, 0.99 and 1.36 per ns; Q 1.65, -6.65 and 4.66). The Q row (stretch, at least 10) is unmet: Q at 2.5 GHz is 2.0 at tt in the
-       schematic run, because the cell's self-resonance lies at 2.6 GHz. The fit also puts the
-       whole loss into Rs and leaves Rp unbounded, so the stretch row rp_agreement is unmet too. The VCO transient within 3% of the
+       schematic run, because the cell's self-resonance lies at 2.6 GHz. The fit now finds Rp
+       through the self-resonance and prints it only where the data fix it
+       (``test_fit.py``); on this cell the port shows no positive shunt resistance, because the
+       stage gm lags by about 6 degrees at 2.5 GHz, so the stretch row rp_agreement reads "not
+       measured". The VCO transient within 3% of the
        predicted frequency is not built yet.
    * - DR5
      - Device probes do not exist on an extracted netlist, so model values cannot be formed.

@@ -103,14 +103,24 @@ def figures(data, op, f0, l_target=None):
                  cp=equations.parallel_capacitance(c2),
                  rp=equations.parallel_resistance(go2) if go2 > 0 else float("nan"))
 
-    # fit the port impedance below its resonance
+    # find the resonance, check the inductive band
     z = data["z"]
     f_res = fit.resonance(f, z)
     f_low = f0 / 4
     fit.check_inductive(f, z, f_low, f_res)
+
+    # fit through the resonance
     guess = dict(l=model["l"], rs=model["rs"] if model["rs"] > 0 else 10.0, cp=model["cp"],
                  rp=model["rp"] if model["rp"] > 0 else 1e4)
-    fitted = fit.fit(f, z, f_low, min(1.5 * f0, 0.9 * f_res), guess)
+    try:
+        rp, rp_reason = fit.through_resonance(f, z, f_low, guess)["rp"], None
+    except fit.FitError as reason:
+        rp, rp_reason = math.inf, str(reason)
+
+    # fit the inductive band
+    # Hold Rp at the value that the resonance fixed, or open when it fixed none, because below the
+    # resonance Rp and Rs trade places and a free Rp there runs off to any value.
+    fitted = fit.fit(f, z, f_low, min(1.5 * f0, 0.9 * f_res), dict(guess, rp=rp), hold=("rp",))
     z0 = at(f, z, f0)
     f_check = f_res / 6
     z_check = at(f, z, f_check)
@@ -120,13 +130,11 @@ def figures(data, op, f0, l_target=None):
         "l_nh": fitted["l"] * 1e9,
         "rs_ohm": fitted["rs"],
         "cp_ff": fitted["cp"] * 1e15,
-        "rp_kohm": fitted["rp"] * 1e-3,
         "fit_rms_pct": fitted["rms_pct"],
         "l_model_nh": model["l"] * 1e9,
         "l_model_err_pct": 100 * abs(fitted["l"] - model["l"]) / model["l"],
         "rs_model_err_pct": 100 * abs(fitted["rs"] - model["rs"]) / model["rs"] if model["rs"] > 0 else float("nan"),
         "cp_model_err_pct": 100 * abs(fitted["cp"] - model["cp"]) / model["cp"],
-        "rp_model_err_pct": 100 * abs(fitted["rp"] - model["rp"]) / model["rp"] if model["rp"] > 0 else float("nan"),
         "q": z0.imag / z0.real,
         "l_im_nh": z_check.imag / (2 * math.pi * f_check) * 1e9,
         "l_im_ghz": f_check * 1e-9,
@@ -140,6 +148,17 @@ def figures(data, op, f0, l_target=None):
         "fsr_ghz": f_res * 1e-9,
         "dc_conductance_ms": 2 * gm1 * gm2 / go1 * 1e3 if go1 > 0 else float("nan"),
     }
+
+    # add Rp where determined
+    # Leave both Rp figures out otherwise, so that signoff finds them missing instead of judging a number
+    # that the data never held; rp_not_determined gives the reason.
+    if rp_reason is None:
+        out["rp_kohm"] = rp * 1e-3
+        out["rp_model_err_pct"] = 100 * abs(rp - model["rp"]) / model["rp"] if model["rp"] > 0 else float("nan")
+    else:
+        out["rp_not_determined"] = rp_reason
+
+    # compare with the target
     if l_target:
         out["l_target_nh"] = l_target * 1e9
         out["l_target_err_pct"] = 100 * abs(fitted["l"] - l_target) / l_target
@@ -201,7 +220,10 @@ def main(argv=None):
         print(f"fai_ac: FAIL: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+        if isinstance(value, str):
+            print(f"fai_ac: {name.replace('_', ' ')}: {value}", file=sys.stderr)
+        else:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -152,10 +152,16 @@ def worst(runs, key="l_fund_err_pct"):
     return max(runs, key=badness)
 
 
+def shunt_resistance(small_signal):
+    """Rp of the small-signal fit in Ohm; a fit that could not determine Rp fitted its L, Rs and Cp with
+    Rp open, so that is what comes off"""
+    return small_signal.get("rp_kohm", math.inf) * 1e3
+
+
 def port_impedance(small_signal, f0):
     """Port impedance of the small-signal fit at f0"""
     return complex(fit.network(f0, small_signal["l_nh"] * 1e-9, small_signal["rs_ohm"], small_signal["cp_ff"] * 1e-15,
-                               small_signal["rp_kohm"] * 1e3))
+                               shunt_resistance(small_signal)))
 
 
 def margin_probes(block, t_from, t_to):
@@ -244,7 +250,7 @@ def run(header, netlist, ibias_a, folder, f0, swing_mvpp, small_signal, step=STE
                          f"in {tries} runs (reached {shown} mVpp)")
 
     # de-embed the small-signal Cp and Rp
-    l_fund, rs_fund = inductance(raw["z1"], f0, small_signal["cp_ff"] * 1e-15, small_signal["rp_kohm"] * 1e3)
+    l_fund, rs_fund = inductance(raw["z1"], f0, small_signal["cp_ff"] * 1e-15, shunt_resistance(small_signal))
     l_fit = small_signal["l_nh"] * 1e-9
     figures = dict(l_fund_err_pct=l_error_pct(l_fund, l_fit), l_fund_nh=l_fund * 1e9, l_fit_nh=l_fit * 1e9,
                    rs_fund_ohm=rs_fund, z1_mag_ohm=abs(raw["z1"]), z1_phase_deg=math.degrees(np.angle(raw["z1"])),

@@ -36,6 +36,23 @@ def test_figures_recover_a_known_network():
     assert r["l_target_err_pct"] == pytest.approx(0.0, abs=0.3)
 
 
+def test_finite_rp_is_reported_against_the_model():
+    print("Rp of a port with a finite 2 / go2")
+    r = fai_ac.figures(synthetic(), {}, F0)
+    print(f"Rp {r['rp_kohm']:.3f} kOhm against {2 / GO2 * 1e-3:.3f} kOhm, {r['rp_model_err_pct']:.3f} %")
+    assert r["rp_model_err_pct"] < 5
+
+
+def test_undetermined_rp_is_left_out():
+    print("a port whose Rp lies far above the peak of Re(Z)")
+    r = fai_ac.figures(synthetic(z_override=lambda f: fit.network(f, 45e-9, 50, 80e-15, 1e8)), {}, F0, l_target=45e-9)
+    print(f"  rp not determined: {r['rp_not_determined']}")
+    assert "rp_kohm" not in r and "rp_model_err_pct" not in r
+    for name in ("l_nh", "l_model_err_pct", "l_target_err_pct", "rs_model_err_pct", "cp_model_err_pct", "q"):
+        assert math.isfinite(r[name])
+    assert r["l_model_err_pct"] < 0.2
+
+
 def test_inductance_twice_the_model_is_reported_as_such():
     print("a port with twice the equation's L")
     r = fai_ac.figures(synthetic(l_scale=2.0), {}, F0)
@@ -122,6 +139,15 @@ def test_fitted_l_against_reactance_at_a_sixth_of_resonance(schematic_tt):
     r, _, _ = schematic_tt
     print(f"fitted L {r['l_nh']:.2f} nH, Im(Z)/omega {r['l_im_nh']:.2f} nH at {r['l_im_ghz']:.3f} GHz")
     assert r["l_im_nh"] == pytest.approx(r["l_nh"], rel=0.06)
+
+
+def test_fitted_self_resonance_against_the_measured(schematic_tt):
+    # Im(Z) of Figure 2.6 falls through zero at omega^2 = 1 / (L Cp) - (Rs / L)^2, whatever Rp is
+    r, _, _ = schematic_tt
+    l, rs, cp = r["l_nh"] * 1e-9, r["rs_ohm"], r["cp_ff"] * 1e-15
+    fitted = math.sqrt(1 / (l * cp) - (rs / l) ** 2) / (2 * math.pi) * 1e-9
+    print(f"self-resonance of the fit {fitted:.4f} GHz, Im(Z) zero {r['fsr_ghz']:.4f} GHz")
+    assert fitted == pytest.approx(r["fsr_ghz"], rel=0.03)
 
 
 def test_factor_two_in_the_equation_shows_as_half(schematic_tt, monkeypatch):

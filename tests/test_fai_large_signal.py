@@ -171,7 +171,8 @@ def test_halving_the_step_moves_l_by_well_under_one_percent(setup):
     for step in (fai_large.STEP_S, fai_large.STEP_S / 2):
         raw = fai_large.simulate(headers["tt"], built(NETLIST), ibias, folder / f"step_{step * 1e12:g}ps", f0, 0.31,
                                  step)
-        found[step], _ = fai_large.inductance(raw["z1"], f0, small["cp_ff"] * 1e-15, small["rp_kohm"] * 1e3)
+        found[step], _ = fai_large.inductance(raw["z1"], f0, small["cp_ff"] * 1e-15,
+                                               fai_large.shunt_resistance(small))
         print(f"tt: step {step * 1e12:g} ps, {raw['vpp_mv']:.1f} mVpp, L {found[step] * 1e9:.4f} nH")
     change = 100 * abs(found[fai_large.STEP_S] - found[fai_large.STEP_S / 2]) / found[fai_large.STEP_S / 2]
     print(f"tt: halving the step moves L by {change:.3f}%")

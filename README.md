@@ -73,8 +73,11 @@ commit that brought in the table-driven sizer.
 
 The same run gives a cell area of 1369 um2 and 107.2 fF of extracted wiring capacitance. The spread of L
 over the corners is for the VCO's trim to absorb. The cell resonates on its own near 2.5 GHz, so Q at
-2.5 GHz is low and changes sign at slow_hot; doc/design_review.rst (F2) follows this. The stretch row
-rp_agreement is unmet because the fit leaves Rp unbounded, which the topology study repairs.
+2.5 GHz is low and changes sign at slow_hot; doc/design_review.rst (F2) follows this. The fit finds Rp
+through the self-resonance, and prints rp_kohm and rp_model_err_pct only where the data fix it. On this
+cell they do not: the stage gm lags by about 6 degrees at 2.5 GHz, which puts a negative conductance
+across the port that cancels go2/2, so no positive Rp describes the port and the stretch row
+rp_agreement reads "not measured" in the run above.
 
 ## Device tables
 
