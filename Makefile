@@ -3,7 +3,7 @@ PYTHON ?= python3
 SOURCES := $(wildcard rigyro/*.py rigyro/layout/*.py) benches/fai_ac.sp
 TABLES := build/tables/passives_tt.csv
 
-.PHONY: all tables sizing netlist layout extracted test pending clean
+.PHONY: all tables sizing netlist layout extracted study test pending clean
 
 all: tables sizing netlist layout
 
@@ -31,6 +31,10 @@ extracted: build/extracted/fai.spice
 
 build/extracted/fai.spice: build/spice/fai.spice build/gds/fai.gds signoff/fai.toml
 	signoff extract signoff/fai.toml fai
+
+# the FAI topology study, outside CI: every candidate at three corners into doc/fai_topologies.md
+study: tables sizing
+	$(PYTHON) -m rigyro.fai_study
 
 # every test, every sign-off, then the open list; a failure still prints the list
 test: all extracted

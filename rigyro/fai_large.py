@@ -168,7 +168,7 @@ def margin_probes(block, t_from, t_to):
     """Save lines and measures of Vds minus Vdsat of every MOS device of a block over a window"""
     if block is None:
         return "", ""
-    devices = fai_studies.mos_devices(block)
+    devices = fai_studies.mos_devices(block, switches=False)
     saves = "save all " + " ".join(f"{path}[vds] {path}[vdss]" for _, path in devices)
     lines = []
     for name, path in devices:
@@ -210,7 +210,7 @@ def simulate(header, netlist, ibias_a, folder, f0, amplitude_v, step=STEP_S, set
     if abs(i1) == 0 or abs(v1) == 0:
         raise BenchError(f"no fundamental to compare: V1 {abs(v1):.3g} V, I1 {abs(i1):.3g} A")
     peaks = {}
-    for name, _ in fai_studies.mos_devices(block) if block is not None else []:
+    for name, _ in fai_studies.mos_devices(block, switches=False) if block is not None else []:
         key = f"peak_margin_{name.lower()}"
         if key not in values:
             raise BenchError(f"the run printed no margin for {name}; see {folder / 'fai_large.log'}")

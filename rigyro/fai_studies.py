@@ -23,10 +23,14 @@ class StudyError(RuntimeError):
     """A study that could not be run or read"""
 
 
-def mos_devices(block):
+# devices of this group work in triode by design, so the saturation margins leave them out
+SWITCH_GROUP = "switch"
+
+
+def mos_devices(block, switches=True):
     """The MOS devices of a block with the probe path of each in a deck that names the cell X1"""
     return [(d.name, f"@n.x1.x{d.name.lower()}.n{d.model}") for d in block.devices
-            if d.model in (blocks.NMOS, blocks.PMOS)]
+            if d.model in (blocks.NMOS, blocks.PMOS) and (switches or d.group != SWITCH_GROUP)]
 
 
 def op_figures(block, header, netlist, ibias_a, folder, code=None, sink_a=0.0, names=("vds", "vdss", "ids")):
@@ -56,7 +60,8 @@ def op_point(block, header, netlist, ibias_a, folder, code=None, sink_a=0.0):
     """Vds minus Vdsat (V) and drain current (A) of every MOS device at the operating point, on a
     schematic netlist"""
     figures = op_figures(block, header, netlist, ibias_a, folder, code, sink_a)
-    margins = {name: f["vds"] - f["vdss"] for name, f in figures.items()}
+    analog = {name for name, _ in mos_devices(block, switches=False)}
+    margins = {name: f["vds"] - f["vdss"] for name, f in figures.items() if name in analog}
     currents = {name: f["ids"] for name, f in figures.items()}
     return margins, currents
 

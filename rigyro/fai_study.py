@@ -136,7 +136,7 @@ def study(name, tables_dir, work, jobs=1, progress=print):
                                                             code=record.get("code"), source=record.get("source"),
                                                             first_pass=record.get("first_pass"),
                                                             target=record.get("target")),
-                points=results, ladder=ladder)
+                points=results, ladder=ladder, netlist=str(netlist))
 
 
 def title(name):
