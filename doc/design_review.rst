@@ -3,7 +3,8 @@ Design review
 
 This table follows each finding of the design review of the plan (DR1 to DR14), the cases of the
 second review of the plan (R2.1 and R2.2), the findings made while the FAI cell was built (F1 and F2),
-and those made with the device tables and the table-driven sizer (F3 to F6). Each row names the test or run that covers it. Where the covering part is not built yet,
+those made with the device tables and the table-driven sizer (F3 to F6), and those of the FAI
+topology study (F7 and F8). Each row names the test or run that covers it. Where the covering part is not built yet,
 the row says so and names the part. The tests named here are in ``tests/`` and run in CI with
 ``make test``; the sign-off runs are ``signoff run signoff/fai.toml`` and ``signoff run signoff/vco.toml``.
 
@@ -220,3 +221,30 @@ build/sizing/fai.json records them. The large-signal figures are from
        designed and are not repeated in CI.
      - ``test_lattice_fai.py::test_common_mode_step_settles_without_ringing`` fails and is a listed
        miss in signoff/pending.
+   * - F7
+     - No candidate of the topology study meets every rule of the revision
+       (``python3 -m rigyro.fai_study``, doc/fai_topologies.md). The tailed pair misses three: its
+       PMOS sources keep -93 mV above Vdsat at the 500 mVpp swing peaks (fast_cold, C = 111), its L
+       at 500 mVpp is 28.1% off the fit, and it resonates on its own at 2.79 GHz at slow_hot,
+       C = 000. The Nauta cell resonates at 0.98 GHz with C2 of 616 fF, because the common-mode
+       inverters that hold its loop gain under 0.3 and the starved supply's headroom put about
+       115 fF per mS on each node. The common-mode resistor cell leaves 56 mV for its resistor at
+       1.2 V, so its diode load must be heavy (C2 96 fF), and its current spreads -31% to +55% with
+       the corner at a fixed code.
+     - serious
+     - The study chooses the tailed pair, whose misses lie nearest their limits
+       (design/vco.toml, ``[fai] topology``). A tailed pair at 1.2 V leaves a PMOS source about
+       0.29 V after the pair's Vgs and the tail, where the swing peaks need 0.38 to 0.42 V, and its
+       linear range needs a pair gm/ID near 5 that the same stack cannot hold. Each miss stays a
+       pending row (rigyro:fai_rule_headroom_peak, rigyro:fai_rule_linear_range,
+       rigyro:fai_rule_fsr) for the next delivery to work on, or for the tank plan to absorb.
+     - ``test_fai_chosen.py`` runs the chosen cell at three corners and both extreme codes in CI;
+       ``test_linear_range_at_the_design_swing`` fails and is a listed miss.
+   * - F8
+     - The chosen tailed pair draws the VCO pair's 0.2 mA a port through fixed PMOS sources. Without
+       the port sinks those sources lift the ports, and at tt, C = 100 the port's Im(Z) falls from
+       2.61 GHz on, below the 4.03 GHz resonance, so fai_ac refuses it.
+     - serious
+     - Open. The VCO's operating point with EN low (pair off) must be checked with the VCO
+       schematic, and the sources may have to follow EN.
+     - ``test_fai_chosen.py::test_port_sinks_move_l`` fails and is a listed miss.

@@ -29,7 +29,8 @@ CM_LOOP_MAX = 0.5
 MARGIN_MIN_V = 0.05
 L_FUND_MAX_PCT = 10.0
 CM_SHIFT_MAX_MV = 50.0
-C2_MAX_FF = 0.4 * 180.0
+TANK_FF = 180.0
+C2_MAX_FF = 0.4 * TANK_FF
 FSR_MIN_GHZ = 4.0
 SUPPLY_MAX_MA = 5.4 - 0.4
 SPAN_TOLERANCE = 0.10
@@ -167,13 +168,23 @@ def judge(result):
     """One row a rule: rule, figure, limit, met, where"""
     points, rows = result["points"], []
 
-    def row(rule, figure, limit, met, at):
-        rows.append(dict(rule=rule, figure=figure, limit=limit, met=bool(met), at=at))
+    def row(rule, figure, limit, met, at, shortfall=None):
+        # shortfall: how far past its limit a missed figure lies, as a share of the limit
+        if shortfall is None:
+            shortfall = 0.0 if met else 1.0
+        rows.append(dict(rule=rule, figure=figure, limit=limit, met=bool(met), at=at, shortfall=max(0.0, shortfall)))
+
+    def over(value, limit):
+        return value / limit - 1
+
+    def under(value, limit):
+        return 1 - value / limit
 
     # common-mode loop gain and steps
     value, point = worst(points, "cm_loop_gain")
     ringing = [where_text(p) + " " + p["step_rings"] for p in points if p["step_rings"]]
-    row("cm_loop_gain", f"{value:.3f}", f"at most {CM_LOOP_MAX}", value <= CM_LOOP_MAX, where_text(point))
+    row("cm_loop_gain", f"{value:.3f}", f"at most {CM_LOOP_MAX}", value <= CM_LOOP_MAX, where_text(point),
+        over(value, CM_LOOP_MAX))
     row("cm_step", "rings at " + "; ".join(ringing) if ringing else "no ringing", "no ringing of either node pair",
         not ringing, "every corner and code")
 
@@ -196,41 +207,45 @@ def judge(result):
     # headroom at the operating point and the swing peaks
     value, point = worst(points, "op_margin_mv", min)
     row("headroom_op", f"{value:.0f} mV on {point['op_margin_device']}", f"at least {MARGIN_MIN_V * 1e3:.0f} mV",
-        value >= MARGIN_MIN_V * 1e3, where_text(point))
+        value >= MARGIN_MIN_V * 1e3, where_text(point), under(value, MARGIN_MIN_V * 1e3))
     value, point = worst(points, "peak_margin_mv", min)
     row("headroom_peak", f"{value:.0f} mV on {point['peak_margin_device']}", f"at least {MARGIN_MIN_V * 1e3:.0f} mV",
-        value >= MARGIN_MIN_V * 1e3, where_text(point))
+        value >= MARGIN_MIN_V * 1e3, where_text(point), under(value, MARGIN_MIN_V * 1e3))
 
     # linear range at the design swing
     value, point = worst(points, "l_fund_err_pct")
-    row("linear_range_l", f"{value:.1f} %", f"at most {L_FUND_MAX_PCT:g} %", value <= L_FUND_MAX_PCT, where_text(point))
+    row("linear_range_l", f"{value:.1f} %", f"at most {L_FUND_MAX_PCT:g} %", value <= L_FUND_MAX_PCT, where_text(point),
+        over(value, L_FUND_MAX_PCT))
     shifts = [dict(p, cm_shift_mv=max(abs(p["cm_port_shift_mv"]), abs(p["cm_internal_shift_mv"]))) for p in points]
     value, point = worst(shifts, "cm_shift_mv")
     row("linear_range_cm", f"{value:.1f} mV", f"at most {CM_SHIFT_MAX_MV:g} mV", value <= CM_SHIFT_MAX_MV,
-        where_text(point))
+        where_text(point), over(value, CM_SHIFT_MAX_MV))
 
     # port capacitance, self-resonance, Q and supply
     value, point = worst(points, "c2_ff", where=lambda p: p["corner"] == "tt")
-    row("c2_ff", f"{value:.1f} fF", f"at most {C2_MAX_FF:g} fF at tt", value <= C2_MAX_FF, where_text(point))
+    row("c2_ff", f"{value:.1f} fF", f"at most {C2_MAX_FF:g} fF at tt", value <= C2_MAX_FF, where_text(point),
+        over(value, C2_MAX_FF))
     lowest = min(p["code"] for p in points) if points[0]["code"] is not None else None
     value, point = worst(points, "fsr_ghz", min, lambda p: p["corner"] == "slow_hot" and p["code"] == lowest)
     row("fsr_ghz", f"{value:.2f} GHz", f"at least {FSR_MIN_GHZ:g} GHz at slow_hot, lowest code", value >= FSR_MIN_GHZ,
-        where_text(point))
+        where_text(point), under(value, FSR_MIN_GHZ))
     value, point = worst(points, "q", min, lambda p: p["corner"] == "tt")
     row("q", f"{value:.2f}", "printed (stretch row at least 10)", True, where_text(point))
     highest = max(p["code"] for p in points) if points[0]["code"] is not None else None
     value, point = worst(points, "idd_ma", max, lambda p: p["corner"] == "fast_cold" and p["code"] == highest)
     row("supply", f"{value:.2f} mA", f"at most {SUPPLY_MAX_MA:g} mA at fast_cold, highest code",
-        value <= SUPPLY_MAX_MA, where_text(point))
+        value <= SUPPLY_MAX_MA, where_text(point), over(value, SUPPLY_MAX_MA))
     return rows
 
 
 def choose(judged):
-    """The candidate that meets every rule, else the one with the fewest misses; ties go to the lower supply"""
+    """The candidate that meets every rule, else the one with the fewest misses; ties go to the one whose
+    misses lie nearest their limits, then to the lower supply"""
     def supply(name):
         return float(next(r["figure"].split()[0] for r in judged[name] if r["rule"] == "supply"))
     ranked = sorted((name for name in judged if name != REFERENCE),
-                    key=lambda name: (sum(not r["met"] for r in judged[name]), supply(name)))
+                    key=lambda name: (sum(not r["met"] for r in judged[name]),
+                                      round(sum(r["shortfall"] for r in judged[name]), 6), supply(name)))
     if not ranked:
         raise StudyError("no candidate to choose from")
     return ranked[0]
@@ -253,9 +268,11 @@ def write_doc(results, path, command):
     for result in results:
         name = result["name"]
         misses = [r["rule"] for r in judged[name] if not r["met"]]
+        shortfall = sum(r["shortfall"] for r in judged[name])
         lines += [f"## {result['title']}", "",
                   f"`{name}`: {len(judged[name]) - len(misses)} of {len(judged[name])} rules met"
-                  + (f", missed: {', '.join(misses)}." if misses else "."), "",
+                  + (f", missed: {', '.join(misses)}, by {shortfall:.2f} of their limits in all." if misses else "."),
+                  "",
                   "| rule | figure | limit | met | worst at |", "|---|---|---|---|---|"]
         for r in judged[name]:
             lines.append(f"| {r['rule']} | {r['figure']} | {r['limit']} | {'pass' if r['met'] else 'miss'} | {r['at']} |")
@@ -269,11 +286,15 @@ def write_doc(results, path, command):
                          f"{p['cm_loop_gain']:.3f} | {p['idd_ma']:.2f} | {p['stage_gm1_ma']:.3f} |")
         lines.append("")
     miss = [r for r in judged[chosen] if not r["met"]]
+    chosen_points = next(r["points"] for r in results if r["name"] == chosen)
+    c2 = max(p["c2_ff"] for p in chosen_points if p["corner"] == "tt")
     lines += ["## Choice", "", f"The study chooses `{chosen}` ({title(chosen)}). "
               + ("It meets every rule." if not miss else
-                 f"No candidate meets every rule; it misses the fewest ({len(miss)}), and each miss stays a "
-                 "pending row with its figure: " + "; ".join(f"{r['rule']} at {r['figure']}" for r in miss) + "."),
-              ""]
+                 f"No candidate meets every rule. It misses the fewest ({len(miss)}), nearest to their limits, "
+                 "and each miss stays a pending row with its figure: "
+                 + "; ".join(f"{r['rule']} at {r['figure']}" for r in miss) + "."),
+              "", f"Its port capacitance at tt is at most {c2:.1f} fF, which leaves {TANK_FF - c2:.1f} fF of the "
+              f"{TANK_FF:g} fF tank per port for the pair, the bank and the load.", ""]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))

@@ -117,3 +117,11 @@ def test_reference_is_never_chosen():
     judged = {fai_study.REFERENCE: fai_study.judge(result()),
               "other": fai_study.judge(result({("tt", 7): dict(c2_ff=80.0)}))}
     assert fai_study.choose(copy.deepcopy(judged)) == "other"
+
+
+def test_tie_goes_to_the_nearer_misses_in_both_orders():
+    print("two candidates with one miss each, one far past its limit")
+    near = fai_study.judge(result({("slow_hot", 0): dict(fsr_ghz=3.5)}))
+    far = fai_study.judge(result({("slow_hot", 0): dict(fsr_ghz=1.0)}))
+    assert fai_study.choose({"far": far, "near": near}) == "near"
+    assert fai_study.choose({"near": near, "far": far}) == "near"

@@ -1,0 +1,143 @@
+"""Tailed-pair FAI candidate"""
+
+import dataclasses
+import re
+
+import pytest
+
+from rigyro import blocks, fai_ac, fai_studies, kit, sizing, tables
+from rigyro.candidates import tailed_pair
+from tests.build import ROOT, built
+
+TABLES = ROOT / "build" / "tables"
+KIT_MODELS = {blocks.NMOS, blocks.PMOS, blocks.RPPD, blocks.CMIM}
+PREDICTED = ("l_nh", "l_aim_nh", "gm1_ms", "c1_ff", "c2_ff", "go1_ms", "idd_ma", "stage_current_ma",
+             "stage_current_000_ma", "stage_current_111_ma", "headroom_tail_v", "headroom_source_v",
+             "headroom_source_peak_v", "headroom_cm_peak_v")
+SINK_A = 0.2e-3
+L_BAR_PCT = 10.0
+CM_LOOP_MAX = 0.5
+SPAN_BAR = 0.10
+
+
+def vco_target(**changes):
+    """The VCO's FAI target at 500 mVpp with the pair's current out of the ports"""
+    base = sizing.target_from_design(ROOT / "design" / "vco.toml")
+    return dataclasses.replace(base, swing_mvpp=500.0, port_sink_ma=SINK_A * 1e3, **changes)
+
+
+@pytest.fixture(scope="module")
+def tab():
+    built(tables.table_path(TABLES, blocks.NMOS, "tt"))
+    return tables.load(TABLES, "tt")
+
+
+@pytest.fixture(scope="module")
+def record(tab):
+    return tailed_pair.design(vco_target(), tab, progress=print)
+
+
+@pytest.fixture(scope="module")
+def bench(record, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tailed_pair")
+    header = folder / "header.spice"
+    header.write_text(kit.header("tt"))
+    netlist = folder / "fai.spice"
+    netlist.write_text(tailed_pair.block(record).spice())
+    return folder, header, netlist
+
+
+def test_only_gm1_is_crossed(record):
+    print("gm1 crossed, gm2 plain, each stage an NMOS pair on its own tail")
+    block = tailed_pair.block(record)
+    assert [s.name for s in block.stages] == ["gm1", "gm2"]
+    assert [s.name for s in block.stages if blocks.crossed(block, s)] == ["gm1"]
+    for stage, tail in zip(block.stages, ("T1", "T2")):
+        assert {block.device(name).nets["s"] for name in stage.devices} == {tail}
+        assert all(block.device(name).model == blocks.NMOS for name in stage.devices)
+
+
+def test_code_pins_switch_the_dac(record):
+    print("C0 to C2 gate the switches of DAC groups of 3, 6 and 12 units")
+    block = tailed_pair.block(record)
+    assert block.pins == ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS", "C0", "C1", "C2")
+    for bit in range(3):
+        passing, pulling = block.device(f"MW{bit}"), block.device(f"MV{bit}")
+        assert passing.nets["g"] == pulling.nets["g"] == f"C{bit}"
+        assert passing.group == pulling.group == "switch"
+        group = block.device(f"MU{bit}")
+        assert group.nets["g"] == passing.nets["s"] == pulling.nets["d"]
+        assert group.ng == record["devices"]["dac_lsb"] << bit
+
+
+def test_only_kit_devices_and_no_ideal_element(record):
+    print("every device a kit model, every netlist line a subcircuit call, no m=")
+    block = tailed_pair.block(record)
+    assert {d.model for d in block.devices} <= KIT_MODELS
+    text = block.spice()
+    assert ".subckt fai P N XP XN VDD VSS IBIAS C0 C1 C2" in text
+    assert not re.search(r"\bm\s*=", text)
+    body = [line for line in text.split("\n") if line and not line.startswith(("*", ".subckt", ".ends"))]
+    assert body and all(line.startswith("X") for line in body)
+
+
+def test_supply_just_past_the_pair_refusal(tab):
+    target = vco_target()
+    low, high = 1.0, target.vdd
+    for _ in range(30):
+        mid = 0.5 * (low + high)
+        _, _, gm_id = tailed_pair.pair_room(tab, mid, target.coarse_span)
+        low, high = (mid, high) if gm_id > tailed_pair.PAIR_GM_ID_MAX else (low, mid)
+    print(f"the stack leaves the pair gm/ID {tailed_pair.PAIR_GM_ID_MAX:g} at {high:.4f} V; "
+          f"size 0.5% either side")
+    with pytest.raises(sizing.SizingError, match=r"runs at gm/ID 1\d\.\d at C = 100, past"):
+        tailed_pair.design(vco_target(vdd=high * 0.995), tab)
+    inside = tailed_pair.design(vco_target(vdd=high * 1.005), tab)
+    assert inside["predicted"]["gm_id_pair"] <= tailed_pair.PAIR_GM_ID_MAX
+
+
+def test_record_holds_the_plan(record):
+    p, code = record["predicted"], record["code"]
+    print(f"stage current {p['stage_current_000_ma']:.3f} to {p['stage_current_111_ma']:.3f} mA, "
+          f"span {code['span']:g}, C2 {p['c2_ff']:.1f} fF, idd {p['idd_111_ma']:.2f} mA at C = 111")
+    assert set(PREDICTED) <= set(p)
+    assert all(isinstance(p[k], float) for k in PREDICTED)
+    assert record["devices"]["topology"] == tailed_pair.NAME
+    assert record["bias"]["ibias_ua"] == 50.0
+    assert code["span"] == pytest.approx(1.75)
+    assert len(code["levels"]) == 8 and code["levels"] == sorted(code["levels"])
+    assert code["levels"][-1] / code["levels"][0] == pytest.approx(1.75, rel=1e-3)
+
+
+def test_inductive_port_at_the_middle_code(record, bench):
+    folder, header, netlist = bench
+    aim = record["predicted"]["l_aim_nh"]
+    r = fai_ac.run(header, netlist, 50e-6, folder / "ac4", 2.5e9, aim * 1e-9, code=4, sink_a=SINK_A)
+    print(f"C = 100: fitted L {r['l_nh']:.2f} nH against {aim:.2f} nH ({r['l_nh'] / aim - 1:+.1%}), "
+          f"gm1 {r['gm1_ms']:.3f} mS, C1 {r['c1_ff']:.1f} fF, C2 {r['c2_ff']:.1f} fF, Q {r['q']:.2f}, "
+          f"fsr {r['fsr_ghz']:.2f} GHz")
+    assert r["l_target_err_pct"] < L_BAR_PCT
+    assert r["cm_loop_gain"] <= CM_LOOP_MAX
+
+
+@pytest.mark.parametrize("code", [0, 7])
+def test_common_mode_loop_at_the_extreme_codes(bench, code):
+    folder, header, netlist = bench
+    r = fai_ac.run(header, netlist, 50e-6, folder / f"ac{code}", 2.5e9, code=code, sink_a=SINK_A)
+    print(f"C = {code:03b}: CM loop {r['cm_loop_gain']:.3f}, L {r['l_nh']:.2f} nH, idd {r['idd_ma']:.2f} mA")
+    assert r["cm_loop_gain"] <= CM_LOOP_MAX
+
+
+def test_stage_current_follows_the_code(record, bench):
+    folder, header, netlist = bench
+    block = tailed_pair.block(record)
+    stage, least = {}, {}
+    for code in (0, 7):
+        margins, currents = fai_studies.op_point(block, header, netlist, 50e-6, folder / f"op{code}", code, SINK_A)
+        stage[code] = fai_studies.stage_currents(block, currents)
+        least[code] = min(margins, key=margins.get), min(margins.values())
+        print(f"C = {code:03b}: stages {stage[code]['gm1'] * 1e3:.3f} and {stage[code]['gm2'] * 1e3:.3f} mA, "
+              f"least margin {least[code][1] * 1e3:.0f} mV on {least[code][0]}")
+    for name in ("gm1", "gm2"):
+        assert stage[7][name] / stage[0][name] == pytest.approx(record["code"]["span"], rel=SPAN_BAR)
+    assert all(margin >= fai_studies.SATURATION_MARGIN_V for _, margin in least.values())

@@ -1,0 +1,66 @@
+"""The chosen FAI candidate at three corners"""
+
+import os
+import tomllib
+
+import pytest
+
+from rigyro import fai_ac, fai_study, kit
+from tests.build import ROOT, built
+
+CHOSEN = tomllib.loads((ROOT / "design" / "vco.toml").read_text())["fai"]["topology"]
+
+
+@pytest.fixture(scope="module")
+def result(tmp_path_factory):
+    built(ROOT / "build" / "tables" / "passives_tt.csv")
+    work = tmp_path_factory.mktemp("chosen")
+    jobs = max(1, min(4, len(os.sched_getaffinity(0))))
+    return fai_study.study(CHOSEN, ROOT / "build" / "tables", work, jobs)
+
+
+def rule(result, name):
+    row = next(r for r in fai_study.judge(result) if r["rule"] == name)
+    print(f"{CHOSEN}: {name} {row['figure']} ({row['limit']}) at {row['at']}")
+    return row
+
+
+def test_common_mode_loop_gain(result):
+    assert rule(result, "cm_loop_gain")["met"]
+
+
+def test_common_mode_steps_settle(result):
+    assert rule(result, "cm_step")["met"]
+
+
+def test_stage_current_follows_the_code(result):
+    for corner, ladder in result["ladder"].items():
+        print(f"{corner}: gm1 stage " + " ".join(f"{step['gm1_ma']:.3f}" for step in ladder) + " mA")
+    assert rule(result, "coarse_path")["met"]
+
+
+def test_linear_range_at_the_design_swing(result):
+    assert rule(result, "linear_range_l")["met"]
+    assert rule(result, "linear_range_cm")["met"]
+
+
+def test_port_sinks_move_l(result, tmp_path):
+    # the plan uses the sunk figure; this prints how far the pair's current moves L at tt, C = 100
+    record, work = result["record"], tmp_path
+    header = work / "header.spice"
+    header.write_text(kit.header("tt"))
+    netlist = ROOT / result["netlist"]
+    ibias, f0 = record["bias"]["ibias_ua"] * 1e-6, record["target"]["f_ghz"] * 1e9
+    free = fai_ac.run(header, netlist, ibias, work / "free", f0, code=4)
+    sunk = fai_ac.run(header, netlist, ibias, work / "sunk", f0, code=4, sink_a=fai_study.SINK_A)
+    print(f"tt, C=100: L {free['l_nh']:.2f} nH without the sinks, {sunk['l_nh']:.2f} nH with them "
+          f"({100 * (sunk['l_nh'] / free['l_nh'] - 1):+.1f}%), ports at {free['vcm_port_v']:.3f} and "
+          f"{sunk['vcm_port_v']:.3f} V")
+    assert sunk["l_nh"] == pytest.approx(record["target"]["l_nh"], rel=0.02)
+
+
+def test_self_resonance_against_l_and_cp(result):
+    # the measured Im(Z) zero against 1 / (2 pi sqrt(L Cp)) of the fit at every point
+    for p in result["points"]:
+        print(f"{p['corner']} C={p['code']}: fsr {p['fsr_ghz']:.3f} GHz, from L and Cp {p['fsr_hand_ghz']:.3f} GHz")
+        assert p["fsr_hand_ghz"] == pytest.approx(p["fsr_ghz"], rel=0.1)

@@ -165,6 +165,20 @@ gives a stage gm of 9.8 mS, C1 of 206 fF (the devices alone, about twice the 105
 The cell is sized and fitted at tt only. Run unchanged at slow_hot its loads keep only 3 mV above
 Vdsat, and its common-mode step reads as an overshoot, as doc/design_review.rst (F6) describes.
 
+## The FAI topology study
+
+    make study        (python3 -m rigyro.fai_study)
+
+sizes each candidate of the revision in rigyro/candidates/ (the tailed pair, the pseudo-differential
+pair with a common-mode tail resistor and the inverter-based Nauta cell) from the tables for the VCO's
+tank at 500 mVpp, closes each on fai_ac at tt at C = 100, and measures it at tt, slow_hot and fast_cold
+at C = 000 and C = 111 with 0.2 mA drawn out of each port for the VCO pair. It writes
+doc/fai_topologies.md, one table a candidate with every rule's figure, limit and verdict, and the
+choice, which design/vco.toml records under `[fai]`. The first cell is measured beside them for
+reference. The study takes about a minute on eight cores and runs outside CI; `tests/test_fai_chosen.py`
+runs the chosen cell in CI. Every candidate cell has the pins P, N, XP, XN, VDD, VSS, IBIAS (50 uA) and
+C[2:0], and the study's benches set the code with `code=` and the sinks with `sink_a=`.
+
 ## Benches
 
 | bench | what it does | figures |
