@@ -132,6 +132,26 @@ def fingers(width):
     return FINGERS * round(width / FINGERS, 2)
 
 
+def bisect(function, low, high, count=60):
+    """The root of a function that rises from low to high"""
+    for _ in range(count):
+        middle = 0.5 * (low + high)
+        if function(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def table_point(table, l_um, vgs, vds, finger_um, what):
+    """A table point at a finger width held to the table's range, or a SizingError that names the device"""
+    finger_um = min(max(finger_um, table.fingers[0]), table.fingers[-1])
+    try:
+        return table.at(l_um, vgs, vds, finger_um)
+    except tables.TableError as error:
+        raise SizingError(f"the {what} lies outside the tables ({error})") from None
+
+
 def finger(table, width):
     """Finger width of a device, held to the table's range: wider fingers are looked up at its widest"""
     return min(max(width / FINGERS, table.fingers[0]), table.fingers[-1])

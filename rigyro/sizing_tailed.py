@@ -2,8 +2,8 @@
 
 import math
 
-from . import equations, tables
-from .sizing import C1_GROWTH_LIMIT, Corrections, SizingError, mim_side
+from . import equations, sizing, tables
+from .sizing import C1_GROWTH_LIMIT, Corrections, SizingError, bisect, mim_side
 
 TOPOLOGY = "tailed"
 
@@ -69,22 +69,8 @@ def rppd_body(tab, ohm):
     return round(length, 2)
 
 
-def bisect(function, low, high, count=60):
-    """The root of a function that rises from low to high"""
-    for _ in range(count):
-        mid = 0.5 * (low + high)
-        if function(mid) > 0:
-            high = mid
-        else:
-            low = mid
-    return 0.5 * (low + high)
-
-
 def table_point(table, l_um, vgs, vds, what):
-    try:
-        return table.at(l_um, vgs, vds, FINGER_UM)
-    except tables.TableError as error:
-        raise SizingError(f"the {what} lies outside the tables ({error})") from None
+    return sizing.table_point(table, l_um, vgs, vds, FINGER_UM, what)
 
 
 def tail_bias(n):

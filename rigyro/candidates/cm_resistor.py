@@ -4,7 +4,7 @@ import math
 
 from .. import equations, tables
 from ..blocks import CMIM, NMOS, PMOS, RPPD, Block, Device, Stage
-from ..sizing import Corrections, SizingError
+from ..sizing import Corrections, SizingError, bisect, table_point as point
 
 NAME = "cm_resistor"
 TITLE = "pseudo-differential with a common-mode tail resistor"
@@ -82,31 +82,12 @@ def slices():
     return [("B", BASE_UNITS)] + [(str(k), w) for k, w in enumerate(BIT_UNITS)]
 
 
-def point(table, l_um, vgs, vds, finger, what):
-    finger = min(max(finger, table.fingers[0]), table.fingers[-1])
-    try:
-        return table.at(l_um, vgs, vds, finger)
-    except tables.TableError as error:
-        raise SizingError(f"the {what} lies outside the tables ({error})") from None
-
-
 def gm_id_vgs(table, l_um, gm_id, finger, what, vds=None):
     finger = min(max(finger, table.fingers[0]), table.fingers[-1])
     try:
         return table.vgs_for(l_um, gm_id, vds, finger)
     except tables.TableError as error:
         raise SizingError(f"the {what} finds no bias at gm/ID {gm_id:g} ({error})") from None
-
-
-def bisect(function, low, high, count=50):
-    """The root of a function that rises from low to high"""
-    for _ in range(count):
-        middle = 0.5 * (low + high)
-        if function(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
 
 
 def diode_vgs(table, l_um, density, finger):

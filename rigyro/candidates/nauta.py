@@ -7,7 +7,7 @@ import numpy as np
 
 from .. import equations, tables
 from ..blocks import CMIM, NMOS, PMOS, Block, Device, Stage
-from ..sizing import Corrections, SizingError, mim_side
+from ..sizing import Corrections, SizingError, mim_side, bisect, table_point as point
 
 NAME = "nauta"
 TITLE = "inverter-based (Nauta) transconductor"
@@ -88,25 +88,6 @@ def codes():
 def slices():
     """Slice tags with their units: the base, then one slice a code bit"""
     return [("B", BASE_UNITS)] + [(str(k), w) for k, w in enumerate(BIT_UNITS)]
-
-
-def point(table, l_um, vgs, vds, finger, what):
-    finger = min(max(finger, table.fingers[0]), table.fingers[-1])
-    try:
-        return table.at(l_um, vgs, vds, finger)
-    except tables.TableError as error:
-        raise SizingError(f"the {what} lies outside the tables ({error})") from None
-
-
-def bisect(function, low, high, count=40):
-    """The root of a function that rises from low to high"""
-    for _ in range(count):
-        mid = 0.5 * (low + high)
-        if function(mid) > 0:
-            high = mid
-        else:
-            low = mid
-    return 0.5 * (low + high)
 
 
 def vgs_at(table, l_um, density, vds=None, finger=FINGER_UM, what="device"):

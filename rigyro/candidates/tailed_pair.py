@@ -7,7 +7,7 @@ import numpy as np
 
 from .. import equations, tables
 from ..blocks import CMIM, NMOS, PMOS, RPPD, Block, Device, Stage
-from ..sizing import C1_GROWTH_LIMIT, Corrections, SizingError, mim_side
+from ..sizing import C1_GROWTH_LIMIT, Corrections, SizingError, mim_side, bisect, table_point
 from ..sizing_tailed import RPPD_W, rppd_body, rppd_end_ff
 
 NAME = "tailed_pair"
@@ -101,10 +101,7 @@ def planned(span):
 
 
 def point(table, l_um, vgs, vds, what, finger=FINGER_UM):
-    try:
-        return table.at(l_um, vgs, vds, min(max(finger, table.fingers[0]), table.fingers[-1]))
-    except tables.TableError as error:
-        raise SizingError(f"the {what} lies outside the tables ({error})") from None
+    return table_point(table, l_um, vgs, vds, finger, what)
 
 
 @functools.lru_cache(maxsize=8192)
@@ -147,17 +144,6 @@ def vgs_at(table, l_um, target, vds, what, finger=FINGER_UM):
     if math.log(target) > values[-1]:
         raise SizingError(f"the {what} cannot carry {target * 1e6:.2f} uA/um at L = {l_um} um")
     return float(np.interp(math.log(target), values, grid))
-
-
-def bisect(function, low, high, count=50):
-    """The root of a function that rises from low to high"""
-    for _ in range(count):
-        mid = 0.5 * (low + high)
-        if function(mid) > 0:
-            high = mid
-        else:
-            low = mid
-    return 0.5 * (low + high)
 
 
 def count(width, finger):
