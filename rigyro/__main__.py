@@ -21,7 +21,7 @@ def size_fai(args):
                                    coarse_span=args.coarse_span, supply_ma=args.supply_ma)
         out = args.out or ("build/sizing/fai.json" if args.design else
                            f"build/sizing/fai_{args.nh:g}nh_{args.ghz:g}ghz.json")
-        record = sizing.size(target, out=out, tables_dir=args.tables, fit=args.fit)
+        record = sizing.size(target, out=out, tables_dir=args.tables, fit=args.fit, cell=args.cell)
     except (sizing.SizingError, tables.TableError, SimulationError) as error:
         print(f"size-fai: error: {error}", file=sys.stderr)
         return 1
@@ -108,6 +108,7 @@ def main(argv=None):
     p.add_argument("--supply-ma", type=number, help="supply row to hold at the highest coarse code, in mA")
     p.add_argument("--design", help="a design file (design/vco.toml) in place of the targets")
     p.add_argument("--tables", default=str(sizing.TABLES), help="folder of the device tables")
+    p.add_argument("--cell", help="size this cell only (default: the first that reaches the target)")
     p.add_argument("--fit", action="store_true", help="close the sizing on fai_ac runs at tt and print the fitted L")
     p.add_argument("--out", help="sizing record to write (default: build/sizing/fai.json for a design file, "
                                  "build/sizing/fai_Lnh_Fghz.json otherwise)")

@@ -331,8 +331,11 @@ def cells():
 
 def first_design(target, tab, corrections, progress, only=None):
     """The first cell that reaches the target; the refusals of the earlier ones are printed"""
+    known = cells()
+    if only and only not in [name for name, _ in known]:
+        raise SizingError(f"unknown cell '{only}': choose one of {', '.join(name for name, _ in known)}")
     refusals = []
-    for name, function in cells():
+    for name, function in known:
         if only and name != only:
             continue
         try:

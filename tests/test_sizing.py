@@ -195,3 +195,9 @@ def test_table_prediction_against_the_fit():
     assert p["gm1_ms"] == pytest.approx(f["gm1_ms"], rel=0.03)
     assert p["c1_ff"] == pytest.approx(f["c1_ff"], rel=0.03)
     assert p["go1_ms"] == pytest.approx(f["go1_ms"], rel=0.1)
+
+
+def test_unknown_cell_is_refused(full):
+    print("a cell name the sizer does not know")
+    with pytest.raises(sizing.SizingError, match="unknown cell 'nokit'"):
+        sizing.size(sizing.Target(45.0, 2.5, 180.0), tables_dir=full, cell="nokit", progress=lambda text: None)
