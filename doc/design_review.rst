@@ -35,7 +35,7 @@ build/sizing/fai.json records them. The large-signal figures are from
        ``test_built_sizing_meets_its_aims`` hold the rule. The large-signal bench (rigyro/fai_large.py)
        drives the port with 600 mVpp at 2.5 GHz, at IBIAS x1 and x1.75, at three corners:
        ``test_fai_large_signal.py::test_inductance_holds_at_design_swing`` puts L from the fundamental
-       4.4% to 4.9% under the small-signal fit, with the node common modes moving by 7 to 37 mV.
+       4.3% to 4.9% under the small-signal fit, with the node common modes moving by 5 to 37 mV.
        ``test_small_drive_agrees_with_small_signal_fit`` holds a 20 mVpp drive within 3% of the fit.
        The first cell has no coarse code, so the row rigyro:fai_large_signal stays open until the
        chosen FAI's extreme codes run.
@@ -51,9 +51,9 @@ build/sizing/fai.json records them. The large-signal figures are from
        ``fai_ac`` prints its DC conductance ``dc_conductance_ms`` (20 mS at tt, schematic run).
      - ``test_blocks.py::test_stages_are_dc_coupled_and_degenerated``.
        ``test_fai_studies.py::test_dc_conductance_loss_and_q`` prints 2 gm1 gm2 / go1 at three corners
-       (19.8, 16.1 and 21.8 mS at tt, slow_hot and fast_cold), and
+       (19.2, 15.7 and 21.1 mS at tt, slow_hot and fast_cold), and
        ``test_dc_conductance_against_a_dc_run`` holds it within 25% of a DC run with a differential
-       current into the ports (20.8 mS against 19.8 mS at tt). The DC sweep without hysteresis and the
+       current into the ports (20.2 mS against 19.2 mS at tt). The DC sweep without hysteresis and the
        EN ramps are not built yet: they come with the VCO.
    * - DR4
      - Resistive loads make the FAI lossy, which pulls the resonance low and caps Q.
@@ -64,7 +64,7 @@ build/sizing/fai.json records them. The large-signal figures are from
      - ``test_sizing.py::test_lossy_resonance_aim_includes_the_loss`` and
        ``test_built_sizing_meets_its_aims`` (the fitted L's lossy resonance within 1% of 2.5 GHz);
        ``test_fai_studies.py::test_dc_conductance_loss_and_q`` prints go1/C1 and Q at 2.5 GHz at three
-       corners (1.12, 0.99 and 1.36 per ns; Q 1.65, -6.65 and 4.66). The Q row (stretch, at least 10) is unmet: Q at 2.5 GHz is 2.0 at tt in the
+       corners (1.15, 1.02 and 1.40 per ns; Q 1.51, -5.97 and 4.32). The Q row (stretch, at least 10) is unmet: Q at 2.5 GHz is 2.0 at tt in the
        schematic run, because the cell's self-resonance lies at 2.6 GHz. The fit now finds Rp
        through the self-resonance and prints it only where the data fix it
        (``test_fit.py``); on this cell the port shows no positive shunt resistance, because the

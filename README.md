@@ -128,7 +128,7 @@ With `--fit`, the sizer runs fai_ac at tt on the netlist of each pass, folds the
 predicted gm, C1, go1, common-mode loop gain and the fit's agreement with the equation into the next
 pass, and stops when the fitted L is within 1% of its aim with the loop gain between 0.24 and 0.3. It
 prints `first_pass_l_err_pct`, the error of the tables alone, and `fitted_l_nh`. For design/vco.toml
-the first pass was 6.4% off and the second 0.96% (`make sizing`). Without `--fit` the record holds the
+the first pass was 6.4% off and the second 0.91% (`make sizing`). Without `--fit` the record holds the
 tables' prediction only.
 
 The sizer writes build/sizing/fai.json. It ends with an error and writes nothing when a target is not a
