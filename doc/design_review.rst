@@ -4,7 +4,7 @@ Design review
 This table follows each finding of the design review of the plan (DR1 to DR14), the cases of the
 second review of the plan (R2.1 and R2.2), the findings made while the FAI cell was built (F1 and F2),
 those made with the device tables and the table-driven sizer (F3 to F6), and those of the FAI
-topology study (F7 and F8). Each row names the test or run that covers it. Where the covering part is not built yet,
+topology study and the bank cell (F7 to F9). Each row names the test or run that covers it. Where the covering part is not built yet,
 the row says so and names the part. The tests named here are in ``tests/`` and run in CI with
 ``make test``; the sign-off runs are ``signoff run signoff/fai.toml`` and ``signoff run signoff/vco.toml``.
 
@@ -248,3 +248,17 @@ build/sizing/fai.json records them. The large-signal figures are from
      - Open. The VCO's operating point with EN low (pair off) must be checked with the VCO
        schematic, and the sources may have to follow EN.
      - ``test_fai_chosen.py::test_port_sinks_move_l`` fails and is a listed miss.
+   * - F9
+     - The bank's unit cell (rigyro/bank.py) gives the planned step, 1.16%, 1.32% and 1.00% of the
+       frequency at tt, slow_hot and fast_cold, but its rppd hold-offs of 50 kOhm put 4.7 fF on each
+       switch node, where DR6 assumed 2.5 fF for the whole node. The unit then needs an 8 fF
+       cap_cmim, and the bank holds 91 fF per port at code 1000, which with the 20 fF load uses all
+       111 fF that the chosen FAI leaves. The off units also add about 24 kOhm differential across
+       the tank, and 30 resistors of 98 um take about 3000 um2. A lower hold-off costs the off
+       unit's Q (2.5 at 20 kOhm).
+     - serious
+     - Open for the tank study: the bank's share of the tank, its loss against the pair's loop gain
+       and its area must be settled there, with a hold-off of rhigh as one way out (a scratch run
+       gave 78 fF at code 1000 with a third of the length).
+     - ``test_bank.py::test_step_at_corner`` (three corners) and
+       ``test_hand_step_matches_ac_at_tt`` (the hand figure from the tables is 3.9% over the .ac).

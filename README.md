@@ -179,6 +179,15 @@ reference. The study takes about a minute on eight cores and runs outside CI; `t
 runs the chosen cell in CI. Every candidate cell has the pins P, N, XP, XN, VDD, VSS, IBIAS (50 uA) and
 C[2:0], and the study's benches set the code with `code=` and the sinks with `sink_a=`.
 
+## The bank unit cell
+
+`rigyro.bank.unit` describes one unit of the VCO's fine bank: a cap_cmim from each port to a switch node,
+an NMOS switch between the two switch nodes and small pull-downs, all driven by the bit, and rppd
+hold-offs that keep the switch nodes at ground when the bit is off. `rigyro.bank.size_unit` sizes it from
+the tables for a step of 1.2% of the frequency, and `rigyro.bank.measure` runs benches/bank_ac.sp. At tt
+the unit gives 8.02 fF per port on and 3.83 fF off, a step of 1.16% on the 180 fF tank, with a Q of 56
+on and 11 off (`tests/test_bank.py`).
+
 ## Benches
 
 | bench | what it does | figures |
