@@ -5,12 +5,16 @@ from pathlib import Path
 
 import pytest
 
-from rigyro import kit
+import re
+
+from rigyro import blocks, kit, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "sizing" / "fai.json"
 NETLIST = ROOT / "build" / "spice" / "fai.spice"
 GDS = ROOT / "build" / "gds" / "fai.gds"
+TABLES = ROOT / "build" / "tables"
+KIT_MODELS = {blocks.NMOS, blocks.PMOS, blocks.RPPD, blocks.CMIM}
 
 
 def built(path):
@@ -30,3 +34,28 @@ def corner_headers(folder):
         headers[corner] = Path(folder) / f"header_{corner}.spice"
         headers[corner].write_text(kit.header(corner))
     return headers
+
+
+def tables_at(corner="tt"):
+    """The built device tables of one corner"""
+    built(tables.table_path(TABLES, blocks.NMOS, corner))
+    return tables.load(TABLES, corner)
+
+
+def cell_files(block, folder, corner="tt"):
+    """A cell's netlist and a corner's model header, written into folder"""
+    folder = Path(folder)
+    header, netlist = folder / "header.spice", folder / "fai.spice"
+    header.write_text(kit.header(corner))
+    netlist.write_text(block.spice())
+    return folder, header, netlist
+
+
+def assert_kit_cell(block, pins):
+    """Every device a kit model, every netlist line a subcircuit call, no multiplier, the pins in order"""
+    assert {d.model for d in block.devices} <= KIT_MODELS
+    text = block.spice()
+    assert f".subckt fai {pins}" in text
+    assert not re.search(r"\bm\s*=", text)
+    body = [line for line in text.split("\n") if line and not line.startswith(("*", ".subckt", ".ends"))]
+    assert body and all(line.startswith("X") for line in body)

@@ -2,34 +2,28 @@
 
 import dataclasses
 import math
-import re
 
 import pytest
 
-from rigyro import blocks, fai_ac, kit, sizing, tables
+from rigyro import blocks, fai_ac, fai_study, sizing
 from rigyro.candidates import cm_resistor
-from tests.build import ROOT, built
+from tests.build import assert_kit_cell, cell_files, tables_at
 
-TABLES = ROOT / "build" / "tables"
-KIT_MODELS = {blocks.NMOS, blocks.PMOS, blocks.RPPD, blocks.CMIM}
 PREDICTED = ("l_nh", "l_aim_nh", "gm1_ms", "c1_ff", "c2_ff", "go1_ms", "idd_ma", "stage_current_ma",
              "stage_current_000_ma", "stage_current_111_ma", "headroom_pair_v", "headroom_load_v",
              "headroom_resistor_v", "headroom_pair_peak_v", "headroom_cross_peak_v", "headroom_source_peak_v")
-SINK_A = 0.2e-3
 L_BAR_PCT = 10.0
 CM_LOOP_MAX = 0.5
 
 
 def vco_target(**changes):
-    """The VCO's FAI target at 500 mVpp with the pair's current out of the ports"""
-    base = sizing.target_from_design(ROOT / "design" / "vco.toml")
-    return dataclasses.replace(base, swing_mvpp=500.0, port_sink_ma=SINK_A * 1e3, **changes)
+    """The study's target for the VCO's FAI, with changes"""
+    return dataclasses.replace(fai_study.target(), **changes)
 
 
 @pytest.fixture(scope="module")
 def tab():
-    built(tables.table_path(TABLES, blocks.NMOS, "tt"))
-    return tables.load(TABLES, "tt")
+    return tables_at("tt")
 
 
 @pytest.fixture(scope="module")
@@ -39,12 +33,7 @@ def record(tab):
 
 @pytest.fixture(scope="module")
 def netlist(record, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("cm_resistor")
-    path = folder / "fai.spice"
-    path.write_text(cm_resistor.block(record).spice())
-    header = folder / "header.spice"
-    header.write_text(kit.header("tt"))
-    return folder, header, path
+    return cell_files(cm_resistor.block(record), tmp_path_factory.mktemp("cm_resistor"))
 
 
 def test_only_gm1_is_crossed(record):
@@ -88,13 +77,7 @@ def test_code_pins_switch_pair_load_and_resistor_slices(record):
 
 def test_only_kit_devices_and_no_ideal_element(record):
     print("every device a kit model, every netlist line a subcircuit call, no multiplier")
-    block = cm_resistor.block(record)
-    assert {d.model for d in block.devices} <= KIT_MODELS
-    text = block.spice()
-    assert ".subckt fai P N XP XN VDD VSS IBIAS C0 C1 C2" in text
-    assert not re.search(r"\bm\s*=", text)
-    body = [line for line in text.split("\n") if line and not line.startswith(("*", ".subckt", ".ends"))]
-    assert body and all(line.startswith("X") for line in body)
+    assert_kit_cell(cm_resistor.block(record), "P N XP XN VDD VSS IBIAS C0 C1 C2")
 
 
 def test_record_holds_the_predictions(record):
@@ -128,7 +111,7 @@ def test_port_is_inductive_on_its_aim_at_the_middle_code(record, netlist):
     folder, header, path = netlist
     aim = record["predicted"]["l_aim_nh"]
     r = fai_ac.run(header, path, record["bias"]["ibias_ua"] * 1e-6, folder / "c4", 2.5e9, aim * 1e-9, code=4,
-                   sink_a=SINK_A)
+                   sink_a=fai_study.SINK_A)
     print(f"  fitted L {r['l_nh']:.2f} nH against {aim:.2f} nH, fsr {r['fsr_ghz']:.2f} GHz")
     assert r["l_nh"] > 0 and abs(r["l_nh"] / aim - 1) * 100 <= L_BAR_PCT
 
@@ -138,6 +121,6 @@ def test_common_mode_loop_gain_at_the_extreme_codes(record, netlist, code):
     print(f"fai_ac at tt, C = {code:03b}, with the port sinks")
     folder, header, path = netlist
     r = fai_ac.run(header, path, record["bias"]["ibias_ua"] * 1e-6, folder / f"c{code}", 2.5e9, code=code,
-                   sink_a=SINK_A)
+                   sink_a=fai_study.SINK_A)
     print(f"  common-mode loop gain {r['cm_loop_gain']:.3f}")
     assert r["cm_loop_gain"] <= CM_LOOP_MAX

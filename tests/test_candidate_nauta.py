@@ -2,27 +2,22 @@
 
 import dataclasses
 import math
-import re
 
 import pytest
 
-from rigyro import blocks, fai_ac, kit, sizing, tables
+from rigyro import blocks, fai_ac, fai_study, sizing
 from rigyro.candidates import nauta
-from tests.build import ROOT, built
+from tests.build import assert_kit_cell, cell_files, tables_at
 
-TABLES = ROOT / "build" / "tables"
-KIT_MODELS = {blocks.NMOS, blocks.PMOS, blocks.RPPD, blocks.CMIM}
 PREDICTED = ("l_nh", "l_aim_nh", "gm1_ms", "c1_ff", "c2_ff", "go1_ms", "idd_ma", "stage_current_ma",
              "stage_current_000_ma", "stage_current_111_ma", "headroom_header_v", "headroom_header_slow_111_v")
-SINK_A = 0.2e-3
 L_BAR_PCT = 10.0
 CM_LOOP_MAX = 0.5
 
 
 def vco_target(f_ghz=None):
     """The VCO's FAI target at 500 mVpp with the pair's current out of the ports, optionally moved in frequency"""
-    base = sizing.target_from_design(ROOT / "design" / "vco.toml")
-    target = dataclasses.replace(base, swing_mvpp=500.0, port_sink_ma=SINK_A * 1e3)
+    target = fai_study.target()
     if f_ghz is None:
         return target
     l_nh = 1e9 / ((2 * math.pi * f_ghz * 1e9) ** 2 * target.load_ff * 0.5e-15)
@@ -31,8 +26,7 @@ def vco_target(f_ghz=None):
 
 @pytest.fixture(scope="module")
 def tab():
-    built(tables.table_path(TABLES, blocks.NMOS, "slow_hot"))
-    return tables.load(TABLES, "tt")
+    return tables_at("tt")
 
 
 @pytest.fixture(scope="module")
@@ -42,12 +36,7 @@ def record(tab):
 
 @pytest.fixture(scope="module")
 def netlist(record, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("nauta")
-    path = folder / "fai.spice"
-    path.write_text(nauta.block(record).spice())
-    header = folder / "header.spice"
-    header.write_text(kit.header("tt"))
-    return folder, header, path
+    return cell_files(nauta.block(record), tmp_path_factory.mktemp("nauta"))
 
 
 def test_only_gm1_is_crossed(record):
@@ -77,13 +66,7 @@ def test_code_pins_steer_the_dac(record):
 
 def test_only_kit_devices_and_no_ideal_element(record):
     print("every device a kit model, every netlist line a subcircuit call, no multiplier")
-    block = nauta.block(record)
-    assert {d.model for d in block.devices} <= KIT_MODELS
-    text = block.spice()
-    assert ".subckt fai P N XP XN VDD VSS IBIAS C0 C1 C2" in text
-    assert not re.search(r"\bm\s*=", text)
-    body = [line for line in text.split("\n") if line and not line.startswith(("*", ".subckt", ".ends"))]
-    assert body and all(line.startswith("X") for line in body)
+    assert_kit_cell(nauta.block(record), "P N XP XN VDD VSS IBIAS C0 C1 C2")
 
 
 def test_record_holds_the_predictions(record):
@@ -112,7 +95,7 @@ def test_port_is_inductive_on_its_aim_at_the_middle_code(record, netlist):
     folder, header, path = netlist
     aim = record["predicted"]["l_aim_nh"]
     r = fai_ac.run(header, path, record["bias"]["ibias_ua"] * 1e-6, folder / "c4", 2.5e9, aim * 1e-9, code=4,
-                   sink_a=SINK_A)
+                   sink_a=fai_study.SINK_A)
     print(f"  fitted L {r['l_nh']:.2f} nH against {aim:.2f} nH, fsr {r['fsr_ghz']:.2f} GHz")
     assert r["l_nh"] > 0 and abs(r["l_nh"] / aim - 1) * 100 <= L_BAR_PCT
 
@@ -122,6 +105,6 @@ def test_common_mode_loop_gain_at_the_extreme_codes(record, netlist, code):
     print(f"fai_ac common-mode loop gain at tt, C = {code:03b}, with the port sinks")
     folder, header, path = netlist
     r = fai_ac.run(header, path, record["bias"]["ibias_ua"] * 1e-6, folder / f"c{code}", 2.5e9, code=code,
-                   sink_a=SINK_A)
+                   sink_a=fai_study.SINK_A)
     print(f"  loop gain {r['cm_loop_gain']:.3f}")
     assert r["cm_loop_gain"] <= CM_LOOP_MAX

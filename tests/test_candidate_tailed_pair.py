@@ -1,35 +1,29 @@
 """Tailed-pair FAI candidate"""
 
 import dataclasses
-import re
 
 import pytest
 
-from rigyro import blocks, fai_ac, fai_studies, kit, sizing, tables
+from rigyro import blocks, fai_ac, fai_studies, fai_study, sizing
 from rigyro.candidates import tailed_pair
-from tests.build import ROOT, built
+from tests.build import assert_kit_cell, cell_files, tables_at
 
-TABLES = ROOT / "build" / "tables"
-KIT_MODELS = {blocks.NMOS, blocks.PMOS, blocks.RPPD, blocks.CMIM}
 PREDICTED = ("l_nh", "l_aim_nh", "gm1_ms", "c1_ff", "c2_ff", "go1_ms", "idd_ma", "stage_current_ma",
              "stage_current_000_ma", "stage_current_111_ma", "headroom_tail_v", "headroom_source_v",
              "headroom_source_peak_v", "headroom_cm_peak_v")
-SINK_A = 0.2e-3
 L_BAR_PCT = 10.0
 CM_LOOP_MAX = 0.5
 SPAN_BAR = 0.10
 
 
 def vco_target(**changes):
-    """The VCO's FAI target at 500 mVpp with the pair's current out of the ports"""
-    base = sizing.target_from_design(ROOT / "design" / "vco.toml")
-    return dataclasses.replace(base, swing_mvpp=500.0, port_sink_ma=SINK_A * 1e3, **changes)
+    """The study's target for the VCO's FAI, with changes"""
+    return dataclasses.replace(fai_study.target(), **changes)
 
 
 @pytest.fixture(scope="module")
 def tab():
-    built(tables.table_path(TABLES, blocks.NMOS, "tt"))
-    return tables.load(TABLES, "tt")
+    return tables_at("tt")
 
 
 @pytest.fixture(scope="module")
@@ -39,12 +33,7 @@ def record(tab):
 
 @pytest.fixture(scope="module")
 def bench(record, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("tailed_pair")
-    header = folder / "header.spice"
-    header.write_text(kit.header("tt"))
-    netlist = folder / "fai.spice"
-    netlist.write_text(tailed_pair.block(record).spice())
-    return folder, header, netlist
+    return cell_files(tailed_pair.block(record), tmp_path_factory.mktemp("tailed_pair"))
 
 
 def test_only_gm1_is_crossed(record):
@@ -71,14 +60,8 @@ def test_code_pins_switch_the_dac(record):
 
 
 def test_only_kit_devices_and_no_ideal_element(record):
-    print("every device a kit model, every netlist line a subcircuit call, no m=")
-    block = tailed_pair.block(record)
-    assert {d.model for d in block.devices} <= KIT_MODELS
-    text = block.spice()
-    assert ".subckt fai P N XP XN VDD VSS IBIAS C0 C1 C2" in text
-    assert not re.search(r"\bm\s*=", text)
-    body = [line for line in text.split("\n") if line and not line.startswith(("*", ".subckt", ".ends"))]
-    assert body and all(line.startswith("X") for line in body)
+    print("every device a kit model, every netlist line a subcircuit call, no multiplier")
+    assert_kit_cell(tailed_pair.block(record), "P N XP XN VDD VSS IBIAS C0 C1 C2")
 
 
 def test_supply_just_past_the_pair_refusal(tab):
@@ -112,7 +95,7 @@ def test_record_holds_the_plan(record):
 def test_inductive_port_at_the_middle_code(record, bench):
     folder, header, netlist = bench
     aim = record["predicted"]["l_aim_nh"]
-    r = fai_ac.run(header, netlist, 50e-6, folder / "ac4", 2.5e9, aim * 1e-9, code=4, sink_a=SINK_A)
+    r = fai_ac.run(header, netlist, 50e-6, folder / "ac4", 2.5e9, aim * 1e-9, code=4, sink_a=fai_study.SINK_A)
     print(f"C = 100: fitted L {r['l_nh']:.2f} nH against {aim:.2f} nH ({r['l_nh'] / aim - 1:+.1%}), "
           f"gm1 {r['gm1_ms']:.3f} mS, C1 {r['c1_ff']:.1f} fF, C2 {r['c2_ff']:.1f} fF, Q {r['q']:.2f}, "
           f"fsr {r['fsr_ghz']:.2f} GHz")
@@ -123,7 +106,7 @@ def test_inductive_port_at_the_middle_code(record, bench):
 @pytest.mark.parametrize("code", [0, 7])
 def test_common_mode_loop_at_the_extreme_codes(bench, code):
     folder, header, netlist = bench
-    r = fai_ac.run(header, netlist, 50e-6, folder / f"ac{code}", 2.5e9, code=code, sink_a=SINK_A)
+    r = fai_ac.run(header, netlist, 50e-6, folder / f"ac{code}", 2.5e9, code=code, sink_a=fai_study.SINK_A)
     print(f"C = {code:03b}: CM loop {r['cm_loop_gain']:.3f}, L {r['l_nh']:.2f} nH, idd {r['idd_ma']:.2f} mA")
     assert r["cm_loop_gain"] <= CM_LOOP_MAX
 
@@ -133,7 +116,7 @@ def test_stage_current_follows_the_code(record, bench):
     block = tailed_pair.block(record)
     stage, least = {}, {}
     for code in (0, 7):
-        margins, currents = fai_studies.op_point(block, header, netlist, 50e-6, folder / f"op{code}", code, SINK_A)
+        margins, currents = fai_studies.op_point(block, header, netlist, 50e-6, folder / f"op{code}", code, fai_study.SINK_A)
         stage[code] = fai_studies.stage_currents(block, currents)
         least[code] = min(margins, key=margins.get), min(margins.values())
         print(f"C = {code:03b}: stages {stage[code]['gm1'] * 1e3:.3f} and {stage[code]['gm2'] * 1e3:.3f} mA, "

@@ -6,17 +6,17 @@ import tomllib
 import pytest
 
 from rigyro import fai_ac, fai_study, kit
-from tests.build import ROOT, built
+from tests.build import ROOT, TABLES, built
 
 CHOSEN = tomllib.loads((ROOT / "design" / "vco.toml").read_text())["fai"]["topology"]
 
 
 @pytest.fixture(scope="module")
 def result(tmp_path_factory):
-    built(ROOT / "build" / "tables" / "passives_tt.csv")
+    built(TABLES / "passives_tt.csv")
     work = tmp_path_factory.mktemp("chosen")
     jobs = max(1, min(4, len(os.sched_getaffinity(0))))
-    return fai_study.study(CHOSEN, ROOT / "build" / "tables", work, jobs)
+    return fai_study.study(CHOSEN, TABLES, work, jobs)
 
 
 def rule(result, name):

@@ -7,13 +7,11 @@ import sys
 
 import pytest
 
-from rigyro import blocks, fai_studies, kit, sizing, sizing_tailed, tables
-from tests.build import ROOT, built
+from rigyro import blocks, fai_studies, kit, sizing, sizing_tailed
+from tests.build import ROOT, TABLES, assert_kit_cell, tables_at
 from tests.test_blocks import RECORD as DEGENERATED
 
-TABLES = ROOT / "build" / "tables"
 LATTICE = dict(l_nh=1.047, f_ghz=3.6, load_ff=105.0)
-KIT_MODELS = {blocks.NMOS, blocks.PMOS, blocks.RPPD, blocks.CMIM}
 L_BAR = 0.20
 
 
@@ -23,8 +21,7 @@ def topology(block):
 
 @pytest.fixture(scope="module")
 def tab():
-    built(tables.table_path(TABLES, blocks.NMOS, "tt"))
-    return tables.load(TABLES, "tt")
+    return tables_at("tt")
 
 
 @pytest.fixture(scope="module")
@@ -66,14 +63,8 @@ def test_loads_are_mirrored_from_ibias(record):
 
 
 def test_only_kit_devices_and_no_ideal_element(record):
-    print("every device a kit model, every netlist line a subcircuit call")
-    block = blocks.block(record)
-    assert {d.model for d in block.devices} <= KIT_MODELS
-    text = block.spice()
-    assert ".subckt fai P N XP XN VDD VSS IBIAS" in text
-    assert not re.search(r"\bm\s*=", text)
-    body = [line for line in text.split("\n") if line and not line.startswith(("*", ".subckt", ".ends"))]
-    assert body and all(line.startswith("X") for line in body)
+    print("every device a kit model, every netlist line a subcircuit call, no multiplier")
+    assert_kit_cell(blocks.block(record), "P N XP XN VDD VSS IBIAS")
 
 
 def test_dispatcher_picks_the_cell(record):

@@ -3,6 +3,7 @@
 import math
 
 from .. import equations, tables
+from . import Ladder
 from ..blocks import CMIM, NMOS, PMOS, RPPD, Block, Device, Stage
 from ..sizing import Corrections, SizingError, bisect, table_point as point
 
@@ -67,19 +68,9 @@ OFF_VGS = 0.3
 
 DEFAULT_SWING_MVPP = 500.0
 
-
-def units(code):
-    """Units of a stage that are on at a code"""
-    return BASE_UNITS + sum(w for k, w in enumerate(BIT_UNITS) if (code >> k) & 1)
-
-
-def codes():
-    return range(2 ** len(BIT_UNITS))
-
-
-def slices():
-    """Slice tags and their units: the base, then one slice a code bit"""
-    return [("B", BASE_UNITS)] + [(str(k), w) for k, w in enumerate(BIT_UNITS)]
+# the coarse path's units a code
+LADDER = Ladder(BASE_UNITS, BIT_UNITS)
+units, codes, slices = LADDER.units, LADDER.codes, LADDER.slices
 
 
 def gm_id_vgs(table, l_um, gm_id, finger, what, vds=None):

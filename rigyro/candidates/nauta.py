@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import equations, tables
+from . import Ladder
 from ..blocks import CMIM, NMOS, PMOS, Block, Device, Stage
 from ..sizing import Corrections, SizingError, mim_side, bisect, table_point as point
 
@@ -74,20 +75,9 @@ SOURCE_REFERENCE_UNITS = 28
 SWITCH_W = 1.0
 SWITCH_L = 0.13
 
-
-def units(code):
-    """DAC units of a code, C0 the least significant bit"""
-    return BASE_UNITS + sum(w for k, w in enumerate(BIT_UNITS) if (code >> k) & 1)
-
-
-def codes():
-    """Every value of C[2:0]"""
-    return range(2 ** len(BIT_UNITS))
-
-
-def slices():
-    """Slice tags with their units: the base, then one slice a code bit"""
-    return [("B", BASE_UNITS)] + [(str(k), w) for k, w in enumerate(BIT_UNITS)]
+# the coarse path's units a code
+LADDER = Ladder(BASE_UNITS, BIT_UNITS)
+units, codes, slices = LADDER.units, LADDER.codes, LADDER.slices
 
 
 def vgs_at(table, l_um, density, vds=None, finger=FINGER_UM, what="device"):
