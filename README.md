@@ -89,8 +89,9 @@ eight fingers, over five finger widths (0.5 to 8 um), ten lengths (0.13 to 1 um)
 and Vds from 0.05 to 1.2 V, with the source on the bulk. A DC sweep gives the current, gm, gmb, gds,
 Vth and Vdsat from the model's operating-point values, and an AC point at 100 MHz at every bias gives
 Cgg, Cdd and Cgd from the terminal currents. Each device and corner is one ngspice run with one thread
-in its own folder under build/runs/tables, and the runs share the cores (`--jobs N`). The six runs took
-39 s on eight cores.
+in its own folder under build/runs/tables, and the runs share the cores (`--jobs N`). A run of
+`python3 -m rigyro tables` took 39 s on eight cores and 85 s on two (the CI run of .ci/run under
+taskset).
 
 | column | unit | meaning |
 |---|---|---|
