@@ -2,10 +2,11 @@
 
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
-from . import lattice, sizing, tables
+from . import fai_ac, fai_large, fai_studies, fai_study, fit, lattice, sizing, tables
 from .kit import SimulationError
 
 
@@ -21,9 +22,16 @@ def size_fai(args):
                                    coarse_span=args.coarse_span, supply_ma=args.supply_ma)
         out = args.out or ("build/sizing/fai.json" if args.design else
                            f"build/sizing/fai_{args.nh:g}nh_{args.ghz:g}ghz.json")
-        record = sizing.size(target, out=out, tables_dir=args.tables, fit=args.fit, cell=args.cell)
+        cell = args.cell or (sizing.topology_from_design(args.design) if args.design else None)
+        record = sizing.size(target, out=out, tables_dir=args.tables, fit=args.fit, cell=cell)
+        if args.design and args.fit:
+            misses = check_rules(record, out, args.jobs)
     except (sizing.SizingError, tables.TableError, SimulationError) as error:
         print(f"size-fai: error: {error}", file=sys.stderr)
+        return 1
+    except (fai_study.StudyError, fai_ac.BenchError, fit.FitError, fai_large.BenchError,
+            fai_studies.StudyError) as error:
+        print(f"size-fai: error: the revision's rules could not be measured: {error}", file=sys.stderr)
         return 1
     d, p = record["devices"], record["predicted"]
     print(f"topology = {d['topology']}")
@@ -40,7 +48,27 @@ def size_fai(args):
         for name in ("q", "fsr_ghz", "cm_loop_gain", "dc_conductance_ms", "go1_c1_per_ns"):
             print(f"{name} = {fitted[name]:.4g}")
         print(f"fitted_l_nh = {fitted['l_nh']:.4f}")
+    if args.design and args.fit:
+        print(f"rules_missed = {len(misses)}" + (f" ({', '.join(misses)})" if misses else ""))
     return 0
+
+
+def check_rules(record, out, jobs):
+    """Measure the revision's rules on the sized cell at three corners and both extreme codes, print each
+    and write them, with the points they rest on, beside the record; return the missed rules"""
+    out = Path(out)
+    work = out.parent / (out.stem + "_rules")
+    jobs = jobs or len(os.sched_getaffinity(0))
+    print(f"size-fai: the revision's rules at three corners, C = 000 and C = 111, on {jobs} workers", flush=True)
+    rows, result = fai_study.rules(record, work, jobs)
+    for row in rows:
+        print(f"rule {row['rule']}: {row['figure']} ({row['limit']}) {'met' if row['met'] else 'MISSED'} at {row['at']}")
+    record["rules"] = rows
+    out.write_text(json.dumps(record, indent=1) + "\n")
+    path = out.parent / (out.stem + "_rules.json")
+    path.write_text(json.dumps(result, indent=1, default=float) + "\n")
+    print(f"size-fai: wrote the rules into {out} and their points into {path}")
+    return [row["rule"] for row in rows if not row["met"]]
 
 
 def load_block(command, path):
@@ -109,7 +137,9 @@ def main(argv=None):
     p.add_argument("--design", help="a design file (design/vco.toml) in place of the targets")
     p.add_argument("--tables", default=str(sizing.TABLES), help="folder of the device tables")
     p.add_argument("--cell", help="size this cell only (default: the first that reaches the target)")
-    p.add_argument("--fit", action="store_true", help="close the sizing on fai_ac runs at tt and print the fitted L")
+    p.add_argument("--fit", action="store_true", help="close the sizing on fai_ac runs at tt and print the fitted L; "
+                                                     "with --design, measure the revision's rules too")
+    p.add_argument("--jobs", type=int, help="parallel ngspice runs of the rules (default: the usable cores)")
     p.add_argument("--out", help="sizing record to write (default: build/sizing/fai.json for a design file, "
                                  "build/sizing/fai_Lnh_Fghz.json otherwise)")
     p.set_defaults(run=size_fai)

@@ -23,6 +23,9 @@ class BenchError(RuntimeError):
 
 CODE_BITS = 3
 
+# a cell with a coarse code is sized and signed off at the middle code, C = 100
+MIDDLE_CODE = 4
+
 
 def code_pins(code):
     """Extra pins of a cell with a coarse code, or none"""
@@ -198,8 +201,9 @@ def load_sizing(path):
     try:
         record = json.loads(path.read_text())
         return record, float(record["bias"]["ibias_ua"]) * 1e-6, float(record["target"]["f_ghz"]) * 1e9, \
-            float(record["target"]["l_nh"]) * 1e-9
-    except (ValueError, KeyError, TypeError) as error:
+            float(record["target"]["l_nh"]) * 1e-9, MIDDLE_CODE if record.get("code") else None, \
+            float(record["target"].get("port_sink_ma", 0.0)) * 1e-3
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise BenchError(f"{path}: not a readable sizing record ({error})") from None
 
 
@@ -213,9 +217,11 @@ def main(argv=None):
         print(f"fai_ac: {missing} is not set; signoff sets it for a command bench", file=sys.stderr)
         return 2
     try:
-        _, ibias, f0, l_target = load_sizing(sizing)
-        print(f"fai_ac: corner {os.environ.get('SIGNOFF_CORNER', '?')}, bias {ibias * 1e6:.1f} uA, f0 {f0 * 1e-9:.3f} GHz", flush=True)
-        result = run(header, netlist, ibias, folder, f0, l_target)
+        _, ibias, f0, l_target, code, sink = load_sizing(sizing)
+        at = "" if code is None else f", C = {code:03b}, {sink * 1e3:g} mA out of each port"
+        print(f"fai_ac: corner {os.environ.get('SIGNOFF_CORNER', '?')}, bias {ibias * 1e6:.1f} uA, "
+              f"f0 {f0 * 1e-9:.3f} GHz{at}", flush=True)
+        result = run(header, netlist, ibias, folder, f0, l_target, code=code, sink_a=sink)
     except (BenchError, SimulationError, fit.FitError) as error:
         print(f"fai_ac: FAIL: {error}", file=sys.stderr)
         return 1

@@ -270,23 +270,25 @@ def run(header, netlist, ibias_a, folder, f0, swing_mvpp, small_signal, step=STE
 
 
 def main(argv=None):
-    """One corner and coarse scale at the design swing, for use while designing"""
+    """One corner and coarse code at the design swing, for use while designing"""
     argv = sys.argv[1:] if argv is None else argv
     corner = argv[0] if argv else "tt"
-    scale = float(argv[1]) if len(argv) > 1 else 1.0
-    folder = Path(argv[2] if len(argv) > 2 else f"build/fai_large/{corner}_x{scale:g}")
     sizing = ROOT / "build" / "sizing" / "fai.json"
     netlist = ROOT / "build" / "spice" / "fai.spice"
     try:
-        record, ibias, f0, _ = fai_ac.load_sizing(sizing)
+        record, ibias, f0, _, code, sink = fai_ac.load_sizing(sizing)
+        if len(argv) > 1:
+            code = int(argv[1], 2)
+        folder = Path(argv[2] if len(argv) > 2 else f"build/fai_large/{corner}_c{code}")
         swing = float(record["target"]["swing_mvpp"])
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / f"header_{corner}.spice"
         header.write_text(kit.header(corner))
-        print(f"fai_large: corner {corner}, bias {ibias * scale * 1e6:.1f} uA, {swing:.0f} mVpp at "
-              f"{f0 * 1e-9:.3f} GHz", flush=True)
-        small = fai_ac.run(header, netlist, ibias * scale, folder / "ac", f0)
-        result = run(header, netlist, ibias * scale, folder / "tran", f0, swing, small, block=blocks.block(record))
+        at = "" if code is None else f", C = {code:03b}"
+        print(f"fai_large: corner {corner}{at}, {swing:.0f} mVpp at {f0 * 1e-9:.3f} GHz", flush=True)
+        small = fai_ac.run(header, netlist, ibias, folder / "ac", f0, code=code, sink_a=sink)
+        result = run(header, netlist, ibias, folder / "tran", f0, swing, small, code=code, sink_a=sink,
+                     block=blocks.block(record))
     except (BenchError, fai_ac.BenchError, SimulationError, fit.FitError, ValueError, KeyError) as error:
         print(f"fai_large: FAIL: {error}", file=sys.stderr)
         return 1

@@ -41,9 +41,13 @@ class StudyError(RuntimeError):
 
 
 def target():
-    """The VCO's FAI target at the revision's design swing, with the pair's current through the ports"""
+    """The VCO's FAI target of the design file, which holds the revision's design swing and the pair's
+    current through the ports"""
     base = sizing.target_from_design(DESIGN)
-    return dataclasses.replace(base, swing_mvpp=SWING_MVPP, port_sink_ma=SINK_A * 1e3)
+    if (base.swing_mvpp, base.port_sink_ma) != (SWING_MVPP, SINK_A * 1e3):
+        raise StudyError(f"{DESIGN} asks {base.swing_mvpp:g} mVpp and {base.port_sink_ma:g} mA a port, but the study "
+                         f"measures at {SWING_MVPP:g} mVpp and {SINK_A * 1e3:g} mA")
+    return base
 
 
 def size(name, tables_dir, out, progress=print):
@@ -113,6 +117,12 @@ def study(name, tables_dir, work, jobs=1, progress=print):
     netlist = ROOT / "build" / "spice" / "fai.spice" if name == REFERENCE else work / "fai.spice"
     if name != REFERENCE:
         netlist.write_text(block.spice())
+    return measure(name, record, block, netlist, work, jobs, progress)
+
+
+def measure(name, record, block, netlist, work, jobs=1, progress=print):
+    """Measure a sized cell at three corners and both extreme codes, and its stage currents at every code"""
+    work = Path(work)
     has_code = "code" in record
     codes = CODES if has_code else (None,)
     points = [(corner, code) for corner in kit.CORNERS for code in codes]
@@ -141,8 +151,10 @@ def study(name, tables_dir, work, jobs=1, progress=print):
 
 
 def title(name):
-    if name == REFERENCE:
+    if name in (REFERENCE, "degenerated"):
         return "first cell (degenerated pseudo-differential, reference)"
+    if name == "tailed":
+        return "lattice cell (tailed pairs)"
     return candidates.module(name).TITLE
 
 
@@ -236,6 +248,19 @@ def judge(result):
     row("supply", f"{value:.2f} mA", f"at most {SUPPLY_MAX_MA:g} mA at fast_cold, highest code",
         value <= SUPPLY_MAX_MA, where_text(point), over(value, SUPPLY_MAX_MA))
     return rows
+
+
+def rules(record, work, jobs=1, progress=print):
+    """The revision's rules on a sized cell, measured on its own netlist: the judged rows and the
+    measurement they rest on"""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    block = blocks.block(record)
+    netlist = work / "fai.spice"
+    netlist.write_text(block.spice())
+    name = record["devices"].get("topology", "degenerated")
+    result = measure(name, record, block, netlist, work, jobs, progress)
+    return judge(result), result
 
 
 def choose(judged):

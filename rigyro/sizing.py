@@ -100,14 +100,33 @@ def target_from_design(path):
         f, tank = float(t["frequency_ghz"]), float(t["tank_ff"])
         swing, vdd = float(t["swing_mvpp"]), float(t["vdd"])
         span, supply = float(design["coarse"]["span"]), float(design["coarse"]["supply_ma"])
+        pair_ma = float(design["pair"]["current_ma"])
     except FileNotFoundError:
         raise SizingError(f"no design file {path}") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise SizingError(f"{path}: not a readable design file ({error})") from None
     if f <= 0 or tank <= 0:
         raise SizingError(f"{path}: frequency and tank capacitance must be positive")
+    if pair_ma < 0:
+        raise SizingError(f"{path}: the pair's current must be zero or positive, not {pair_ma}")
     l_nh = 1e9 / ((2 * math.pi * f * 1e9) ** 2 * tank * 0.5e-15)
-    return Target(l_nh, f, tank, tank, swing, vdd, span, supply, resonate=True)
+    return Target(l_nh, f, tank, tank, swing, vdd, span, supply, resonate=True, port_sink_ma=pair_ma / 2)
+
+
+def topology_from_design(path):
+    """The FAI topology that a design file names under [fai]"""
+    path = Path(path)
+    try:
+        name = tomllib.loads(path.read_text())["fai"]["topology"]
+    except FileNotFoundError:
+        raise SizingError(f"no design file {path}") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SizingError(f"{path}: not a readable design file ({error})") from None
+    known = [cell for cell, _ in cells()]
+    if name not in known:
+        raise SizingError(f"{path}: [fai] topology '{name}' is not a cell the sizer knows "
+                          f"({', '.join(known)})")
+    return name
 
 
 @dataclass
@@ -304,7 +323,7 @@ def check_supply(target, record, span=None):
 
 
 # a cell with a coarse code is closed at the middle code, C = 100
-MIDDLE_CODE = 4
+MIDDLE_CODE = fai_ac.MIDDLE_CODE
 
 
 def measure(record, folder, target, corner="tt"):

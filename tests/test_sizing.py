@@ -46,7 +46,7 @@ def test_design_file_gives_the_tank_inductance():
     print("L of a 180 fF tank at 2.5 GHz")
     target = sizing.target_from_design(ROOT / "design" / "vco.toml")
     assert target.l_nh == pytest.approx(1e9 / ((2 * math.pi * 2.5e9) ** 2 * 90e-15), rel=1e-9)
-    assert target.resonate and target.swing_mvpp == 600 and target.supply_ma == 6
+    assert target.resonate and target.swing_mvpp == 500 and target.supply_ma == 6 and target.port_sink_ma == 0.2
 
 
 @pytest.mark.parametrize("text", ["[target]\nfrequency_ghz = 2.5\n", "not toml at all [", ""])
