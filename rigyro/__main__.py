@@ -103,9 +103,9 @@ def layout(args):
     if block is None:
         return 1
     topology = json.loads(Path(args.sizing).read_text())["devices"].get("topology", "degenerated")
-    if topology != "degenerated":
+    if topology != "tailed_pair":
         print(f"layout: error: {args.sizing} is a {topology} cell, and the layout generator draws only the "
-              f"degenerated one", file=sys.stderr)
+              f"tailed_pair one", file=sys.stderr)
         return 1
     try:
         out = fai.write(block, args.out)

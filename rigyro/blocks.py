@@ -80,45 +80,6 @@ def crossed(block, stage):
 FAI_PINS = ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS")
 
 
-def fai(sizing):
-    """The floating active inductor of a sizing record: two degenerated pseudo-differential NMOS stages,
-    gm1 crossed, PMOS current-source loads mirrored from IBIAS, a diode plus cross-coupled PMOS
-    common-mode load on each node pair, and C1 on the internal nodes"""
-    s = sizing["devices"]
-    k = s["fingers"]
-    block = Block("fai", FAI_PINS, source=sizing.get("source", ""))
-    add = block.devices.append
-
-    # gm stages with source degeneration
-    pair = dict(w=s["pair_w"], l=s["pair_l"], ng=k)
-    degeneration = dict(w=s["rdeg_w"], l=s["rdeg_l"])
-    wiring = [("1A", "XN", "P"), ("1B", "XP", "N"), ("2A", "P", "XP"), ("2B", "N", "XN")]
-    for tag, drain, gate in wiring:
-        add(Device(f"M{tag}", NMOS, dict(d=drain, g=gate, s=f"S{tag}", b="VSS"), group=f"gm{tag[0]}", **pair))
-        add(Device(f"R{tag}", RPPD, {"1": f"S{tag}", "2": "VSS", "bn": "VSS"}, group=f"gm{tag[0]}", **degeneration))
-    block.stages = [Stage("gm1", ("P", "N"), ("XP", "XN"), ("M1A", "M1B")),
-                    Stage("gm2", ("XP", "XN"), ("P", "N"), ("M2A", "M2B"))]
-
-    # internal node capacitance
-    if s["c1_w"] > 0:
-        for node in ("XP", "XN"):
-            add(Device(f"C1{node[1]}", CMIM, dict(plus=node, minus="VSS"), w=s["c1_w"], l=s["c1_l"], group="c1"))
-
-    # loads and common-mode control
-    pairs = [("P", "N"), ("N", "P"), ("XP", "XN"), ("XN", "XP")]
-    for node, other in pairs:
-        add(Device(f"ML{node}", PMOS, dict(d=node, g="VBP", s="VDD", b="VDD"), w=s["load_w"], l=s["load_l"], ng=k, group="loads"))
-        add(Device(f"MD{node}", PMOS, dict(d=node, g=node, s="VDD", b="VDD"), w=s["diode_w"], l=s["cm_l"], ng=k, group="cm"))
-        add(Device(f"MX{node}", PMOS, dict(d=node, g=other, s="VDD", b="VDD"), w=s["cross_w"], l=s["cm_l"], ng=k, group="cm"))
-
-    # bias: IBIAS sets the load current through one finger of the load row
-    finger = s["pair_w"] / k
-    add(Device("MR", NMOS, dict(d="IBIAS", g="IBIAS", s="VSS", b="VSS"), w=finger, l=s["pair_l"], group="bias"))
-    add(Device("MR2", NMOS, dict(d="VBP", g="IBIAS", s="VSS", b="VSS"), w=finger, l=s["pair_l"], group="bias"))
-    add(Device("MPM", PMOS, dict(d="VBP", g="VBP", s="VDD", b="VDD"), w=s["load_w"] / k, l=s["load_l"], group="bias"))
-    return block
-
-
 def fai_tailed(sizing):
     """The floating active inductor with tailed NMOS pairs: gm1 crossed, PMOS current-source loads mirrored
     from IBIAS, and rppd sense resistors on each node pair whose divided midpoint drives that pair's tail"""
@@ -181,4 +142,4 @@ def block(sizing):
         return fai_tailed(sizing)
     if topology in candidates.NAMES:
         return candidates.module(topology).block(sizing)
-    return fai(sizing)
+    raise ValueError(f"the sizing record names no cell rigyro draws (topology {topology!r})")

@@ -4,6 +4,7 @@ import json
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -194,17 +195,40 @@ def run(header, netlist, ibias_a, folder, f0, l_target=None, code=None, sink_a=0
     return figures(read_data(data_file), op, f0, l_target)
 
 
+@dataclass
+class Settings:
+    """What the bench takes from a sizing record"""
+    ibias: float
+    f0: float
+    l_target: float
+    code: int | None
+    sink: float
+
+
+def settings(record):
+    """The bias, frequency, target L, coarse code and port sink of a sizing record"""
+    try:
+        target = record["target"]
+        return Settings(float(record["bias"]["ibias_ua"]) * 1e-6, float(target["f_ghz"]) * 1e9,
+                        float(target["l_nh"]) * 1e-9, MIDDLE_CODE if record.get("code") else None,
+                        float(target.get("port_sink_ma", 0.0)) * 1e-3)
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise BenchError(f"not a readable sizing record ({error})") from None
+
+
 def load_sizing(path):
+    """A sizing record and its bench settings"""
     path = Path(path)
     if not path.exists():
         raise BenchError(f"no sizing record at {path}: run make first")
     try:
         record = json.loads(path.read_text())
-        return record, float(record["bias"]["ibias_ua"]) * 1e-6, float(record["target"]["f_ghz"]) * 1e9, \
-            float(record["target"]["l_nh"]) * 1e-9, MIDDLE_CODE if record.get("code") else None, \
-            float(record["target"].get("port_sink_ma", 0.0)) * 1e-3
-    except (ValueError, KeyError, TypeError, AttributeError) as error:
+    except ValueError as error:
         raise BenchError(f"{path}: not a readable sizing record ({error})") from None
+    try:
+        return record, settings(record)
+    except BenchError as error:
+        raise BenchError(f"{path}: {error}") from None
 
 
 def main(argv=None):
@@ -217,11 +241,11 @@ def main(argv=None):
         print(f"fai_ac: {missing} is not set; signoff sets it for a command bench", file=sys.stderr)
         return 2
     try:
-        _, ibias, f0, l_target, code, sink = load_sizing(sizing)
-        at = "" if code is None else f", C = {code:03b}, {sink * 1e3:g} mA out of each port"
-        print(f"fai_ac: corner {os.environ.get('SIGNOFF_CORNER', '?')}, bias {ibias * 1e6:.1f} uA, "
-              f"f0 {f0 * 1e-9:.3f} GHz{at}", flush=True)
-        result = run(header, netlist, ibias, folder, f0, l_target, code=code, sink_a=sink)
+        _, s = load_sizing(sizing)
+        at = "" if s.code is None else f", C = {s.code:03b}, {s.sink * 1e3:g} mA out of each port"
+        print(f"fai_ac: corner {os.environ.get('SIGNOFF_CORNER', '?')}, bias {s.ibias * 1e6:.1f} uA, "
+              f"f0 {s.f0 * 1e-9:.3f} GHz{at}", flush=True)
+        result = run(header, netlist, s.ibias, folder, s.f0, s.l_target, code=s.code, sink_a=s.sink)
     except (BenchError, SimulationError, fit.FitError) as error:
         print(f"fai_ac: FAIL: {error}", file=sys.stderr)
         return 1

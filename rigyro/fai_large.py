@@ -276,7 +276,8 @@ def main(argv=None):
     sizing = ROOT / "build" / "sizing" / "fai.json"
     netlist = ROOT / "build" / "spice" / "fai.spice"
     try:
-        record, ibias, f0, _, code, sink = fai_ac.load_sizing(sizing)
+        record, s = fai_ac.load_sizing(sizing)
+        ibias, f0, code, sink = s.ibias, s.f0, s.code, s.sink
         if len(argv) > 1:
             code = int(argv[1], 2)
         folder = Path(argv[2] if len(argv) > 2 else f"build/fai_large/{corner}_c{code}")

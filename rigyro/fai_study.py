@@ -17,7 +17,6 @@ DESIGN = ROOT / "design" / "vco.toml"
 DOC = ROOT / "doc" / "fai_topologies.md"
 RESULTS = Path("build") / "study" / "fai_topologies.json"
 WORK = Path("build") / "runs" / "study"
-REFERENCE = "first_cell"
 
 # the design swing of the revision, and the VCO pair's DC current out of each port
 SWING_MVPP = 500.0
@@ -51,12 +50,7 @@ def target():
 
 
 def size(name, tables_dir, out, progress=print):
-    """The sizing record of a candidate, closed on fai_ac at tt; the reference is the built first cell"""
-    if name == REFERENCE:
-        path = ROOT / "build" / "sizing" / "fai.json"
-        if not path.exists():
-            raise StudyError(f"no sizing record {path}: run make first")
-        return json.loads(path.read_text())
+    """The sizing record of a candidate, closed on fai_ac at tt"""
     return sizing.size(target(), out=out, tables_dir=tables_dir, fit=True, cell=name, progress=progress)
 
 
@@ -95,17 +89,19 @@ def measure_point(block, record, netlist, corner, code, folder):
 
 
 def code_currents(block, record, netlist, corner, folder):
-    """Stage currents at every code from the operating point, in mA"""
+    """Stage currents (mA) and the least Vds - Vdsat (mV) at every code from the operating point"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(kit.header(corner))
     levels = []
     for code in range(2 ** fai_ac.CODE_BITS):
-        _, currents = fai_studies.op_point(block, header, netlist, record["bias"]["ibias_ua"] * 1e-6,
-                                           folder / f"code{code}", code, SINK_A)
+        margins, currents = fai_studies.op_point(block, header, netlist, record["bias"]["ibias_ua"] * 1e-6,
+                                                 folder / f"code{code}", code, SINK_A)
         stages = fai_studies.stage_currents(block, currents)
-        levels.append(dict(code=code, **{f"{k}_ma": v * 1e3 for k, v in stages.items()}))
+        least = min(margins, key=margins.get)
+        levels.append(dict(code=code, op_margin_mv=margins[least] * 1e3, op_margin_device=least,
+                           **{f"{k}_ma": v * 1e3 for k, v in stages.items()}))
     return levels
 
 
@@ -114,9 +110,8 @@ def study(name, tables_dir, work, jobs=1, progress=print):
     work = Path(work) / name
     record = size(name, tables_dir, work / f"{name}.json", progress)
     block = blocks.block(record)
-    netlist = ROOT / "build" / "spice" / "fai.spice" if name == REFERENCE else work / "fai.spice"
-    if name != REFERENCE:
-        netlist.write_text(block.spice())
+    netlist = work / "fai.spice"
+    netlist.write_text(block.spice())
     return measure(name, record, block, netlist, work, jobs, progress)
 
 
@@ -151,8 +146,6 @@ def measure(name, record, block, netlist, work, jobs=1, progress=print):
 
 
 def title(name):
-    if name in (REFERENCE, "degenerated"):
-        return "first cell (degenerated pseudo-differential, reference)"
     if name == "tailed":
         return "lattice cell (tailed pairs)"
     return candidates.module(name).TITLE
@@ -216,8 +209,10 @@ def judge(result):
     else:
         row("coarse_path", "no coarse code", "C[2:0] sets the stage current", False, "-")
 
-    # headroom at the operating point and the swing peaks
-    value, point = worst(points, "op_margin_mv", min)
+    # headroom at the operating point of every code, and at the swing peaks of the extreme codes
+    op = points + [dict(step, corner=corner) for corner, ladder in result["ladder"].items() for step in ladder
+                   if "op_margin_mv" in step]
+    value, point = worst(op, "op_margin_mv", min)
     row("headroom_op", f"{value:.0f} mV on {point['op_margin_device']}", f"at least {MARGIN_MIN_V * 1e3:.0f} mV",
         value >= MARGIN_MIN_V * 1e3, where_text(point), under(value, MARGIN_MIN_V * 1e3))
     value, point = worst(points, "peak_margin_mv", min)
@@ -268,7 +263,7 @@ def choose(judged):
     misses lie nearest their limits, then to the lower supply"""
     def supply(name):
         return float(next(r["figure"].split()[0] for r in judged[name] if r["rule"] == "supply"))
-    ranked = sorted((name for name in judged if name != REFERENCE),
+    ranked = sorted(judged,
                     key=lambda name: (sum(not r["met"] for r in judged[name]),
                                       round(sum(r["shortfall"] for r in judged[name]), 6), supply(name)))
     if not ranked:
@@ -287,8 +282,7 @@ def write_doc(results, path, command):
              f"(L at the lossy resonance of 180 fF per port at 2.5 GHz, design swing {SWING_MVPP:g} mVpp) and "
              f"closed on fai_ac at tt at C = 100. Each is then measured at tt, slow_hot and fast_cold at C = 000 "
              f"and C = 111, with {SINK_A * 1e3:g} mA drawn out of each port for the VCO pair's current in every "
-             "bench. The first cell, sized for 600 mVpp and without a coarse code, is measured at its one bias "
-             "for reference. Every figure below comes from the command in the first line, which writes its "
+             "bench. Every figure below comes from the command in the first line, which writes its "
              f"raw figures to {RESULTS}.", ""]
     for result in results:
         name = result["name"]
@@ -328,7 +322,7 @@ def write_doc(results, path, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rigyro.fai_study", description="run the FAI topology study")
-    parser.add_argument("--candidates", default=",".join((REFERENCE,) + candidates.NAMES))
+    parser.add_argument("--candidates", default=",".join(candidates.NAMES))
     parser.add_argument("--tables", default=str(sizing.TABLES))
     parser.add_argument("--out", default=str(DOC))
     parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the usable cores)")

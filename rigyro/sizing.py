@@ -11,40 +11,15 @@ from pathlib import Path
 from . import blocks, equations, fai_ac, kit, tables
 
 TABLES = Path("build/tables")
-FINGERS = 8
-PAIR_L = 0.2
-LOAD_L = 0.3
-CM_L = 0.13
-
-# the PMOS current sources carry this share of a node's current and the common-mode load the rest;
-# a larger share lifts the node voltage and weakens the common-mode load at slow_hot
-LOAD_SHARE = 0.35
-
-# the cross-coupled load is 12.5% wider than the diode, so it cancels part of the node loss
-CROSS_TO_DIODE = 1.125
 
 # a common-mode loop gain of 0.3 at tt stays under 1 at slow_hot
 CM_LOOP_TARGET = 0.30
-
-# one pair device must carry 1.5 times its peak signal current at the design swing; a target without a
-# swing is sized for this one, which sets the degenerated cell's linear range
-CURRENT_MARGIN = 1.5
-LINEAR_MVPP = 600.0
-
-# the current sources run at this gm/ID, which keeps their Vdsat under the node headroom
-LOAD_GM_ID = 6.0
-
-# rppd width per mA of device current, and the shortest body the sizer draws
-RDEG_UM_PER_MA = 3.125
-RDEG_MIN_W = 0.5
-RDEG_MIN_L = 0.5
 
 # the devices may put more than the asked C1 on a node, and then C1 grows with the gm; past this
 # factor the cell is out of its depth
 C1_GROWTH_LIMIT = 3.0
 
 MIM_MIN_UM = 1.64  # the TopMetal1 top plate sets this, not MIM.a
-SATURATION_MARGIN_V = 0.05
 MAX_PASSES = 8
 SETTLED_PCT = 1.0
 
@@ -147,10 +122,6 @@ def mim_side(c_ff, tab):
     return round((-b + math.sqrt(b * b + 4 * a * c_ff)) / (2 * a), 2)
 
 
-def fingers(width):
-    return FINGERS * round(width / FINGERS, 2)
-
-
 def bisect(function, low, high, count=60):
     """The root of a function that rises from low to high"""
     for _ in range(count):
@@ -169,147 +140,6 @@ def table_point(table, l_um, vgs, vds, finger_um, what):
         return table.at(l_um, vgs, vds, finger_um)
     except tables.TableError as error:
         raise SizingError(f"the {what} lies outside the tables ({error})") from None
-
-
-def finger(table, width):
-    """Finger width of a device, held to the table's range: wider fingers are looked up at its widest"""
-    return min(max(width / FINGERS, table.fingers[0]), table.fingers[-1])
-
-
-def pair_bias(tab, vnode, i_over_gm, width):
-    """Vgs of a pair device whose Vgs plus its degeneration drop equals the node voltage, and that drop"""
-    n = tab.nmos
-    f = finger(n, width)
-
-    def source(vgs):
-        a = n.at(PAIR_L, vgs, vgs, f)
-        return (a["gm_id"] * i_over_gm - 1) / (a["gm_id"] + a["gmb_id"])
-
-    # the drop vanishes where gm/ID falls to Gm / I; past that no degeneration gives the stage gm
-    try:
-        top = n.vgs_for(PAIR_L, 1 / i_over_gm, finger_um=f)
-    except tables.TableError as error:
-        raise SizingError(f"the pair cannot give the stage gm at this current ({error})") from None
-    if top < vnode:
-        raise SizingError(f"the common-mode load holds the nodes at {vnode:.3f} V, above the {top:.3f} V of an "
-                          f"undegenerated pair at this current")
-    low = max(n.vgs[0], n.vds[0])
-    if low + source(low) > vnode:
-        raise SizingError(f"the common-mode load holds the nodes at {vnode:.3f} V, under the pair's Vgs plus "
-                          f"degeneration drop even at Vgs = {low:.3f} V ({low + source(low):.3f} V)")
-    for _ in range(60):
-        mid = 0.5 * (low + top)
-        if mid + source(mid) > vnode:
-            top = mid
-        else:
-            low = mid
-    vgs = 0.5 * (low + top)
-    return vgs, source(vgs)
-
-
-def design(target, tab, corrections=None, progress=None):
-    """One sizing of the cell from the tables; returns the record's devices, bias and predictions"""
-    c = corrections or Corrections()
-    vdd = target.vdd
-    vpk = (target.swing_mvpp or LINEAR_MVPP) * 0.5e-3
-    l_target = target.l_nh * 1e-9
-    omega = 2 * math.pi * target.f_ghz * 1e9
-    c1_goal = target.c1_ff * 1e-15
-    c1 = c1_goal
-    go1 = 0.0
-    loop_aim = CM_LOOP_TARGET / c.cm_loop
-    w_pair, w_cm, w_load = 3 * FINGERS, 6 * FINGERS, 2 * FINGERS
-    for _ in range(60):
-        l_aim = equations.inductance_for_resonance(omega, target.load_ff * 0.5e-15, go1, c1) \
-            if target.resonate else l_target
-        g = equations.stage_gm_for(l_aim / c.l_equation, c1) / c.gm
-        i = CURRENT_MARGIN * g * vpk
-        gm_device = 2 * g
-
-        # common-mode load: its conductance over the pair's common-mode gm sets the loop gain
-        cm_current = (1 - LOAD_SHARE) * i
-        gm_id_p = gm_device / math.sqrt(loop_aim) / cm_current
-        try:
-            vsg = tab.pmos.vgs_for(CM_L, gm_id_p, finger_um=finger(tab.pmos, w_cm / 2))
-        except tables.TableError as error:
-            raise SizingError(f"the common-mode load cannot reach the loop gain of {loop_aim:.2f} ({error})") from None
-        vnode = vdd - vsg
-        vgs, vsource = pair_bias(tab, vnode, i / gm_device, w_pair)
-        pair = tab.nmos.at(PAIR_L, vgs, vgs, finger(tab.nmos, w_pair))
-        gm_n = pair["gm_id"] * i
-        gmb_n = pair["gmb_id"] * i
-        r = (gm_n / gm_device - 1) / (gm_n + gmb_n)
-        w_pair = i / pair["id_a_per_um"]
-
-        # PMOS loads
-        cm = tab.pmos.at(CM_L, vsg, vsg, finger(tab.pmos, w_cm / 2))
-        w_cm = cm_current / cm["id_a_per_um"]
-        w_diode = w_cm / (1 + CROSS_TO_DIODE)
-        w_cross = w_cm - w_diode
-        vsd = vdd - vnode
-        try:
-            vsg_load = tab.pmos.vgs_for(LOAD_L, LOAD_GM_ID, vsd, finger(tab.pmos, w_load))
-        except tables.TableError as error:
-            raise SizingError(f"the current sources find no bias at Vsd = {vsd:.3f} V ({error})") from None
-        load = tab.pmos.at(LOAD_L, vsg_load, vsd, finger(tab.pmos, w_load))
-        w_load = LOAD_SHARE * i / load["id_a_per_um"]
-
-        # capacitance of one node, differential: diode shorts its Cgd, cross devices double theirs
-        a = gm_n * r / (1 + (gm_n + gmb_n) * r)
-        gate_n = pair["cgd_ff_per_um"] + (pair["cgg_ff_per_um"] - pair["cgd_ff_per_um"]) * (1 - a)
-        parts = dict(pair_drain=pair["cdd_ff_per_um"] * w_pair, pair_gate=gate_n * w_pair,
-                     load=load["cdd_ff_per_um"] * w_load,
-                     diode=(cm["cgg_ff_per_um"] + cm["cdd_ff_per_um"] - 2 * cm["cgd_ff_per_um"]) * w_diode,
-                     cross=(cm["cgg_ff_per_um"] + cm["cdd_ff_per_um"] + 2 * cm["cgd_ff_per_um"]) * w_cross)
-        c_parasitic = sum(parts.values()) * 1e-15 * c.c_parasitic
-        c1_next = max(c1_goal, c_parasitic)
-
-        # node conductance, differential: the cross device cancels part of the diode
-        gds_pair = pair["gds_id"] * i / (1 + (gm_n + gmb_n) * r)
-        go = (gds_pair + load["gds_id"] * LOAD_SHARE * i + cm["gm_id"] * cm_current * (1 - CROSS_TO_DIODE) / (1 + CROSS_TO_DIODE)
-              + cm["gds_id"] * cm_current) * c.go
-        settled = abs(c1_next / c1 - 1) < 1e-4 and abs(go - go1) <= 1e-4 * go
-        c1, go1 = c1_next, go
-        if c1 > C1_GROWTH_LIMIT * c1_goal:
-            raise SizingError(f"the devices alone put {c_parasitic * 1e15:.0f} fF on each internal node, more than "
-                              f"{C1_GROWTH_LIMIT:g} times the {target.c1_ff:g} fF asked, so the target is out of reach "
-                              f"with this cell")
-        if settled:
-            break
-    else:
-        raise SizingError(f"the cell's own capacitance grows faster than its gm: C1 reached {c1 * 1e15:.0f} fF "
-                          f"against {target.c1_ff:g} fF, so the target is out of reach with this cell")
-
-    # degeneration resistor
-    ohm = r
-    w_r = max(RDEG_MIN_W, round(RDEG_UM_PER_MA * i * 1e3, 2))
-    l_r = tab.rppd_length(w_r, ohm)
-    if l_r < RDEG_MIN_L:
-        w_r = max(RDEG_MIN_W, round((tab.passives["rppd_sheet_ohm"] * RDEG_MIN_L + tab.passives["rppd_end_ohm_um"]) / ohm, 2))
-        l_r = tab.rppd_length(w_r, ohm)
-    if l_r < RDEG_MIN_L:
-        raise SizingError(f"the pair needs only {ohm:.1f} Ohm of degeneration, less than the shortest rppd gives")
-
-    # C1 fill and bias
-    mim = mim_side((c1 - c_parasitic) * 1e15, tab)
-    ibias = LOAD_SHARE * i / FINGERS
-    devices = dict(fingers=FINGERS, pair_w=fingers(w_pair), pair_l=PAIR_L, rdeg_w=round(w_r, 2), rdeg_l=round(l_r, 2),
-                   load_w=fingers(w_load), load_l=LOAD_L, diode_w=fingers(w_diode), cross_w=fingers(w_cross),
-                   cm_l=CM_L, c1_w=mim, c1_l=mim)
-    headroom = dict(pair=vgs - pair["vdsat"], load=vsd - load["vdsat"] - vpk / 2, cm=vsg - cm["vdsat"])
-    predicted = dict(l_nh=equations.inductance(c1, g * c.gm, g * c.gm) * 1e9, l_aim_nh=l_aim * 1e9,
-                     gm1_ms=g * c.gm * 1e3, c1_ff=c1 * 1e15, c1_parasitic_ff=c_parasitic * 1e15, c2_ff=c_parasitic * 1e15,
-                     go1_ms=go1 * 1e3, device_current_ma=i * 1e3, vnode_v=vnode, vgs_pair_v=vgs, vsource_v=vsource,
-                     rdeg_ohm=ohm, gm_id_pair=pair["gm_id"], gm_id_cm=gm_id_p, cm_loop_aim=loop_aim,
-                     idd_ma=(4 * i + 2 * ibias) * 1e3,
-                     **{f"c_{k}_ff": v * c.c_parasitic for k, v in parts.items()},
-                     **{f"headroom_{k}_v": v for k, v in headroom.items()})
-    predicted = {k: float(v) for k, v in predicted.items()}
-    if progress:
-        progress(f"  tables: stage gm {g * 1e3:.3f} mS, device {i * 1e3:.3f} mA at gm/ID {pair['gm_id']:.2f}, "
-                 f"nodes {vnode:.3f} V, Rdeg {ohm:.1f} Ohm, C1 parasitic {c_parasitic * 1e15:.1f} fF, "
-                 f"cap_cmim {mim:.2f} um, go1 {go1 * 1e3:.3f} mS")
-    return dict(devices=devices, bias=dict(ibias_ua=round(ibias * 1e6, 3)), predicted=predicted)
 
 
 def check_supply(target, record, span=None):
@@ -344,7 +174,7 @@ def measure(record, folder, target, corner="tt"):
 def cells():
     """The cells the sizer knows, in the order it tries them: name and design function"""
     from . import candidates, sizing_tailed
-    known = [("degenerated", design), ("tailed", sizing_tailed.design)]
+    known = [("tailed", sizing_tailed.design)]
     return known + [(name, lambda *a, name=name: candidates.module(name).design(*a)) for name in candidates.NAMES]
 
 

@@ -7,7 +7,7 @@ import pytest
 
 import re
 
-from rigyro import blocks, kit, tables
+from rigyro import blocks, fai_ac, kit, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "sizing" / "fai.json"
@@ -25,6 +25,11 @@ def built(path):
 
 def sizing():
     return json.loads(built(SIZING).read_text())
+
+
+def bench(record):
+    """The fai_ac settings of a record: bias, frequency, target L, coarse code and port sink"""
+    return fai_ac.settings(record)
 
 
 def corner_headers(folder):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from rigyro import blocks, equations, fai_ac, fit, kit
-from tests.build import NETLIST, built, sizing
+from tests.build import NETLIST, bench, built, sizing
 
 F0 = 2.5e9
 GM, C1, C2, GO1, GO2 = 1.4142e-3, 180e-15, 160e-15, 0.2e-3, 0.2e-3
@@ -129,8 +129,9 @@ def schematic_tt(tmp_path_factory):
     header = folder / "header.spice"
     header.write_text(kit.header("tt"))
     record = sizing()
-    r = fai_ac.run(header, built(NETLIST), record["bias"]["ibias_ua"] * 1e-6, folder / "run", F0,
-                   record["target"]["l_nh"] * 1e-9)
+    cell = bench(record)
+    r = fai_ac.run(header, built(NETLIST), cell.ibias, folder / "run", F0, cell.l_target, code=cell.code,
+                   sink_a=cell.sink)
     return r, header, record
 
 
@@ -163,9 +164,9 @@ def test_factor_two_in_the_equation_shows_as_half(schematic_tt, monkeypatch):
 def test_two_plain_stages_fail_the_bench(schematic_tt, tmp_path):
     print("fai_ac on an FAI with gm1 uncrossed")
     _, header, record = schematic_tt
-    block = blocks.fai(record)
+    block, cell = blocks.block(record), bench(record)
     block.device("M1A").nets["d"], block.device("M1B").nets["d"] = "XP", "XN"
     netlist = tmp_path / "plain.spice"
     netlist.write_text(block.spice())
     with pytest.raises((fit.FitError, fai_ac.BenchError)):
-        fai_ac.run(header, netlist, record["bias"]["ibias_ua"] * 1e-6, tmp_path / "run", F0)
+        fai_ac.run(header, netlist, cell.ibias, tmp_path / "run", F0, code=cell.code, sink_a=cell.sink)

@@ -1,22 +1,23 @@
-"""The chosen FAI candidate at three corners"""
+"""The chosen FAI at three corners"""
 
-import os
+import json
 import tomllib
 
 import pytest
 
 from rigyro import fai_ac, fai_study, kit
-from tests.build import ROOT, TABLES, built
+from tests.build import ROOT, SIZING, built, sizing
 
 CHOSEN = tomllib.loads((ROOT / "design" / "vco.toml").read_text())["fai"]["topology"]
+RULES = SIZING.parent / "fai_rules.json"
 
 
 @pytest.fixture(scope="module")
-def result(tmp_path_factory):
-    built(TABLES / "passives_tt.csv")
-    work = tmp_path_factory.mktemp("chosen")
-    jobs = max(1, min(4, len(os.sched_getaffinity(0))))
-    return fai_study.study(CHOSEN, TABLES, work, jobs)
+def result():
+    # the sizer measures the rules on the cell it sizes; make sizing writes them beside the record
+    data = json.loads(built(RULES).read_text())
+    assert data["name"] == CHOSEN == sizing()["devices"]["topology"]
+    return data
 
 
 def rule(result, name):
@@ -49,7 +50,7 @@ def test_port_sinks_move_l(result, tmp_path):
     record, work = result["record"], tmp_path
     header = work / "header.spice"
     header.write_text(kit.header("tt"))
-    netlist = ROOT / result["netlist"]
+    netlist = built(ROOT / "build" / "spice" / "fai.spice")
     ibias, f0 = record["bias"]["ibias_ua"] * 1e-6, record["target"]["f_ghz"] * 1e9
     free = fai_ac.run(header, netlist, ibias, work / "free", f0, code=4)
     sunk = fai_ac.run(header, netlist, ibias, work / "sunk", f0, code=4, sink_a=fai_study.SINK_A)
@@ -64,3 +65,15 @@ def test_self_resonance_against_l_and_cp(result):
     for p in result["points"]:
         print(f"{p['corner']} C={p['code']}: fsr {p['fsr_ghz']:.3f} GHz, from L and Cp {p['fsr_hand_ghz']:.3f} GHz")
         assert p["fsr_hand_ghz"] == pytest.approx(p["fsr_ghz"], rel=0.1)
+
+
+def test_benches_carry_the_planned_pair_current():
+    # R3.3: the sign-off bench and the rules draw half the VCO pair's planned current out of each port
+    design = tomllib.loads((ROOT / "design" / "vco.toml").read_text())
+    planned = design["pair"]["current_ma"] * 1e-3 / 2
+    _, settings = fai_ac.load_sizing(SIZING)
+    print(f"pair {design['pair']['current_ma']:g} mA: the sign-off bench sinks {settings.sink * 1e3:g} mA a port at "
+          f"C = {settings.code:03b}, the rules {fai_study.SINK_A * 1e3:g} mA")
+    assert settings.sink == pytest.approx(planned, rel=1e-9)
+    assert fai_study.SINK_A == pytest.approx(planned, rel=1e-9)
+    assert settings.code == fai_ac.MIDDLE_CODE

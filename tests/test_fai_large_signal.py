@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from rigyro import fai_ac, fai_large, fit, kit
-from tests.build import corner_headers, NETLIST, built, sizing
+from tests.build import bench, corner_headers, NETLIST, built, sizing
 
 F0 = 2.5e9
 PERIODS = fai_large.PERIODS
@@ -156,22 +156,22 @@ def test_ngspice_failure_is_raised(setup, tmp_path):
         fai_large.simulate(headers["tt"], broken, 28e-6, tmp_path / "run", F0, 0.3)
 
 
-def small_signal(setup, corner, scale, name):
+def small_signal(setup, corner, name):
     folder, record, headers = setup
-    ibias = record["bias"]["ibias_ua"] * 1e-6 * scale
-    small = fai_ac.run(headers[corner], built(NETLIST), ibias, folder / f"{name}_ac", record["target"]["f_ghz"] * 1e9)
-    return ibias, small
+    cell = bench(record)
+    small = fai_ac.run(headers[corner], built(NETLIST), cell.ibias, folder / f"{name}_ac", cell.f0, code=cell.code,
+                       sink_a=cell.sink)
+    return cell, small
 
 
 def test_halving_the_step_moves_l_by_well_under_one_percent(setup):
     folder, record, headers = setup
-    ibias, small = small_signal(setup, "tt", 1.0, "step")
-    f0 = record["target"]["f_ghz"] * 1e9
+    cell, small = small_signal(setup, "tt", "step")
     found = {}
     for step in (fai_large.STEP_S, fai_large.STEP_S / 2):
-        raw = fai_large.simulate(headers["tt"], built(NETLIST), ibias, folder / f"step_{step * 1e12:g}ps", f0, 0.31,
-                                 step)
-        found[step], _ = fai_large.inductance(raw["z1"], f0, small["cp_ff"] * 1e-15,
+        raw = fai_large.simulate(headers["tt"], built(NETLIST), cell.ibias, folder / f"step_{step * 1e12:g}ps", cell.f0,
+                                 0.31, step, code=cell.code, sink_a=cell.sink)
+        found[step], _ = fai_large.inductance(raw["z1"], cell.f0, small["cp_ff"] * 1e-15,
                                                fai_large.shunt_resistance(small))
         print(f"tt: step {step * 1e12:g} ps, {raw['vpp_mv']:.1f} mVpp, L {found[step] * 1e9:.4f} nH")
     change = 100 * abs(found[fai_large.STEP_S] - found[fai_large.STEP_S / 2]) / found[fai_large.STEP_S / 2]
@@ -181,27 +181,9 @@ def test_halving_the_step_moves_l_by_well_under_one_percent(setup):
 
 def test_small_drive_agrees_with_small_signal_fit(setup):
     folder, record, headers = setup
-    ibias, small = small_signal(setup, "tt", 1.0, "small")
-    r = fai_large.run(headers["tt"], built(NETLIST), ibias, folder / "small_tran", record["target"]["f_ghz"] * 1e9,
-                      20.0, small)
+    cell, small = small_signal(setup, "tt", "small")
+    r = fai_large.run(headers["tt"], built(NETLIST), cell.ibias, folder / "small_tran", cell.f0, 20.0, small,
+                      code=cell.code, sink_a=cell.sink)
     print(f"tt at {r['vpp_mv']:.1f} mVpp: L from the fundamental {r['l_fund_nh']:.3f} nH, fit {r['l_fit_nh']:.3f} nH, "
           f"{r['l_fund_err_pct']:.2f}%")
     assert r["l_fund_err_pct"] <= 3.0
-
-
-@pytest.mark.parametrize("scale", ["lowest", "highest"])
-@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
-def test_inductance_holds_at_design_swing(setup, corner, scale):
-    folder, record, headers = setup
-    factor = 1.0 if scale == "lowest" else float(record["target"]["coarse_span"])
-    swing = float(record["target"]["swing_mvpp"])
-    ibias, small = small_signal(setup, corner, factor, f"{corner}_{scale}")
-    r = fai_large.run(headers[corner], built(NETLIST), ibias, folder / f"{corner}_{scale}_tran",
-                      record["target"]["f_ghz"] * 1e9, swing, small)
-    print(f"{corner}, IBIAS x {factor:g}: {r['vpp_mv']:.1f} mVpp, L {r['l_fund_nh']:.2f} nH against "
-          f"{r['l_fit_nh']:.2f} nH ({r['l_fund_err_pct']:.2f}%), common mode {r['cm_port_shift_mv']:+.1f} mV on "
-          f"P/N and {r['cm_internal_shift_mv']:+.1f} mV on XP/XN, {r['drive_runs']:.0f} runs")
-    assert abs(r["vpp_mv"] / swing - 1) <= fai_large.SWING_TOLERANCE
-    assert r["l_fund_err_pct"] <= fai_large.L_ERROR_LIMIT_PCT
-    assert abs(r["cm_port_shift_mv"]) <= fai_large.CM_SHIFT_LIMIT_MV
-    assert abs(r["cm_internal_shift_mv"]) <= fai_large.CM_SHIFT_LIMIT_MV

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rigyro import blocks, fai_ac, fai_studies, kit
-from tests.build import corner_headers, NETLIST, built, sizing
+from tests.build import bench, corner_headers, NETLIST, built, sizing
 
 T_STEP = 2e-9
 
@@ -76,12 +76,13 @@ def setup(tmp_path_factory):
 @pytest.mark.parametrize("corner", ["slow_hot", "fast_cold", "tt"])
 def test_every_device_is_saturated_with_margin(setup, corner):
     folder, record, headers = setup
-    block = blocks.fai(record)
-    margins = fai_studies.op_margins(block, headers[corner], built(NETLIST), record["bias"]["ibias_ua"] * 1e-6,
-                                     folder / f"op_{corner}")
+    block, cell = blocks.block(record), bench(record)
+    margins = fai_studies.op_margins(block, headers[corner], built(NETLIST), cell.ibias, folder / f"op_{corner}",
+                                     cell.code, cell.sink)
     worst = min(margins, key=margins.get)
-    print(f"{corner}: {len(margins)} devices, least Vds - Vdsat {margins[worst] * 1e3:.0f} mV on {worst}")
-    assert len(margins) == sum(d.model in (blocks.NMOS, blocks.PMOS) for d in block.devices)
+    print(f"{corner}, C = {cell.code:03b}: {len(margins)} devices, least Vds - Vdsat {margins[worst] * 1e3:.0f} mV "
+          f"on {worst}")
+    assert len(margins) == len(fai_studies.mos_devices(block, switches=False))
     assert fai_studies.saturation_faults(margins) == []
 
 
@@ -89,8 +90,9 @@ def test_every_device_is_saturated_with_margin(setup, corner):
 @pytest.mark.parametrize("pair", [("P", "N"), ("XP", "XN")])
 def test_common_mode_step_settles_without_ringing(setup, corner, pair):
     folder, record, headers = setup
-    f = fai_studies.cm_step(headers[corner], built(NETLIST), record["bias"]["ibias_ua"] * 1e-6,
-                            folder / f"step_{corner}_{pair[0]}", pair)
+    cell = bench(record)
+    f = fai_studies.cm_step(headers[corner], built(NETLIST), cell.ibias, folder / f"step_{corner}_{pair[0]}", pair,
+                            code=cell.code, sink_a=cell.sink)
     print(f"{corner} {pair[0]}/{pair[1]}: {f['change_mv']:.2f} mV, overshoot {f['overshoot']:.3f}, "
           f"settled in {f['settle_ns']:.2f} ns, differential {f['dm_peak_mv']:.3f} mV")
     assert not fai_studies.rings(f)
@@ -104,8 +106,9 @@ def small_signal(setup):
 
     def run(corner):
         if corner not in runs:
-            runs[corner] = fai_ac.run(headers[corner], built(NETLIST), record["bias"]["ibias_ua"] * 1e-6,
-                                      folder / f"ac_{corner}", record["target"]["f_ghz"] * 1e9)
+            cell = bench(record)
+            runs[corner] = fai_ac.run(headers[corner], built(NETLIST), cell.ibias, folder / f"ac_{corner}", cell.f0,
+                                      code=cell.code, sink_a=cell.sink)
         return runs[corner]
     return run
 
@@ -131,9 +134,11 @@ def test_dc_conductance_loss_and_q(small_signal, corner):
 DC_DECK = """fai dc conductance
 .include "{header}"
 .include "{netlist}"
-X1 P N XP XN VDD 0 IBIAS fai
+X1 P N XP XN VDD 0 IBIAS{pins} fai
 Vdd VDD 0 {{vdd}}
 Ib VDD IBIAS {ibias}
+{code}
+{sinks}
 Iin N P dc {current}
 .control
 op
@@ -149,8 +154,10 @@ def test_dc_conductance_against_a_dc_run(setup, small_signal, tmp_path):
     folder, record, headers = setup
     r = small_signal("tt")
     current = 10e-6
-    text = DC_DECK.format(header=headers["tt"], netlist=built(NETLIST), ibias=record["bias"]["ibias_ua"] * 1e-6,
-                          current=current)
+    cell = bench(record)
+    text = DC_DECK.format(header=headers["tt"], netlist=built(NETLIST), ibias=cell.ibias, current=current,
+                          pins=fai_ac.code_pins(cell.code), code=fai_ac.code_sources(cell.code),
+                          sinks=fai_ac.port_sinks(("P", "N"), cell.sink))
     _, values = kit.ngspice(text, tmp_path / "dc", "dc")
     measured = current / values["vdiff"] * 1e3
     print(f"tt: DC run {measured:.2f} mS against {r['dc_conductance_ms']:.2f} mS from the stage figures")

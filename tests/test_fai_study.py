@@ -1,6 +1,5 @@
 """FAI topology study: judging"""
 
-import copy
 
 import pytest
 
@@ -112,16 +111,21 @@ def test_choice_in_both_orders():
     assert fai_study.choose(dict(reversed(list(tie.items())))) == "low"
 
 
-def test_reference_is_never_chosen():
-    print("the first cell beside one candidate")
-    judged = {fai_study.REFERENCE: fai_study.judge(result()),
-              "other": fai_study.judge(result({("tt", 7): dict(c2_ff=80.0)}))}
-    assert fai_study.choose(copy.deepcopy(judged)) == "other"
-
-
 def test_tie_goes_to_the_nearer_misses_in_both_orders():
     print("two candidates with one miss each, one far past its limit")
     near = fai_study.judge(result({("slow_hot", 0): dict(fsr_ghz=3.5)}))
     far = fai_study.judge(result({("slow_hot", 0): dict(fsr_ghz=1.0)}))
     assert fai_study.choose({"far": far, "near": near}) == "near"
     assert fai_study.choose({"near": near, "far": far}) == "near"
+
+
+@pytest.mark.parametrize("margin, met", [(49.9, False), (50.1, True)])
+def test_headroom_at_a_middle_code_counts(margin, met):
+    print(f"a least margin of {margin} mV at slow_hot, C = 011, from the code ladder")
+    res = result()
+    step = res["ladder"]["slow_hot"][3]
+    step.update(op_margin_mv=margin, op_margin_device="MT1")
+    row = verdict(res, "headroom_op")
+    print(f"  {row['figure']} at {row['at']}")
+    assert row["met"] is met
+    assert "MT1" in row["figure"] and "C=011" in row["at"]

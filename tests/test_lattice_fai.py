@@ -9,14 +9,13 @@ import pytest
 
 from rigyro import blocks, fai_studies, kit, sizing, sizing_tailed
 from tests.build import ROOT, TABLES, assert_kit_cell, tables_at
-from tests.test_blocks import RECORD as DEGENERATED
 
 LATTICE = dict(l_nh=1.047, f_ghz=3.6, load_ff=105.0)
 L_BAR = 0.20
 
 
 def topology(block):
-    return "tailed" if any(d.name == "MT1" for d in block.devices) else "degenerated"
+    return "tailed" if any(d.name == "MT1" for d in block.devices) else "other"
 
 
 @pytest.fixture(scope="module")
@@ -68,11 +67,9 @@ def test_only_kit_devices_and_no_ideal_element(record):
 
 
 def test_dispatcher_picks_the_cell(record):
-    print("topology tailed gives the tailed cell, a record without topology the degenerated one")
+    print("topology tailed gives the lattice's tailed cell")
     assert record["devices"]["topology"] == "tailed"
     assert topology(blocks.block(record)) == "tailed"
-    degenerated = blocks.block(DEGENERATED)
-    assert topology(degenerated) == "degenerated" and degenerated.device("R1A").model == blocks.RPPD
     assert record["predicted"]["cm_loop_aim"] is None
 
 

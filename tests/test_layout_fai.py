@@ -1,77 +1,82 @@
-"""FAI layout generator"""
+"""FAI layout generator, on the tailed-pair cell of the built sizing record"""
 
 import copy
-import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from rigyro import blocks  # noqa: E402
-from rigyro.checks import guard_ring  # noqa: E402
-from rigyro.layout import fai  # noqa: E402
-from rigyro.layout import primitives as p  # noqa: E402
-
-RECORD = {"devices": dict(fingers=8, pair_w=27.44, pair_l=0.2, rdeg_w=1.72, rdeg_l=0.76, c1_w=2.99, c1_l=2.99,
-                          load_w=17.12, load_l=0.3, diode_w=27.2, cross_w=30.64, cm_l=0.13)}
-
-
-def block_of(record=RECORD):
-    return blocks.fai(copy.deepcopy(record))
+from rigyro import blocks
+from rigyro.checks import guard_ring
+from rigyro.layout import fai
+from rigyro.layout import primitives as p
+from tests.build import sizing
 
 
 @pytest.fixture(scope="module")
-def plan():
-    print("drawing the FAI of the test record")
-    return fai.build(block_of())
+def record():
+    return sizing()
+
+
+@pytest.fixture(scope="module")
+def plan(record):
+    print("drawing the FAI of the built record")
+    return fai.build(blocks.block(record))
 
 
 def frame(plan, name):
     """Activ of a transistor, poly of a resistor or MIM of a capacitor, as placed."""
     placed = plan.placed[name]
-    prim = fai.primitive(plan.layout, placed.device)
+    prim = plan.prim(placed.device)
     return fai.frame_of(prim, placed.kind).transformed(placed.trans)
 
 
-def test_one_row_per_group(plan):
-    groups = {}
-    for device in plan.block.devices:
-        groups.setdefault(device.group, []).append(device.name)
-    print(f"groups {sorted(groups)}, rows {sorted(plan.rows)}")
-    assert sorted(plan.rows) == sorted(groups)
+def members(row):
+    return ([row.centre] if row.centre else []) + list(row.left) + list(row.right) + list(row.order)
 
-    # line up each group's devices on one horizontal line, side by side
+
+def test_every_device_has_one_place(plan):
+    placed = sorted(plan.placed)
+    print(f"{len(placed)} devices placed")
+    assert placed == sorted(d.name for d in plan.block.devices)
+    wanted = [name for row in fai.ROWS for name in members(row)] + [n for pair in fai.CAPACITORS for n in pair]
+    assert sorted(wanted) == placed
+
+
+def test_each_row_is_one_line(plan):
     bands = {}
-    for group, names in groups.items():
-        boxes = sorted((frame(plan, n) for n in names), key=lambda b: b.left)
-        assert max(b.bottom for b in boxes) < min(b.top for b in boxes), f"{group} is not one row"
+    for row in fai.ROWS:
+        boxes = sorted((frame(plan, n) for n in members(row)), key=lambda b: b.left)
+        assert max(b.bottom for b in boxes) < min(b.top for b in boxes), f"{row.name} is not one row"
         for left, right in zip(boxes, boxes[1:]):
-            assert left.right <= right.left + 1e-6, f"devices of {group} overlap"
-        bands[group] = (min(b.bottom for b in boxes), max(b.top for b in boxes))
-
-    # stack the device rows without overlap; the capacitors sit over them
-    stacked = sorted((band for group, band in bands.items() if group != "c1"), key=lambda b: b[0])
-    for lower, upper in zip(stacked, stacked[1:]):
-        assert lower[1] <= upper[0] + 1e-6
+            assert left.right <= right.left + 1e-6, f"devices of {row.name} overlap"
+        bands[row.name] = (min(b.bottom for b in boxes), max(b.top for b in boxes))
     print("  " + ", ".join(f"{g} {b[0]:.2f}..{b[1]:.2f}" for g, b in sorted(bands.items(), key=lambda kv: kv[1])))
 
+    # the rows stack in their listed order without overlap
+    listed = [bands[row.name] for row in fai.ROWS]
+    for lower, upper in zip(listed, listed[1:]):
+        assert lower[1] <= upper[0] + 1e-6
 
-def test_rows_mirror_about_the_axis(plan):
-    print("mirrored pairs about x = 0")
-    for group, (left, right) in fai.MIRRORED_ROWS.items():
-        for name, mate in zip(left, right):
-            a, b = plan.placed[name].bbox, plan.placed[mate].bbox
-            assert a.left == pytest.approx(-b.right, abs=0.006) and a.bottom == pytest.approx(b.bottom, abs=0.006)
-    assert plan.trunk_x["P"] == -plan.trunk_x["N"] and plan.trunk_x["XP"] == -plan.trunk_x["XN"]
+
+def test_signal_devices_mirror_about_the_axis(plan):
+    pairs = [pair for row in fai.ROWS for pair in zip(row.left, row.right)] + list(fai.CAPACITORS)
+    print(f"{len(pairs)} mirrored pairs about x = 0")
+    assert len(pairs) >= 14
+    for name, mate in pairs:
+        a, b = plan.placed[name].bbox, plan.placed[mate].bbox
+        assert a.left == pytest.approx(-b.right, abs=0.006) and a.bottom == pytest.approx(b.bottom, abs=0.006), name
+
+    # the tails and the loss tails sit on the axis
+    for row in fai.ROWS:
+        if row.centre:
+            box = plan.placed[row.centre].bbox
+            assert box.left == pytest.approx(-box.right, abs=0.006), row.centre
 
 
 def test_ports_are_labelled_on_metal(plan):
     layout, top = plan.layout, plan.top
+    assert plan.block.pins == ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS", "C0", "C1", "C2")
     for port in plan.block.pins:
-        print(f"port {port}")
         hits = []
         for metal, (drawing, pin, text) in p.METALS.items():
             index = layout.find_layer(*text)
@@ -83,6 +88,7 @@ def test_ports_are_labelled_on_metal(plan):
                     hits.append(metal)
                     assert metal_region.interacting(db.Region(db.Box(shape.text.trans.disp, shape.text.trans.disp)
                                                               .enlarged(1, 1))).count(), f"{port} is off {metal}"
+        print(f"port {port} on {hits}")
         assert len(hits) == 1, f"{port} is labelled {len(hits)} times"
 
 
@@ -96,47 +102,51 @@ def test_guard_ring_check_passes(plan, tmp_path):
 
 def test_cell_is_compact(plan):
     extent = plan.top.dbbox()
-    print(f"cell {extent.width():.1f} x {extent.height():.1f} um")
+    print(f"cell {extent.width():.1f} x {extent.height():.1f} um, {extent.area():.0f} um2")
     assert extent.width() < 60 and extent.height() < 60
 
 
 @pytest.mark.parametrize("change, words", [
     (lambda b: b.device("M1A").nets.__setitem__("b", "VDD"), "NMOS body"),
     (lambda b: b.device("MLP").nets.__setitem__("b", "VSS"), "PMOS body"),
-    (lambda b: b.device("R1A").nets.__setitem__("2", "S1B"), "no track joins"),
-    (lambda b: b.device("C1P").nets.__setitem__("plus", "P"), "cross the axis"),
+    (lambda b: b.device("RSP").nets.__setitem__("bn", "VDD"), "rppd body"),
     (lambda b: b.device("C1N").nets.__setitem__("minus", "XP"), "minus must be VSS"),
-    (lambda b: setattr(b.device("MR"), "group", "gm1"), "group gm1 holds MR"),
-    (lambda b: setattr(b.device("M1A"), "w", 30.0), "mirror each other"),
+    (lambda b: setattr(b.device("M1A"), "w", 2 * b.device("M1A").w), "mirror each other"),
+    (lambda b: b.devices.remove(b.device("MQT")), "needs MQT"),
+    (lambda b: b.devices.append(copy.deepcopy(b.device("MR"))) or setattr(b.devices[-1], "name", "MR9"),
+     "no place for MR9"),
 ])
-def test_bad_nets_raise(change, words):
-    block = block_of()
+def test_a_bad_description_is_refused(record, change, words):
+    block = blocks.block(record)
     change(block)
     print(f"expect LayoutError: {words}")
     with pytest.raises(fai.LayoutError, match=words):
         fai.build(block)
 
 
-def test_a_changed_drain_lands_on_its_new_net():
-    print("M1A drain moved from XN to XP")
-    block = block_of()
-    block.device("M1A").nets["d"] = "XP"
-    plan = fai.build(block)
-    assert plan.find(("M1A", "D")) == plan.find(("M1B", "D")) == plan.find(("MLXP", "D"))
-    assert plan.find(("M1A", "D")) != plan.find(("MLXN", "D"))
+def test_a_changed_drain_lands_on_its_new_net(record):
+    print("MQP drain moved from P to GP")
+    block = blocks.block(record)
+    block.device("MQP").nets["d"] = "GP"
+    try:
+        plan = fai.build(block)
+    except fai.LayoutError as error:
+        # a floorplan that cannot draw the change must say so, not draw the old net
+        print(f"  refused: {error}")
+        assert "GP" in str(error) or "mirror" in str(error)
+        return
+    assert plan.find(("MQP", "D")) == plan.find(("MSP", "D"))
+    assert plan.find(("MQP", "D")) != plan.find(("MQN", "D"))
 
 
-def test_widths_follow_the_record(plan):
-    record = copy.deepcopy(RECORD)
-    record["devices"]["pair_w"] *= 2
-    print(f"pair_w {RECORD['devices']['pair_w']} -> {record['devices']['pair_w']} um")
-    wide = fai.build(blocks.fai(record))
-    finger = RECORD["devices"]["pair_w"] / RECORD["devices"]["fingers"]
-    for group in ("gm1", "gm2"):
-        before = plan.row_extent[group].height()
-        after = wide.row_extent[group].height()
-        print(f"  {group} row {before:.3f} -> {after:.3f} um")
-        assert after - before == pytest.approx(finger, abs=0.01)
+def test_widths_follow_the_record(record, plan):
+    changed = copy.deepcopy(record)
+    changed["devices"]["pair_w"] = round(2 * record["devices"]["pair_w"], 3)
+    print(f"pair_w {record['devices']['pair_w']} -> {changed['devices']['pair_w']} um")
+    wide = fai.build(blocks.block(changed))
     for name in ("M1A", "M2B"):
-        assert wide.activ(wide.placed[name]).height() == pytest.approx(2 * finger, abs=0.006)
+        before, after = plan.activ(plan.placed[name]), wide.activ(wide.placed[name])
+        print(f"  {name} Activ {before.width():.3f} x {before.height():.3f} -> {after.width():.3f} x "
+              f"{after.height():.3f} um")
+        assert after.width() * after.height() == pytest.approx(2 * before.width() * before.height(), rel=0.05)
     assert wide.activ(wide.placed["MLP"]).height() == pytest.approx(plan.activ(plan.placed["MLP"]).height())

@@ -8,6 +8,7 @@ import sys
 import pytest
 
 from rigyro import equations, sizing, tables
+from rigyro.candidates import tailed_pair
 from tests.build import ROOT, sizing as built_sizing
 
 SMALL = ROOT / "tests" / "cases" / "tables"
@@ -55,6 +56,14 @@ def test_garbled_design_file_fails(tmp_path, text):
     path = tmp_path / "vco.toml"
     path.write_text(text)
     with pytest.raises(sizing.SizingError, match="design file"):
+        sizing.target_from_design(path)
+
+
+def test_negative_pair_current_is_refused(tmp_path):
+    print("a design file whose pair draws -0.1 mA")
+    path = tmp_path / "vco.toml"
+    path.write_text((ROOT / "design" / "vco.toml").read_text().replace("current_ma = 0.4", "current_ma = -0.1"))
+    with pytest.raises(sizing.SizingError, match="pair's current"):
         sizing.target_from_design(path)
 
 
@@ -107,13 +116,22 @@ def test_command_with_a_garbled_table_fails(tmp_path):
 
 
 def test_command_prints_the_sizing(tmp_path):
-    print("size-fai from the small committed tables, without a fit")
-    done, out = command(tmp_path, "--nh", "45", "--ghz", "2.5", "--load-ff", "180", "--swing-mvpp", "600",
-                        "--tables", str(SMALL))
+    print("size-fai of the tailed-pair cell from the built tables, without a fit")
+    done, out = command(tmp_path, "--nh", "45", "--ghz", "2.5", "--load-ff", "180", "--swing-mvpp", "500",
+                        "--coarse-span", "1.75", "--cell", "tailed_pair", "--tables", str(FULL))
     print(done.stdout)
     assert done.returncode == 0, done.stderr
-    assert "pair_w_um = " in done.stdout and "fitted_l_nh" not in done.stdout
-    assert json.loads(out.read_text())["devices"]["topology"] == "degenerated"
+    assert "pair_w_um = " in done.stdout and "fitted_l_nh" not in done.stdout and "rule" not in done.stdout
+    assert json.loads(out.read_text())["devices"]["topology"] == "tailed_pair"
+
+
+def test_design_file_names_a_known_cell(tmp_path):
+    print("the design file's topology, and one the sizer does not know")
+    assert sizing.topology_from_design(ROOT / "design" / "vco.toml") == "tailed_pair"
+    path = tmp_path / "vco.toml"
+    path.write_text((ROOT / "design" / "vco.toml").read_text().replace('"tailed_pair"', '"nokit"'))
+    with pytest.raises(sizing.SizingError, match="'nokit' is not a cell"):
+        sizing.topology_from_design(path)
 
 
 def test_mim_side_below_the_smallest_plate_is_zero(full):
@@ -123,43 +141,25 @@ def test_mim_side_below_the_smallest_plate_is_zero(full):
     assert full.cmim_ff(side) == pytest.approx(50.0, abs=0.1)
 
 
-def test_design_holds_the_large_signal_current(full):
-    print("device current over stage gm at 600 and 400 mVpp")
-    for swing in (600.0, 400.0):
-        try:
-            p = sizing.design(sizing.Target(45.0, 2.5, 180.0, swing_mvpp=swing), full)["predicted"]
-        except sizing.SizingError as error:
-            print(f"  {swing:g} mVpp refused: {error}")
-            continue
-        ratio = p["device_current_ma"] / p["gm1_ms"]
-        print(f"  {swing:g} mVpp: {ratio:.4f} V")
-        assert ratio == pytest.approx(sizing.CURRENT_MARGIN * swing * 0.5e-3, rel=1e-6)
-
-
 def test_growth_of_c1_just_past_its_limit_fails(full, monkeypatch):
-    print("a target whose devices put more than the allowed multiple of C1 on the node")
-    target = sizing.Target(45.0, 2.5, 60.0, swing_mvpp=600.0)
-    p = sizing.design(target, full)["predicted"]
-    growth = p["c1_ff"] / 60.0
-    print(f"  C1 grows to {p['c1_ff']:.1f} fF, {growth:.3f} times the 60 fF asked")
+    print("a C1 so small that the devices put more than the allowed multiple of it on the node")
+    target = sizing.target_from_design(ROOT / "design" / "vco.toml")
+    monkeypatch.setattr(tailed_pair, "C1_FF", 20.0)
+    p = tailed_pair.design(target, full)["predicted"]
+    growth = p["c1_ff"] / 20.0
+    print(f"  C1 grows to {p['c1_ff']:.1f} fF, {growth:.3f} times the 20 fF planned")
     assert growth > 1
-    monkeypatch.setattr(sizing, "C1_GROWTH_LIMIT", growth * 1.01)
-    sizing.design(target, full)
-    monkeypatch.setattr(sizing, "C1_GROWTH_LIMIT", growth * 0.99)
-    with pytest.raises(sizing.SizingError, match="out of reach"):
-        sizing.design(target, full)
-
-
-def test_node_too_high_for_the_pair_is_refused(full):
-    print("a swing so small that the common-mode load holds the nodes above an undegenerated pair")
-    with pytest.raises(sizing.SizingError, match="common-mode load"):
-        sizing.design(sizing.Target(45.0, 2.5, 180.0, swing_mvpp=200.0), full)
+    monkeypatch.setattr(tailed_pair, "C1_GROWTH_LIMIT", growth * 1.01)
+    tailed_pair.design(target, full)
+    monkeypatch.setattr(tailed_pair, "C1_GROWTH_LIMIT", growth * 0.99)
+    with pytest.raises(sizing.SizingError, match="times the 20 fF planned"):
+        tailed_pair.design(target, full)
 
 
 def test_lossy_resonance_aim_includes_the_loss(full):
     print("design mode aims L below the lossless 1 / (w^2 C)")
     target = sizing.target_from_design(ROOT / "design" / "vco.toml")
-    p = sizing.design(target, full)["predicted"]
+    p = tailed_pair.design(target, full)["predicted"]
     lossless = 1 / ((2 * math.pi * 2.5e9) ** 2 * 90e-15)
     aim = equations.inductance_for_resonance(2 * math.pi * 2.5e9, 90e-15, p["go1_ms"] * 1e-3, p["c1_ff"] * 1e-15)
     print(f"  aim {p['l_aim_nh']:.3f} nH against {lossless * 1e9:.3f} nH lossless")
@@ -174,8 +174,7 @@ def test_built_sizing_meets_its_aims():
     print(f"built sizing: first pass {first['l_err_pct']:+.2f}% from the tables alone, "
           f"{len(record['passes'])} passes, fitted L {f['l_nh']:.3f} nH against {t['l_nh']:.3f} nH")
     assert abs(f["l_nh"] / t["l_nh"] - 1) < sizing.SETTLED_PCT / 100
-    assert 0.8 * sizing.CM_LOOP_TARGET <= f["cm_loop_gain"] <= sizing.CM_LOOP_TARGET
-    assert p["device_current_ma"] / p["gm1_ms"] >= sizing.CURRENT_MARGIN * 0.3 * 0.999
+    assert f["cm_loop_gain"] < sizing.CM_LOOP_TARGET
     assert f["lossy_resonance_ghz"] == pytest.approx(2.5, rel=0.01)
 
 

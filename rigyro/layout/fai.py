@@ -10,55 +10,90 @@ from rigyro import blocks
 from rigyro.layout import layers
 from rigyro.layout import primitives as p
 
-# Rows from the bottom up, each with its orientation: a flipped row has its gate
-# straps below the Activ and its source rails above.
-STACK = (("gm1", False), ("gm2", False), ("bias", True), ("loads", False), ("cm", True))
 
-# Each mirrored row lists its left half from the axis outwards, then the mirror
-# image of each of those devices. The P half is on the left.
-MIRRORED_ROWS = {
-    "gm1": (("M1B", "R1B"), ("M1A", "R1A")),
-    "gm2": (("M2A", "R2A"), ("M2B", "R2B")),
-    "loads": (("MLXP", "MLP"), ("MLXN", "MLN")),
-    "cm": (("MXXP", "MDXP", "MXP", "MDP"), ("MXXN", "MDXN", "MXN", "MDN")),
-    "c1": (("C1P",), ("C1N",)),
-}
+@dataclass(frozen=True)
+class Row:
+    """One row of the floorplan and the channel below it."""
 
-# The bias row, left to right, starting clear of the signal trunks on the right
-BIAS_ORDER = ("MPM", "MR2", "MR")
-BIAS_OFFSET = 5.0
+    name: str
+    flipped: bool = False
+    centre: str = ""
+    left: tuple = ()
+    right: tuple = ()
+    order: tuple = ()
+    tracks: int = 0
+    band: bool = False
 
-# Vertical trunks of the signal nets: side of the axis and offset from the first devices
-TRUNKS = {"P": (-1, 1.2), "N": (1, 1.2), "XP": (-1, 3.2), "XN": (1, 3.2)}
 
-# Horizontal tracks in the routing channel above each of these rows
-CHANNEL_TRACKS = {"gm1": 2, "gm2": 2, "loads": 3}
+# Rows from the bottom up. A mirrored row has an optional centred device on the axis, then its
+# left half from the axis outwards and the mirror image of each of those devices on the right;
+# the P half is on the left. A bias row lists its devices from left to right. A flipped row has
+# its gate straps below the Activ and its source rails above. Tracks are the routing tracks in
+# the channel below a row, and a band is an NWell tie band between that channel and the row.
+ROWS = (
+    Row("tail2", centre="MT2"),
+    Row("tail1", centre="MT1"),
+    Row("gm1", centre="MQTX", left=("MQXP", "M1B", "RSXP", "MSXP"), right=("MQXN", "M1A", "RSXN", "MSXN"),
+        tracks=2),
+    Row("gm2", flipped=True, centre="MQT", left=("MQP", "M2A", "RSP", "MSP"), right=("MQN", "M2B", "RSN", "MSN"),
+        tracks=5),
+    Row("cm", left=("MKP", "MDP", "MXP", "MXXP", "MDXP"), right=("MKN", "MDN", "MXN", "MXXN", "MDXN"),
+        tracks=2, band=True),
+    Row("sources", flipped=True, left=("MLP", "MLXP"), right=("MLN", "MLXN"), tracks=4),
+    Row("dac", order=("MU1", "MU", "MPD"), band=True),
+    Row("switch", flipped=True, order=("MPF", "MPB", "MPS", "MU2", "MU0", "MV2", "MV1", "MV0"), tracks=3),
+    Row("bias", flipped=True, order=("MRF", "MR", "MRD", "MNS", "MNT", "MW2", "MW1", "MW0"), tracks=3, band=True),
+)
+
+# Signal nets routed as mirror images, left net first
+MIRRORED_NETS = (("XP", "XN"), ("P", "N"), ("GXP", "GXN"), ("GP", "GN"))
+
+# Short nets between a tail and its pair, routed first
+LOCAL_NETS = ("T1", "T2", "TQ", "TQX")
+
+# Nets routed after the mirrored ones, in this order; the supplies come last
+ROUTE_ORDER = ("C0", "C1", "C2", "GU0", "GU1", "GU2", "VBF", "VBS", "VBD", "IBIAS", "VBT",
+               "VSS", "VDD")
+
+# Capacitors over the tails: left and right, each with its plus net's trunk to reach
+CAPACITORS = (("C1P", "C1N"),)
 
 # Spacings and sizes, in micrometres
 AXIS_GAP = 0.6
 DEVICE_GAP = 0.5
 WELL_GAP = 1.0
-RES_GAP = 0.3
 RES_MOS_GAP = 0.5
 ROW_GAP = 0.5
+BIAS_ROW_MARGIN = 0.5
+BIAS_SPREAD_MAX = 3.0
 RING_MARGIN = 0.7
 RING_WIDTH = p.TAP_WIDTH
 FIRST_ROW_LIFT = 0.5
 RING_TOP_MARGIN = 0.6
 BAND_OVERHANG = 0.6
-STRAP_WIDTH = 0.3
 MIM_LIFT = 0.1
+MIM_AXIS_GAP = 1.8
 TRACK_PITCH = 0.8
 CHANNEL_MARGIN = 0.35
 WIRE = 0.2
 VIA_BOX = 0.29
 CAP_VIA_BOX = 0.8
 SEARCH_STEP = 0.05
+COLUMN_STEP = 0.1
+COLUMN_TRIES = 400
+ROUTE_ATTEMPTS = 12
+NARROW_PIN = 1.2
+NARROW_PENALTY = 3.0
 VIA_INSET = 0.2
+ESCAPE_REACH = (0.45, 0.7)
 OVERLAP = 0.05
+
+# Drawn widths may move this far on the 5 nm grid; LVS compares widths to 1%
+WIDTH_TOLERANCE = 0.008
 
 # Spacing the router keeps between nets, a little over the deck's (wide-metal values)
 ROUTING_SPACE = {"Metal1": 0.22, "Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24, "TopMetal1": 1.64}
+CUT_SPACE = {f"cut{level}": p.VIA_SPACE for level in range(4)}
 MIN_SPACE = {"Metal1": p.METAL1_SPACE, "Metal2": p.METALN_SPACE, "Metal3": p.METALN_SPACE,
              "Metal4": p.METALN_SPACE, "Metal5": p.METALN_SPACE, "TopMetal1": p.TOPMETAL1_SPACE}
 METAL = {name: value[0] for name, value in p.METALS.items()}
@@ -67,7 +102,7 @@ METAL_OF_LAYER = {value: name for name, value in METAL.items()}
 # Primitive terminals and the block terminals they carry
 TERMINALS = {
     "mos": {"S": "s", "D": "d", "G": "g"},
-    "rppd": {"PLUS": "1", "MINUS": "2"},
+    "chain": {"PLUS": "1", "MINUS": "2"},
     "cmim": {"PLUS": "plus", "PLUS_M5": "plus", "MINUS": "minus"},
 }
 
@@ -99,7 +134,8 @@ def nm_trans(trans):
 # Drawn metal by layer and net
 
 class Board:
-    """Every placed and routed metal shape with its net, for spacing checks while routing."""
+    """Every placed and routed metal shape with its net, for spacing checks while routing.
+    Routed shapes wait in a list until flush, so that a failed attempt can be rolled back."""
 
     BUCKET = 2.0
 
@@ -107,6 +143,8 @@ class Board:
         self.cell = cell
         self.layout = cell.layout()
         self.items = {}
+        self.log = []
+        self.pending = []
 
     def keys(self, shape):
         size = self.BUCKET
@@ -115,12 +153,22 @@ class Board:
                 yield i, j
 
     def add(self, layer, shape, net):
+        keys = list(self.keys(shape))
         buckets = self.items.setdefault(layer, {})
-        for key in self.keys(shape):
+        for key in keys:
             buckets.setdefault(key, []).append((shape, net))
+        self.log.append((layer, shape, keys))
 
     def conflict(self, layer, shape, net):
-        """The net of a shape too close to a new shape, or None."""
+        """The net of a shape too close to a new shape, or None. Cuts keep their spacing within a net
+        too, unless a new cut lands exactly on an old one."""
+        if layer in CUT_SPACE:
+            grown = shape.enlarged(CUT_SPACE[layer] - 0.001, CUT_SPACE[layer] - 0.001)
+            for key in self.keys(grown):
+                for other, owner in self.items.get(layer, {}).get(key, ()):
+                    if grown.overlaps(other) and (other != shape or owner != net):
+                        return owner
+            return None
         space = ROUTING_SPACE[layer] - 0.001
         grown = shape.enlarged(space, space)
         buckets = self.items.get(layer, {})
@@ -134,16 +182,54 @@ class Board:
         return all(self.conflict(layer, shape, net) is None for layer, shape in shapes)
 
     def draw(self, layer, shape, net):
-        self.cell.shapes(self.layout.layer(*METAL[layer])).insert(shape)
+        self.pending.append(("box", layer, shape))
         self.add(layer, shape, net)
+
+    def via(self, cut_box, low, high, net):
+        self.pending.append(("via", low, high, cut_box))
+        for layer, shape in stack_shapes(low, high, cut_box):
+            self.add(layer, shape, net)
+
+    def mark(self):
+        return len(self.log), len(self.pending)
+
+    def rollback(self, mark):
+        logged, pending = mark
+        for layer, shape, keys in reversed(self.log[logged:]):
+            for key in keys:
+                bucket = self.items[layer][key]
+                for i in range(len(bucket) - 1, -1, -1):
+                    if bucket[i][0] is shape:
+                        del bucket[i]
+                        break
+        del self.log[logged:]
+        del self.pending[pending:]
+
+    def flush(self):
+        for item in self.pending:
+            if item[0] == "box":
+                self.cell.shapes(self.layout.layer(*METAL[item[1]])).insert(item[2])
+            else:
+                p.via_stack(self.cell, item[1], item[2], item[3])
+        self.pending = []
 
 
 def stack_shapes(low, high, cut_box):
-    """The metal pads that primitives.via_stack draws over a box."""
+    """The metal pads and the cuts that primitives.via_stack draws over a box."""
     order = p.METAL_ORDER
     area = p._ubox(cut_box)
-    return [(order[level], um_box(p._pad(area, order[level])))
-            for level in range(order.index(low), order.index(high) + 1)]
+    shapes = [(order[level], um_box(p._pad(area, order[level])))
+              for level in range(order.index(low), order.index(high) + 1)]
+
+    # lay the cuts out as via_stack does, below TopVia1
+    size, space, inset = p._nm(p.VIA_SIZE), p._nm(p.VIA_SPACE), p._nm(p.VIA_ENDCAP)
+    xs = p._row(area.left + inset, area.right - inset, size, space)
+    ys = p._row(area.bottom + inset, area.top - inset, size, space)
+    if len(xs) > 3 and len(ys) > 3:
+        ys = p._row(area.bottom + inset, area.top - inset, size, p._nm(p.VIA_ARRAY_SPACE))
+    for level in range(order.index(low), order.index(high)):
+        shapes += [(f"cut{level}", um_box(db.Box(x, y, x + size, y + size))) for x in xs for y in ys]
+    return shapes
 
 
 # Devices and their primitives
@@ -173,7 +259,7 @@ def kind_of(device):
     if device.model in (blocks.NMOS, blocks.PMOS):
         return "mos"
     if device.model == blocks.RPPD:
-        return "rppd"
+        return "chain"
     if device.model == blocks.CMIM:
         return "cmim"
     raise LayoutError(f"{device.name}: model {device.model} has no FAI layout primitive")
@@ -182,18 +268,19 @@ def kind_of(device):
 def finger_width(device):
     width = device.w / device.ng
     snapped = snap(width)
-    if abs(snapped - width) > 0.005 * width:
-        raise LayoutError(f"{device.name}: finger width {width:.4f} um moves more than 0.5% on the 5 nm grid")
+    if abs(snapped - width) > WIDTH_TOLERANCE * width:
+        raise LayoutError(f"{device.name}: finger width {width:.4f} um moves more than "
+                          f"{WIDTH_TOLERANCE * 100:g}% on the 5 nm grid")
     return snapped
 
 
-def primitive(layout, device):
+def primitive(layout, device, strips=1):
     kind = kind_of(device)
     if kind == "mos":
         flavour = "nmos" if device.model == blocks.NMOS else "pmos"
         return p.mos_row(layout, flavour, finger_width(device), snap(device.l), device.ng)
-    if kind == "rppd":
-        return p.rppd(layout, snap(device.w), snap(device.l))
+    if kind == "chain":
+        return p.rppd_chain(layout, snap(device.w), snap(device.l), strips)
     return p.cap_cmim(layout, snap(device.w), snap(device.l), plus_exit="top")
 
 
@@ -201,7 +288,7 @@ def frame_of(prim, kind):
     """The box that placement aligns: Activ of a MOS, poly of a resistor, MIM of a capacitor."""
     if kind == "mos":
         return prim.terminals["activ"].box
-    layer = layers.GATPOLY if kind == "rppd" else layers.MIM
+    layer = layers.GATPOLY if kind == "chain" else layers.MIM
     return um_box(db.Region(prim.cell.begin_shapes_rec(prim.cell.layout().layer(*layer))).bbox())
 
 
@@ -222,10 +309,10 @@ def primitive_shapes(prim, kind):
         shapes = [s.dbox for s in prim.cell.shapes(index).each() if s.is_box()]
         merged = db.Region([nm_box(s) for s in shapes]).merged()
 
-        # name each merged piece after the terminal it touches; MOS drain strips touch none
+        # name each merged piece after the terminal it touches; MOS drain strips and chain joints touch none
         owners = []
         for polygon in merged.each():
-            owner = "D" if kind == "mos" else "?"
+            owner = {"mos": "D", "chain": "J"}.get(kind, "?")
             for name, terminal in terminals.items():
                 touched = db.Region(polygon).interacting(db.Region(nm_box(terminal.box))).count()
                 if terminal.layer == METAL[metal] and touched:
@@ -249,75 +336,94 @@ class Floorplan:
         self.top = top
         self.board = Board(top)
         self.placed = {}
+        self.extra = {}
         self.rows = {}
         self.row_extent = {}
         self.channels = {}
-        self.trunk_x = {}
-        self.trunk_used = {}
+        self.strips = {}
+        self.trunks = {}
         self.parent = {}
         self.labels = {}
         self.bands = []
         self.ring = None
 
-    # rows of the floorplan
+    # devices of the floorplan
 
-    def row_members(self):
-        names = {d.name for d in self.block.devices}
-        groups = {}
-        for device in self.block.devices:
-            groups.setdefault(device.group, []).append(device.name)
-        rows = {}
-        for group, (left, right) in MIRRORED_ROWS.items():
-            wanted = set(left) | set(right)
-            missing = wanted - names
-            if missing:
-                raise LayoutError(f"the FAI floorplan needs {', '.join(sorted(missing))} in row {group}")
-            stray = set(groups.get(group, ())) - wanted
-            if stray:
-                raise LayoutError(f"group {group} holds {', '.join(sorted(stray))}, which the FAI floorplan does not place")
-            for name, mate in zip(left, right):
-                one, other = self.block.device(name), self.block.device(mate)
-                if (one.model, one.w, one.l, one.ng) != (other.model, other.w, other.l, other.ng):
-                    raise LayoutError(f"{name} and {mate} mirror each other, so they need one model and size")
-            rows[group] = (left, right)
-        bias = groups.get("bias", [])
-        if sorted(bias) != sorted(BIAS_ORDER):
-            raise LayoutError(f"the bias row places {', '.join(BIAS_ORDER)}, not {', '.join(sorted(bias))}")
-        rows["bias"] = BIAS_ORDER
-        left_over = names - set(BIAS_ORDER) - {n for left, right in MIRRORED_ROWS.values() for n in left + right}
+    def check_members(self):
+        names = [d.name for d in self.block.devices]
+        wanted = []
+        for row in ROWS:
+            wanted += ([row.centre] if row.centre else []) + list(row.left) + list(row.right) + list(row.order)
+        for left, right in CAPACITORS:
+            wanted += [left, right]
+        missing = sorted(set(wanted) - set(names))
+        if missing:
+            raise LayoutError(f"the FAI floorplan needs {', '.join(missing)}, which the block does not hold")
+        left_over = sorted(set(names) - set(wanted))
         if left_over:
-            raise LayoutError(f"the FAI floorplan has no place for {', '.join(sorted(left_over))}")
-        return rows
+            raise LayoutError(f"the FAI floorplan has no place for {', '.join(left_over)}")
 
-    def gap(self, one, other):
-        kinds = {kind_of(one), kind_of(other)}
-        if kinds == {"rppd"}:
-            return RES_GAP
-        if "rppd" in kinds:
-            return RES_MOS_GAP
-        return WELL_GAP if one.model != other.model else DEVICE_GAP
+        # mirror images need one model and size
+        pairs = [pair for row in ROWS for pair in zip(row.left, row.right)] + list(CAPACITORS)
+        for name, mate in pairs:
+            one, other = self.block.device(name), self.block.device(mate)
+            if (one.model, one.w, one.l, one.ng) != (other.model, other.w, other.l, other.ng):
+                raise LayoutError(f"{name} and {mate} mirror each other, so they need one model and size")
+
+    def prim(self, device):
+        return primitive(self.layout, device, self.strips.get(device.name, 1))
 
     def width(self, name):
         device = self.block.device(name)
-        return frame_of(primitive(self.layout, device), kind_of(device)).width()
+        return frame_of(self.prim(device), kind_of(device)).width()
+
+    def gap(self, one, other):
+        kinds = {kind_of(one), kind_of(other)}
+        if "chain" in kinds:
+            return RES_MOS_GAP
+        return WELL_GAP if one.model != other.model else DEVICE_GAP
+
+    def half_width(self, row):
+        """Half the width of a mirrored row, or of a bias row."""
+        names = list(row.order) or [row.centre] * bool(row.centre) + list(row.left)
+        devices = [self.block.device(n) for n in names]
+        total = sum(self.width(n) for n in names) + sum(self.gap(a, b) for a, b in zip(devices, devices[1:]))
+        if row.order:
+            return total / 2
+        if row.centre:
+            return total - self.width(row.centre) / 2
+        return total + AXIS_GAP / 2
+
+    def fold_resistors(self):
+        """Fold each resistor into as few strips as fit beside the devices of its row."""
+        plain = [row for row in ROWS if not any(kind_of(self.block.device(n)) == "chain" for n in row.left)]
+        room = max(self.half_width(row) for row in plain)
+        self.room = 2 * room
+        for row in ROWS:
+            chains = [n for n in row.left if kind_of(self.block.device(n)) == "chain"]
+            if not chains:
+                continue
+            used = self.half_width(row) - sum(self.width(n) for n in chains)
+            heads = 2 * (p.CONT_POLY_ENCLOSURE + p.CONT_SIZE + p.RPPD_CONT_SALBLOCK_SPACE)
+            body = (room - used) / len(chains) - heads
+            for name in chains + [row.right[row.left.index(n)] for n in chains]:
+                length = self.block.device(name).l
+                strips = max(1, math.ceil(length / body - 1e-9)) if body > 0 else 0
+                if strips < 1 or length / strips < p.RPPD_LENGTH_MIN:
+                    raise LayoutError(f"{name} does not fit beside the devices of row {row.name}")
+                self.strips[name] = strips
+
+    # rows of the floorplan
 
     def place(self, device, row, left, base, flipped, mirrored):
         """Place a device with its frame's left edge at x = left and its y = 0 line at base."""
         kind = kind_of(device)
-        prim = primitive(self.layout, device)
+        prim = self.prim(device)
         frame = frame_of(prim, kind)
-        y = base
-
-        # line a resistor head up with the source rails of its row
-        if kind == "rppd":
-            pad = prim.terminals["PLUS"].box
-            rail = p.METAL1_WIDE_SPACE + p.RAIL_WIDTH
-            y = base + (rail - pad.top if flipped else -rail - pad.bottom)
-            flipped = False
 
         # mirror in x by a half turn of the y-mirrored cell
         x = left + frame.right if mirrored else left - frame.left
-        trans = db.DCplxTrans(1.0, 180 if mirrored else 0, mirrored != flipped, snap(x), snap(y))
+        trans = db.DCplxTrans(1.0, 180 if mirrored else 0, mirrored != flipped, snap(x), snap(base))
         self.top.insert(db.DCellInstArray(prim.cell.cell_index(), trans))
         placed = Placed(device, kind, row, trans, prim.cell.dbbox().transformed(trans), flipped)
         for name, terminal in prim.terminals.items():
@@ -339,116 +445,117 @@ class Floorplan:
         self.placed[device.name] = placed
         return placed
 
-    def layout_row(self, group, members, base, flipped):
-        if group in MIRRORED_ROWS:
-            left, right = members
+    def layout_row(self, row, base):
+        names = []
+        if row.order:
+            # spread a short bias row over the width of the widest row, leaving room for columns
+            devices = [self.block.device(n) for n in row.order]
+            spare = max(0.0, self.room - 2 * self.half_width(row) - 2 * BIAS_ROW_MARGIN)
+            extra = min(BIAS_SPREAD_MAX, spare / max(1, len(devices) - 1))
+            x = -self.half_width(row) - extra * (len(devices) - 1) / 2
+            for i, device in enumerate(devices):
+                if i:
+                    x += self.gap(devices[i - 1], device) + extra
+                self.place(device, row.name, snap(x), base, row.flipped, False)
+                x += self.width(device.name)
+            names = list(row.order)
+        else:
             x = AXIS_GAP / 2
             previous = None
-            for name, mate in zip(left, right):
+            if row.centre:
+                previous = self.block.device(row.centre)
+                half = self.width(row.centre) / 2
+                self.place(previous, row.name, snap(-half), base, row.flipped, False)
+                x = half
+            for name, mate in zip(row.left, row.right):
                 device = self.block.device(name)
                 if previous is not None:
                     x += self.gap(previous, device)
                 width = self.width(name)
-
-                # turn resistor heads to the axis; transistor rows are symmetric
-                turn = kind_of(device) == "rppd"
-                self.place(device, group, snap(-x - width), base, flipped, turn)
-                self.place(self.block.device(mate), group, snap(x), base, flipped, not turn)
+                self.place(device, row.name, snap(-x - width), base, row.flipped, False)
+                self.place(self.block.device(mate), row.name, snap(x), base, row.flipped, True)
                 x += width
                 previous = device
-            self.rows[group] = list(reversed(left)) + list(right)
-        else:
-            x = BIAS_OFFSET
-            devices = [self.block.device(n) for n in members]
-            for i, device in enumerate(devices):
-                if i:
-                    x = snap(x + self.gap(devices[i - 1], device))
-                self.place(device, group, x, base, flipped, False)
-                x = snap(x + self.width(device.name))
-            self.rows[group] = list(members)
-        boxes = [self.placed[n].bbox for n in self.rows[group]]
-        self.row_extent[group] = db.DBox(min(b.left for b in boxes), min(b.bottom for b in boxes),
-                                         max(b.right for b in boxes), max(b.top for b in boxes))
+            names = list(reversed(row.left)) + [row.centre] * bool(row.centre) + list(row.right)
+        self.rows[row.name] = names
+        boxes = [self.placed[n].bbox for n in names]
+        self.row_extent[row.name] = db.DBox(min(b.left for b in boxes), min(b.bottom for b in boxes),
+                                            max(b.right for b in boxes), max(b.top for b in boxes))
 
-    def row_bounds(self, group, members, flipped):
-        """Extent of a row about its base line, from a trial placement."""
+    def row_bounds(self, row):
+        """Extent of a row and of its NMOS Activ about its base line, from a trial placement."""
         trial = db.Layout()
         trial.dbu = 0.001
         saved = (self.layout, self.top, self.board, self.placed, self.rows, self.row_extent)
         self.layout, self.top = trial, trial.create_cell("trial")
         self.board, self.placed, self.rows, self.row_extent = Board(self.top), {}, {}, {}
         try:
-            self.layout_row(group, members, 0.0, flipped)
-            return self.row_extent[group]
+            self.layout_row(row, 0.0)
+            activ = [self.activ(pl) for pl in self.placed.values() if pl.device.model == blocks.NMOS]
+            return self.row_extent[row.name], activ
         finally:
             self.layout, self.top, self.board, self.placed, self.rows, self.row_extent = saved
 
     def place_rows(self):
-        members = self.row_members()
-        self.members = members
         previous = None
-        for group, flipped in STACK:
-            extent = self.row_bounds(group, members[group], flipped)
+        self.band_rows = []
+        for row in ROWS:
+            extent, activ = self.row_bounds(row)
             if previous is None:
                 base = RING_MARGIN + FIRST_ROW_LIFT - extent.bottom
-            elif previous == "bias":
-                base = self.above_bias()
             else:
-                tracks = CHANNEL_TRACKS.get(previous, 0)
-                height = max(ROW_GAP, 2 * CHANNEL_MARGIN + (tracks - 1) * TRACK_PITCH) if tracks else ROW_GAP
-                base = self.row_extent[previous].top + height - extent.bottom
-            self.layout_row(group, members[group], snap(base), flipped)
-            if previous in CHANNEL_TRACKS:
-                low = self.row_extent[previous].top
-                self.channels[previous] = [snap(low + CHANNEL_MARGIN + k * TRACK_PITCH)
-                                           for k in range(CHANNEL_TRACKS[previous])]
-            previous = group
-
-    def above_bias(self):
-        """Base line of the loads: their NWell tie band must clear the NMOS of the bias row."""
-        bias = self.row_extent["bias"]
-        band_bottom = bias.top + p.METAL1_WIDE_SPACE
-        for name in self.rows["bias"]:
-            placed = self.placed[name]
-            if placed.device.model == blocks.NMOS:
-                band_bottom = max(band_bottom, self.activ(placed).top + p.NWELL_NACTIV_SPACE + p.NWELL_TIE_ENCLOSURE)
-        return band_bottom + RING_WIDTH + p.METAL1_WIDE_SPACE + p.RAIL_WIDTH
+                floor = self.row_extent[previous.name].top
+                if row.tracks:
+                    self.channels[row.name] = [snap(floor + CHANNEL_MARGIN + k * TRACK_PITCH) for k in range(row.tracks)]
+                    floor += 2 * CHANNEL_MARGIN + (row.tracks - 1) * TRACK_PITCH
+                else:
+                    floor += ROW_GAP
+                if row.band:
+                    # keep the NWell of the band clear of NMOS Activ on either side
+                    below = [self.activ(self.placed[n]).top for n in self.rows[previous.name]
+                             if self.placed[n].device.model == blocks.NMOS]
+                    if below:
+                        floor = max(floor, max(below) + p.NWELL_NACTIV_SPACE + p.NWELL_TIE_ENCLOSURE)
+                    self.band_rows.append((row.name, snap(floor)))
+                    floor += RING_WIDTH + p.METAL1_WIDE_SPACE
+                    if activ:
+                        lowest = min(a.bottom for a in activ)
+                        floor = max(floor - extent.bottom,
+                                    floor - p.METAL1_WIDE_SPACE + p.NWELL_TIE_ENCLOSURE + p.NWELL_NACTIV_SPACE - lowest)
+                        base = floor
+                    else:
+                        base = floor - extent.bottom
+                else:
+                    base = floor - extent.bottom
+            self.layout_row(row, snap(base))
+            previous = row
 
     def activ(self, placed):
-        return primitive(self.layout, placed.device).terminals["activ"].box.transformed(placed.trans)
+        return self.prim(placed.device).terminals["activ"].box.transformed(placed.trans)
 
     # wells, ties and the ring
 
     def draw_supplies(self):
-        loads = [self.placed[n] for n in self.rows["loads"]]
-        common = [self.placed[n] for n in self.rows["cm"]]
-        half = max(max(abs(pl.bbox.left), abs(pl.bbox.right)) for pl in loads + common)
+        pmos = [pl for pl in self.placed.values() if pl.device.model == blocks.PMOS]
+        half = max(max(abs(pl.bbox.left), abs(pl.bbox.right)) for pl in pmos)
         left, right = snap(-half - BAND_OVERHANG), snap(half + BAND_OVERHANG)
 
-        # draw NWell tie bands below the loads and above the common-mode row
+        # draw an NWell tie band under each row that asks for one
         tie = p.ntap_row(self.layout, snap(right - left))
-        low_rail = min(pl.pins["S"].box.bottom for pl in loads)
-        high_rail = max(pl.pins["S"].box.top for pl in common)
-        for y in (snap(low_rail - RING_WIDTH), snap(high_rail)):
+        for k, (row, y) in enumerate(self.band_rows):
             band = p.place(self.top, tie, left, y)["tap"].box
             self.board.add("Metal1", band, "VDD")
             self.bands.append(band)
-        low, high = self.bands
+            self.extra[(f"band{k}", "VDD")] = Pin(f"band{k}", "VDD", "VDD", "Metal1", band, row)
 
-        # strap the bands together at both ends
-        for x in (left, snap(right - STRAP_WIDTH)):
-            self.board.draw("Metal1", dbox(x, low.top, x + STRAP_WIDTH, high.bottom), "VDD")
-
-        # cover every PMOS with one NWell, reaching down to the bias row
+        # cover every PMOS and band with one NWell
         margin = p.NWELL_TIE_ENCLOSURE
-        well = db.Region(nm_box(dbox(left - margin, low.bottom - margin, right + margin, high.top + margin)))
-        for placed in self.placed.values():
-            if placed.device.model == blocks.PMOS and placed.row == "bias":
-                activ = self.activ(placed)
-                reach = p.NWELL_PACTIV_ENCLOSURE
-                well.insert(nm_box(dbox(activ.left - reach, min(activ.bottom - reach, placed.bbox.bottom),
-                                        activ.right + reach, low.bottom)))
-        self.top.shapes(self.layout.layer(*layers.NWELL)).insert(well.merged())
+        low, high = self.bands[0], self.bands[-1]
+        well = dbox(left - margin, low.bottom - margin, right + margin, high.top + margin)
+        self.top.shapes(self.layout.layer(*layers.NWELL)).insert(well)
+        for placed in pmos:
+            if not well.contains(placed.bbox.p1) or not well.contains(placed.bbox.p2):
+                raise LayoutError(f"{placed.device.name} lies outside the NWell of the PMOS rows")
 
         # close the pSD gaps between neighbouring PMOS (pSD.b)
         index = self.layout.layer(*layers.PSD)
@@ -462,7 +569,7 @@ class Floorplan:
                 if len(run) > 1:
                     implant = db.Region()
                     for member in run:
-                        cell = primitive(self.layout, member.device).cell
+                        cell = self.prim(member.device).cell
                         implant += db.Region(cell.begin_shapes_rec(index)).transformed(nm_trans(member.trans))
                     self.top.shapes(index).insert(implant.bbox())
                 run = []
@@ -470,49 +577,39 @@ class Floorplan:
         # ring everything with substrate tie, symmetric about the axis
         extent = self.top.dbbox()
         side = max(-extent.left, extent.right) + RING_MARGIN
-        self.inner = dbox(-side, 0.0, side, high.top + margin + RING_TOP_MARGIN)
+        self.inner = dbox(-side, 0.0, side, extent.top + RING_TOP_MARGIN)
         self.ring = p.place(self.top, p.guard_ring(self.layout, self.inner, RING_WIDTH))
         for edge in ("bottom", "top", "left", "right"):
             self.board.add("Metal1", self.ring[edge].box, "VSS")
+            self.extra[("ring", edge)] = Pin("ring", edge, "VSS", "Metal1", self.ring[edge].box, "ring")
+            self.join(("ring", edge), ("ring", "bottom"))
 
-    # capacitors over the lowest row
+    # capacitors over the tails
 
     def place_caps(self):
-        left, right = MIRRORED_ROWS["c1"]
         self.rows["c1"] = []
-        for names, side in ((left, -1), (right, 1)):
-            for name in names:
+        for left, right in CAPACITORS:
+            for name, side in ((left, -1), (right, 1)):
                 device = self.block.device(name)
-                plus, minus = device.nets["plus"], device.nets["minus"]
-                if plus not in self.trunk_x:
-                    raise LayoutError(f"{name}: its plus net {plus} has no trunk to reach")
-                if minus != "VSS":
-                    raise LayoutError(f"{name}: its bottom plate is tied to the substrate ring, so minus must be VSS, not {minus}")
+                if device.nets["minus"] != "VSS":
+                    raise LayoutError(f"{name}: its bottom plate is tied to the substrate ring, so minus must be VSS, "
+                                      f"not {device.nets['minus']}")
 
-                # centre the capacitor on the trunk of its plus net
-                x = self.trunk_x[plus]
-                width = frame_of(primitive(self.layout, device), "cmim").width()
-                edge = snap(x - width / 2)
-                inner = edge if side > 0 else -(edge + width)
-                if inner < p.MIM_SPACE / 2:
-                    raise LayoutError(f"{name} would cross the axis at x = {x} um")
-                placed = self.place(device, "c1", edge, MIM_LIFT, False, side > 0)
+                # place the plates side by side about the axis, low over the tails
+                width = frame_of(self.prim(device), "cmim").width()
+                edge = MIM_AXIS_GAP / 2 if side > 0 else -MIM_AXIS_GAP / 2 - width
+                placed = self.place(device, "c1", snap(edge), MIM_LIFT, False, side > 0)
                 self.rows["c1"].append(name)
 
                 # tie the bottom plate down to the ring below it
                 plate = placed.pins["MINUS"].box
                 ring = self.ring["bottom"].box
-                self.via(dbox(plate.center().x - 0.6, ring.bottom, plate.center().x + 0.6, ring.top),
-                         "Metal1", "Metal5", "VSS")
-                self.join((name, "MINUS"), ("ring", "VSS"))
+                self.board.via(dbox(plate.center().x - 0.6, ring.bottom, plate.center().x + 0.6, ring.top),
+                               "Metal1", "Metal5", "VSS")
+                self.join((name, "MINUS"), ("ring", "bottom"))
                 self.join((name, "PLUS"), (name, "PLUS_M5"))
 
     # routing steps
-
-    def via(self, cut_box, low, high, net):
-        p.via_stack(self.top, low, high, cut_box)
-        for layer, shape in stack_shapes(low, high, cut_box):
-            self.board.add(layer, shape, net)
 
     def cut_at(self, x, y, size=VIA_BOX):
         half = size / 2
@@ -534,12 +631,18 @@ class Floorplan:
         return shapes
 
     def try_plan(self, plan, net):
-        """Draw a plan of ('via', box, low, high) and ('wire', layer, box) steps if it is clear."""
+        """Draw a plan of ('via', box, low, high) and ('wire', layer, box) steps if it is clear. Each step is
+        checked against the board with the plan's earlier steps on it, so that two vias of one plan keep
+        their cut spacing too."""
         if not self.board.clear(self.plan_shapes(plan), net):
             return False
+        mark = self.board.mark()
         for step in plan:
+            if not self.board.clear(self.plan_shapes([step]), net):
+                self.board.rollback(mark)
+                return False
             if step[0] == "via":
-                self.via(step[1], step[2], step[3], net)
+                self.board.via(step[1], step[2], step[3], net)
             else:
                 self.board.draw(step[1], step[2], net)
         return True
@@ -560,14 +663,14 @@ class Floorplan:
                         ("via", self.cut_at(x, level), "Metal2", "Metal4")]
 
     def levels(self, pin):
-        """Channel levels on the gate-strap side of a terminal's row."""
-        flipped = self.placed[pin.device].flipped
-        names = [name for name, _ in STACK]
-        out = []
-        for group, ys in self.channels.items():
-            upper = names[names.index(group) + 1]
-            if (group == pin.row and not flipped) or (upper == pin.row and flipped):
-                out += ys
+        """Channel tracks below and above the row of a terminal."""
+        names = [row.name for row in ROWS]
+        if pin.row not in names:
+            return []
+        index = names.index(pin.row)
+        out = list(self.channels.get(pin.row, []))
+        if index + 1 < len(names):
+            out += self.channels.get(names[index + 1], [])
         return out
 
     # pins already joined, as clusters
@@ -586,8 +689,11 @@ class Floorplan:
         for name, placed in self.placed.items():
             for terminal, pin in placed.pins.items():
                 yield (name, terminal), pin
+        yield from self.extra.items()
 
     def pin(self, key):
+        if key in self.extra:
+            return self.extra[key]
         return self.placed[key[0]].pins[key[1]]
 
     def clusters(self, net):
@@ -641,101 +747,58 @@ class Floorplan:
         if self.try_plan(plan, first.net):
             self.join((one, terminal), (other, terminal))
 
-    def facing(self, placed, side):
-        """The Metal1 terminal of a device that faces a neighbour on one side."""
-        if placed.kind == "mos":
-            return "S"
-        plus, minus = placed.pins["PLUS"].box.center().x, placed.pins["MINUS"].box.center().x
-        if side == "right":
-            return "PLUS" if plus > minus else "MINUS"
-        return "PLUS" if plus < minus else "MINUS"
-
     def join_neighbours(self):
         for group, names in self.rows.items():
-            if group == "c1":
-                continue
             for one, other in zip(names, names[1:]):
                 first, second = self.placed[one], self.placed[other]
                 if first.kind == second.kind == "mos":
                     for terminal in ("S", "D", "G"):
                         if first.pins[terminal].net == second.pins[terminal].net:
                             self.bridge(one, other, terminal)
-                    continue
-
-                # join a resistor head to the rail or head beside it
-                ta, tb = self.facing(first, "right"), self.facing(second, "left")
-                pa, pb = first.pins[ta], second.pins[tb]
-                low, high = max(pa.box.bottom, pb.box.bottom), min(pa.box.top, pb.box.top)
-                if pa.net != pb.net or high - low < p.RAIL_WIDTH - 1e-9:
-                    continue
-                if first.kind == second.kind == "rppd":
-                    middle = (low + high) / 2
-                    low, high = middle - 0.25, middle + 0.25
-                plan = [("wire", "Metal1", dbox(pa.box.right - OVERLAP, low, pb.box.left + OVERLAP, high))]
-                if self.try_plan(plan, pa.net):
-                    self.join((one, ta), (other, tb))
 
     def tie_substrate(self):
-        """Resistor heads and sources on VSS at either end of a row reach the ring."""
+        """Sources on VSS at either end of a row reach the side of the ring."""
         for group, names in self.rows.items():
             if group == "c1":
                 continue
             for name, side in ((names[0], "left"), (names[-1], "right")):
                 placed = self.placed[name]
-                terminal = self.facing(placed, side)
-                pin = placed.pins[terminal]
-                if pin.net != "VSS":
+                if placed.kind != "mos" or placed.pins["S"].net != "VSS":
                     continue
-                middle = pin.box.center().y
-                half = 0.25 if placed.kind == "rppd" else pin.box.height() / 2
+                pin = placed.pins["S"].box
                 if side == "left":
-                    shape = dbox(self.ring["left"].box.right - OVERLAP, middle - half, pin.box.left + OVERLAP, middle + half)
+                    shape = dbox(self.ring["left"].box.right - OVERLAP, pin.bottom, pin.left + OVERLAP, pin.top)
                 else:
-                    shape = dbox(pin.box.right - OVERLAP, middle - half, self.ring["right"].box.left + OVERLAP, middle + half)
+                    shape = dbox(pin.right - OVERLAP, pin.bottom, self.ring["right"].box.left + OVERLAP, pin.top)
                 if self.try_plan([("wire", "Metal1", shape)], "VSS"):
-                    self.join((name, terminal), ("ring", "VSS"))
+                    self.join((name, "S"), ("ring", "bottom"))
 
-    def tie_wells(self):
-        """PMOS sources on VDD reach the nearest NWell tie band on their rail side."""
+    def tie_rails(self):
+        """Source rails on a supply reach the band or ring side that they face."""
         for name, placed in self.placed.items():
-            if placed.device.model != blocks.PMOS or placed.pins["S"].net != "VDD":
+            if placed.kind != "mos" or placed.pins["S"].net not in ("VDD", "VSS"):
                 continue
+            net = placed.pins["S"].net
             rail = placed.pins["S"].box
-            if placed.flipped:
-                bands = [b for b in self.bands if b.bottom >= rail.top - 1e-9]
+            if net == "VDD":
+                targets = [(("band%d" % k, "VDD"), band) for k, band in enumerate(self.bands)]
             else:
-                bands = [b for b in self.bands if b.top <= rail.bottom + 1e-9]
-            if not bands:
+                targets = [(("ring", edge), self.ring[edge].box) for edge in ("bottom", "top")]
+            if placed.flipped:
+                targets = [t for t in targets if t[1].bottom >= rail.top - 1e-9]
+            else:
+                targets = [t for t in targets if t[1].top <= rail.bottom + 1e-9]
+            if not targets:
                 continue
-            band = min(bands, key=lambda b: abs(b.center().y - rail.center().y))
+            key, target = min(targets, key=lambda t: abs(t[1].center().y - rail.center().y))
             if placed.flipped:
-                shape = dbox(rail.left, rail.top - OVERLAP, rail.right, band.bottom + OVERLAP)
+                shape = dbox(rail.left, rail.top - OVERLAP, rail.right, target.bottom + OVERLAP)
             else:
-                shape = dbox(rail.left, band.top - OVERLAP, rail.right, rail.bottom + OVERLAP)
-            if shape.height() <= 2 * OVERLAP or self.try_plan([("wire", "Metal1", shape)], "VDD"):
-                self.join((name, "S"), ("band", "VDD"))
+                shape = dbox(rail.left, target.top - OVERLAP, rail.right, rail.bottom + OVERLAP)
+            if self.try_plan([("wire", "Metal1", shape)], net):
+                self.join((name, "S"), key)
 
-    # trunks and tracks
-
-    def plan_trunks(self):
-        """Place and reserve the vertical trunk of each signal net."""
-        inner = []
-        for group in ("gm1", "gm2", "loads", "cm"):
-            for name in self.rows[group]:
-                placed = self.placed[name]
-                if placed.kind == "mos":
-                    activ = self.activ(placed)
-                    inner.append(-activ.right if activ.center().x < 0 else activ.left)
-        edge = min(inner)
-        heights = {}
-        for _, pin in self.pins():
-            heights.setdefault(pin.net, []).append(pin.box.center().y)
-        for net, (side, offset) in TRUNKS.items():
-            self.trunk_x[net] = snap(side * (edge + offset))
-            if net in heights:
-                x, low, high = self.trunk_x[net], min(heights[net]), max(heights[net])
-                self.board.add("Metal3", dbox(x - WIRE / 2, low - 0.3, x + WIRE / 2, high + 0.3), net)
-                self.trunk_used[net] = []
+    # trunks
 
     def trunk_plans(self, key, x_trunk):
         """Every way from one pin to a trunk, with its cost and the height where it lands."""
@@ -745,12 +808,27 @@ class Floorplan:
         if pin.layer == "TopMetal1":
             return []
         if pin.layer == "Metal5":
+            plans = []
             if shape.left + CAP_VIA_BOX / 2 <= x_trunk <= shape.right - CAP_VIA_BOX / 2:
-                return [(0.0, [("via", self.cut_at(x_trunk, y, CAP_VIA_BOX), "Metal3", "Metal5")], y)]
-            return []
+                plans.append((0.0, [("via", self.cut_at(x_trunk, y, CAP_VIA_BOX), "Metal3", "Metal5")], y))
+            x = snap(min(max(x_trunk, shape.left + CAP_VIA_BOX / 2), shape.right - CAP_VIA_BOX / 2))
+            plans.append((abs(x - x_trunk) + 0.2, [("via", self.cut_at(x, y, CAP_VIA_BOX), "Metal4", "Metal5"),
+                                                   ("wire", "Metal4", self.wire_box(x, y, x_trunk, y)),
+                                                   ("via", self.cut_at(x_trunk, y), "Metal3", "Metal4")], y))
+            return plans
         plans = []
-        if shape.left + VIA_INSET <= x_trunk <= shape.right - VIA_INSET:
+        if shape.left + VIA_INSET <= x_trunk <= shape.right - VIA_INSET or \
+                (shape.width() < 2 * VIA_INSET and abs(shape.center().x - x_trunk) < 1e-6):
             plans.append((0.0, [("via", self.cut_at(x_trunk, y), pin.layer, "Metal3")], y))
+
+        # step off a narrow strap or rail on Metal1, away from the device's own drain bar
+        for x, y_out, steps in self.escapes(pin, x_trunk):
+            if abs(x - x_trunk) < 1e-6:
+                plans.append((0.5, steps + [("via", self.cut_at(x, y_out), "Metal1", "Metal3")], y_out))
+            plans.append((abs(x - x_trunk) + 0.7, steps + [("via", self.cut_at(x, y_out), "Metal1", "Metal4"),
+                                                          ("wire", "Metal4", self.wire_box(x, y_out, x_trunk, y_out)),
+                                                          ("via", self.cut_at(x_trunk, y_out), "Metal3", "Metal4")],
+                          y_out))
         for x in self.candidates(shape, x_trunk)[:24]:
             length = abs(x - x_trunk)
 
@@ -759,111 +837,200 @@ class Floorplan:
                                          ("wire", "Metal4", self.wire_box(x, y, x_trunk, y)),
                                          ("via", self.cut_at(x_trunk, y), "Metal3", "Metal4")], y))
 
-            # along Metal4 in the channel beside the row
+            # along Metal4 in a channel beside the row
             for level in self.levels(pin):
                 steps = self.stub(pin, x, level) + [("wire", "Metal4", self.wire_box(x, level, x_trunk, level)),
                                                     ("via", self.cut_at(x_trunk, level), "Metal3", "Metal4")]
                 plans.append((length + abs(level - y) + 1.0, steps, level))
         return plans
 
-    def connect_trunks(self):
-        for net, x in list(self.trunk_x.items()):
-            if net not in self.trunk_used:
+    def escapes(self, pin, x_trunk):
+        """Points a short Metal1 step away from a transistor's strap or rail, with the step."""
+        placed = self.placed.get(pin.device)
+        if pin.layer != "Metal1" or placed is None or placed.kind != "mos":
+            return []
+        activ = self.activ(placed)
+        away = 1 if pin.box.center().y > activ.center().y else -1
+        edge = pin.box.top if away > 0 else pin.box.bottom
+        out = []
+        for x in self.candidates(pin.box, x_trunk)[:6]:
+            for reach in ESCAPE_REACH:
+                y_out = snap(edge + away * reach)
+                half = p.METAL1_WIDTH / 2 + 0.02
+                step = dbox(x - half, min(edge, y_out) - OVERLAP * (away < 0), x + half, max(edge, y_out))
+                out.append((x, y_out, [("wire", "Metal1", step)]))
+        return out
+
+    def distance(self, members, x):
+        """How far a column at x runs from the nearest pin of a cluster."""
+        best = None
+        for key in members:
+            box = self.pin(key).box
+            if self.pin(key).layer == "TopMetal1":
                 continue
-            for _, members in sorted(self.clusters(net).items()):
-                options = [plan for key in members for plan in self.trunk_plans(key, x)]
-                for _, plan, y in sorted(options, key=lambda option: option[0]):
-                    if self.try_plan(plan, net):
-                        self.trunk_used[net].append(y)
-                        self.join(members[0], ("trunk", net))
-                        break
-                else:
-                    names = ", ".join(f"{d}.{t}" for d, t in members)
-                    raise LayoutError(f"no route from {names} to the {net} trunk")
+            gap = max(box.left + VIA_INSET - x, x - box.right + VIA_INSET, 0.0)
+            best = gap if best is None else min(best, gap)
+        return 1e9 if best is None else best
 
-            # draw the trunk between the highest and lowest landing
-            low, high = min(self.trunk_used[net]), max(self.trunk_used[net])
-            self.board.draw("Metal3", dbox(x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2), net)
-            middle = (low + high) / 2
-            self.labels[net] = ("Metal3", dbox(x - WIRE / 2, middle - 0.4, x + WIRE / 2, middle + 0.4))
+    def land(self, net, x, groups):
+        """Land every cluster on a column at x and draw the column; roll back and return None if one fails."""
+        mark = self.board.mark()
 
-    def connect_rest(self):
-        """Nets without a floorplan trunk: tracks within one row, or a trunk of their own."""
-        nets = sorted({pin.net for _, pin in self.pins()} - set(TRUNKS) - {"VDD", "VSS"})
-        for net in nets:
-            groups = self.clusters(net)
-            if len(groups) < 2:
-                continue
-            rows = {self.pin(key).row for members in groups.values() for key in members}
-            if len(rows) == 1:
-                self.chain_in_row(net, groups)
-            else:
-                self.own_trunk(net, groups)
-
-    def chain_in_row(self, net, groups):
-        ordered = sorted(groups.values(), key=lambda members: min(self.pin(k).box.left for k in members))
-        for first, second in zip(ordered, ordered[1:]):
-            best = None
-            for ka in first:
-                for kb in second:
-                    pa, pb = self.pin(ka), self.pin(kb)
-                    for level in self.levels(pa):
-                        for xa in self.candidates(pa.box, pb.box.center().x)[:8]:
-                            for xb in self.candidates(pb.box, pa.box.center().x)[:8]:
-                                cost = abs(xa - xb) + abs(level - pa.box.center().y) + abs(level - pb.box.center().y)
-                                if best is not None and cost >= best[0]:
-                                    continue
-                                plan = (self.stub(pa, xa, level) + [("wire", "Metal4", self.wire_box(xa, level, xb, level))]
-                                        + self.stub(pb, xb, level))
-                                if self.board.clear(self.plan_shapes(plan), net):
-                                    best = (cost, plan, ka, kb)
-            if best is None or not self.try_plan(best[1], net):
-                raise LayoutError(f"no track joins the pieces of net {net}")
-            self.join(best[2], best[3])
-
-    def own_trunk(self, net, groups):
-        """A vertical trunk that lands directly on one pin of every cluster."""
-        keys = [key for members in groups.values() for key in members]
-        low = min(self.pin(k).box.center().y for k in keys)
-        high = max(self.pin(k).box.center().y for k in keys)
-        start = min(self.pin(k).box.left for k in keys)
-        stop = max(self.pin(k).box.right for k in keys)
-        xs = [snap(start + k * SEARCH_STEP) for k in range(int((stop - start) / SEARCH_STEP) + 1)]
-
-        # prefer columns far from the signal trunks
-        xs.sort(key=lambda x: -min([abs(x - other) for other in self.trunk_x.values()] + [50.0]))
-        for x in xs:
-            if self.board.conflict("Metal3", dbox(x - WIRE / 2, low - 0.3, x + WIRE / 2, high + 0.3), net):
-                continue
-            landings = []
-            for members in groups.values():
-                direct = [(plan, y) for key in members for cost, plan, y in self.trunk_plans(key, x) if cost == 0.0]
-                clear = [(plan, y, members[0]) for plan, y in direct if self.board.clear(self.plan_shapes(plan), net)]
-                if not clear:
+        # every cluster spans some height that the column must cross
+        tops = [min(self.pin(k).box.center().y for k in members) for members in groups]
+        bottoms = [max(self.pin(k).box.center().y for k in members) for members in groups]
+        low, high = min(bottoms), max(tops)
+        if high > low and self.board.conflict("Metal3", dbox(x - WIRE / 2, low, x + WIRE / 2, high), net):
+            return None
+        ys = []
+        for members in sorted(groups, key=lambda m: self.distance(m, x)):
+            options = sorted((plan for key in members for plan in self.trunk_plans(key, x)), key=lambda o: o[0])
+            for _, plan, y in options:
+                if self.try_plan(plan, net):
+                    ys.append(y)
                     break
-                landings.append(clear[0])
             else:
-                ys = [y for _, y, _ in landings]
-                self.board.draw("Metal3", dbox(x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2), net)
-                for plan, _, key in landings:
-                    self.try_plan(plan, net)
-                    self.join(key, ("trunk", net))
-                self.trunk_x[net] = x
+                self.board.rollback(mark)
+                return None
+        column = dbox(x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2)
+        if self.board.conflict("Metal3", column, net):
+            self.board.rollback(mark)
+            return None
+        self.board.draw("Metal3", column, net)
+        self.trunks.setdefault(net, []).append(column)
+        for members in groups[1:]:
+            self.join(members[0], groups[0][0])
+        return column
+
+    def columns(self, groups, mirror=None):
+        """Column positions for a set of clusters, the cheapest first; mirror adds the cost of the mirrored net."""
+        limit = self.inner.right - RING_MARGIN
+        steps = int(2 * limit / COLUMN_STEP)
+        xs = [snap(-limit + k * COLUMN_STEP) for k in range(steps + 1)]
+        keys = [self.pin(k).box.center().x for members in groups for k in members]
+        middle = sum(keys) / len(keys)
+
+        # keep off the narrow terminals of other nets, which have no other way up
+        net = self.pin(groups[0][0]).net
+        ys = [self.pin(k).box.center().y for members in groups for k in members]
+        low, high = min(ys), max(ys)
+        narrow = [pin.box for _, pin in self.pins() if pin.net != net and pin.box.width() < NARROW_PIN
+                  and low - 1.0 <= pin.box.center().y <= high + 1.0]
+
+        def cost(x):
+            total = sum(min(self.distance(m, x), 50.0) for m in groups)
+            if mirror:
+                total += sum(min(self.distance(m, -x), 50.0) for m in mirror)
+            total += NARROW_PENALTY * sum(1 for box in narrow if box.left - 0.3 <= x <= box.right + 0.3)
+            return total, abs(x - middle)
+        return sorted(xs, key=cost)[:COLUMN_TRIES]
+
+    def route_net(self, net):
+        groups = list(self.clusters(net).values())
+        if len(groups) < 2:
+            return
+        for x in self.columns(groups):
+            if self.land(net, x, groups):
                 return
-        raise LayoutError(f"no clear column joins the pieces of net {net}")
+        self.route_apart(net)
+
+    def route_apart(self, net):
+        """Join the clusters of a net one at a time, each on a column of its own."""
+        while True:
+            groups = sorted(self.clusters(net).values(), key=len, reverse=True)
+            if len(groups) < 2:
+                return
+            main = groups[0]
+            rest = sorted(groups[1:], key=lambda m: min(abs(self.pin(a).box.center().y - self.pin(b).box.center().y)
+                                                        for a in m for b in main))
+            for other in rest:
+                if any(self.land(net, x, [main, other]) for x in self.columns([main, other])):
+                    break
+            else:
+                names = ", ".join(f"{d}.{t}" for d, t in rest[0])
+                raise LayoutError(f"no route joins {names} to the rest of net {net}")
+
+    def route_mirrored(self, left, right):
+        """Route two nets on columns mirrored about the axis."""
+        one, other = list(self.clusters(left).values()), list(self.clusters(right).values())
+        if len(one) < 2 or len(other) < 2:
+            self.route_net(left)
+            self.route_net(right)
+            return
+        for x in self.columns(one, other):
+            mark = self.board.mark()
+            if self.land(left, x, one):
+                if self.land(right, -x, other):
+                    return
+                self.board.rollback(mark)
+                self.trunks[left].pop()
+                for members in one:
+                    for key in members:
+                        self.parent[key] = key
+                for members in one:
+                    for key in members[1:]:
+                        self.join(key, members[0])
+        self.route_net(left)
+        self.route_net(right)
+
+    def route(self):
+        """Route every net; when one fails, start again with that net first."""
+        nets = {pin.net for _, pin in self.pins()}
+        mirrored = {net for pair in MIRRORED_NETS for net in pair}
+        tasks = [(net,) for net in LOCAL_NETS] + list(MIRRORED_NETS)
+        tasks += [(net,) for net in ROUTE_ORDER]
+        tasks += [(net,) for net in sorted(nets - set(ROUTE_ORDER) - set(LOCAL_NETS) - mirrored)]
+        tasks = [task for task in tasks if all(net in nets for net in task)]
+        mark, parent = self.board.mark(), dict(self.parent)
+        for attempt in range(ROUTE_ATTEMPTS):
+            try:
+                for task in tasks:
+                    if len(task) == 2:
+                        self.route_mirrored(*task)
+                    else:
+                        self.route_net(task[0])
+                return attempt
+            except LayoutError as error:
+                failure = error
+                print(f"layout: {error}; routing again with {' and '.join(task)} first")
+                self.board.rollback(mark)
+                self.parent, self.trunks = dict(parent), {}
+                tasks.remove(task)
+                tasks.insert(0, task)
+        raise failure
+
+    def fill_notches(self):
+        """Fill the narrow gaps that routed shapes of one net leave between them.
+
+        The router keeps other nets at the wide-metal spacing, so every gap under the minimum
+        space lies within one net, and filling it joins nothing new; check_drawing confirms this."""
+        for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+            index = self.layout.layer(*METAL[name])
+            for _ in range(3):
+                merged = db.Region(self.top.begin_shapes_rec(index)).merged()
+                pairs = merged.space_check(round(MIN_SPACE[name] * 1000))
+                if not pairs.count():
+                    break
+                for pair in pairs.each():
+                    box = pair.bbox()
+                    step = round(p.GRID * 1000)
+                    self.top.shapes(index).insert(db.Box(box.left // step * step, box.bottom // step * step,
+                                                         -(-box.right // step) * step, -(-box.top // step) * step))
 
     # ports
 
     def draw_labels(self):
         for port in self.block.pins:
-            if port in self.labels:
-                metal, shape = self.labels[port]
-            elif port == "VDD":
+            if port == "VDD":
                 band = self.bands[-1]
                 metal, shape = "Metal1", dbox(-0.5, band.bottom, 0.5, band.top)
             elif port == "VSS":
                 side = self.ring["bottom"].box
                 metal, shape = "Metal1", dbox(-0.5, side.bottom, 0.5, side.top)
+            elif self.trunks.get(port):
+                column = max(self.trunks[port], key=lambda c: c.height())
+                middle = snap(column.center().y)
+                metal, shape = "Metal3", dbox(column.left, middle - 0.4, column.right, middle + 0.4)
             else:
                 pins = [pin for _, pin in self.pins() if pin.net == port and pin.layer == "Metal1"]
                 if not pins:
@@ -898,11 +1065,9 @@ def check_drawing(plan):
         l2n.connect(region, regions[order[i + 1]])
     l2n.extract_netlist()
 
-    # probe every terminal, the supplies and the port labels
+    # probe every terminal, band, ring side and port label
     found = {}
     probes = [(pin.net, pin.layer, pin.box.center(), f"{pin.device}.{pin.terminal}") for _, pin in plan.pins()]
-    probes += [("VDD", "Metal1", band.center(), "NWell tie") for band in plan.bands]
-    probes.append(("VSS", "Metal1", plan.ring["bottom"].box.center(), "guard ring"))
     probes += [(port, metal, shape.center(), f"label {port}") for port, (metal, shape) in plan.labels.items()]
     for net, layer, point, what in probes:
         drawn = l2n.probe_net(regions[layer], point)
@@ -937,20 +1102,22 @@ def build(block):
     layout = db.Layout()
     layout.dbu = 0.001
     plan = Floorplan(block, layout, layout.create_cell(block.name))
+    plan.check_members()
 
     # place the rows, the ties, the ring and the capacitors
+    plan.fold_resistors()
     plan.place_rows()
     plan.draw_supplies()
-    plan.plan_trunks()
     plan.place_caps()
 
     # join what lies side by side, then route the rest
     plan.tie_diodes()
     plan.join_neighbours()
     plan.tie_substrate()
-    plan.tie_wells()
-    plan.connect_trunks()
-    plan.connect_rest()
+    plan.tie_rails()
+    plan.route()
+    plan.board.flush()
+    plan.fill_notches()
     plan.draw_labels()
     check_drawing(plan)
     return plan

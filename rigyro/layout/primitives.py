@@ -484,6 +484,84 @@ def rppd(layout, w, l, name=None):
     return drawing.emit(layout, name)
 
 
+RPPD_CHAIN_PITCH = 0.75            # strip pitch of a folded rppd, over Gat.b with merged SalBlock
+
+
+def rppd_chain(layout, w, l, strips, pitch=RPPD_CHAIN_PITCH, name=None):
+    """An rppd of body width w and total length l, folded into parallel strips stacked upwards
+    and joined in series by Metal1 at alternate ends. PLUS is the left head of the lowest strip,
+    MINUS the free head of the highest. Every strip is a resistor of its own to the extractor."""
+    width = _size("w", w, RPPD_WIDTH_MIN, "the kit's rppd width (Rppd.a)")
+    total = _size("l", l, RPPD_LENGTH_MIN, "the kit's rppd length (Rppd.e)")
+    _count("strips", strips, 1)
+    step = _size("pitch", pitch, w + GATE_SPACE, "the strip width plus the poly space (Gat.b)")
+
+    # keep the SalBlock of neighbouring strips merged, so that no Sal.b gap opens between them
+    if step - width > 2 * _nm(SALBLOCK_EXTENSION):
+        raise ValueError(f"pitch = {pitch} um leaves a SalBlock gap between strips; use at most "
+                         f"{w + 2 * SALBLOCK_EXTENSION:g} um")
+
+    # share the length out on the grid, the first strips taking the odd steps
+    grid = _nm(GRID)
+    base = (total // strips) // grid * grid
+    extra = (total - base * strips) // grid
+    lengths = [base + (grid if k < extra else 0) for k in range(strips)]
+    if base < _nm(RPPD_LENGTH_MIN):
+        raise ValueError(f"l = {l} um in {strips} strips gives strips under the kit's rppd length (Rppd.e)")
+
+    drawing = _Drawing()
+    cont = _nm(CONT_SIZE)
+    to_body = _nm(RPPD_CONT_SALBLOCK_SPACE)
+    poly_in = _nm(CONT_POLY_ENCLOSURE)
+    head = poly_in + cont + to_body
+    extension = _nm(SALBLOCK_EXTENSION)
+    rows = _row(poly_in, width - poly_in, cont, _nm(CONT_SPACE))
+    pad_height = max(rows[-1] + cont - rows[0] + 2 * poly_in, _nm(0.32))
+    pad_bottom = _snap((rows[0] + rows[-1] + cont - pad_height) // 2)
+
+    # draw each strip with its heads, body and contacts
+    pads = []
+    for k, length in enumerate(lengths):
+        y = k * step
+        right = 2 * head + length
+        drawing.box(layers.GATPOLY, 0, y, head, y + width)
+        drawing.box(layers.GATPOLY, head + length, y, right, y + width)
+        drawing.box(layers.POLYRES, head, y, head + length, y + width)
+        drawing.box(layers.SALBLOCK, head, y - extension, head + length, y + width + extension)
+        ends = []
+        for x in (poly_in, head + length + to_body):
+            drawing.cuts(layers.CONT, [x], [y + r for r in rows], cont)
+            ends.append(db.Box(x - poly_in, y + pad_bottom, x + cont + poly_in, y + pad_bottom + pad_height))
+        pads.append(ends)
+
+    # join the strips in series, turning at the right end after an even strip
+    for k in range(strips):
+        drawing.box(layers.METAL1, *_edges(pads[k][0]))
+        drawing.box(layers.METAL1, *_edges(pads[k][1]))
+        if k + 1 < strips:
+            side = 1 if k % 2 == 0 else 0
+            joint = pads[k][side] + pads[k + 1][side]
+            drawing.box(layers.METAL1, *_edges(joint))
+    drawing.terminal("PLUS", layers.METAL1, pads[0][0])
+    drawing.terminal("MINUS", layers.METAL1, pads[-1][1 if (strips - 1) % 2 == 0 else 0])
+
+    # implant the strips and block extraction around them all
+    longest = 2 * head + max(lengths)
+    top = (strips - 1) * step + width
+    margin = _nm(RPPD_PSD_ENCLOSURE)
+    drawing.box(layers.PSD, -margin, -margin, longest + margin, top + margin)
+    margin = _nm(RPPD_EXTBLOCK_ENCLOSURE)
+    drawing.box(layers.EXTBLOCK, -margin, -margin, longest + margin, top + margin)
+
+    if name is None:
+        name = _name("rppd_chain", f"w{w}", f"l{l}", f"s{strips}", f"p{pitch}")
+    return drawing.emit(layout, name)
+
+
+def _edges(box):
+    return box.left, box.bottom, box.right, box.top
+
+
 # Substrate and NWell ties
 
 def tap_row(layout, kind, length, width=TAP_WIDTH, name=None):

@@ -2,31 +2,7 @@
 
 # FAI topology study
 
-Every candidate of the revision is sized by rigyro from its own tables for the VCO's tank (L at the lossy resonance of 180 fF per port at 2.5 GHz, design swing 500 mVpp) and closed on fai_ac at tt at C = 100. Each is then measured at tt, slow_hot and fast_cold at C = 000 and C = 111, with 0.2 mA drawn out of each port for the VCO pair's current in every bench. The first cell, sized for 600 mVpp and without a coarse code, is measured at its one bias for reference. Every figure below comes from the command in the first line, which writes its raw figures to build/study/fai_topologies.json.
-
-## first cell (degenerated pseudo-differential, reference)
-
-`first_cell`: 8 of 11 rules met, missed: coarse_path, c2_ff, fsr_ghz, by 2.78 of their limits in all.
-
-| rule | figure | limit | met | worst at |
-|---|---|---|---|---|
-| cm_loop_gain | 0.367 | at most 0.5 | pass | slow_hot, C=- |
-| cm_step | no ringing | no ringing of either node pair | pass | every corner and code |
-| coarse_path | no coarse code | C[2:0] sets the stage current | miss | - |
-| headroom_op | 197 mV on MLXP | at least 50 mV | pass | slow_hot, C=- |
-| headroom_peak | 52 mV on MLXN | at least 50 mV | pass | fast_cold, C=- |
-| linear_range_l | 3.4 % | at most 10 % | pass | tt, C=- |
-| linear_range_cm | 24.1 mV | at most 50 mV | pass | fast_cold, C=- |
-| c2_ff | 167.6 fF | at most 72 fF at tt | miss | tt, C=- |
-| fsr_ghz | 2.19 GHz | at least 4 GHz at slow_hot, lowest code | miss | slow_hot, C=- |
-| q | 0.57 | printed (stretch row at least 10) | pass | tt, C=- |
-| supply | 3.79 mA | at most 5 mA at fast_cold, highest code | pass | fast_cold, C=- |
-
-| corner | C | L (nH) | gm1 (mS) | C1 (fF) | C2 (fF) | fsr (GHz) | fsr from L and Cp (GHz) | Q | CM loop | idd (mA) | gm1 stage (mA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | - | 46.45 | 1.324 | 179.6 | 167.6 | 2.55 | 2.55 | 0.57 | 0.265 | 2.91 | 1.035 |
-| slow_hot | - | 64.81 | 1.062 | 175.0 | 163.5 | 2.19 | 2.18 | -5.85 | 0.367 | 2.42 | 0.732 |
-| fast_cold | - | 34.32 | 1.596 | 183.9 | 172.0 | 2.91 | 2.93 | 3.96 | 0.201 | 3.79 | 1.512 |
+Every candidate of the revision is sized by rigyro from its own tables for the VCO's tank (L at the lossy resonance of 180 fF per port at 2.5 GHz, design swing 500 mVpp) and closed on fai_ac at tt at C = 100. Each is then measured at tt, slow_hot and fast_cold at C = 000 and C = 111, with 0.2 mA drawn out of each port for the VCO pair's current in every bench. Every figure below comes from the command in the first line, which writes its raw figures to build/study/fai_topologies.json.
 
 ## NMOS pairs on coded tails
 
