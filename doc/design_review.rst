@@ -2,17 +2,20 @@ Design review
 =============
 
 This table follows each finding of the design review of the plan (DR1 to DR14), the cases of the
-second review of the plan (R2.1 and R2.2), the findings made while the FAI cell was built (F1 and F2),
-those made with the device tables and the table-driven sizer (F3 to F6), and those of the FAI
-topology study and the bank cell (F7 to F9). Each row names the test or run that covers it. Where the covering part is not built yet,
-the row says so and names the part. The tests named here are in ``tests/`` and run in CI with
+second review of the plan (R2.1 and R2.2), the findings made while the first FAI cell was built (F1 and
+F2), those made with the device tables and the table-driven sizer (F3 to F6), those of the FAI topology
+study and the bank cell (F7 to F9), and those of the chosen cell's layout and the tank study (F10 to
+F12). Each row names the test or run that covers it. Where the covering part is not built yet, the row
+says so and names the part. The tests named here are in ``tests/`` and run in CI with
 ``make test``; the sign-off runs are ``signoff run signoff/fai.toml`` and ``signoff run signoff/vco.toml``.
 
-Figures quoted below come from these runs. The schematic figures of the first cell are from
-``signoff sim signoff/fai.toml fai_ac --schematic`` at tt, slow_hot and fast_cold, on the first sizer's
-record. The sizing figures are the table-driven sizer's passes at tt, as ``make sizing`` prints them and
-build/sizing/fai.json records them. The large-signal figures are from
-``tests/test_fai_large_signal.py``, and the lattice cell's from
+Figures quoted below come from these runs. The first cell's figures (F1, F2) are from
+``signoff sim signoff/fai.toml fai_ac --schematic`` on the first sizer's record, and that cell is no
+longer built. The chosen tailed pair's schematic figures are from ``make sizing``, which measures the
+revision's rules at three corners and both extreme codes into build/sizing/fai_rules.json, and from
+``tests/test_fai_studies.py`` and ``tests/test_fai_large_signal.py``. Its extracted figures are from
+``signoff run signoff/fai.toml`` (SIGNOFF PASS). The tank figures are from ``python3 -m rigyro.tank``
+(doc/tank_plan.md), and the lattice cell's from
 ``python3 -m rigyro size-fai --nh 1.047 --ghz 3.6 --load-ff 105 --fit``.
 
 .. list-table::
@@ -28,49 +31,49 @@ build/sizing/fai.json records them. The large-signal figures are from
      - The FAI cannot carry the tank current at the design swing: a stage clips, its gm halves and L
        doubles.
      - serious
-     - The sizer sets each pair device's current to 1.5 times its peak signal current at the design
-       swing (device current over stage gm of at least 0.45 V at 600 mVpp), with rppd source
-       degeneration for linear range.
-     - ``test_sizing.py::test_design_holds_the_large_signal_current`` and
-       ``test_built_sizing_meets_its_aims`` hold the rule. The large-signal bench (rigyro/fai_large.py)
-       drives the port with 600 mVpp at 2.5 GHz, at IBIAS x1 and x1.75, at three corners:
-       ``test_fai_large_signal.py::test_inductance_holds_at_design_swing`` puts L from the fundamental
-       4.3% to 4.9% under the small-signal fit, with the node common modes moving by 5 to 37 mV.
-       ``test_small_drive_agrees_with_small_signal_fit`` holds a 20 mVpp drive within 3% of the fit.
-       The first cell has no coarse code, so the row rigyro:fai_large_signal stays open until the
-       chosen FAI's extreme codes run.
+     - The first cell held the rule with degeneration, at the cost of the tank (F2). The chosen tailed
+       pair has no degeneration, and the revision's linear-range rule (L from the fundamental within
+       10% of the fit at the design swing of 500 mVpp) judges it instead.
+     - The large-signal bench (rigyro/fai_large.py) drives the port with 500 mVpp at 2.5 GHz at three
+       corners and both extreme codes, inside ``make sizing``. L from the fundamental is 14% to 28% off
+       the fit (28.1% at fast_cold, C = 111), so ``test_fai_chosen.py::test_linear_range_at_the_design_swing``
+       fails and is a listed miss (rows rigyro:fai_large_signal and rigyro:fai_rule_linear_range).
+       The node common modes move by at most 13 mV. ``test_small_drive_agrees_with_small_signal_fit``
+       holds a 20 mVpp drive within 0.4% of the fit at tt.
    * - DR2
      - The cross-coupled pair has a loop gain of about 1.
      - serious
-     - PMOS current-source loads raise the tank resistance; the pair runs at gm/ID of about 18.
-     - Not built yet: the VCO schematic and its loop-gain test.
+     - PMOS current-source loads raise the tank resistance, and the pair runs at gm/ID of about 18.
+     - The tank study takes (gm5 - gds5)/2 times the tank resistance from every .ac run, and its least
+       value is 2.36 (fast_cold, C = 111, F = 1111) over eight coarse codes, both fine ends and three
+       corners. ``test_tank.py::test_loop_gain_at_short_form`` holds at least 2 at the extreme
+       codes in CI. The pair that gives it adds 176 fF a port to the tank (F12). The VCO's own
+       loop-gain test comes with the VCO schematic.
    * - DR3
      - An AC-coupled FAI is open at DC, so the pair can latch.
      - serious
      - Both stages are DC-coupled (block description), so the FAI is a differential short at DC.
-       ``fai_ac`` prints its DC conductance ``dc_conductance_ms`` (20 mS at tt, schematic run).
-     - ``test_blocks.py::test_stages_are_dc_coupled_and_degenerated``.
+       ``fai_ac`` prints its DC conductance ``dc_conductance_ms`` (11.0 mS at tt in the sign-off run).
+     - ``test_blocks.py::test_the_built_record_gives_the_chosen_cell``.
        ``test_fai_studies.py::test_dc_conductance_loss_and_q`` prints 2 gm1 gm2 / go1 at three corners
-       (19.2, 15.7 and 21.1 mS at tt, slow_hot and fast_cold), and
+       (11.5, 9.8 and 12.3 mS at tt, slow_hot and fast_cold), and
        ``test_dc_conductance_against_a_dc_run`` holds it within 25% of a DC run with a differential
-       current into the ports (20.2 mS against 19.2 mS at tt). The DC sweep without hysteresis and the
-       EN ramps are not built yet: they come with the VCO.
+       current into the ports (13.3 mS against 11.5 mS at tt). The DC sweep without hysteresis and the
+       EN ramps are not built yet. They come with the VCO.
    * - DR4
      - Resistive loads make the FAI lossy, which pulls the resonance low and caps Q.
      - serious
-     - PMOS current-source loads with a diode plus cross-coupled common-mode load; the cross device
-       is 12.5% wider than the diode, so it cancels part of the node loss. In design mode the sizer
-       aims L at the lossy resonance, omega^2 = 1/(L C) - (go1/C1)^2.
+     - PMOS current sources on every node, a diode plus cross-coupled PMOS common-mode load driven
+       through an rppd level shift, and a cross-coupled NMOS pair on its own coded tail on each node
+       pair that cancels part of the node loss. In design mode the sizer aims L at the lossy
+       resonance, omega^2 = 1/(L C) - (go1/C1)^2.
      - ``test_sizing.py::test_lossy_resonance_aim_includes_the_loss`` and
        ``test_built_sizing_meets_its_aims`` (the fitted L's lossy resonance within 1% of 2.5 GHz);
        ``test_fai_studies.py::test_dc_conductance_loss_and_q`` prints go1/C1 and Q at 2.5 GHz at three
-       corners (1.15, 1.02 and 1.40 per ns; Q 1.51, -5.97 and 4.32). The Q row (stretch, at least 10) is unmet: Q at 2.5 GHz is 2.0 at tt in the
-       schematic run, because the cell's self-resonance lies at 2.6 GHz. The fit now finds Rp
-       through the self-resonance and prints it only where the data fix it
-       (``test_fit.py``); on this cell the port shows no positive shunt resistance, because the
-       stage gm lags by about 6 degrees at 2.5 GHz, so the stretch row rp_agreement reads "not
-       measured". The VCO transient within 3% of the
-       predicted frequency is not built yet.
+       corners (1.98, 1.63 and 2.48 per ns; Q 2.51, 1.81 and 2.71 at C = 100). The Q row (stretch, at
+       least 10) is unmet. The sign-off run gives 1.76, 0.88 and 2.16 after extraction, and the fit
+       finds Rp of 4.8 kOhm at tt within 15.4% of 2 / go2 (stretch row rp_agreement, met). The VCO
+       transient within 3% of the predicted frequency is not built yet.
    * - DR5
      - Device probes do not exist on an extracted netlist, so model values cannot be formed.
      - serious
@@ -85,9 +88,13 @@ build/sizing/fai.json records them. The large-signal figures are from
    * - DR6
      - The coarse search at fine code 1000 leaves frequencies without a code in the window.
      - serious
-     - The coarse search runs at fine code 0000; each coarse step must be smaller than the fine
+     - The coarse search runs at fine code 0000, and each coarse step must be smaller than the fine
        range less 2%.
-     - Not built yet: the trim search and the 8 by 16 sweep come with the VCO.
+     - The tank study judges every step at three corners on the .ac resonance. The worst step
+       (C = 000 to 001) has a margin of 0.50% at tt and 1.72% at slow_hot, and misses by 0.52% at
+       fast_cold, where the fine range is smallest (7.7%). ``test_tank.py::test_step_at_the_fine_range_limit``
+       holds the judgement just inside and just past the limit. The trim search and the 8 by 16
+       sweep come with the VCO.
    * - DR7
      - The startup bench starts from solver noise.
      - moderate
@@ -107,7 +114,8 @@ build/sizing/fai.json records them. The large-signal figures are from
      - Two plain stages make a latch, not an inductor.
      - moderate
      - Exactly one stage (gm1) is crossed in the block description.
-     - ``test_blocks.py::test_exactly_one_stage_is_crossed``; ``fai_ac`` fails when the port is not
+     - ``test_blocks.py::test_the_built_record_gives_the_chosen_cell`` and
+       ``test_two_plain_stages_are_seen``; ``fai_ac`` fails when the port is not
        inductive or when Im(Z) falls with frequency below resonance
        (``test_fai_ac.py::test_negative_inductance_fails``,
        ``test_falling_reactance_below_resonance_fails``,
@@ -120,10 +128,15 @@ build/sizing/fai.json records them. The large-signal figures are from
    * - DR12
      - A stacked tail under the degenerated pair has no headroom at 1.2 V.
      - serious
-     - Pseudo-differential stages with degeneration to VSS, no tail.
-     - ``test_fai_studies.py::test_every_device_is_saturated_with_margin`` (Vds above Vdsat plus
-       50 mV on every MOS device of the FAI at the operating point, at tt, slow_hot and fast_cold).
-       The check at the swing peaks comes with the VCO.
+     - The chosen cell has no degeneration, so its pairs sit on tails after all. Its PMOS sources and
+       tails are sized for 50 mV over Vdsat at the operating point, which leaves the sources short at
+       the swing peaks.
+     - ``test_fai_studies.py::test_every_device_is_saturated_with_margin`` (every MOS device at
+       C = 100 at three corners, least 60 mV on MKP at fast_cold) and
+       ``test_fai_chosen.py::test_headroom_at_the_operating_point`` (every code at three corners,
+       least 52 mV on MT1 at slow_hot, C = 111). At the 500 mVpp swing peaks MLXP keeps -93 mV at
+       fast_cold, C = 111, so ``test_headroom_at_the_swing_peaks`` fails and is a listed miss (row
+       rigyro:fai_rule_headroom_peak). The VCO's own check at its swing peaks comes with the VCO.
    * - DR13
      - The measured frequency depends on the time step by about 1%.
      - serious
@@ -132,28 +145,32 @@ build/sizing/fai.json records them. The large-signal figures are from
    * - DR14
      - The common mode of a pseudo-differential gyrator is a positive-feedback loop.
      - serious
-     - A diode plus cross-coupled PMOS load on each node pair, sized by the sizer for a
-       common-mode loop gain of 0.3 at tt.
+     - A diode plus cross-coupled PMOS load on each node pair, driven through an rppd level shift. The
+       revision asks for a loop gain of at most 0.5 at every code and corner.
      - ``test_fai_studies.py::test_common_mode_step_settles_without_ringing`` (both node pairs,
-       three corners) and ``test_common_mode_loop_gain_stays_under_one`` (0.22 to 0.39 over the
-       corners in the schematic run).
+       three corners) and ``test_common_mode_loop_gain_stays_under_one`` (0.038 to 0.053 at C = 100);
+       ``test_fai_chosen.py::test_common_mode_loop_gain`` (at most 0.067, slow_hot, C = 111) and
+       ``test_common_mode_steps_settle`` at both extreme codes.
    * - R2.1
      - Coarse and fine ranges together do not cover the planned corner spread.
      - serious
-     - The case holds, and more so in this cell (see F1): the stage current moves gm little, and
-       the FAI's L spreads from 34 nH (fast_cold) to 61 nH (slow_hot) at fixed bias in the schematic
-       run. The coarse
-       code must switch part of C1, or the bank must widen, with a total ratio of at least 1.48
-       plus overlap.
-     - Not built yet: the VCO's coarse path and the DR6 sweep. Rows vco:spec:trim_reach and
-       vco:spec:trimmed_error stay open.
+     - The chosen cell's coarse code steps both tails, and so gm, by 1.72 to 1.73 over the eight codes
+       at three corners. Its L runs from 69.4 to 34.9 nH at tt, 99.0 to 50.2 nH at slow_hot and 51.2
+       to 26.1 nH at fast_cold, and the tank's .ac resonance from C = 000 to C = 111 spans 41% at every
+       corner, against a corner spread of 36% (slow_hot to fast_cold at C = 111).
+     - The tank study (doc/tank_plan.md) misses coverage at every corner (F12). Without a shift the
+       ranges would cover the spread with 7% to spare, but the whole tank sits 15% to 30% low and
+       the oscillation runs up to 46% under the .ac resonance.
+       ``test_tank.py::test_coverage_at_corner`` fails at three corners and is a listed miss (row
+       rigyro:tank_plan). Rows vco:spec:trim_reach and vco:spec:trimmed_error stay open.
    * - R2.2
      - PMOS load headroom runs out at the highest coarse code.
      - serious
-     - The case holds: see F1. The FAI's current no longer scales with a coarse code; its loads
-       are mirrored from a fixed IBIAS.
-     - ``test_fai_studies.py::test_every_device_is_saturated_with_margin`` at the one bias the FAI
-       now has. The VCO's coarse path is not built yet.
+     - The chosen cell's PMOS sources are mirrored from the coded tail current, so their Vgs follows
+       the code and each source keeps its drain margin at every code at the operating point.
+     - ``test_fai_chosen.py::test_headroom_at_the_operating_point`` (every code at three corners,
+       least 52 mV) and ``test_stage_current_follows_the_code``. At the swing peaks the margin is
+       missed (DR12).
    * - F1
      - With the plan's bias (loads set to the replica current minus the common-mode load's current,
        so that the node sits at a replica voltage) the common-mode load at fast_cold carries more
@@ -172,9 +189,12 @@ build/sizing/fai.json records them. The large-signal figures are from
        The cell's parasitic C1 alone is 166 fF in the sizing record, so only 14 fF of C1 is a
        cap_cmim.
      - serious
-     - Open. The tank needs an FAI with less capacitance per unit of gm, or a tank plan that uses
-       the FAI's own capacitance. This is settled with the VCO schematic.
-     - Not built yet: the VCO schematic. Rows vco:spec:* stay open.
+     - Replaced by the chosen tailed pair (F7). Its C2 is 67 to 70 fF at three corners and both
+       extreme codes on the schematic and 85 fF after extraction (F11), and its self-resonance 2.79 to
+       5.30 GHz on the schematic.
+     - ``test_fai_chosen.py::test_port_capacitance_share_of_the_tank`` (at most 72 fF at tt, met on
+       the schematic) and ``test_self_resonance_at_slow_hot`` (at least 4 GHz, a listed miss, row
+       rigyro:fai_rule_fsr).
    * - F3
      - The operating-point capacitances of the kit's PSP model leave out overlap and fringe. For a
        10 um by 0.13 um sg13_lv_nmos at Vgs 0.6 V and Vds 0.65 V at tt, ``op`` reports Cgg 3.9 fF while
@@ -237,9 +257,10 @@ build/sizing/fai.json records them. The large-signal figures are from
        0.29 V after the pair's Vgs and the tail, where the swing peaks need 0.38 to 0.42 V, and its
        linear range needs a pair gm/ID near 5 that the same stack cannot hold. Each miss stays a
        pending row (rigyro:fai_rule_headroom_peak, rigyro:fai_rule_linear_range,
-       rigyro:fai_rule_fsr) for the next delivery to work on, or for the tank plan to absorb.
-     - ``test_fai_chosen.py`` runs the chosen cell at three corners and both extreme codes in CI;
-       ``test_linear_range_at_the_design_swing`` fails and is a listed miss.
+       rigyro:fai_rule_fsr). The cell is laid out and signed off (``signoff run signoff/fai.toml``,
+       SIGNOFF PASS), and the first cell's description and layout are removed.
+     - ``make sizing`` measures every rule on the cell it sizes and prints each miss.
+       ``test_fai_chosen.py`` judges them in CI, with the three misses listed.
    * - F8
      - The chosen tailed pair draws the VCO pair's 0.2 mA a port through fixed PMOS sources. Without
        the port sinks those sources lift the ports, and at tt, C = 100 the port's Im(Z) falls from
@@ -257,8 +278,34 @@ build/sizing/fai.json records them. The large-signal figures are from
        the tank, and 30 resistors of 98 um take about 3000 um2. A lower hold-off costs the off
        unit's Q (2.5 at 20 kOhm).
      - serious
-     - Open for the tank study: the bank's share of the tank, its loss against the pair's loop gain
-       and its area must be settled there, with a hold-off of rhigh as one way out (a scratch run
-       gave 78 fF at code 1000 with a third of the length).
+     - The tank study uses this unit. The bank holds 55 fF a port at F = 0000 and 120 fF at
+       F = 1111 (hand sum at tt), and the fine range is 7.7% to 10.1%. With the pair's 176 fF the
+       least loop gain is still 2.36, so the bank's loss is not what limits the tank. Its share and
+       area are open with the tank (F12). A hold-off of rhigh is one way out (a scratch run gave 78 fF
+       at code 1000 with a third of the length).
      - ``test_bank.py::test_step_at_corner`` (three corners) and
        ``test_hand_step_matches_ac_at_tt`` (the hand figure from the tables is 3.9% over the .ac).
+   * - F10
+     - The chosen tailed pair resonates on its own at 2.79 GHz at slow_hot, C = 000, where the
+       revision asks for 4.0 GHz. The self-resonance 1 / (2 pi sqrt(L C2 / 2)) depends only on L and
+       C2, and at that corner's 99 nH it needs C2 under 32 fF, 18% of the tank.
+     - serious
+     - Out of reach for this cell. Three attempts were made as scratch runs of ``make sizing`` with one
+       change each, on commit 00ca51e, and their outputs were not kept. The pair at L = 0.13 um gave
+       2.94 GHz, but its L at 500 mVpp was 44.5% off the fit. The PMOS sources at a Vsg of 0.7 V gave
+       3.06 GHz, with MQT 20 mV over Vdsat at slow_hot. The port sinks moved out of the FAI gave
+       3.08 GHz, with the P/N common-mode step ringing at C = 111. The row rigyro:fai_rule_fsr stays
+       printed with the cell's 2.79 GHz.
+     - ``test_fai_chosen.py::test_self_resonance_at_slow_hot`` fails and is a listed miss.
+   * - F11
+     - The layout's wiring adds about 17 fF to each internal node and each port of the chosen cell
+       (C1 157.2 against 140.1 fF and C2 85.3 against 68.3 fF at tt, C = 100, extracted against
+       schematic). The extracted L is 12.0% to 12.3% over the schematic's at three corners, and the
+       extracted C2 passes the 72 fF that the revision allows a port. The sign-off run reports
+       303.5 fF of extracted wiring capacitance in all.
+     - serious
+     - Open. The sizer can take a wiring allowance off C1's cap_cmim, so that the extracted L lands on
+       the target (l_target reads 12.3% at tt, within its 20%), but the ports' share needs shorter
+       port wiring or a smaller cell. The cell's area is 2591 um2, where the first cell took 1369 um2.
+     - ``test_extracted.py::test_extracted_fit_agrees_with_the_schematic`` (5% at three corners)
+       fails and is a listed miss. Row rigyro:fai_rule_c2 holds the extracted C2.

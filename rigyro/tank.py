@@ -359,6 +359,8 @@ def crossings(t, x):
 def oscillation(t, vd, periods=MEASURED_PERIODS, t_from=KICK_AT_S):
     """Frequency and differential swing over the last periods, after checking that they have settled;
     crossings before t_from are solver noise and are left out"""
+    t = np.asarray(t, dtype=float)
+    vd = np.asarray(vd, dtype=float)
     rising = crossings(t, vd)
     rising = rising[rising > t_from]
     if len(rising) < periods + 1:
@@ -425,24 +427,30 @@ def frequency(table, corner, coarse, fine):
     return float(value)
 
 
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def worst_shift(transients):
-    """The largest shift of the transients below their .ac resonance, as a fraction, and its run"""
+    """The largest shift of the transients from their .ac resonance, either way, as a fraction, and its run.
+    The shift moves with code and corner, so coverage takes its size as a band on both ends."""
     if not transients:
         raise TankError("no transient to take the shift from")
     for run in transients:
-        if not math.isfinite(run.get("shift", math.nan)):
+        if not is_number(run.get("shift")):
             raise TankError(f"the transient at {run.get('corner')} has no shift")
-    chosen = max(transients, key=lambda run: run["shift"])
-    return chosen["shift"], chosen
+    chosen = max(transients, key=lambda run: abs(run["shift"]))
+    return abs(chosen["shift"]), chosen
 
 
 def reach(table, corner, shift, f0):
     """Highest and lowest code against the target with the overlap and the shift"""
-    if not 0 <= shift < 1 or not math.isfinite(shift):
+    if not is_number(shift) or not 0 <= shift < 1:
         raise TankError(f"a shift of {shift!r} is out of sense")
     high = frequency(table, corner, *HIGHEST)
     low = frequency(table, corner, *LOWEST)
-    high_need = f0 * (1 + OVERLAP + shift)
+    # lift the high end so that its oscillation, the shift below it, still clears the overlap
+    high_need = f0 * (1 + OVERLAP) / (1 - shift)
     low_need = f0 * (1 - OVERLAP - shift)
     return dict(high_hz=high, high_need_hz=high_need, high_margin=high / high_need - 1, high_met=high >= high_need,
                 low_hz=low, low_need_hz=low_need, low_margin=1 - low / low_need, low_met=low <= low_need)
@@ -703,12 +711,15 @@ def write_doc(plan, path):
         lines.append(f"| {run['corner']} | {code_text(run['coarse'], run['fine'])} | {run['f_ac_ghz']:.4f} | "
                      f"{run['f_ghz']:.4f} | {pct(run['shift'], 2)} | {run['vpp_mv']:.0f} | "
                      f"{run['half_step_f_ghz']:.4f} | {pct(run['step_change'], 3)} |")
-    lines += ["", f"Coverage is judged with the larger shift, {pct(plan['shift'], 2)}%, at every corner.", "",
+    lines += ["", f"Coverage is judged with the larger size of the two shifts, {pct(plan['shift'], 2)}%, at every corner.", "",
               "## Coverage", "",
-              f"Coverage is met at a corner when the highest code (C = 111, F = 0000) reaches {pct(OVERLAP, 0)}% "
-              f"above {d['f0_ghz']:g} GHz plus the shift, the lowest code (C = 000, F = 1111) reaches "
-              f"{pct(OVERLAP, 0)}% below less the shift, and every coarse step is smaller than the fine range of "
-              f"the code above less {pct(OVERLAP, 0)}%. A margin is positive when the figure is met.", "",
+              f"Coverage is met at a corner when the highest code (C = 111, F = 0000) still oscillates "
+              f"{pct(OVERLAP, 0)}% above {d['f0_ghz']:g} GHz with the shift taken off its .ac resonance (it must "
+              f"reach {1 + OVERLAP:g} f0 / (1 - shift)), the lowest code (C = 000, F = 1111) reaches "
+              f"{pct(OVERLAP, 0)}% below {d['f0_ghz']:g} GHz less the shift ({1 - OVERLAP:g} f0 - shift f0), and "
+              f"every coarse step is smaller than the fine range of the code above less {pct(OVERLAP, 0)}%. The "
+              "shift moves with code and corner, so its largest size is taken as a band at both ends. A margin is "
+              "positive when the figure is met.", "",
               "| corner | highest (GHz) | must reach (GHz) | margin (%) | lowest (GHz) | must reach (GHz) | "
               "margin (%) | worst step (%) | fine range less 2% (%) | verdict |",
               "|---|---|---|---|---|---|---|---|---|---|"]

@@ -45,6 +45,26 @@ def test_linear_range_at_the_design_swing(result):
     assert rule(result, "linear_range_cm")["met"]
 
 
+def test_headroom_at_the_operating_point(result):
+    assert rule(result, "headroom_op")["met"]
+
+
+def test_headroom_at_the_swing_peaks(result):
+    assert rule(result, "headroom_peak")["met"]
+
+
+def test_port_capacitance_share_of_the_tank(result):
+    assert rule(result, "c2_ff")["met"]
+
+
+def test_self_resonance_at_slow_hot(result):
+    assert rule(result, "fsr_ghz")["met"]
+
+
+def test_supply_at_the_highest_code(result):
+    assert rule(result, "supply")["met"]
+
+
 def test_port_sinks_move_l(result, tmp_path):
     # the plan uses the sunk figure; this prints how far the pair's current moves L at tt, C = 100
     record, work = result["record"], tmp_path

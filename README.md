@@ -28,18 +28,26 @@ Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. A l
 ## The floating active inductor
 
 The FAI is the differential gyrator-C of Figures 2.5 and 2.6 of the thesis (The Suitability of Active
-Inductors for a Wide Range of CMOS Implementations, Section 2.3.4). Two degenerated pseudo-differential
-NMOS stages are connected back to back and DC-coupled. The first stage (gm1) is crossed, so the loop
-holds one inversion and the port is inductive. Each of the four nodes has a PMOS current source, mirrored
-from IBIAS, and a diode plus cross-coupled PMOS pair that holds the node pair's common mode without
-loading the difference. C1 is the capacitance of XP and XN to VSS, a cap_cmim plus the devices' own.
+Inductors for a Wide Range of CMOS Implementations, Section 2.3.4), built as the tailed pair that the
+topology study chose (doc/fai_topologies.md). Two NMOS pairs are connected back to back and DC-coupled,
+each on its own tail. The first pair (gm1, M1A and M1B) is crossed, so the loop holds one inversion and
+the port is inductive. Each node has a PMOS current source, mirrored from the coded tail current, and
+each node pair has a diode plus cross-coupled PMOS load, driven through an rppd level shift, that holds
+the common mode without loading the difference. A small cross-coupled NMOS pair on its own coded tail
+sits on each node pair and cancels part of the node loss. C1 is the capacitance of XP and XN to VSS, a
+cap_cmim plus the devices' own.
+
+C[2:0] sets the current of both tails through a binary-weighted PMOS DAC, so gm, and with it L, steps by
+1.75 from C = 000 to C = 111. The ports carry the VCO pair's DC current (0.2 mA each), which fixed PMOS
+sources on P and N supply, so every FAI bench draws it out of the ports.
 
 | pin | direction | function |
 |---|---|---|
 | P, N | analog | inductor ports |
 | XP, XN | analog | internal nodes, brought out for the stage measurements; leave them open in use |
 | VDD, VSS | supply | 1.2 V |
-| IBIAS | input | bias current into the cell (the sizing record gives its value) |
+| IBIAS | input | bias current into the cell, 50 uA |
+| C0, C1, C2 | input | coarse code, C2 the most significant bit, at VDD or VSS |
 
 The equivalent circuit follows Equation (2.8) of the thesis, with gm1 and gm2 the transconductance of a
 whole stage (output current at one side per volt of differential input):
@@ -54,30 +62,44 @@ whole stage (output current at one side per volt of differential input):
 ## Figures of the default design
 
 These come from `signoff run signoff/fai.toml` on the extracted netlist of the sizing of
-design/vco.toml (fai_ac at each corner, `build/signoff/fai/spec/fai_ac/CORNER/command.log`), run on the
-commit that brought in the table-driven sizer.
+design/vco.toml (fai_ac at each corner at C = 100 with the port sinks,
+`build/signoff/fai/spec/fai_ac/CORNER/command.log`), run on the commit that brought in the tailed-pair
+layout. The run ends in SIGNOFF PASS.
 
 | figure | tt | slow_hot | fast_cold | row |
 |---|---|---|---|---|
-| fitted L (nH) | 46.03 | 64.43 | 33.84 | |
-| fitted L against the equation (%) | 0.08 | 0.59 | 0.07 | l_agreement, at most 20 |
-| fitted L against the sizer's target of 44.81 nH (%) | 2.7 | | | l_target, at most 20, tt only |
-| stage gm (mS) | 1.413 | 1.191 | 1.651 | |
-| C1 per internal node (fF) | 183.6 | 184.0 | 184.4 | |
-| C2 per port (fF) | 169.7 | 168.7 | 172.1 | |
-| self-resonance (GHz) | 2.55 | 2.16 | 2.95 | |
-| Q at 2.5 GHz | 0.49 | -8.4 | 4.0 | q, at least 10 (stretch, unmet) |
-| 2 gm1 gm2 / go1 (mS) | 19.5 | 16.0 | 21.3 | |
-| common-mode loop gain | 0.30 | 0.39 | 0.22 | |
-| supply current (mA) | 2.61 | 2.09 | 3.50 | |
+| fitted L (nH) | 49.76 | 71.12 | 37.11 | |
+| fitted L against the equation (%) | 1.30 | 0.51 | 1.51 | l_agreement, at most 20 |
+| fitted L against the sizer's target of 44.32 nH (%) | 12.3 | | | l_target, at most 20, tt only |
+| stage gm (mS) | 1.264 | 1.081 | 1.431 | |
+| C1 per internal node (fF) | 157.2 | 166.3 | 149.4 | |
+| C2 per port (fF) | 85.3 | 84.1 | 85.4 | |
+| self-resonance (GHz) | 3.48 | 2.91 | 4.02 | |
+| Q at 2.5 GHz | 1.76 | 0.88 | 2.16 | q, at least 10 (stretch, unmet) |
+| Rp (kOhm) and its error against 2 / go2 (%) | 4.82, 15.4 | 5.44, 13.6 | 4.17, 16.7 | rp_agreement, at most 20 (stretch) |
+| DC conductance (mS) | 11.0 | 9.4 | 11.8 | |
+| common-mode loop gain | 0.045 | 0.051 | 0.036 | |
+| supply current with the port sinks (mA) | 1.90 | 1.80 | 2.06 | |
 
-The same run gives a cell area of 1369 um2 and 107.2 fF of extracted wiring capacitance. The spread of L
-over the corners is for the VCO's trim to absorb. The cell resonates on its own near 2.5 GHz, so Q at
-2.5 GHz is low and changes sign at slow_hot; doc/design_review.rst (F2) follows this. The fit finds Rp
-through the self-resonance, and prints rp_kohm and rp_model_err_pct only where the data fix it. On this
-cell they do not: the stage gm lags by about 6 degrees at 2.5 GHz, which puts a negative conductance
-across the port that cancels go2/2, so no positive Rp describes the port and the stretch row
-rp_agreement reads "not measured" in the run above.
+The same run gives a cell area of 2591 um2 and 303.5 fF of extracted wiring capacitance. The wiring adds
+about 17 fF to each internal node and each port, so the extracted L sits 12% over the schematic's 44.32 nH
+(doc/design_review.rst, F11). The spread of L over the corners is for the coarse code and the VCO's trim
+to absorb.
+
+`make sizing` also measures the rules of the revision on the schematic at three corners and both extreme
+codes, and prints each with its verdict. Three are missed, and each stays a row of signoff/pending.
+
+| rule | figure | limit | worst at |
+|---|---|---|---|
+| common-mode loop gain | 0.067 | at most 0.5 | slow_hot, C = 111 |
+| coarse path, stage current ratio | 1.72 to 1.73 | monotone, within 10% of 1.75 | three corners |
+| headroom at the operating point | 52 mV on MT1 | at least 50 mV | slow_hot, C = 111 |
+| headroom at the 500 mVpp swing peaks | -93 mV on MLXP | at least 50 mV (missed) | fast_cold, C = 111 |
+| L at 500 mVpp against the fit | 28.1% | at most 10% (missed) | fast_cold, C = 111 |
+| common-mode shift at 500 mVpp | 13 mV | at most 50 mV | fast_cold, C = 111 |
+| C2 | 68.9 fF | at most 72 fF at tt | tt, C = 111 |
+| self-resonance | 2.79 GHz | at least 4.0 GHz at slow_hot (missed) | slow_hot, C = 000 |
+| supply with the port sinks | 2.38 mA | at most 5 mA (5.4 mA less the pair's 0.4 mA) | fast_cold, C = 111 |
 
 ## Device tables
 
@@ -112,33 +134,37 @@ writes the coarse tables that the unit tests read (tests/cases/tables).
 
 ## Sizing
 
-    python3 -m rigyro size-fai --nh 45 --ghz 2.5 --load-ff 180 --swing-mvpp 600
     python3 -m rigyro size-fai --design design/vco.toml --fit
+    python3 -m rigyro size-fai --nh 45 --ghz 2.5 --load-ff 180 --swing-mvpp 500 --cell tailed_pair
 
-The first form sizes for a given inductance, and the second takes the VCO's tank capacitance, swing,
-coarse span and supply row from the design file and aims L at the lossy resonance of the tank,
-omega^2 = 1/(L C) - (go1/C1)^2. The sizer reads the tables at tt (`--tables`, default build/tables) and
-works out the cell from them. The stage gm follows from L and C1 by the equation module. Each pair
-device carries 1.5 times its peak signal current at the design swing. The common-mode load runs at the
-gm/ID that gives a common-mode loop gain of 0.3, which sets the node voltage, and the pair's Vgs plus its
-degeneration drop must meet that voltage. The widths follow from the current densities, and the node
-capacitance and conductance from the tables. Where the devices give less than C1, a cap_cmim fills the
-rest, and where they give more, C1 grows with the gm until it settles.
+The first form is the one `make sizing` runs. It takes the VCO's tank capacitance, swing, coarse span,
+pair current and supply row from the design file, sizes the cell that its `[fai] topology` names, and
+aims L at the lossy resonance of the tank, omega^2 = 1/(L C) - (go1/C1)^2. The second form sizes a named
+cell for a given inductance. The sizer reads the tables at tt (`--tables`, default build/tables) and
+works out the cell from them. The stage gm follows from L and C1 by the equation module, the pair's
+gm/ID from the headroom that the stack leaves at 1.2 V, and the widths from the current densities. Where
+the devices give less than C1, a cap_cmim fills the rest.
 
-With `--fit`, the sizer runs fai_ac at tt on the netlist of each pass, folds the measured over the
-predicted gm, C1, go1, common-mode loop gain and the fit's agreement with the equation into the next
-pass, and stops when the fitted L is within 1% of its aim with the loop gain between 0.24 and 0.3. It
-prints `first_pass_l_err_pct`, the error of the tables alone, and `fitted_l_nh`. For design/vco.toml
-the first pass was 6.4% off and the second 0.91% (`make sizing`). Without `--fit` the record holds the
-tables' prediction only.
+With `--fit`, the sizer runs fai_ac at tt at C = 100, with 0.2 mA drawn out of each port, on the netlist
+of each pass, folds the measured over the predicted figures into the next pass, and stops when the
+fitted L is within 1% of its aim. It prints `first_pass_l_err_pct`, the error of the tables alone, and
+`fitted_l_nh`. For design/vco.toml the first pass was 4.87% off and the closing reached 44.32 nH
+(`make sizing`). Without `--fit` the record holds the tables' prediction only.
+
+With `--design` and `--fit`, the sizer then measures the revision's rules on the cell at three corners
+and both extreme codes (`--jobs N` runs them in parallel), prints one line a rule with its figure, limit
+and verdict, ends with `rules_missed`, and writes the figures beside the record in
+build/sizing/fai_rules.json. A missed rule does not stop the sizer, because it is a figure of the design
+that stays listed in signoff/pending.
 
 The sizer writes build/sizing/fai.json. It ends with an error and writes nothing when a target is not a
-positive number, when a table is missing or garbled or a point lies outside it, when the devices put
-more than three times the asked C1 on a node, when no bias meets the node voltage, when the cell passes
-the supply row at the highest coarse code, or when the closing does not settle in eight passes.
+positive number, when the design file names an unknown cell, when a table is missing or garbled or a
+point lies outside it, when no bias meets the node voltage, or when the closing does not settle.
 
 `python3 -m rigyro netlist` and `python3 -m rigyro layout` write build/spice/fai.spice and
 build/gds/fai.gds from the sizing record, both through the one block description in rigyro/blocks.py.
+The layout places the rows of the cell mirrored about a vertical axis, with the tails on the axis, routes
+the mirrored nets as mirror images and rings the cell with a substrate tie.
 
 ## The lattice all-pass filter
 
@@ -154,9 +180,9 @@ The lattice's larger inductor is an FAI of 1.047 nH at 3.6 GHz:
 
     python3 -m rigyro size-fai --nh 1.047 --ghz 3.6 --load-ff 105 --fit
 
-The sizer first tries the VCO's degenerated cell and refuses it, because its common-mode load would put
-894 fF on each internal node where 105 fF is asked. It then sizes the tailed cell (rigyro/sizing_tailed.py
-and `blocks.fai_tailed`), which is built at schematic level only. Each NMOS pair sits on its own tail, so
+The sizer sizes the tailed lattice cell (rigyro/sizing_tailed.py and `blocks.fai_tailed`), which is
+built at schematic level only. The first cell could not serve, because its common-mode load would have put
+894 fF on each internal node where 105 fF is asked (doc/design_review.rst, F5). Each NMOS pair sits on its own tail, so
 the difference sees the whole gm and the common mode sees almost none. Every node has a PMOS current
 source, and each node pair has rppd sense resistors and a divider whose tap drives the tail under that
 pair's drains, which holds the node common mode at about 0.89 V. The command prints
@@ -175,8 +201,7 @@ pair with a common-mode tail resistor and the inverter-based Nauta cell) from th
 tank at 500 mVpp, closes each on fai_ac at tt at C = 100, and measures it at tt, slow_hot and fast_cold
 at C = 000 and C = 111 with 0.2 mA drawn out of each port for the VCO pair. It writes
 doc/fai_topologies.md, one table a candidate with every rule's figure, limit and verdict, and the
-choice, which design/vco.toml records under `[fai]`. The first cell is measured beside them for
-reference. The study takes about a minute on eight cores and runs outside CI; `tests/test_fai_chosen.py`
+choice, which design/vco.toml records under `[fai]`. The study takes about a minute on eight cores and runs outside CI; `tests/test_fai_chosen.py`
 runs the chosen cell in CI. Every candidate cell has the pins P, N, XP, XN, VDD, VSS, IBIAS (50 uA) and
 C[2:0], and the study's benches set the code with `code=` and the sinks with `sink_a=`.
 
@@ -189,14 +214,35 @@ the tables for a step of 1.2% of the frequency, and `rigyro.bank.measure` runs b
 the unit gives 8.02 fF per port on and 3.83 fF off, a step of 1.16% on the 180 fF tank, with a Q of 56
 on and 11 off (`tests/test_bank.py`).
 
+## The tank study
+
+    python3 -m rigyro.tank        (after make tables sizing netlist)
+
+builds the VCO's tank at schematic level from the FAI of build/spice/fai.spice, a cross-coupled NMOS pair
+M5A and M5B on its own tail (sized from the tables at gm/ID 18 for the design's 0.4 mA), the 4-bit fine
+bank (bit k holds 2^k unit cells, each an instance of its own) and a 20 fF load on each port. It finds the
+.ac resonance (Im Z between OUTP and OUTN falling through zero) at every coarse code with F = 0000 and
+F = 1111 at tt, slow_hot and fast_cold, and runs a transient from a small kick at C = 111, F = 0000 at
+slow_hot and at C = 000, F = 1111 at fast_cold, each again at half the time step. The shift between the
+oscillation and the .ac resonance sets the margin of the coverage judgement. The study writes
+doc/tank_plan.md and doc/tank_plan.json, and takes about three minutes on three cores.
+
+The run that made the committed plan misses coverage at every corner. The pair adds 176 fF to each port
+of a tank planned at 180 fF, so the highest code resonates at only 1.78 GHz at slow_hot, and the
+oscillation runs 23.7% (slow_hot, C = 111) and 45.8% (fast_cold, C = 000) under the .ac resonance at a
+swing of 632 and 519 mVpp. doc/design_review.rst (F12) follows this. `tests/test_tank.py` runs the
+extreme codes at three corners in CI, judges them with the plan's shift and compares one resonance with
+1 / (2 pi sqrt(L C / 2)) from the parts.
+
 ## Benches
 
 | bench | what it does | figures |
 |---|---|---|
-| fai_ac (rigyro/fai_ac.py, benches/fai_ac.sp) | drives each stage on the named nets with the other node pair held at AC ground by bench capacitors, sweeps the port impedance, and fits the network of Figure 2.6 | l_nh, l_model_err_pct, l_target_err_pct, rs/cp/rp_model_err_pct, q, the stage figures, cm_loop_gain |
-| fai_large (rigyro/fai_large.py, benches/fai_large.sp) | drives the port with a 2.5 GHz differential sine at the design swing through 500 Ohm, measures the fundamental over eight periods, and takes the small-signal Cp and Rp off it | l_fund_nh, l_fund_err_pct against the small-signal fit, the common-mode shift of both node pairs |
+| fai_ac (rigyro/fai_ac.py, benches/fai_ac.sp) | sets the coarse code (C = 100 for sign-off) and draws 0.2 mA out of each port, drives each stage on the named nets with the other node pair held at AC ground by bench capacitors, sweeps the port impedance, and fits the network of Figure 2.6 | l_nh, l_model_err_pct, l_target_err_pct, rs/cp/rp_model_err_pct, q, the stage figures, cm_loop_gain |
+| fai_large (rigyro/fai_large.py, benches/fai_large.sp) | drives the port with a 2.5 GHz differential sine at the design swing (500 mVpp) through 500 Ohm at a given corner and code, measures the fundamental over eight periods, and takes the small-signal Cp and Rp off it | l_fund_nh, l_fund_err_pct against the small-signal fit, the common-mode shift of both node pairs |
 | fai_op (rigyro/fai_studies.py) | operating point of every device, on the schematic netlist | Vds minus Vdsat per device |
 | fai_cmstep (rigyro/fai_studies.py) | a common-mode current step into one node pair | overshoot and settling |
+| tank_ac, tank_tran (rigyro/tank.py, benches/tank_*.sp) | the VCO tank's differential impedance with the pair biased, and its oscillation from a kick | resonance, loop gain, tank resistance, oscillation frequency and swing |
 
 The bench fails, and prints why, when the port is not inductive below its resonance, when Im(Z) falls
 with frequency there, or when a stage figure has the wrong sign.
@@ -205,7 +251,7 @@ with frequency there, or when a stage figure has the wrong sign.
 
 | configuration | cell | checks |
 |---|---|---|
-| signoff/fai.toml | fai | drc, lvs, pex, spec (fai_ac at three corners), faults |
+| signoff/fai.toml | fai | drc, lvs, pex, spec (fai_ac at three corners at C = 100), faults (sizer_factor_two, guard_ring_removed) |
 | signoff/vco.toml | vco, not drawn yet | every row stays open until the VCO is built |
 
 The project's own layout check, `python3 -m rigyro.checks.guard_ring GDS CELL`, requires one closed ring

@@ -2,7 +2,7 @@
 
 # VCO tank plan
 
-The VCO's tank is the FAI of build/sizing/fai.json between OUTP and OUTN, the cross-coupled pair M5A/M5B on its own tail M5T, the 4-bit fine bank F[3:0] and a bench load of 20 fF from each output to VSS. This plan gives the tank's .ac resonance at every coarse code with the bank empty (F = 0000) and full (F = 1111) at tt, slow_hot and fast_cold, the oscillation at the two extreme codes, and the coverage of 2.5 GHz that follows. Every figure below comes from the command in the first line, which also writes doc/tank_plan.json. That run took 129 s on 6 workers, at schematic level.
+The VCO's tank is the FAI of build/sizing/fai.json between OUTP and OUTN, the cross-coupled pair M5A/M5B on its own tail M5T, the 4-bit fine bank F[3:0] and a bench load of 20 fF from each output to VSS. This plan gives the tank's .ac resonance at every coarse code with the bank empty (F = 0000) and full (F = 1111) at tt, slow_hot and fast_cold, the oscillation at the two extreme codes, and the coverage of 2.5 GHz that follows. Every figure below comes from the command in the first line, which also writes doc/tank_plan.json. That run took 171 s on 3 workers, at schematic level.
 
 ## Design
 
@@ -104,22 +104,22 @@ Each transient starts from a differential kick of 1 fC at 1 ns, runs for 40 ns a
 | slow_hot | C=111 F=0000 | 1.7839 | 1.3614 | 23.68 | 632 | 1.3617 | 0.026 |
 | fast_cold | C=000 F=1111 | 1.5993 | 0.8665 | 45.82 | 519 | 0.8665 | 0.004 |
 
-Coverage is judged with the larger shift, 45.82%, at every corner.
+Coverage is judged with the larger size of the two shifts, 45.82%, at every corner.
 
 ## Coverage
 
-Coverage is met at a corner when the highest code (C = 111, F = 0000) reaches 2% above 2.5 GHz plus the shift, the lowest code (C = 000, F = 1111) reaches 2% below less the shift, and every coarse step is smaller than the fine range of the code above less 2%. A margin is positive when the figure is met.
+Coverage is met at a corner when the highest code (C = 111, F = 0000) still oscillates 2% above 2.5 GHz with the shift taken off its .ac resonance (it must reach 1.02 f0 / (1 - shift)), the lowest code (C = 000, F = 1111) reaches 2% below 2.5 GHz less the shift (0.98 f0 - shift f0), and every coarse step is smaller than the fine range of the code above less 2%. The shift moves with code and corner, so its largest size is taken as a band at both ends. A margin is positive when the figure is met.
 
 | corner | highest (GHz) | must reach (GHz) | margin (%) | lowest (GHz) | must reach (GHz) | margin (%) | worst step (%) | fine range less 2% (%) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.1231 | 3.6956 | -42.55 | 1.3720 | 1.3044 | -5.18 | 6.39 (000 to 001) | 6.89 | missed |
-| slow_hot | 1.7839 | 3.6956 | -51.73 | 1.1446 | 1.3044 | 12.25 | 6.33 (000 to 001) | 8.05 | missed |
-| fast_cold | 2.4274 | 3.6956 | -34.32 | 1.5993 | 1.3044 | -22.61 | 6.25 (000 to 001) | 5.74 | missed |
+| tt | 2.1231 | 4.7068 | -54.89 | 1.3720 | 1.3044 | -5.18 | 6.39 (000 to 001) | 6.89 | missed |
+| slow_hot | 1.7839 | 4.7068 | -62.10 | 1.1446 | 1.3044 | 12.25 | 6.33 (000 to 001) | 8.05 | missed |
+| fast_cold | 2.4274 | 4.7068 | -48.43 | 1.5993 | 1.3044 | -22.61 | 6.25 (000 to 001) | 5.74 | missed |
 
-At tt the highest code reaches 2.1231 GHz, 42.55% short of 3.6956 GHz.
+At tt the highest code reaches 2.1231 GHz, 54.89% short of 4.7068 GHz.
 At tt the lowest code stays at 1.3720 GHz, 5.18% above 1.3044 GHz.
-At slow_hot the highest code reaches 1.7839 GHz, 51.73% short of 3.6956 GHz.
-At fast_cold the highest code reaches 2.4274 GHz, 34.32% short of 3.6956 GHz.
+At slow_hot the highest code reaches 1.7839 GHz, 62.10% short of 4.7068 GHz.
+At fast_cold the highest code reaches 2.4274 GHz, 48.43% short of 4.7068 GHz.
 At fast_cold the lowest code stays at 1.5993 GHz, 22.61% above 1.3044 GHz.
 At fast_cold the step from C = 000 to 001 is 6.25%, 0.52% more than the fine range less 2%.
 
