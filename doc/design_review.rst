@@ -2,7 +2,8 @@ Design review
 =============
 
 This table follows each finding of the design review of the plan (DR1 to DR14), the cases of the
-second review of the plan (R2.1 and R2.2), the findings made while the first FAI cell was built (F1 and
+second review of the plan (R2.1 and R2.2), the review of the tank-plan revision (R3.1 to R3.5),
+the findings made while the first FAI cell was built (F1 and
 F2), those made with the device tables and the table-driven sizer (F3 to F6), those of the FAI topology
 study and the bank cell (F7 to F9), and those of the chosen cell's layout and the tank study (F10 to
 F12). Each row names the test or run that covers it. Where the covering part is not built yet, the row
@@ -171,6 +172,47 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - ``test_fai_chosen.py::test_headroom_at_the_operating_point`` (every code at three corners,
        least 52 mV) and ``test_stage_current_follows_the_code``. At the swing peaks the margin is
        missed (DR12).
+   * - R3.1
+     - An undegenerated pseudo-differential stage latches in common mode.
+     - serious
+     - The chosen cell puts each pair on its own tail, so the common mode sees almost no gm.
+     - ``test_fai_studies.py::test_undegenerated_pseudo_differential_stage_latches`` shows the latch
+       on its own case; ``test_fai_chosen.py::test_common_mode_loop_gain`` (at most 0.067 at every
+       code and corner) and ``test_common_mode_steps_settle``.
+   * - R3.2
+     - Stepping the loads of a stage without a tail barely moves its current.
+     - serious
+     - C[2:0] sets the tail current of both stages through the DAC, and the sources follow it.
+     - ``test_fai_chosen.py::test_stage_current_follows_the_code`` (ratio 1.72 to 1.73 over the eight
+       codes at three corners), and the tank study, whose .ac resonance spans 41% from C = 000 to
+       C = 111 at every corner. Coverage itself is missed (F12).
+   * - R3.3
+     - The VCO pair's DC current flows through the FAI's ports, which no FAI bench carried.
+     - serious
+     - Every FAI bench draws 0.2 mA out of each port, the design's pair current (design/vco.toml,
+       ``[pair] current_ma = 0.4``), and the sizer sizes for it.
+     - ``test_fai_chosen.py::test_benches_carry_the_planned_pair_current``. Without the sinks the cell
+       is no longer an inductor below its resonance (F8). The VCO's .op with EN low and high comes
+       with the VCO schematic.
+   * - R3.4
+     - Nothing holds the swing inside the FAI's linear range, and a 3% margin is smaller than the
+       shift.
+     - serious
+     - The tank study measures the shift at C = 111, F = 0000 at slow_hot (23.7%) and C = 000,
+       F = 1111 at fast_cold (45.8%), and judges coverage with the larger as a band at both ends
+       plus 2%. The case holds in full: the pair at 0.4 mA and loop gain 2.4 to 4.0 drives 519 to
+       632 mVpp, and FAI compression sets the amplitude (F12).
+     - ``test_tank.py::test_worst_shift_takes_the_larger`` and
+       ``test_worst_shift_takes_the_larger_size_either_way`` hold the margin's choice, and
+       ``test_coverage_at_corner`` fails at three corners and is a listed miss.
+   * - R3.5
+     - The linear-range rule ignored the common-mode current and the internal swing.
+     - moderate
+     - The large-signal bench runs at 500 mVpp at both extreme codes and three corners and judges L
+       within 10% and the node common mode within 50 mV.
+     - ``test_fai_chosen.py::test_linear_range_at_the_design_swing`` (L 28.1% off at fast_cold,
+       C = 111, a listed miss; common mode 13 mV). At the VCO's own amplitude and frequency the
+       internal swing is larger still (F12).
    * - F1
      - With the plan's bias (loads set to the replica current minus the common-mode load's current,
        so that the node sits at a replica voltage) the common-mode load at fast_cold carries more
@@ -309,3 +351,32 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        port wiring or a smaller cell. The cell's area is 2591 um2, where the first cell took 1369 um2.
      - ``test_extracted.py::test_extracted_fit_agrees_with_the_schematic`` (5% at three corners)
        fails and is a listed miss. Row rigyro:fai_rule_c2 holds the extracted C2.
+   * - F12
+     - The tank study (doc/tank_plan.md) misses coverage at every corner. The pair, sized at gm/ID 18
+       for 0.4 mA, adds 176 fF to each port of a tank planned at 180 fF, so the highest code
+       resonates at 2.12, 1.78 and 2.43 GHz at tt, slow_hot and fast_cold. The oscillation runs 23.7%
+       under the .ac resonance at slow_hot, C = 111, F = 0000 (632 mVpp) and 45.8% under it at
+       fast_cold, C = 000, F = 1111 (519 mVpp). A rerun of the second transient with the internal
+       nodes saved showed no common-mode oscillation (the common mode stays between 0.905 and
+       0.938 V). XP - XN swings 943 mVpp, 1.8 times the port, both gm stages switch their whole tail
+       current, and MLXP leaves saturation at the peaks. The FAI's L from the fundamental at about
+       520 mVpp is 2.3 times its small-signal L at 1.6 GHz and 5.9 times at 0.87 GHz (fai_large at
+       fast_cold, C = 000), because the internal swing grows as the tank runs further under the 2.5 GHz
+       that the FAI was sized for. The compression and the falling frequency feed each other.
+     - serious
+     - Open, with three recorded attempts. Each was a full run of ``python3 -m rigyro.tank`` in a
+       scratch clone of commit 4caf1f2 with one change, the FAI re-sized where the change needs it,
+       and the outputs were not kept. The pair at gm/ID 12 (45 fF a port) raised the frequencies by
+       about 29%, but its least loop gain fell to 1.98 and the shift stayed at 37.4%. A pair current
+       of 0.25 mA halved the shift to 23.6% and met the low end at every corner, with a loop gain of
+       1.79 and 435 mVpp. A larger share of loss cancelling in the FAI (Q 2.5 to 5.8 at tt) with the
+       pair at 0.2 mA kept the loop gain at 2.70 with a shift of 22.0%, and at 0.15 mA met coverage at
+       fast_cold alone (shift 15.9%, 398 mVpp), but the re-sized FAI then misses the common-mode
+       step and MT1's headroom. With the coarse span of 1.75 the tank covers the corner spread only
+       for a shift under 3.5% to 4.9%. Coverage needs a tank near 145 fF a port with this 44 nH FAI,
+       a tank resistance of 6.6 to 13 kOhm (FAI Q of 9.5 to 19) so that a pair at gm/ID 20 stays
+       under 40 fF, and gm stages whose linear range holds at the internal swing. Row
+       rigyro:tank_plan stays printed with its figures.
+     - ``test_tank.py::test_coverage_at_corner`` fails at three corners and is a listed miss;
+       ``test_hand_resonance_at_tt`` holds the .ac resonance at tt, C = 100 within 0.4% of
+       1 / (2 pi sqrt(L C / 2)) from the parts.

@@ -102,7 +102,7 @@ def layout(args):
     block = load_block("layout", args.sizing)
     if block is None:
         return 1
-    topology = json.loads(Path(args.sizing).read_text())["devices"].get("topology", "degenerated")
+    topology = json.loads(Path(args.sizing).read_text())["devices"]["topology"]
     if topology != "tailed_pair":
         print(f"layout: error: {args.sizing} is a {topology} cell, and the layout generator draws only the "
               f"tailed_pair one", file=sys.stderr)

@@ -41,26 +41,7 @@ class BenchError(RuntimeError):
 
 def read_wave(path):
     """Time and the waveforms that the deck wrote, read strictly"""
-    path = Path(path)
-    if not path.exists():
-        raise BenchError(f"ngspice wrote no data file {path}")
-    lines = path.read_text().split("\n")
-    if lines[0].split()[1:] != list(COLUMNS):
-        raise BenchError(f"{path}: unexpected columns {lines[0]!r}")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    for number, row in enumerate(rows, 2):
-        if len(row) != len(COLUMNS) + 1:
-            raise BenchError(f"{path}:{number}: {len(row)} values on a row of {len(COLUMNS) + 1}")
-    try:
-        table = np.array([[float(x) for x in row] for row in rows])
-    except ValueError as error:
-        raise BenchError(f"{path}: an unreadable line ({error})") from None
-    if len(table) < 2 * SAMPLES_PER_PERIOD:
-        raise BenchError(f"{path}: {len(table)} rows, too few to judge")
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise BenchError(f"{path}: time does not rise on every row")
+    table = kit.read_columns(path, COLUMNS, 2 * SAMPLES_PER_PERIOD, BenchError)
     wave = {"t": table[:, 0]}
     for i, name in enumerate(COLUMNS):
         wave[name] = table[:, i + 1]

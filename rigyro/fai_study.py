@@ -253,7 +253,7 @@ def rules(record, work, jobs=1, progress=print):
     block = blocks.block(record)
     netlist = work / "fai.spice"
     netlist.write_text(block.spice())
-    name = record["devices"].get("topology", "degenerated")
+    name = record["devices"]["topology"]
     result = measure(name, record, block, netlist, work, jobs, progress)
     return judge(result), result
 

@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 KIT = "ihp-sg13g2"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / KIT / "libs.tech" / "ngspice" / "models"
@@ -106,6 +108,32 @@ def fill(template, **fields):
     if left:
         raise SimulationError(f"{Path(template).name} kept unfilled fields {' '.join(left)}")
     return text
+
+
+def read_columns(path, names, rows_min, error=SimulationError):
+    """A wrdata file with its vector names on the first line, read strictly into an array whose first
+    column (time or frequency) rises on every row; each fault raises error"""
+    path = Path(path)
+    if not path.exists():
+        raise error(f"ngspice wrote no data file {path}")
+    lines = path.read_text().split("\n")
+    if lines[0].split()[1:] != list(names):
+        raise error(f"{path}: unexpected columns {lines[0]!r}")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    for number, row in enumerate(rows, 2):
+        if len(row) != len(names) + 1:
+            raise error(f"{path}:{number}: {len(row)} values on a row of {len(names) + 1}")
+    try:
+        table = np.array([[float(x) for x in row] for row in rows])
+    except ValueError as problem:
+        raise error(f"{path}: an unreadable line ({problem})") from None
+    if len(table) < rows_min:
+        raise error(f"{path}: {len(table)} rows, too few to judge")
+    if not np.all(np.isfinite(table)):
+        raise error(f"{path}: a value is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise error(f"{path}: the first column does not rise on every row")
+    return table
 
 
 def values(log):

@@ -263,27 +263,7 @@ def write_header(folder, corner):
 
 def read_columns(path, names, rows_min):
     """Strictly read a wrdata file with its vector names on the first line"""
-    path = Path(path)
-    if not path.exists():
-        raise TankError(f"ngspice wrote no data file {path}")
-    lines = path.read_text().split("\n")
-    if lines[0].split()[1:] != list(names):
-        raise TankError(f"{path}: unexpected columns {lines[0]!r}")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    for number, row in enumerate(rows, 2):
-        if len(row) != len(names) + 1:
-            raise TankError(f"{path}:{number}: {len(row)} values on a row of {len(names) + 1}")
-    try:
-        table = np.array([[float(x) for x in row] for row in rows])
-    except ValueError as error:
-        raise TankError(f"{path}: an unreadable line ({error})") from None
-    if len(table) < rows_min:
-        raise TankError(f"{path}: {len(table)} rows, too few to judge")
-    if not np.all(np.isfinite(table)):
-        raise TankError(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise TankError(f"{path}: the first column does not rise on every row")
-    return table
+    return kit.read_columns(path, names, rows_min, TankError)
 
 
 def resonance(f, z):
@@ -307,17 +287,23 @@ def resonance(f, z):
     return f_res, y0.real + share * (y1.real - y0.real)
 
 
+def bench(setup, deck, corner, coarse, fine, folder, **fields):
+    """A tank deck filled for one corner and code in its run folder, and the data file it will write"""
+    header = write_header(folder, corner)
+    data = Path(folder) / (Path(deck).stem + ".data")
+    if data.exists():
+        data.unlink()
+    text = kit.fill(deck, HEADER=header.resolve(), NETLIST=Path(setup.netlist).resolve(),
+                    IBIAS=f"{setup.ibias_a:.6g}", IPAIR=f"{setup.pair['reference_a']:.6g}",
+                    LOAD=f"{setup.design.load_ff:g}f", CODE=code_sources(coarse, fine), DATA=data.name, **fields)
+    return data, text
+
+
 def ac_point(setup, corner, coarse, fine, folder):
     """The tank's .ac resonance at one corner and code, with the pair's loop gain there"""
     folder = Path(folder)
-    header = write_header(folder, corner)
-    data = folder / "tank_ac.data"
-    if data.exists():
-        data.unlink()
-    text = kit.fill(AC_DECK, HEADER=header.resolve(), NETLIST=Path(setup.netlist).resolve(),
-                    IBIAS=f"{setup.ibias_a:.6g}", IPAIR=f"{setup.pair['reference_a']:.6g}",
-                    LOAD=f"{setup.design.load_ff:g}f", CODE=code_sources(coarse, fine), PROBES=probe_lines(),
-                    POINTS=AC_POINTS, FSTART=f"{AC_START_HZ:.6g}", FSTOP=f"{AC_STOP_HZ:.6g}", DATA=data.name)
+    data, text = bench(setup, AC_DECK, corner, coarse, fine, folder, PROBES=probe_lines(), POINTS=AC_POINTS,
+                       FSTART=f"{AC_START_HZ:.6g}", FSTOP=f"{AC_STOP_HZ:.6g}")
     _, values = kit.ngspice(text, folder, "tank_ac")
     log = folder / "tank_ac.log"
     if values.get("tank_ac_done") != 1:
@@ -390,15 +376,9 @@ def oscillation(t, vd, periods=MEASURED_PERIODS, t_from=KICK_AT_S):
 def tran_point(setup, corner, coarse, fine, folder, step=STEP_S, t_stop=T_STOP_S):
     """The oscillation at one corner and code, started from a small kick"""
     folder = Path(folder)
-    header = write_header(folder, corner)
-    data = folder / "tank_tran.data"
-    if data.exists():
-        data.unlink()
-    text = kit.fill(TRAN_DECK, HEADER=header.resolve(), NETLIST=Path(setup.netlist).resolve(),
-                    IBIAS=f"{setup.ibias_a:.6g}", IPAIR=f"{setup.pair['reference_a']:.6g}",
-                    LOAD=f"{setup.design.load_ff:g}f", CODE=code_sources(coarse, fine), KICK=f"{KICK_A:.6g}",
-                    T_KICK=f"{KICK_AT_S:.6g}", W_KICK=f"{KICK_WIDTH_S:.6g}", STEP=f"{step:.6g}",
-                    T_STOP=f"{t_stop:.6g}", DATA=data.name)
+    data, text = bench(setup, TRAN_DECK, corner, coarse, fine, folder, KICK=f"{KICK_A:.6g}",
+                       T_KICK=f"{KICK_AT_S:.6g}", W_KICK=f"{KICK_WIDTH_S:.6g}", STEP=f"{step:.6g}",
+                       T_STOP=f"{t_stop:.6g}")
     _, values = kit.ngspice(text, folder, "tank_tran", timeout=3600)
     log = folder / "tank_tran.log"
     if values.get("tank_tran_done") != 1:

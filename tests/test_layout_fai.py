@@ -150,3 +150,19 @@ def test_widths_follow_the_record(record, plan):
               f"{after.height():.3f} um")
         assert after.width() * after.height() == pytest.approx(2 * before.width() * before.height(), rel=0.05)
     assert wide.activ(wide.placed["MLP"]).height() == pytest.approx(plan.activ(plan.placed["MLP"]).height())
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "no sizing record"),
+    ("{not json", "not a readable sizing record"),
+    ('{"devices": {"topology": "no_such_cell"}}', "not a readable sizing record"),
+])
+def test_layout_command_refuses_a_bad_record(tmp_path, capsys, text, words):
+    from rigyro.__main__ import main
+    record, out = tmp_path / "fai.json", tmp_path / "fai.gds"
+    if text is not None:
+        record.write_text(text)
+    print(f"layout of {text!r}")
+    assert main(["layout", "--sizing", str(record), "--out", str(out)]) == 1
+    assert words in capsys.readouterr().err
+    assert not out.exists()

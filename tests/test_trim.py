@@ -1,0 +1,400 @@
+"""Trim search on stand-in VCOs"""
+
+import math
+
+import pytest
+
+from rigyro import trim
+
+CODES = [(coarse, fine) for coarse in range(trim.COARSE_TOP + 1) for fine in range(trim.FINE_TOP + 1)]
+TOP = (trim.COARSE_TOP, 0)
+BOTTOM = (0, trim.FINE_TOP)
+
+# three coarse trials, F=0000 at C=000, four fine trials
+EVALUATIONS_MAX = 8
+
+# 6% coarse steps against an 18% fine range
+F0 = 2.2e9
+
+
+def monotone(coarse, fine):
+    return F0 * (1 + 0.06 * coarse) * (1 - 0.012 * fine)
+
+
+# whole hertz, so that sums and ties are exact
+def linear(coarse, fine):
+    return 1.91e9 + 120e6 * coarse - 24e6 * fine
+
+
+# the step from C=011 to C=100 is 30%, wider than the fine range
+GAPPED_STEPS = (1.00, 1.06, 1.12, 1.18, 1.534, 1.594, 1.654, 1.714)
+
+
+def gapped(coarse, fine):
+    return 2.0e9 * GAPPED_STEPS[coarse] * (1 - 0.012 * fine)
+
+
+def fine_raises(coarse, fine):
+    return F0 * (1 + 0.06 * coarse) * (1 + 0.012 * fine)
+
+
+def coarse_lowers(coarse, fine):
+    return 3.0e9 * (1 - 0.06 * coarse) * (1 - 0.012 * fine)
+
+
+def stand_in(law):
+    calls = []
+
+    def measure(coarse, fine):
+        calls.append((coarse, fine))
+        return {"f_hz": law(coarse, fine), "vpp_mv": 400.0 + 10 * coarse + fine, "idd_ma": 3.0 + 0.25 * coarse}
+
+    measure.calls = calls
+    return measure
+
+
+def brute(law, target):
+    coarse = min(c for c in range(trim.COARSE_TOP + 1) if law(c, 0) >= target)
+    fine = max(f for f in range(trim.FINE_TOP + 1) if law(coarse, f) >= target)
+    beneath = (coarse, min(fine + 1, trim.FINE_TOP))
+    final = (coarse, fine)
+    return final if abs(law(*final) - target) <= abs(law(*beneath) - target) else beneath
+
+
+def nearest(law, target):
+    return min(CODES, key=lambda code: abs(law(*code) - target))
+
+
+def run(law, target, label=""):
+    print(f"search {label} target {target / 1e9:.6f} GHz")
+    measure = stand_in(law)
+    result = trim.search(measure, target=target)
+    print(f"kept {trim.label(result['coarse'], result['fine'])} {result['ferr_pct']:+.4f}% "
+          f"after {result['evaluations']} evaluations")
+    return result, measure.calls
+
+
+def check_bookkeeping(result, calls):
+    assert len(calls) == len(set(calls)), f"a code was measured twice: {calls}"
+    assert result["evaluations"] == len(calls) <= EVALUATIONS_MAX
+    assert [(entry["coarse"], entry["fine"]) for entry in result["trace"]] == calls
+
+
+def targets_over(law):
+    levels = sorted({law(*code) for code in CODES if law(*BOTTOM) <= law(*code) <= law(*TOP)})
+    middles = [(low + high) / 2 for low, high in zip(levels, levels[1:])]
+    low, high = law(*BOTTOM), law(*TOP)
+    even = [low + (high - low) * k / 199 for k in range(200)]
+    return levels + middles + even
+
+
+def test_monotone_map_matches_brute_force():
+    targets = targets_over(monotone)
+    print(f"{len(targets)} targets from {monotone(*BOTTOM) / 1e9:.4f} to {monotone(*TOP) / 1e9:.4f} GHz")
+    for target in targets:
+        result, calls = run(monotone, target)
+        assert (result["coarse"], result["fine"]) == brute(monotone, target), f"target {target!r}"
+        check_bookkeeping(result, calls)
+
+        # check the reported figures of the kept code
+        code = (result["coarse"], result["fine"])
+        assert result["f_hz"] == monotone(*code)
+        assert result["ferr_pct"] == pytest.approx(100 * (monotone(*code) / target - 1), abs=1e-12)
+        assert result["vpp_mv"] == 400.0 + 10 * code[0] + code[1]
+        assert result["idd_ma"] == 3.0 + 0.25 * code[0]
+
+
+def test_default_target_and_progress():
+    print("default target on the monotone map, one progress line a measurement")
+    measure = stand_in(monotone)
+    lines = []
+    result = trim.search(measure, progress=lambda line: (print(line), lines.append(line)))
+    assert (result["coarse"], result["fine"]) == brute(monotone, trim.TARGET_HZ)
+    assert abs(result["ferr_pct"]) <= 0.6
+    assert len(lines) == result["evaluations"] == len(measure.calls)
+    for line, (coarse, fine) in zip(lines, measure.calls):
+        assert trim.label(coarse, fine) in line
+
+    # check the sign of the error
+    assert math.copysign(1, result["ferr_pct"]) == math.copysign(1, result["f_hz"] - trim.TARGET_HZ)
+    check_bookkeeping(result, measure.calls)
+
+
+def test_window_holds_the_trimmed_code():
+    result, calls = run(monotone, trim.TARGET_HZ, "for the sweep")
+    sweep = {fine: monotone(result["coarse"], fine) for fine in range(trim.FINE_TOP + 1)}
+    count = trim.window_codes(sweep)
+    print(f"{count} fine codes in the window at {trim.label(result['coarse'], 0)[:5]}")
+    assert count >= 1
+
+
+def test_gap_returns_best_reachable_code():
+    low, high = gapped(3, 0), gapped(4, trim.FINE_TOP)
+    print(f"gap from {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+    assert high > low * 1.05
+
+    # try both halves of the gap and its middle
+    for share in (0.2, 0.4, 0.5, 0.6, 0.8):
+        target = low + share * (high - low)
+        result, calls = run(gapped, target, f"{share:.0%} into the gap")
+        best = abs(gapped(*nearest(gapped, target)) - target)
+        assert abs(result["f_hz"] - target) == best
+        check_bookkeeping(result, calls)
+
+    # show no code in the window for the middle of the gap
+    middle = (low + high) / 2
+    for coarse in range(trim.COARSE_TOP + 1):
+        sweep = {fine: gapped(coarse, fine) for fine in range(trim.FINE_TOP + 1)}
+        count = trim.window_codes(sweep, target=middle)
+        print(f"C={coarse:03b}: {count} codes in the window")
+        assert count == 0
+
+
+def test_gap_sides_pick_their_own_code():
+    low, high = gapped(3, 0), gapped(4, trim.FINE_TOP)
+    result, _ = run(gapped, low + 0.3 * (high - low), "near the lower side")
+    assert (result["coarse"], result["fine"]) == (3, 0)
+    assert result["ferr_pct"] < -1
+    result, _ = run(gapped, low + 0.7 * (high - low), "near the upper side")
+    assert (result["coarse"], result["fine"]) == (4, trim.FINE_TOP)
+    assert result["ferr_pct"] > 1
+
+
+@pytest.mark.parametrize("code", [(3, 2), (5, 0), (6, 3), TOP, BOTTOM])
+def test_target_on_a_code(code):
+    target = monotone(*code)
+    assert brute(monotone, target) == code
+    result, calls = run(monotone, target, f"on {trim.label(*code)}")
+    assert (result["coarse"], result["fine"]) == code
+    assert result["ferr_pct"] == 0.0
+    check_bookkeeping(result, calls)
+
+
+def test_every_reachable_code_is_hit_exactly():
+    chosen = [code for code in CODES if brute(monotone, monotone(*code)) == code]
+    print(f"{len(chosen)} of {len(CODES)} codes are the rule's own choice for their frequency")
+    assert len(chosen) > 40
+    for code in chosen:
+        result, _ = run(monotone, monotone(*code), f"on {trim.label(*code)}")
+        assert (result["coarse"], result["fine"]) == code
+        assert result["ferr_pct"] == 0.0
+
+
+def test_target_past_the_top_end():
+    target = monotone(*TOP) * (1 + 1e-6)
+    with pytest.raises(trim.TrimError) as caught:
+        run(monotone, target, "past the top")
+    message = str(caught.value)
+    print(message)
+    assert "top end" in message and "C=111 F=0000" in message
+    assert trim.ghz(monotone(*TOP)) in message
+
+
+def test_target_past_the_bottom_end():
+    target = monotone(*BOTTOM) * (1 - 1e-6)
+    with pytest.raises(trim.TrimError) as caught:
+        run(monotone, target, "past the bottom")
+    message = str(caught.value)
+    print(message)
+    assert "bottom end" in message and "C=000 F=1111" in message
+    assert trim.ghz(monotone(*BOTTOM)) in message
+
+
+def test_targets_just_inside_the_ends():
+    result, calls = run(monotone, monotone(*TOP) * (1 - 1e-6), "inside the top")
+    assert (result["coarse"], result["fine"]) == TOP
+    check_bookkeeping(result, calls)
+    result, calls = run(monotone, monotone(*BOTTOM) * (1 + 1e-6), "inside the bottom")
+    assert (result["coarse"], result["fine"]) == BOTTOM
+    check_bookkeeping(result, calls)
+
+
+@pytest.mark.parametrize("failing_call", [1, 5])
+def test_failed_measurement(failing_call):
+    calls = []
+
+    def measure(coarse, fine):
+        calls.append((coarse, fine))
+        if len(calls) == failing_call:
+            raise RuntimeError("no oscillation")
+        return {"f_hz": monotone(coarse, fine)}
+
+    with pytest.raises(trim.TrimError, match="no oscillation") as caught:
+        trim.search(measure)
+    print(caught.value)
+    assert trim.label(*calls[-1]) in str(caught.value)
+    assert isinstance(caught.value.__cause__, RuntimeError)
+    assert len(calls) == failing_call
+
+
+GARBLED = {
+    "nan": {"f_hz": math.nan},
+    "infinite": {"f_hz": math.inf},
+    "negative": {"f_hz": -2.5e9},
+    "zero": {"f_hz": 0.0},
+    "missing": {"vpp_mv": 500.0},
+    "string": {"f_hz": "2.5e9"},
+    "none": {"f_hz": None},
+    "bool": {"f_hz": True},
+    "bare number": 2.5e9,
+    "nothing": None,
+}
+
+
+@pytest.mark.parametrize("failing_call", [1, 5])
+@pytest.mark.parametrize("garble", sorted(GARBLED))
+def test_garbled_measurement(garble, failing_call):
+    calls = []
+
+    def measure(coarse, fine):
+        calls.append((coarse, fine))
+        if len(calls) == failing_call:
+            return GARBLED[garble]
+        return {"f_hz": monotone(coarse, fine)}
+
+    with pytest.raises(trim.TrimError) as caught:
+        trim.search(measure)
+    print(f"{garble}: {caught.value}")
+    assert trim.label(*calls[-1]) in str(caught.value)
+    assert len(calls) == failing_call
+
+
+def test_reported_name_clash():
+    print("an evaluation that returns a figure the search reports itself")
+    with pytest.raises(trim.TrimError, match="coarse"):
+        trim.search(lambda coarse, fine: {"f_hz": monotone(coarse, fine), "coarse": coarse})
+
+
+@pytest.mark.parametrize("law", [fine_raises, coarse_lowers])
+def test_wrong_code_direction_is_refused(law):
+    low = min(law(*code) for code in CODES)
+    high = max(law(*code) for code in CODES)
+    targets = [low + (high - low) * k / 49 for k in range(50)]
+    print(f"{law.__name__}: {len(targets)} targets from {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+    monotone_errors = 0
+    for target in targets:
+        with pytest.raises(trim.TrimError) as caught:
+            run(law, target, law.__name__)
+        print(caught.value)
+        monotone_errors += "not monotone" in str(caught.value)
+
+    # expect the order check, not a reach verdict, for a target inside the range
+    with pytest.raises(trim.TrimError, match="not monotone"):
+        run(law, trim.TARGET_HZ, law.__name__)
+    assert monotone_errors > len(targets) // 2
+
+
+def test_visible_coarse_dip_is_refused():
+    steps = (1.00, 1.06, 1.12, 1.18, 1.24, 1.10, 1.30, 1.36)
+
+    def dipped(coarse, fine):
+        return F0 * steps[coarse] * (1 - 0.012 * fine)
+
+    # the search tries C=100, C=110 and then C=101, the dip
+    with pytest.raises(trim.TrimError, match="not monotone") as caught:
+        run(dipped, F0 * 1.27, "over a dip at C=101")
+    print(caught.value)
+
+
+def test_hidden_coarse_fault_is_not_seen():
+    # Document the limit of the order check: C=001 sits above C=011, but the successive approximation for
+    # this target measures only C=100, C=010 and C=011, so it settles on C=100. The kept code still brackets
+    # the target within its own coarse code.
+    steps = (1.00, 1.20, 1.06, 1.12, 1.18, 1.24, 1.30, 1.36)
+
+    def misplaced(coarse, fine):
+        return F0 * steps[coarse] * (1 - 0.012 * fine)
+
+    target = F0 * 1.15
+    result, calls = run(misplaced, target, "with C=001 out of place")
+    assert result["coarse"] == 4
+    assert 1 not in {coarse for coarse, _ in calls}
+    assert abs(result["ferr_pct"]) <= 0.6
+    check_bookkeeping(result, calls)
+
+
+def test_no_code_measured_twice():
+    for law in (monotone, linear, gapped):
+        for target in targets_over(law)[::7]:
+            result, calls = run(law, target, law.__name__)
+            check_bookkeeping(result, calls)
+
+
+def test_nearer_of_final_and_next_code():
+    # C=101 spans 2.51 GHz down in 24 MHz steps, and C=100 tops out at 2.39 GHz
+    assert linear(4, 0) < 2.414e9 and linear(5, 3) == 2.438e9 and linear(5, 4) == 2.414e9
+
+    # take the final code when the target is nearer to it
+    result, _ = run(linear, 2.432e9, "nearer the final code")
+    assert (result["coarse"], result["fine"]) == (5, 3)
+    assert result["f_hz"] == 2.438e9
+
+    # take the next larger code when that is nearer
+    result, _ = run(linear, 2.420e9, "nearer the next code")
+    assert (result["coarse"], result["fine"]) == (5, 4)
+    assert result["f_hz"] == 2.414e9 and result["ferr_pct"] < 0
+
+    # keep the final code on an exact tie
+    result, _ = run(linear, 2.426e9, "halfway")
+    assert (result["coarse"], result["fine"]) == (5, 3)
+
+
+def test_nearer_across_a_carry():
+    # F=0111 and F=1000 differ in every bit, and the search measured both
+    final, beneath = linear(0, 7), linear(0, 8)
+    result, calls = run(linear, final - 0.25 * (final - beneath), "above F=1000")
+    assert (result["coarse"], result["fine"]) == (0, 7)
+    result, calls = run(linear, final - 0.75 * (final - beneath), "below F=0111")
+    assert (result["coarse"], result["fine"]) == (0, 8)
+    check_bookkeeping(result, calls)
+
+
+def sweep_with(values, rest=0.5):
+    sweep = {fine: rest * trim.TARGET_HZ for fine in range(trim.FINE_TOP + 1)}
+    sweep.update(values)
+    return sweep
+
+
+@pytest.mark.parametrize("ratio, inside", [
+    (1 + trim.WINDOW - 1e-6, True),
+    (1 + trim.WINDOW + 1e-6, False),
+    (1 - trim.WINDOW + 1e-6, True),
+    (1 - trim.WINDOW - 1e-6, False),
+    (1.0, True),
+])
+def test_window_edges(ratio, inside):
+    count = trim.window_codes(sweep_with({6: ratio * trim.TARGET_HZ}))
+    print(f"{ratio:.7f} of the target: {count} codes in the window")
+    assert count == (1 if inside else 0)
+
+
+def test_window_counts_every_code_inside():
+    sweep = sweep_with({0: 1.009 * trim.TARGET_HZ, 1: 0.995 * trim.TARGET_HZ, 2: 0.98 * trim.TARGET_HZ,
+                        15: 1.02 * trim.TARGET_HZ})
+    print(sweep)
+    assert trim.window_codes(sweep) == 2
+    assert trim.window_codes(sweep, window=0.025) == 4
+    assert trim.window_codes(sweep, target=0.98 * trim.TARGET_HZ) == 1
+
+
+def test_window_missing_code():
+    sweep = sweep_with({})
+    del sweep[7]
+    with pytest.raises(trim.TrimError, match="0111") as caught:
+        trim.window_codes(sweep)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, -2.5e9, 0.0, "2.5e9", None])
+def test_window_refuses_a_bad_frequency(value):
+    with pytest.raises(trim.TrimError) as caught:
+        trim.window_codes(sweep_with({9: value}))
+    print(caught.value)
+    assert "F=1001" in str(caught.value)
+
+
+def test_window_refuses_a_stray_code():
+    sweep = sweep_with({16: trim.TARGET_HZ})
+    with pytest.raises(trim.TrimError, match="outside") as caught:
+        trim.window_codes(sweep)
+    print(caught.value)

@@ -234,6 +234,19 @@ swing of 632 and 519 mVpp. doc/design_review.rst (F12) follows this. `tests/test
 extreme codes at three corners in CI, judges them with the plan's shift and compares one resonance with
 1 / (2 pi sqrt(L C / 2)) from the parts.
 
+## Trim search
+
+`rigyro.trim.search(measure)` finds the VCO's trim code for 2.5 GHz from a function that measures the
+frequency at a coarse and fine code. It runs a successive approximation over C[2:0] at F = 0000 for the
+lowest coarse code at or above the target, then one over F[3:0] that keeps a fine bit while the frequency
+stays at or above the target, and keeps the nearer of the final code and the code just beneath it. When
+every fine bit is kept, the code beneath is the lower coarse code at F = 0000, so that a coarse step wider
+than the fine range still gives the nearest code. The search measures each code once, at most eight in
+all, and ends with an error, never a code, when a measurement fails, when the target lies past either end
+of the range, or when the measured frequencies are not monotone in the codes. `rigyro.trim.window_codes`
+counts the fine codes within 1% of the target at one coarse code. The VCO's own benches, which give the
+search its measurements, are not built yet (`tests/test_trim.py` runs the search on stand-in maps).
+
 ## Benches
 
 | bench | what it does | figures |
