@@ -9,7 +9,7 @@ all: tables sizing netlist layout
 
 tables: $(TABLES)
 sizing: build/sizing/fai.json
-netlist: build/spice/fai.spice
+netlist: build/spice/fai.spice build/spice/vco.spice
 layout: build/gds/fai.gds
 
 # gm/ID, gds and capacitance tables of both devices at every corner
@@ -22,6 +22,10 @@ build/sizing/fai.json: design/vco.toml $(TABLES) $(SOURCES)
 
 build/spice/fai.spice: build/sizing/fai.json rigyro/blocks.py
 	$(PYTHON) -m rigyro netlist --sizing $< --out $@
+
+# the VCO around the FAI: pair, tail, bank of unit cells and enable, sized at tt
+build/spice/vco.spice: build/sizing/fai.json design/vco.toml $(TABLES) rigyro/vco.py rigyro/bank.py rigyro/tank.py rigyro/blocks.py
+	$(PYTHON) -m rigyro.vco --out $@
 
 build/gds/fai.gds: build/sizing/fai.json rigyro/blocks.py $(wildcard rigyro/layout/*.py)
 	$(PYTHON) -m rigyro layout --sizing $< --out $@

@@ -59,8 +59,13 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        ``test_fai_studies.py::test_dc_conductance_loss_and_q`` prints 2 gm1 gm2 / go1 at three corners
        (11.5, 9.8 and 12.3 mS at tt, slow_hot and fast_cold), and
        ``test_dc_conductance_against_a_dc_run`` holds it within 25% of a DC run with a differential
-       current into the ports (13.3 mS against 11.5 mS at tt). The DC sweep without hysteresis and the
-       EN ramps are not built yet. They come with the VCO.
+       current into the ports (13.3 mS against 11.5 mS at tt). On the VCO's schematic
+       (``test_vco_dc.py``), a DC sweep of +-0.5 mA of differential current into OUTP and OUTN, up and
+       down, folds back between 0.18 and 0.24 mA at three corners (250 to 303 mV between the sweeps),
+       where the FAI's stages limit and the pair's negative conductance takes over. At zero drive the
+       balanced point is unique at three corners (``test_balanced_point_is_unique``), so a latch needs
+       an outside DC current of about 0.2 mA. ``test_no_hysteresis_in_a_differential_dc_sweep`` fails
+       at three corners and is a listed miss. The EN ramps come with the startup bench.
    * - DR4
      - Resistive loads make the FAI lossy, which pulls the resonance low and caps Q.
      - serious
@@ -73,8 +78,10 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        ``test_fai_studies.py::test_dc_conductance_loss_and_q`` prints go1/C1 and Q at 2.5 GHz at three
        corners (1.98, 1.63 and 2.48 per ns; Q 2.51, 1.81 and 2.71 at C = 100). The Q row (stretch, at
        least 10) is unmet. The sign-off run gives 1.76, 0.88 and 2.16 after extraction, and the fit
-       finds Rp of 4.8 kOhm at tt within 15.4% of 2 / go2 (stretch row rp_agreement, met). The VCO
-       transient within 3% of the predicted frequency is not built yet.
+       finds Rp of 4.8 kOhm at tt within 15.4% of 2 / go2 (stretch row rp_agreement, met). The VCO's
+       transient at tt, C = 100, F = 1000 runs at 1.267 GHz (the trim bench's evaluation), where the
+       sizer aims the tank at 2.5 GHz, because the pair adds 176 fF a port and the FAI compresses
+       (F12). The 3% comparison with the sizer's prediction stays open with row rigyro:tank_plan.
    * - DR5
      - Device probes do not exist on an extracted netlist, so model values cannot be formed.
      - serious
@@ -100,7 +107,12 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - The startup bench starts from solver noise.
      - moderate
      - A differential current kick worth 0.2 mV, 3 ns after EN.
-     - Not built yet: the startup bench comes with the VCO.
+     - ``python3 -m rigyro.trim startup`` (benches/vco_tran.sp) steps EN at 0.1 ns and kicks the tank at
+       3 ns at C = 100, F = 1000. At tt it prints t90_ns = 12.0, under the 20 ns row, but the VCO latches
+       while its bias comes up: about 2 ns after EN the outputs run to about -590 mV and stay there for
+       8 ns before the oscillation takes over. ``test_trim_bench.py::test_startup_against_its_growth``
+       compares t90 with the growth from 10% to 50% of the final amplitude, fails and is a listed
+       miss.
    * - DR8
      - A halved gm1 can be trimmed back into the window.
      - moderate
@@ -142,7 +154,9 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - The measured frequency depends on the time step by about 1%.
      - serious
      - The trim bench's step is chosen so that halving it moves the frequency by less than 0.1%.
-     - Not built yet: comes with the trim bench.
+     - The trim bench runs at a fixed step of 2 ps. ``test_trim_bench.py::test_half_step_moves_the_frequency_little``
+       holds C = 100, F = 1000 at tt at 1 ps within 0.1% (1.266837 against 1.266849 GHz when the bench
+       was written).
    * - DR14
      - The common mode of a pseudo-differential gyrator is a positive-feedback loop.
      - serious

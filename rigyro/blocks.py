@@ -30,6 +30,22 @@ class Device:
 
 
 @dataclass
+class Instance:
+    """A subcircuit of the project's own inside a block, its nets given pin by pin"""
+    name: str
+    cell: str
+    pins: tuple
+    nets: dict
+    group: str = ""
+
+    def spice(self):
+        missing = [pin for pin in self.pins if pin not in self.nets]
+        if missing:
+            raise ValueError(f"instance {self.name} of {self.cell} leaves {' '.join(missing)} unconnected")
+        return f"X{self.name} {' '.join(self.nets[pin] for pin in self.pins)} {self.cell}"
+
+
+@dataclass
 class Stage:
     name: str
     inputs: tuple

@@ -110,9 +110,10 @@ def fill(template, **fields):
     return text
 
 
-def read_columns(path, names, rows_min, error=SimulationError):
+def read_columns(path, names, rows_min, error=SimulationError, falling=False):
     """A wrdata file with its vector names on the first line, read strictly into an array whose first
-    column (time or frequency) rises on every row; each fault raises error"""
+    column (time, frequency or a swept source) rises on every row, or falls where falling is set; each fault
+    raises error"""
     path = Path(path)
     if not path.exists():
         raise error(f"ngspice wrote no data file {path}")
@@ -131,8 +132,9 @@ def read_columns(path, names, rows_min, error=SimulationError):
         raise error(f"{path}: {len(table)} rows, too few to judge")
     if not np.all(np.isfinite(table)):
         raise error(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise error(f"{path}: the first column does not rise on every row")
+    steps = np.diff(table[:, 0]) * (-1 if falling else 1)
+    if np.any(steps <= 0):
+        raise error(f"{path}: the first column does not {'fall' if falling else 'rise'} on every row")
     return table
 
 

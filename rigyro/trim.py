@@ -1,8 +1,19 @@
 """VCO trim search"""
 
+import argparse
 import math
 import numbers
+import os
+import sys
+import time
 from collections.abc import Mapping
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, tank
+from .kit import SimulationError
 
 COARSE_BITS = 3
 FINE_BITS = 4
@@ -155,3 +166,330 @@ def window_codes(frequencies, target=TARGET_HZ, window=WINDOW):
         if abs(f_hz / target - 1) <= window:
             count += 1
     return count
+
+
+# the transient bench
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "vco_tran.sp"
+COMMAND = "python3 -m rigyro.trim"
+COLUMNS = ("vd", "vc", "idd")
+
+# Halving the 2 ps step moves the frequency by about 1e-5 at 1.3 GHz, and 2 ps still gives 200 points
+# a period at 2.5 GHz.
+STEP_S = 2e-12
+
+# Start each evaluation with 40 fC, which puts the outputs about 0.25 V apart across the tank's 350 fF
+# a port, near the amplitude of the oscillation.
+PORT_FF = 350.0
+KICK_C = 40e-15
+KICK_AT_S = 10e-12
+KICK_EDGE_S = 5e-12
+KICK_WIDTH_S = 20e-12
+
+# Measure whole periods after the settling time. The run holds five periods down to 1 GHz, because the
+# tank oscillates far below the target today and 7 ns would hold them only from 2.5 GHz up.
+SETTLE_S = 5e-9
+MEASURED_PERIODS = 5
+FLOOR_HZ = 1e9
+T_STOP_S = SETTLE_S + (MEASURED_PERIODS + 0.5) / FLOOR_HZ
+SWING_MIN_MV = 50.0
+SETTLED_FREQUENCY = 2e-3
+SETTLED_SWING = 0.02
+
+# Start up at the middle code from a kick of 0.2 mV, after the enable has brought the bias up.
+STARTUP_CODE = (4, 8)
+EN_AT_S = 100e-12
+EN_EDGE_S = 20e-12
+STARTUP_KICK_V = 0.2e-3
+STARTUP_KICK_AT_S = 3e-9
+STARTUP_STOP_S = 30e-9
+FINAL_WINDOW_S = 5e-9
+SETTLED_AMPLITUDE = 0.02
+FINAL_SHARE = 0.9
+
+
+def code_sources(coarse, fine):
+    for name, value, top in (("coarse", coarse, COARSE_TOP), ("fine", fine, FINE_TOP)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not 0 <= value <= top:
+            raise TrimError(f"no {name} code {value!r}: it must lie between 0 and {top}")
+    return tank.code_sources(coarse, fine)
+
+
+def kick_source(charge, at):
+    # the pulse carries its width and one edge of charge
+    amps = charge / (KICK_WIDTH_S + KICK_EDGE_S)
+    return f"pulse(0 {amps:.6g} {at:.6g} {KICK_EDGE_S:.6g} {KICK_EDGE_S:.6g} {KICK_WIDTH_S:.6g})"
+
+
+def run_bench(header, netlist, folder, code, enable, kick, step, t_stop, deck=DECK):
+    """One vco_tran run in its own folder: the table of time, vd, vc and idd, and the log's path"""
+    for role, path in (("model header", header), ("netlist", netlist), ("deck", deck)):
+        if not Path(path).is_file():
+            raise TrimError(f"no {role} {path}")
+    if not 0 < step < t_stop:
+        raise TrimError(f"a step of {step!r} s does not fit a run of {t_stop!r} s")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    data = folder / "vco_tran.data"
+    log = folder / "vco_tran.log"
+
+    # clear the last run's files
+    for path in (data, log):
+        path.unlink(missing_ok=True)
+
+    # fill the deck and run it
+    try:
+        text = kit.fill(deck, HEADER=Path(header).resolve(), NETLIST=Path(netlist).resolve(), CODE=code,
+                        ENABLE=enable, KICK=kick, STEP=f"{step:.6g}", T_STOP=f"{t_stop:.6g}", DATA=data.name)
+        _, values = kit.ngspice(text, folder, "vco_tran")
+    except SimulationError as error:
+        raise TrimError(f"{error}; see {log}") from None
+    if values.get("vco_tran_done") != 1:
+        raise TrimError(f"the vco_tran deck stopped early; see {log}")
+
+    # read the data strictly
+    rows_min = int(0.5 * t_stop / step)
+    table = kit.read_columns(data, COLUMNS, rows_min, lambda message: TrimError(f"{message}; see {log}"))
+    return table, log
+
+
+def zero_crossings(t, vd):
+    """Times where vd crosses zero either way, in order, and whether each one rises"""
+    rising = tank.crossings(t, vd)
+    falling = tank.crossings(t, -vd)
+    times = np.concatenate([rising, falling])
+    rises = np.concatenate([np.ones(len(rising), bool), np.zeros(len(falling), bool)])
+    order = np.argsort(times, kind="stable")
+    return times[order], rises[order]
+
+
+def oscillation(t, vd, idd, t_from=SETTLE_S, periods=MEASURED_PERIODS):
+    """Frequency, differential swing and mean supply current over the whole periods after t_from, once
+    the oscillation is found and has settled"""
+    t, vd, idd = (np.asarray(x, dtype=float) for x in (t, vd, idd))
+
+    # look for a swing after the settling time
+    late = t >= t_from
+    swing = float(np.ptp(vd[late])) if np.count_nonzero(late) > 1 else 0.0
+    if swing * 1e3 < SWING_MIN_MV:
+        raise TrimError(f"the swing after {t_from * 1e9:g} ns is {swing * 1e3:.1f} mVpp, under {SWING_MIN_MV:g} mV: "
+                        "no oscillation")
+
+    # count the zero crossings, which must alternate
+    times, rises = zero_crossings(t, vd)
+    keep = times >= t_from
+    times, rises = times[keep], rises[keep]
+    if np.any(rises[1:] == rises[:-1]):
+        raise TrimError(f"the zero crossings after {t_from * 1e9:g} ns do not alternate between rising and falling")
+    if len(times) < 2 * periods + 1:
+        slowest = periods / (t[-1] - t_from)
+        raise TrimError(f"{len(times)} zero crossings after {t_from * 1e9:g} ns, fewer than the {2 * periods + 1} of "
+                        f"{periods} periods: no oscillation at or above {slowest * 1e-9:.3g} GHz")
+
+    # take whole periods, so that an uneven duty cycle cancels
+    whole = (len(times) - 1) // 2
+
+    def part(first, last):
+        inside = (t >= times[2 * first]) & (t <= times[2 * last])
+        span = times[2 * last] - times[2 * first]
+        current = np.trapezoid(idd[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+        return (last - first) / span, float(np.ptp(vd[inside])), float(current)
+
+    f_hz, vpp, current = part(0, whole)
+    f_early, vpp_early, _ = part(0, whole // 2)
+    f_late, vpp_late, _ = part(whole // 2, whole)
+
+    # check that the halves agree
+    drift = f_late / f_early - 1
+    growth = vpp_late / vpp_early - 1
+    if abs(drift) > SETTLED_FREQUENCY or abs(growth) > SETTLED_SWING:
+        raise TrimError(f"not settled after {t_from * 1e9:g} ns: the frequency moves {drift:+.3%} and the swing "
+                        f"{growth:+.2%} between the halves of {whole} periods (limits {SETTLED_FREQUENCY:.1%} and "
+                        f"{SETTLED_SWING:.0%})")
+    return dict(f_hz=float(f_hz), vpp_mv=vpp * 1e3, idd_ma=current * 1e3)
+
+
+def measure(coarse, fine, header, netlist, folder, step=STEP_S, t_stop=T_STOP_S, deck=DECK):
+    """Frequency, swing and supply current of one code from one transient, kicked near its amplitude"""
+    table, log = run_bench(header, netlist, folder, code_sources(coarse, fine), "dc {vdd}",
+                           kick_source(KICK_C, KICK_AT_S), step, t_stop, deck)
+    try:
+        return oscillation(table[:, 0], table[:, 1], table[:, 3])
+    except TrimError as error:
+        raise TrimError(f"{error}; see {log}") from None
+
+
+def envelope(t, vd):
+    """Time and size of the largest |vd| in every whole half cycle; the cut ones at both ends are left out"""
+    negative = np.signbit(vd)
+    edges = np.nonzero(negative[1:] != negative[:-1])[0] + 1
+    size = np.abs(vd)
+    at = np.array([a + int(np.argmax(size[a:b])) for a, b in zip(edges, edges[1:])], dtype=int)
+    return t[at], size[at]
+
+
+def level_time(times, peaks, level):
+    """Time from which the envelope stays at or above level, interpolated on a log scale from the half
+    cycle before. A latch that holds the outputs apart before the oscillation starts thus counts as
+    not started."""
+    below = np.nonzero(peaks < level)[0]
+    if not len(below):
+        return float(times[0])
+    k = int(below[-1]) + 1
+    if k == len(peaks):
+        raise TrimError(f"the envelope ends below {level * 1e3:.3g} mV")
+    if peaks[k - 1] <= 0:
+        return float(times[k])
+    share = math.log(level / peaks[k - 1]) / math.log(peaks[k] / peaks[k - 1])
+    return float(times[k - 1] + share * (times[k] - times[k - 1]))
+
+
+def start_time(t, vd, t_start=EN_AT_S, window=FINAL_WINDOW_S):
+    """Time from t_start to 90% of the final amplitude, which is taken over the last window once it has
+    settled"""
+    t = np.asarray(t, dtype=float)
+    vd = np.asarray(vd, dtype=float)
+    times, peaks = envelope(t, vd)
+
+    # take the final amplitude over the last window
+    last = times >= t[-1] - window
+    if np.count_nonzero(last) < 4:
+        raise TrimError(f"{np.count_nonzero(last)} half cycles in the last {window * 1e9:g} ns: no oscillation")
+    final = float(np.mean(peaks[last]))
+    if 2 * final * 1e3 < SWING_MIN_MV:
+        raise TrimError(f"the swing at the end is {2 * final * 1e3:.1f} mVpp, under {SWING_MIN_MV:g} mV: "
+                        "it never oscillates")
+
+    # check that its halves agree
+    middle = t[-1] - window / 2
+    early = float(np.mean(peaks[last & (times < middle)]))
+    late = float(np.mean(peaks[last & (times >= middle)]))
+    if abs(late / early - 1) > SETTLED_AMPLITUDE:
+        raise TrimError(f"the amplitude never settles: it moves {late / early - 1:+.2%} between the halves of the "
+                        f"last {window * 1e9:g} ns (limit {SETTLED_AMPLITUDE:.0%})")
+    t90 = level_time(times, peaks, FINAL_SHARE * final) - t_start
+
+    # find the longest stretch beyond half the amplitude on one side, which shows a latch
+    side = np.where(vd > final / 2, 1, np.where(vd < -final / 2, -1, 0))
+    edges = np.concatenate([[0], np.nonzero(side[1:] != side[:-1])[0] + 1, [len(vd) - 1]])
+    held = [(t[b] - t[a], t[a]) for a, b in zip(edges, edges[1:]) if side[a]]
+    held_s, held_from_s = max(held)
+    return dict(t90_ns=t90 * 1e9, amplitude_mv=final * 1e3, held_ns=held_s * 1e9, held_from_ns=held_from_s * 1e9)
+
+
+def startup(header, netlist, folder, step=STEP_S, code=STARTUP_CODE, deck=DECK):
+    """Start-up from the enable step with a small kick: the time to 90% of the final amplitude"""
+    enable = f"pulse(0 {{vdd}} {EN_AT_S:.6g} {EN_EDGE_S:.6g} {EN_EDGE_S:.6g} 1)"
+    kick = kick_source(STARTUP_KICK_V * PORT_FF * 1e-15 / 2, STARTUP_KICK_AT_S)
+    table, log = run_bench(header, netlist, folder, code_sources(*code), enable, kick, step, STARTUP_STOP_S, deck)
+    try:
+        return start_time(table[:, 0], table[:, 1])
+    except TrimError as error:
+        raise TrimError(f"{label(*code)}: {error}; see {log}") from None
+
+
+# the command
+
+def code_folder(folder, coarse, fine):
+    return Path(folder) / f"c{coarse:0{COARSE_BITS}b}_f{fine:0{FINE_BITS}b}"
+
+
+def setting(value, variable, option):
+    value = value or os.environ.get(variable, "")
+    if not value:
+        raise TrimError(f"${variable} is not set: run this under signoff, or give {option}")
+    return Path(value)
+
+
+def trim(header, netlist, folder):
+    """The trim search on the transient, one folder a code, with a progress line a code on stderr"""
+    spent = []
+
+    def evaluate(coarse, fine):
+        begun = time.monotonic()
+        try:
+            return measure(coarse, fine, header, netlist, code_folder(folder, coarse, fine))
+        finally:
+            spent.append(time.monotonic() - begun)
+
+    def progress(line):
+        print(f"{line} ({spent[-1]:.1f} s)", file=sys.stderr, flush=True)
+
+    return search(evaluate, progress=progress)
+
+
+def sweep(header, netlist, folder, jobs=1):
+    """Every fine code at the trimmed coarse code, reusing the codes that the search measured"""
+    report = trim(header, netlist, folder)
+    coarse = report["coarse"]
+    found = {entry["fine"]: entry["f_hz"] for entry in report["trace"] if entry["coarse"] == coarse}
+    missing = [fine for fine in range(FINE_TOP + 1) if fine not in found]
+
+    def evaluate(fine):
+        begun = time.monotonic()
+        try:
+            figures = measure(coarse, fine, header, netlist, code_folder(folder, coarse, fine))
+        except TrimError as error:
+            raise TrimError(f"{label(coarse, fine)} could not be measured: {error}") from None
+        f_hz = frequency(figures["f_hz"], label(coarse, fine))
+        print(f"sweep {label(coarse, fine)} {ghz(f_hz)} {error_pct(f_hz, TARGET_HZ):+.3f}% "
+              f"({time.monotonic() - begun:.1f} s)", file=sys.stderr, flush=True)
+        return f_hz
+
+    # measure the rest, one folder a worker
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        found.update(zip(missing, pool.map(evaluate, missing)))
+    return report, found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="trim the VCO to 2.5 GHz, sweep its fine code or "
+                                     "time its start-up, on the transient")
+    parser.add_argument("mode", nargs="?", default="trim", choices=("trim", "sweep", "startup"))
+    parser.add_argument("--header", help="the model header (default: $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help="the netlist holding the vco cell (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--dir", help="the run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs in the sweep (default: 1)")
+    args = parser.parse_args(argv)
+    try:
+        header = setting(args.header, "SIGNOFF_HEADER", "--header")
+        netlist = setting(args.netlist, "SIGNOFF_NETLIST", "--netlist")
+        folder = setting(args.dir, "SIGNOFF_DIR", "--dir")
+
+        # run the chosen bench
+        if args.mode == "startup":
+            figures = startup(header, netlist, folder / "startup")
+            print(f"startup {label(*STARTUP_CODE)}: final amplitude {figures['amplitude_mv']:.1f} mV; the outputs "
+                  f"stay beyond half of it on one side for at most {figures['held_ns']:.2f} ns, from "
+                  f"{figures['held_from_ns']:.2f} ns", file=sys.stderr)
+            print(f"t90_ns = {figures['t90_ns']:.4f}")
+            return 0
+        if args.mode == "sweep":
+            report, found = sweep(header, netlist, folder, args.jobs)
+            count = window_codes(found)
+        else:
+            report = trim(header, netlist, folder)
+    except TrimError as error:
+        print(f"trim: error: {error}", file=sys.stderr)
+        return 1
+
+    # print the figures
+    if args.mode == "sweep":
+        print(f"coarse = {report['coarse']}")
+        print(f"window_codes = {count}")
+        for fine in sorted(found):
+            print(f"fine_{fine:0{FINE_BITS}b}_ghz = {found[fine] / 1e9:.6f}")
+        return 0
+    print(f"idd_ma = {report['idd_ma']:.4f}")
+    print(f"ferr_pct = {abs(report['ferr_pct']):.4f}")
+    print(f"vpp_mv = {report['vpp_mv']:.2f}")
+    print(f"coarse = {report['coarse']}")
+    print(f"fine = {report['fine']}")
+    print(f"f_ghz = {report['f_hz'] / 1e9:.6f}")
+    print(f"evaluations = {report['evaluations']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -111,6 +111,18 @@ def test_loop_gain_at_short_form(short):
     assert not weak, f"loop gain under {tank.LOOP_GAIN_MIN:g}: " + ", ".join(weak)
 
 
+def test_loop_gain_over_the_plan(plan):
+    # the plan holds every coarse code at both fine ends and three corners; the short form keeps it current
+    points = plan["points"]
+    codes = {(p["corner"], p["coarse"]) for p in points}
+    print(f"{len(points)} points of the plan, {len(codes)} corner and coarse code pairs")
+    assert len(codes) == len(kit.CORNERS) * len(tank.COARSE_CODES)
+    weakest = min(points, key=lambda p: p["loop_gain"])
+    print(f"least loop gain {weakest['loop_gain']:.2f} at {weakest['corner']} "
+          f"{tank.code_text(weakest['coarse'], weakest['fine'])}, tank {weakest['r_tank_ohm']:.0f} Ohm")
+    assert weakest["loop_gain"] >= tank.LOOP_GAIN_MIN
+
+
 # judging on made-up tables
 
 def needs(shift, f0=F0):

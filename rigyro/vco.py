@@ -1,0 +1,157 @@
+"""Active-inductor VCO"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import bank, blocks, tables, tank
+from .blocks import NMOS, PMOS, Block, Device, Instance
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "vco.toml"
+SIZING = ROOT / "build" / "sizing" / "fai.json"
+TABLES = ROOT / "build" / "tables"
+RECORD = ROOT / "build" / "sizing" / "vco.json"
+NETLIST = ROOT / "build" / "spice" / "vco.spice"
+COMMAND = "python3 -m rigyro.vco"
+
+PINS = ("OUTP", "OUTN", "VDD", "VSS", "IREF", "EN", "C0", "C1", "C2", "F0", "F1", "F2", "F3")
+FAI_PINS = ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS", "C0", "C1", "C2")
+
+# Bit k of F[3:0] switches BANK_WEIGHTS[k] unit cells; schematic and layout both read this map.
+BANK_WEIGHTS = (1, 2, 4, 8)
+
+# enable switches
+SWITCH_W = 1.0
+SWITCH_L = 0.13
+INVERTER_W = 0.5
+INVERTER_L = 0.13
+
+
+class VcoError(ValueError):
+    """A VCO description that cannot be built"""
+
+
+def shown(path):
+    """A path as the project names it, from its root where it lies inside"""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def size(design_path=DESIGN, sizing_path=SIZING, tables_dir=TABLES):
+    """The VCO's own sizes around the sized FAI: the pair and its tail, the bank unit and the map"""
+    design = tank.read_design(design_path)
+    sizing_path = Path(sizing_path)
+    if not sizing_path.exists():
+        raise VcoError(f"no sizing record {sizing_path}: run make sizing first")
+    try:
+        fai = json.loads(sizing_path.read_text())
+        vcm = float(fai["fitted"]["vcm_port_v"])
+        iref_a = float(fai["bias"]["ibias_ua"]) * 1e-6
+        reference = fai["devices"]
+        reference = dict(w=float(reference["ref_w"]), l=float(reference["mirror_l"]), ng=int(reference["ref_ng"]))
+    except (ValueError, KeyError, TypeError) as error:
+        raise VcoError(f"{sizing_path}: not a readable sizing record ({error})") from None
+    tab = tables.load(tables_dir, "tt")
+    pair = tank.size_pair(tab, design.pair_a, vcm)
+
+    # mirror the tail from the FAI's bias diode, finger for finger
+    ratio = design.pair_a / iref_a
+    if abs(ratio - round(ratio)) > 1e-6 or round(ratio) < 1:
+        raise VcoError(f"the pair current {design.pair_a * 1e3:g} mA is not a whole multiple of IREF "
+                       f"{iref_a * 1e6:g} uA")
+    ratio = round(ratio)
+    tail = dict(w=round(reference["w"] * ratio, 3), l=reference["l"], ng=reference["ng"] * ratio)
+    unit = bank.size_unit(tab, design.lsb_pct, design.tank_ff)
+    return {
+        "generated_by": f"{COMMAND} (rigyro/vco.py)",
+        "fai": shown(sizing_path),
+        "iref_ua": iref_a * 1e6,
+        "pair": dict(w=pair["pair_w"], l=pair["pair_l"], ng=pair["pair_ng"], gm_id=pair["gm_id"],
+                     current_ma=design.pair_a * 1e3),
+        "tail": dict(tail, ratio=ratio),
+        "unit": unit,
+        "bank_weights": list(BANK_WEIGHTS),
+    }
+
+
+def bank_map(record):
+    """The bit-to-weight map of a record, checked"""
+    weights = record.get("bank_weights")
+    if (not isinstance(weights, list) or len(weights) != len(BANK_WEIGHTS)
+            or any(isinstance(w, bool) or not isinstance(w, int) or w < 1 for w in weights)):
+        raise VcoError(f"bank_weights {weights!r} is not a count of unit cells for each of F[3:0]")
+    return weights
+
+
+def block(record):
+    """The VCO around its FAI: the pair on a tail mirrored from the FAI's bias diode, the bank of unit
+    cells and the enable"""
+    try:
+        pair, tail, weights = record["pair"], record["tail"], bank_map(record)
+    except KeyError as error:
+        raise VcoError(f"the VCO record has no {error}") from None
+    vco = Block("vco", PINS, source=record.get("generated_by", COMMAND))
+    add = vco.devices.append
+
+    # place the FAI between the outputs
+    add(Instance("FAI", "fai", FAI_PINS, dict(P="OUTP", N="OUTN", XP="XP", XN="XN", VDD="VDD", VSS="VSS",
+                                              IBIAS="IREF", C0="C0", C1="C1", C2="C2"), group="fai"))
+
+    # cross-couple the pair on its tail
+    size = dict(w=pair["w"], l=pair["l"], ng=pair["ng"], group="pair")
+    add(Device("M5A", NMOS, dict(d="OUTP", g="OUTN", s="T5", b="VSS"), **size))
+    add(Device("M5B", NMOS, dict(d="OUTN", g="OUTP", s="T5", b="VSS"), **size))
+    add(Device("M5T", NMOS, dict(d="T5", g="IREF", s="VSS", b="VSS"), w=tail["w"], l=tail["l"], ng=tail["ng"],
+               group="tail"))
+
+    # switch each bit's unit cells
+    for bit, count in enumerate(weights):
+        for k in range(count):
+            add(Instance(f"B{bit}_{k}", "bank_unit", bank.PINS, dict(P="OUTP", N="OUTN", EN=f"F{bit}", VSS="VSS"),
+                         group=f"bank{bit}"))
+
+    # Ground the bias line when disabled, which takes IREF and turns every mirror of the FAI and the pair off.
+    # A series switch would need its source at the diode's Vgs and drops too much at slow_hot.
+    add(Device("MOFF", NMOS, dict(d="IREF", g="ENB", s="VSS", b="VSS"), w=SWITCH_W, l=SWITCH_L, group="enable"))
+    add(Device("MIP", PMOS, dict(d="ENB", g="EN", s="VDD", b="VDD"), w=2 * INVERTER_W, l=INVERTER_L, group="enable"))
+    add(Device("MIN", NMOS, dict(d="ENB", g="EN", s="VSS", b="VSS"), w=INVERTER_W, l=INVERTER_L, group="enable"))
+    return vco
+
+
+def netlist(record, fai_record):
+    """The VCO's netlist: the FAI, the bank unit and the VCO itself"""
+    parts = [f"* vco: generated by {COMMAND} from {record.get('fai', 'a sizing record')}",
+             blocks.block(fai_record).spice(), bank.unit(record["unit"]).spice(), block(record).spice()]
+    return "\n".join(parts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="size the VCO around its FAI and write its netlist")
+    parser.add_argument("--design", default=str(DESIGN))
+    parser.add_argument("--sizing", default=str(SIZING), help="the FAI's sizing record")
+    parser.add_argument("--tables", default=str(TABLES))
+    parser.add_argument("--record", default=str(RECORD), help="the VCO record to write")
+    parser.add_argument("--out", default=str(NETLIST), help="the netlist to write")
+    args = parser.parse_args(argv)
+    try:
+        record = size(args.design, args.sizing, args.tables)
+        text = netlist(record, json.loads(Path(args.sizing).read_text()))
+    except (VcoError, tank.TankError, tables.TableError, ValueError, KeyError) as error:
+        print(f"vco: error: {error}", file=sys.stderr)
+        return 1
+    for path, content in ((Path(args.record), json.dumps(record, indent=1) + "\n"), (Path(args.out), text)):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(content)
+    p, t = record["pair"], record["tail"]
+    print(f"pair_w_um = {p['w']:.3f}")
+    print(f"pair_gm_id = {p['gm_id']:.2f}")
+    print(f"tail_w_um = {t['w']:.3f}")
+    print(f"bank_units = {sum(record['bank_weights'])}")
+    print(f"vco: wrote {shown(args.record)} and {shown(args.out)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
