@@ -4,8 +4,9 @@ rigyro sizes gyrator-C floating active inductors (FAIs) and proves them on IHP S
 it a target inductance, frequency and load. It characterises the kit's sg13_lv_nmos and sg13_lv_pmos
 with its own ngspice sweeps, sizes the FAI from those tables, closes the sizing on a small-signal run,
 writes the SPICE netlist and a layout drawn from rigyro's own primitives, and hands the cell to
-`signoff`. The first block is the FAI of a trimmable 2.5 GHz active-inductor LC-VCO. The VCO itself, its
-trim search and the lattice all-pass filter follow in later deliveries.
+`signoff`. The first block is the FAI of a trimmable 2.5 GHz active-inductor LC-VCO. The VCO itself and
+its trim search are built at schematic level. The VCO's layout and the lattice all-pass filter follow in
+later deliveries.
 
 ## Getting started
 
@@ -234,6 +235,45 @@ swing of 632 and 519 mVpp. doc/design_review.rst (F12) follows this. `tests/test
 extreme codes at three corners in CI, judges them with the plan's shift and compares one resonance with
 1 / (2 pi sqrt(L C / 2)) from the parts.
 
+## The VCO
+
+    python3 -m rigyro.vco        (make netlist)
+
+sizes the VCO around the FAI of build/sizing/fai.json and writes build/sizing/vco.json and
+build/spice/vco.spice, which holds the subcircuits fai, bank_unit and vco. The cross-coupled NMOS pair
+M5A and M5B (gm/ID 18, 68 um at 0.13 um for 0.4 mA) sits on its own tail M5T, which is mirrored eight to
+one from the FAI's bias diode on IREF. Bit k of F[3:0] switches the number of unit cells that
+`rigyro.vco.BANK_WEIGHTS` gives it (1, 2, 4 and 8), each an instance of its own. When EN is low, MOFF
+grounds the bias line, which takes IREF and turns every tail off.
+
+| pin | direction | function |
+|---|---|---|
+| OUTP, OUTN | output | tank nodes, loaded by 20 fF each in every bench |
+| VDD, VSS | supply | 1.2 V |
+| IREF | input | 50 uA reference current into the block |
+| EN | input | high enables every tail current |
+| C0, C1, C2 | input | coarse code, C2 the most significant bit, steps both FAI tails |
+| F0 to F3 | input | fine code, F3 the most significant bit, switches the bank |
+
+The VCO is built at schematic level only, and its tank does not reach 2.5 GHz yet. `signoff run
+signoff/vco.toml` runs its benches on the schematic netlist. In the run made with this sizing, the trim
+search finds the target out of reach at the top end at every corner, because C = 111, F = 0000 oscillates
+at 1.673 GHz at tt, 1.384 GHz at slow_hot and 1.994 GHz at fast_cold (1.473 to 1.776 GHz over the 40
+mismatch samples at tt). The startup bench gives t90 of 12.0, 13.3 and 10.5 ns at tt, slow_hot and
+fast_cold, but the VCO first latches while its bias comes up (doc/design_review.rst, DR7). Each row stays in
+signoff/pending with its figure.
+
+| bench | what it does | figures |
+|---|---|---|
+| trim (`python3 -m rigyro.trim trim`) | the trim search, each evaluation a 10.5 ns transient at a fixed 2 ps step from a differential charge kick, measured over five periods after 5 ns | idd_ma, ferr_pct, vpp_mv, coarse, fine, f_ghz |
+| sweep (`python3 -m rigyro.trim sweep`) | the trim search, then the 16 fine codes at the trimmed coarse code | window_codes |
+| startup (`python3 -m rigyro.trim startup`) | EN steps high at 0.1 ns and a 0.2 mV kick follows at 3 ns, at C = 100, F = 1000, for 30 ns | t90_ns |
+| vco_dc (benches/vco_dc.sp, `tests/test_vco_dc.py`) | the operating point with EN high and low, and a DC sweep of +-0.5 mA of differential current, up and down | supply, port common mode, stage and pair currents, hysteresis |
+
+With EN high, the VCO's operating point holds the FAI bench's stage currents within 3% and the pair's
+0.4 mA within 5% at three corners (`tests/test_vco_dc.py`). The DC sweep folds back between 0.18 and
+0.24 mA of drive at three corners, while the balanced point at zero drive is unique (DR3).
+
 ## Trim search
 
 `rigyro.trim.search(measure)` finds the VCO's trim code for 2.5 GHz from a function that measures the
@@ -244,8 +284,8 @@ every fine bit is kept, the code beneath is the lower coarse code at F = 0000, s
 than the fine range still gives the nearest code. The search measures each code once, at most eight in
 all, and ends with an error, never a code, when a measurement fails, when the target lies past either end
 of the range, or when the measured frequencies are not monotone in the codes. `rigyro.trim.window_codes`
-counts the fine codes within 1% of the target at one coarse code. The VCO's own benches, which give the
-search its measurements, are not built yet (`tests/test_trim.py` runs the search on stand-in maps).
+counts the fine codes within 1% of the target at one coarse code. `tests/test_trim.py` runs the search on
+stand-in maps, and `tests/test_trim_bench.py` runs its evaluation on the VCO.
 
 ## Benches
 
@@ -265,7 +305,7 @@ with frequency there, or when a stage figure has the wrong sign.
 | configuration | cell | checks |
 |---|---|---|
 | signoff/fai.toml | fai | drc, lvs, pex, spec (fai_ac at three corners at C = 100), faults (sizer_factor_two, guard_ring_removed) |
-| signoff/vco.toml | vco, not drawn yet | every row stays open until the VCO is built |
+| signoff/vco.toml | vco, at schematic level | spec (trim, sweep and startup on the schematic netlist at three corners, trim at 40 mismatch samples at tt); drc, lvs, pex and the layout rows wait for the layout |
 
 The project's own layout check, `python3 -m rigyro.checks.guard_ring GDS CELL`, requires one closed ring
 of substrate tie (Activ, pSD, Cont and Metal1) around every device shape of the cell.
