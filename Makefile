@@ -1,6 +1,6 @@
 # rigyro: build every view of the default design, then test and sign off
 PYTHON ?= python3
-SOURCES := $(wildcard rigyro/*.py rigyro/layout/*.py) benches/fai_ac.sp
+SOURCES := $(wildcard rigyro/*.py rigyro/candidates/*.py rigyro/layout/*.py) benches/fai_ac.sp
 TABLES := build/tables/passives_tt.csv
 
 .PHONY: all tables sizing netlist layout extracted study test pending clean

@@ -117,12 +117,17 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - A halved gm1 can be trimmed back into the window.
      - moderate
      - The same patch gets a second entry on the FAI's l_target row.
-     - Not built yet: both fault entries come with the VCO trim bench.
+     - The fault gm1_width_halved (tests/faults/gm1_width_halved.patch, a patch on the tailed pair's block
+       description) has its entry on the FAI's l_target in signoff/fai.toml, caught at 52.5% against 20%
+       at tt. Its entry on the VCO's trim_reach waits for a trim that reaches 2.5 GHz, because that row
+       fails without the fault today (row rigyro:fault_gm1_width_halved).
    * - DR9
      - The bank swap can land in the window by chance.
      - moderate
      - A second entry on trimmed_error_mc if the first misses.
-     - Not built yet: comes with the cap bank and trim search.
+     - The bit-to-weight map lives in the VCO's block description (``rigyro.vco.BANK_WEIGHTS``), where
+       the patch will land. The fault waits for a trim that reaches 2.5 GHz, because trimmed_error fails
+       without it today (row rigyro:fault_bank_msb_lsb_swapped).
    * - DR10
      - Two plain stages make a latch, not an inductor.
      - moderate

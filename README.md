@@ -285,7 +285,9 @@ than the fine range still gives the nearest code. The search measures each code 
 all, and ends with an error, never a code, when a measurement fails, when the target lies past either end
 of the range, or when the measured frequencies are not monotone in the codes. `rigyro.trim.window_codes`
 counts the fine codes within 1% of the target at one coarse code. `tests/test_trim.py` runs the search on
-stand-in maps, and `tests/test_trim_bench.py` runs its evaluation on the VCO.
+stand-in maps, and `tests/test_trim_bench.py` runs its evaluation on the VCO. `python3 -m rigyro.trim table`
+trims the schematic at the three corners without mismatch and writes doc/trim_table.md, with every code
+that each search measured.
 
 ## Benches
 
@@ -304,7 +306,7 @@ with frequency there, or when a stage figure has the wrong sign.
 
 | configuration | cell | checks |
 |---|---|---|
-| signoff/fai.toml | fai | drc, lvs, pex, spec (fai_ac at three corners at C = 100), faults (sizer_factor_two, guard_ring_removed) |
+| signoff/fai.toml | fai | drc, lvs, pex, spec (fai_ac at three corners at C = 100), faults (sizer_factor_two, guard_ring_removed, gm1_width_halved) |
 | signoff/vco.toml | vco, at schematic level | spec (trim, sweep and startup on the schematic netlist at three corners, trim at 40 mismatch samples at tt); drc, lvs, pex and the layout rows wait for the layout |
 
 The project's own layout check, `python3 -m rigyro.checks.guard_ring GDS CELL`, requires one closed ring
