@@ -81,7 +81,8 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        finds Rp of 4.8 kOhm at tt within 15.4% of 2 / go2 (stretch row rp_agreement, met). The VCO's
        transient at tt, C = 100, F = 1000 runs at 1.267 GHz (the trim bench's evaluation), where the
        sizer aims the tank at 2.5 GHz, because the pair adds 176 fF a port and the FAI compresses
-       (F12). The 3% comparison with the sizer's prediction stays open with row rigyro:tank_plan.
+       (F12). ``test_trim_bench.py::test_middle_code_lands_near_the_sizers_aim`` holds it within 3%, fails
+       and is a listed miss.
    * - DR5
      - Device probes do not exist on an extracted netlist, so model values cannot be formed.
      - serious

@@ -115,6 +115,16 @@ def test_middle_code_against_its_spectrum(runs):
     assert abs(error) < FFT_BAR
 
 
+def test_middle_code_lands_near_the_sizers_aim(runs):
+    # the sizer aims the FAI's L at the planned tank's lossy resonance at the middle trim code
+    _, futures = runs
+    figures = futures["middle"].result()
+    error = figures["f_hz"] / trim.TARGET_HZ - 1
+    print(f"{trim.label(*MIDDLE)} at tt: {figures['f_hz'] / 1e9:.4f} GHz against the aim of "
+          f"{trim.TARGET_HZ / 1e9:g} GHz ({100 * error:+.1f}%, limit 3%)")
+    assert abs(error) < 0.03
+
+
 def test_half_step_moves_the_frequency_little(runs):
     _, futures = runs
     f_bench = futures["middle"].result()["f_hz"]
