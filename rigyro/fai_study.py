@@ -54,6 +54,19 @@ def size(name, tables_dir, out, progress=print):
     return sizing.size(target(), out=out, tables_dir=tables_dir, fit=True, cell=name, progress=progress)
 
 
+def drive(record):
+    """The port sink and design swing that a record was sized for, which every rule bench must carry"""
+    sink = fai_ac.settings(record).sink
+    try:
+        swing = float(record["target"]["swing_mvpp"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise StudyError(f"the sizing record gives no design swing ({error})") from None
+    if sink <= 0 or swing <= 0:
+        raise StudyError(f"the sizing record gives a port sink of {sink * 1e3:g} mA and a swing of {swing:g} mVpp; "
+                         "both must be positive")
+    return sink, swing
+
+
 def measure_point(block, record, netlist, corner, code, folder):
     """Every figure of one corner and code: fai_ac, operating point, common-mode steps and the
     large-signal run, all with the port sinks"""
@@ -63,24 +76,25 @@ def measure_point(block, record, netlist, corner, code, folder):
     header.write_text(kit.header(corner))
     ibias = record["bias"]["ibias_ua"] * 1e-6
     f0 = record["target"]["f_ghz"] * 1e9
+    sink, swing = drive(record)
     out = dict(corner=corner, code=code)
-    small = fai_ac.run(header, netlist, ibias, folder / "ac", f0, code=code, sink_a=SINK_A)
+    small = fai_ac.run(header, netlist, ibias, folder / "ac", f0, code=code, sink_a=sink)
     for key in ("l_nh", "gm1_ms", "gm2_ms", "c1_ff", "c2_ff", "go1_ms", "q", "fsr_ghz", "cm_loop_gain", "idd_ma",
                 "rs_ohm", "cp_ff", "vcm_port_v", "vcm_internal_v"):
         out[key] = small[key]
     out["fsr_hand_ghz"] = 1 / (2 * math.pi * math.sqrt(small["l_nh"] * 1e-9 * small["cp_ff"] * 1e-15)) * 1e-9
-    margins, currents = fai_studies.op_point(block, header, netlist, ibias, folder / "op", code, SINK_A)
+    margins, currents = fai_studies.op_point(block, header, netlist, ibias, folder / "op", code, sink)
     worst = min(margins, key=margins.get)
     out.update(op_margin_mv=margins[worst] * 1e3, op_margin_device=worst)
     out.update({f"stage_{k}_ma": v * 1e3 for k, v in fai_studies.stage_currents(block, currents).items()})
     rings = []
     for pair in (("P", "N"), ("XP", "XN")):
-        step = fai_studies.cm_step(header, netlist, ibias, folder / f"step_{pair[0]}", pair, code=code, sink_a=SINK_A)
+        step = fai_studies.cm_step(header, netlist, ibias, folder / f"step_{pair[0]}", pair, code=code, sink_a=sink)
         out[f"step_{pair[0]}_overshoot"] = step["overshoot"]
         if fai_studies.rings(step):
             rings.append(pair[0])
     out["step_rings"] = ",".join(rings)
-    large = fai_large.run(header, netlist, ibias, folder / "large", f0, SWING_MVPP, small, code=code, sink_a=SINK_A,
+    large = fai_large.run(header, netlist, ibias, folder / "large", f0, swing, small, code=code, sink_a=sink,
                           block=block)
     for key in ("l_fund_err_pct", "l_fund_nh", "vpp_mv", "cm_port_shift_mv", "cm_internal_shift_mv",
                 "peak_margin_mv", "peak_margin_device"):
@@ -95,9 +109,10 @@ def code_currents(block, record, netlist, corner, folder):
     header = folder / "header.spice"
     header.write_text(kit.header(corner))
     levels = []
+    sink, _ = drive(record)
     for code in range(2 ** fai_ac.CODE_BITS):
         margins, currents = fai_studies.op_point(block, header, netlist, record["bias"]["ibias_ua"] * 1e-6,
-                                                 folder / f"code{code}", code, SINK_A)
+                                                 folder / f"code{code}", code, sink)
         stages = fai_studies.stage_currents(block, currents)
         least = min(margins, key=margins.get)
         levels.append(dict(code=code, op_margin_mv=margins[least] * 1e3, op_margin_device=least,

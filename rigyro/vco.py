@@ -57,12 +57,13 @@ def size(design_path=DESIGN, sizing_path=SIZING, tables_dir=TABLES):
     pair = tank.size_pair(tab, design.pair_a, vcm)
 
     # mirror the tail from the FAI's bias diode, finger for finger
-    ratio = design.pair_a / iref_a
-    if abs(ratio - round(ratio)) > 1e-6 or round(ratio) < 1:
-        raise VcoError(f"the pair current {design.pair_a * 1e3:g} mA is not a whole multiple of IREF "
-                       f"{iref_a * 1e6:g} uA")
-    ratio = round(ratio)
-    tail = dict(w=round(reference["w"] * ratio, 3), l=reference["l"], ng=reference["ng"] * ratio)
+    fingers = design.pair_a / (iref_a / reference["ng"])
+    if abs(fingers - round(fingers)) > 1e-6 or round(fingers) < 1:
+        raise VcoError(f"the pair current {design.pair_a * 1e3:g} mA is not a whole number of the bias diode's "
+                       f"fingers, {iref_a / reference['ng'] * 1e6:g} uA each")
+    fingers = round(fingers)
+    ratio = fingers / reference["ng"]
+    tail = dict(w=round(reference["w"] / reference["ng"] * fingers, 3), l=reference["l"], ng=fingers)
     unit = bank.size_unit(tab, design.lsb_pct, design.tank_ff)
     return {
         "generated_by": f"{COMMAND} (rigyro/vco.py)",

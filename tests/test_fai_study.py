@@ -129,3 +129,16 @@ def test_headroom_at_a_middle_code_counts(margin, met):
     print(f"  {row['figure']} at {row['at']}")
     assert row["met"] is met
     assert "MT1" in row["figure"] and "C=011" in row["at"]
+
+
+def test_rule_benches_carry_the_records_own_sink_and_swing():
+    record = {"bias": {"ibias_ua": 50.0}, "target": {"f_ghz": 2.5, "l_nh": 40.0, "port_sink_ma": 0.045,
+                                                     "swing_mvpp": 400.0}}
+    print("a record sized for 0.045 mA a port and 400 mVpp")
+    assert fai_study.drive(record) == (pytest.approx(0.045e-3), 400.0)
+    for broken in ({"port_sink_ma": 0.0, "swing_mvpp": 400.0}, {"port_sink_ma": 0.045}):
+        changed = dict(record, target=dict(record["target"], **broken))
+        if "swing_mvpp" not in broken:
+            del changed["target"]["swing_mvpp"]
+        with pytest.raises(fai_study.StudyError):
+            fai_study.drive(changed)

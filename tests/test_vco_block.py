@@ -58,9 +58,9 @@ def test_pair_is_crossed_on_a_mirrored_tail(record):
 
     # mirror the tail finger for finger from the FAI's bias diode
     reference = sizing()["devices"]
-    ratio = round(record["pair"]["current_ma"] * 1e3 / record["iref_ua"])
-    assert ratio == record["tail"]["ratio"] == 8
-    assert tail.ng == reference["ref_ng"] * ratio and tail.l == reference["mirror_l"]
+    ratio = record["pair"]["current_ma"] * 1e3 / record["iref_ua"]
+    assert record["tail"]["ratio"] == pytest.approx(ratio)
+    assert tail.ng == round(reference["ref_ng"] * ratio) and tail.l == reference["mirror_l"]
     assert tail.w / tail.ng == pytest.approx(reference["ref_w"] / reference["ref_ng"], rel=1e-3)
 
 
@@ -100,10 +100,10 @@ def test_a_missing_or_garbled_sizing_record_fails(tmp_path):
 
 
 def test_a_pair_current_off_the_reference_grid_is_refused(tmp_path):
-    design = (ROOT / "design" / "vco.toml").read_text().replace("current_ma = 0.4", "current_ma = 0.425")
+    design = re.sub(r"current_ma = [0-9.]+", "current_ma = 0.405", (ROOT / "design" / "vco.toml").read_text())
     (tmp_path / "vco.toml").write_text(design)
-    print("pair current 0.425 mA against a 50 uA reference")
-    with pytest.raises(vco.VcoError, match="not a whole multiple"):
+    print("pair current 0.405 mA against 10 uA fingers of the bias diode")
+    with pytest.raises(vco.VcoError, match="not a whole number"):
         vco.size(tmp_path / "vco.toml", SIZING, TABLES)
 
 
