@@ -395,7 +395,20 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        step and MT1's headroom. With the coarse span of 1.75 the tank covers the corner spread only
        for a shift under 3.5% to 4.9%. Coverage needs a tank near 145 fF a port with this 44 nH FAI,
        a tank resistance of 6.6 to 13 kOhm (FAI Q of 9.5 to 19) so that a pair at gm/ID 20 stays
-       under 40 fF, and gm stages whose linear range holds at the internal swing. Row
+       under 40 fF, and gm stages whose linear range holds at the internal swing. A second scratch
+       exploration of ten runs, each a full loop of ``make sizing``, the netlist and the tank study
+       with the pair current following the design file, came within 0.62% of coverage. Its best
+       point has the loss-cancelling pairs at the whole node loss (NEG_SHARE 1.0, Q 14.5 at tt),
+       C1 of 120 fF, the common-mode load at 30 uA, a planned tank of 245 fF a port (L 33 nH), a
+       coarse span of 2.05, the pair at 0.087 mA and gm/ID 18 (38 fF a port) and an LSB of 0.88%.
+       It meets coverage at tt and fast_cold and misses the high end at slow_hot by 0.62%, keeps the
+       FAI's three rule misses and no more, and oscillates at 303 to 390 mVpp with shifts of 5.5% and
+       9.7%. It is not adopted yet, because its pair current is not a whole number of the bias
+       diode's fingers, its push source falls under the smallest contacted width and its swing lies
+       under the 400 mVpp row. The same exploration found that the sizer's rule benches drew a fixed
+       0.2 mA out of each port whatever the design's pair current, which starved MT1 and made P ring
+       at lower pair currents. The rule benches now take the record's own sink and swing
+       (``test_fai_study.py::test_rule_benches_carry_the_records_own_sink_and_swing``). Row
        rigyro:tank_plan stays printed with its figures.
      - ``test_tank.py::test_coverage_at_corner`` fails at three corners and is a listed miss;
        ``test_hand_resonance_at_tt`` holds the .ac resonance at tt, C = 100 within 0.4% of
