@@ -109,11 +109,15 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - moderate
      - A differential current kick worth 0.2 mV, 3 ns after EN.
      - ``python3 -m rigyro.trim startup`` (benches/vco_tran.sp) steps EN at 0.1 ns and kicks the tank at
-       3 ns at C = 100, F = 1000. At tt it prints t90_ns = 12.0, under the 20 ns row, but the VCO latches
-       while its bias comes up: about 2 ns after EN the outputs run to about -590 mV and stay there for
-       8 ns before the oscillation takes over. ``test_trim_bench.py::test_startup_against_its_growth``
-       compares t90 with the growth from 10% to 50% of the final amplitude, fails and is a listed
-       miss.
+       3 ns at C = 100, F = 1000. The first VCO latched while its bias came up: about 2 ns after EN the
+       pair had its whole current while the FAI's stage tails were still off, and the outputs ran to
+       about -590 mV for 8 ns. The pair's tail gate now comes from IREF through a 17 kOhm rppd with a
+       97 fF cap_cmim (``rigyro.vco``), so the pair comes up after the stage tails. In scratch runs
+       of the bench with EN ramps of 0.1, 5 and 20 ns at three corners no case latched, and t90 was
+       10.9 to 16.0 ns for the 0.1 and 5 ns ramps and 21.1 to 23.6 ns from the start of the 20 ns ramp.
+       ``test_trim_bench.py::test_startup_against_its_growth`` holds t90 (12.8 ns at tt) against the
+       growth from 10% to 50% of the final amplitude, and ``test_trim.py`` holds the bench's reading
+       of a latched start as not started (F13).
    * - DR8
      - A halved gm1 can be trimmed back into the window.
      - moderate
@@ -413,3 +417,18 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - ``test_tank.py::test_coverage_at_corner`` fails at three corners and is a listed miss;
        ``test_hand_resonance_at_tt`` holds the .ac resonance at tt, C = 100 within 0.4% of
        1 / (2 pi sqrt(L C / 2)) from the parts.
+   * - F13
+     - The FAI's coarse DAC switches (MW0 to MW2, NMOS passes with their gates at VDD) pass VBD to the
+       unit gates only in subthreshold, so a unit's gate settles over about 100 ns after EN. In the
+       startup bench at tt, C = 100, F = 1000, the stage tails carry 424 and 458 uA at 30 ns against 596
+       and 638 uA at 120 ns, and the oscillation 25 ns after EN runs near 0.77 GHz where the settled
+       VCO runs at 1.27 GHz. The bench's t90 judges the amplitude only, and the first bench's t90 read a
+       latch that ran straight into oscillation as started.
+     - moderate
+     - Open for the FAI. A PMOS or transmission-gate pass in place of MW0 to MW2, or every unit's gate
+       kept on VBD with its drain switched, would remove the drift, and VBT's 0.95 pF wants more than
+       the DAC's 48 uA. The bench now counts a stretch longer than a period on one side as not
+       started (``rigyro.trim.start_time``).
+     - ``test_trim.py::test_start_time_counts_a_latch_as_not_started`` (both ways into the oscillation)
+       and ``test_start_time_of_a_run_that_stays_latched_fails``. The frequency's settling after EN
+       has no test yet.

@@ -368,13 +368,21 @@ def start_time(t, vd, t_start=EN_AT_S, window=FINAL_WINDOW_S):
     if abs(late / early - 1) > SETTLED_AMPLITUDE:
         raise TrimError(f"the amplitude never settles: it moves {late / early - 1:+.2%} between the halves of the "
                         f"last {window * 1e9:g} ns (limit {SETTLED_AMPLITUDE:.0%})")
-    t90 = level_time(times, peaks, FINAL_SHARE * final) - t_start
-
     # find the longest stretch beyond half the amplitude on one side, which shows a latch
     side = np.where(vd > final / 2, 1, np.where(vd < -final / 2, -1, 0))
     edges = np.concatenate([[0], np.nonzero(side[1:] != side[:-1])[0] + 1, [len(vd) - 1]])
-    held = [(t[b] - t[a], t[a]) for a, b in zip(edges, edges[1:]) if side[a]]
-    held_s, held_from_s = max(held)
+    held = [(t[b] - t[a], t[a], t[b]) for a, b in zip(edges, edges[1:]) if side[a]]
+    held_s, held_from_s, held_until_s = max(held)
+
+    # Count a latch, a stretch longer than a whole period on one side, as not started: its single long
+    # half cycle would otherwise read as a full envelope.
+    period = float(np.mean(np.diff(times[last]))) * 2
+    after = times > held_until_s if held_s > period else np.ones(len(times), bool)
+    if np.count_nonzero(after) < 2:
+        raise TrimError("the outputs stay latched to the end of the run")
+    t90 = level_time(times[after], peaks[after], FINAL_SHARE * final) - t_start
+    if held_s > period:
+        t90 = max(t90, held_until_s - t_start)
     return dict(t90_ns=t90 * 1e9, amplitude_mv=final * 1e3, held_ns=held_s * 1e9, held_from_ns=held_from_s * 1e9)
 
 

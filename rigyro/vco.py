@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import bank, blocks, tables, tank
-from .blocks import NMOS, PMOS, Block, Device, Instance
+from .blocks import CMIM, NMOS, PMOS, RPPD, Block, Device, Instance
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "vco.toml"
@@ -21,6 +21,15 @@ FAI_PINS = ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS", "C0", "C1", "C2")
 
 # Bit k of F[3:0] switches BANK_WEIGHTS[k] unit cells; schematic and layout both read this map.
 BANK_WEIGHTS = (1, 2, 4, 8)
+
+# Filter the tail's gate through 17 kOhm into its own gate and about 100 fF of MIM, a time constant of about
+# 5 ns, so that the pair comes up after the FAI's stage tails. On IREF directly the pair has its full current
+# about 2 ns after EN while the stage tails are still off, and the outputs latch. They still latch at 11 kOhm,
+# and at 20 kOhm the start-up bench's kick has died away before the pair can take it up. The MIM also holds
+# the gate at 2f0, which a bare resistor leaves floating, and that moved the frequency by nearly 0.5%.
+TAIL_FILTER_W = 0.5
+TAIL_FILTER_OHM = 17e3
+TAIL_FILTER_MIM_SIDE = 8.0
 
 # enable switches
 SWITCH_W = 1.0
@@ -65,6 +74,9 @@ def size(design_path=DESIGN, sizing_path=SIZING, tables_dir=TABLES):
     ratio = fingers / reference["ng"]
     tail = dict(w=round(reference["w"] / reference["ng"] * fingers, 3), l=reference["l"], ng=fingers)
     unit = bank.size_unit(tab, design.lsb_pct, design.tank_ff)
+    tail_filter = dict(w=TAIL_FILTER_W, l=round(tab.rppd_length(TAIL_FILTER_W, TAIL_FILTER_OHM), 2),
+                       kohm=TAIL_FILTER_OHM * 1e-3, mim_side=TAIL_FILTER_MIM_SIDE,
+                       mim_ff=round(tab.cmim_ff(TAIL_FILTER_MIM_SIDE), 2))
     return {
         "generated_by": f"{COMMAND} (rigyro/vco.py)",
         "fai": shown(sizing_path),
@@ -72,6 +84,7 @@ def size(design_path=DESIGN, sizing_path=SIZING, tables_dir=TABLES):
         "pair": dict(w=pair["pair_w"], l=pair["pair_l"], ng=pair["pair_ng"], gm_id=pair["gm_id"],
                      current_ma=design.pair_a * 1e3),
         "tail": dict(tail, ratio=ratio),
+        "tail_filter": tail_filter,
         "unit": unit,
         "bank_weights": list(BANK_WEIGHTS),
     }
@@ -90,7 +103,8 @@ def block(record):
     """The VCO around its FAI: the pair on a tail mirrored from the FAI's bias diode, the bank of unit
     cells and the enable"""
     try:
-        pair, tail, weights = record["pair"], record["tail"], bank_map(record)
+        pair, tail, tail_filter = record["pair"], record["tail"], record["tail_filter"]
+        weights = bank_map(record)
     except KeyError as error:
         raise VcoError(f"the VCO record has no {error}") from None
     vco = Block("vco", PINS, source=record.get("generated_by", COMMAND))
@@ -104,7 +118,13 @@ def block(record):
     size = dict(w=pair["w"], l=pair["l"], ng=pair["ng"], group="pair")
     add(Device("M5A", NMOS, dict(d="OUTP", g="OUTN", s="T5", b="VSS"), **size))
     add(Device("M5B", NMOS, dict(d="OUTN", g="OUTP", s="T5", b="VSS"), **size))
-    add(Device("M5T", NMOS, dict(d="T5", g="IREF", s="VSS", b="VSS"), w=tail["w"], l=tail["l"], ng=tail["ng"],
+    add(Device("M5T", NMOS, dict(d="T5", g="G5", s="VSS", b="VSS"), w=tail["w"], l=tail["l"], ng=tail["ng"],
+               group="tail"))
+
+    # delay the tail behind its gate filter
+    add(Device("R5T", RPPD, {"1": "IREF", "2": "G5", "bn": "VSS"}, w=tail_filter["w"], l=tail_filter["l"],
+               group="tail"))
+    add(Device("C5T", CMIM, dict(plus="G5", minus="VSS"), w=tail_filter["mim_side"], l=tail_filter["mim_side"],
                group="tail"))
 
     # switch each bit's unit cells
@@ -149,6 +169,7 @@ def main(argv=None):
     print(f"pair_w_um = {p['w']:.3f}")
     print(f"pair_gm_id = {p['gm_id']:.2f}")
     print(f"tail_w_um = {t['w']:.3f}")
+    print(f"tail_filter_l_um = {record['tail_filter']['l']:.2f}")
     print(f"bank_units = {sum(record['bank_weights'])}")
     print(f"vco: wrote {shown(args.record)} and {shown(args.out)}")
     return 0

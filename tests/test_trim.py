@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 import pytest
 
 from rigyro import trim
@@ -421,3 +423,36 @@ def test_trim_table_without_a_netlist_fails(tmp_path):
     with pytest.raises(trim.TrimError, match="no netlist"):
         trim.table(tmp_path / "vco.spice", tmp_path / "trim_table.md", tmp_path / "work")
     assert not (tmp_path / "trim_table.md").exists()
+
+
+def test_start_time_of_a_clean_start():
+    # a sine that grows from 1 ns and holds 300 mV from 6 ns
+    t = np.arange(0, 30e-9, 2e-12)
+    amplitude = 0.3 * np.clip((t - 1e-9) / 5e-9, 0, 1)
+    vd = amplitude * np.sin(2 * np.pi * 1.3e9 * t)
+    figures = trim.start_time(t, vd, t_start=0.0)
+    print(f"clean start: t90 {figures['t90_ns']:.2f} ns, held {figures['held_ns']:.2f} ns")
+    assert figures["t90_ns"] == pytest.approx(5.5, abs=0.4)
+
+
+@pytest.mark.parametrize("phase", [0.0, np.pi])
+def test_start_time_counts_a_latch_as_not_started(phase):
+    # hold the outputs at -500 mV from 1 to 6 ns, then oscillate at 300 mV from 6 ns on, entering the
+    # oscillation at its crest (phase 0) or through zero (phase pi)
+    t = np.arange(0, 30e-9, 2e-12)
+    vd = np.where(t < 1e-9, 0.0, -0.5)
+    running = t >= 6e-9
+    vd[running] = 0.3 * np.cos(2 * np.pi * 1.3e9 * (t[running] - 6e-9) + phase)
+    figures = trim.start_time(t, vd, t_start=0.0)
+    print(f"latched start: t90 {figures['t90_ns']:.2f} ns, held {figures['held_ns']:.2f} ns from "
+          f"{figures['held_from_ns']:.2f} ns")
+    assert figures["t90_ns"] >= 6.0
+
+
+def test_start_time_of_a_run_that_stays_latched_fails():
+    # oscillate briefly, then latch at -500 mV to the end
+    t = np.arange(0, 30e-9, 2e-12)
+    vd = np.where(t < 20e-9, 0.3 * np.sin(2 * np.pi * 1.3e9 * t), -0.5)
+    print("a run that ends latched")
+    with pytest.raises(trim.TrimError):
+        trim.start_time(t, vd, t_start=0.0)

@@ -33,7 +33,7 @@ def test_netlist_holds_the_fai_the_unit_and_the_vco(record):
     assert not re.search(r"\bm\s*=", text)
     lines = body(text, "vco")
     own = [line for line in lines if line.split()[-1] in ("fai", "bank_unit")]
-    kit = [line for line in lines if re.search(r"\b(sg13_lv_nmos|sg13_lv_pmos)\b", line)]
+    kit = [line for line in lines if re.search(r"\b(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\b", line)]
     print(f"vco: {len(own)} instances of own cells, {len(kit)} kit devices")
     assert len(own) + len(kit) == len(lines)
 
@@ -54,7 +54,13 @@ def test_pair_is_crossed_on_a_mirrored_tail(record):
           f"ratio {record['tail']['ratio']}")
     assert (a.nets["d"], a.nets["g"], b.nets["d"], b.nets["g"]) == ("OUTP", "OUTN", "OUTN", "OUTP")
     assert a.nets["s"] == b.nets["s"] == tail.nets["d"]
-    assert tail.nets["g"] == "IREF"
+
+    # take the tail's gate from IREF through its filter
+    tail_filter = block.device("R5T")
+    print(f"tail filter {tail_filter.w} um x {tail_filter.l} um, {record['tail_filter']['kohm']:g} kOhm")
+    assert (tail_filter.nets["1"], tail_filter.nets["2"]) == ("IREF", tail.nets["g"])
+    assert tail.nets["g"] not in ("IREF", "VSS")
+    assert block.device("C5T").nets == dict(plus=tail.nets["g"], minus="VSS")
 
     # mirror the tail finger for finger from the FAI's bias diode
     reference = sizing()["devices"]
