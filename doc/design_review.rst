@@ -159,7 +159,11 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        ``test_fai_chosen.py::test_headroom_at_the_operating_point`` (every code at three corners,
        least 52 mV on MT1 at slow_hot, C = 111). At the 500 mVpp swing peaks MLXP keeps -93 mV at
        fast_cold, C = 111, so ``test_headroom_at_the_swing_peaks`` fails and is a listed miss (row
-       rigyro:fai_rule_headroom_peak). The VCO's own check at its swing peaks comes with the VCO.
+       rigyro:fai_rule_headroom_peak). In the VCO itself (``test_vco_peaks.py``, benches/vco_peaks.sp)
+       the least margin over the settled swing at slow_hot and fast_cold at C = 000 and C = 111 is -203
+       to -102 mV, on the FAI's cross-coupled common-mode loads (MXXP, MXXN) and internal sources (MLXP,
+       MLXN), at 470 to 694 mVpp. The pair and its tail keep their margin. The four cases fail and are
+       listed misses.
    * - DR13
      - The measured frequency depends on the time step by about 1%.
      - serious
