@@ -10,7 +10,11 @@ F12). Each row names the test or run that covers it. Where the covering part is 
 says so and names the part. The tests named here are in ``tests/`` and run in CI with
 ``make test``; the sign-off runs are ``signoff run signoff/fai.toml`` and ``signoff run signoff/vco.toml``.
 
-Figures quoted below come from these runs. The first cell's figures (F1, F2) are from
+The design was re-sized at the end of this delivery (F14): the pair's current fell from 0.4 to 0.09 mA,
+the planned tank rose from 180 to 245 fF a port and the FAI's loss-cancelling pairs now cancel the whole
+node loss. The figures of rows DR1 to F13 were measured on the first tailed-pair sizing (commit 53cb725)
+unless a row says otherwise, and F14 gives the adopted design's figures with their runs. Figures quoted
+below come from these runs. The first cell's figures (F1, F2) are from
 ``signoff sim signoff/fai.toml fai_ac --schematic`` on the first sizer's record, and that cell is no
 longer built. The chosen tailed pair's schematic figures are from ``make sizing``, which measures the
 revision's rules at three corners and both extreme codes into build/sizing/fai_rules.json, and from
@@ -115,9 +119,11 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        97 fF cap_cmim (``rigyro.vco``), so the pair comes up after the stage tails. In scratch runs
        of the bench with EN ramps of 0.1, 5 and 20 ns at three corners no case latched, and t90 was
        10.9 to 16.0 ns for the 0.1 and 5 ns ramps and 21.1 to 23.6 ns from the start of the 20 ns ramp.
-       ``test_trim_bench.py::test_startup_against_its_growth`` holds t90 (12.8 ns at tt) against the
-       growth from 10% to 50% of the final amplitude, and ``test_trim.py`` holds the bench's reading
-       of a latched start as not started (F13).
+       ``test_trim.py`` holds the bench's reading of a latched start as not started (F13). On the
+       adopted design (F14) the outputs still stay on one side for 0.7 to 2.1 ns while the FAI's bias
+       settles, t90 is 10.1, 11.9 and 9.0 ns at tt, slow_hot and fast_cold in the sign-off run, and
+       ``test_trim_bench.py::test_startup_against_its_growth`` (t90 10.1 ns at tt against 7.2 to 8.6 ns
+       from the growth) fails and is a listed miss. The filter was tuned on the first sizing.
    * - DR8
      - A halved gm1 can be trimmed back into the window.
      - moderate
@@ -168,9 +174,10 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - The measured frequency depends on the time step by about 1%.
      - serious
      - The trim bench's step is chosen so that halving it moves the frequency by less than 0.1%.
-     - The trim bench runs at a fixed step of 2 ps. ``test_trim_bench.py::test_half_step_moves_the_frequency_little``
-       holds C = 100, F = 1000 at tt at 1 ps within 0.1% (1.266837 against 1.266849 GHz when the bench
-       was written).
+     - The trim bench runs at a fixed step of 4 ps. On the adopted design (F14) at tt, C = 011, F = 0001
+       it gives 2.493305 GHz, against 2.493906 GHz at 2 ps and 2.494055 GHz at 1 ps (one scratch run of
+       ``rigyro.trim.measure`` at each step). ``test_trim_bench.py::test_half_step_moves_the_frequency_little``
+       holds C = 100, F = 1000 at tt at half the step within 0.1%.
    * - DR14
      - The common mode of a pseudo-differential gyrator is a positive-feedback loop.
      - serious
@@ -436,3 +443,21 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - ``test_trim.py::test_start_time_counts_a_latch_as_not_started`` (both ways into the oscillation)
        and ``test_start_time_of_a_run_that_stays_latched_fails``. The frequency's settling after EN
        has no test yet.
+   * - F14
+     - The first tailed-pair sizing could not reach 2.5 GHz in the VCO (F12). A scratch exploration of
+       the sizing knobs, with the rule benches drawing the record's own pair current, found a point near
+       coverage, which was then adopted: the loss-cancelling pairs at the whole node loss (NEG_SHARE
+       1.0), C1 of 120 fF, the common-mode load at 30 uA, a planned tank of 245 fF a port, a coarse span
+       of 2.05, the pair at 0.09 mA and gm/ID 18 (15.3 um, about 40 fF a port), a fine LSB of 0.79%, and
+       the push source drawn as whole fingers of the fixed diode's unit with the source line at a sixth.
+     - serious
+     - Adopted. ``make sizing`` keeps the same three rule misses (headroom_peak -121 mV on MXXN,
+       linear_range_l 31.8%, fsr_ghz 3.02 GHz) with Q 9.6 at tt, C = 000 and C2 71.5 fF, and
+       ``signoff run signoff/fai.toml`` ends in SIGNOFF PASS (l_target 15.4% at tt, three faults
+       caught). The tank plan meets coverage at tt and misses it at slow_hot (-1.17%) and fast_cold
+       (-1.27%) with the 10.39% shift band, while the VCO's trim search (doc/trim_table.md) finds a code
+       within 0.25% of 2.5 GHz at all three corners on the schematic. The swing at the trimmed code is
+       373, 410 and 316 mVpp at tt, slow_hot and fast_cold, under the 400 mVpp row at two corners. The
+       DC hysteresis fell to about 120 mV, and the DC run now gives a differential conductance 57% over
+       2 gm1 gm2 / go1 (a listed miss).
+     - The rows of signoff/pending and the listed misses quote this design's figures.

@@ -175,9 +175,9 @@ DECK = ROOT / "benches" / "vco_tran.sp"
 COMMAND = "python3 -m rigyro.trim"
 COLUMNS = ("vd", "vc", "idd")
 
-# Halving the 2 ps step moves the frequency by about 1e-5 at 1.3 GHz, and 2 ps still gives 200 points
-# a period at 2.5 GHz.
-STEP_S = 2e-12
+# Halving the 4 ps step moves the frequency by 0.024% at 2.49 GHz (tt, C = 011, F = 0001), under the 0.1%
+# that the trim allows, and 4 ps still gives 100 points a period at 2.5 GHz.
+STEP_S = 4e-12
 
 # Start each evaluation with 40 fC, which puts the outputs about 0.25 V apart across the tank's 350 fF
 # a port, near the amplitude of the oscillation.

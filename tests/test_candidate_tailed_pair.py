@@ -87,9 +87,10 @@ def test_record_holds_the_plan(record):
     assert all(isinstance(p[k], float) for k in PREDICTED)
     assert record["devices"]["topology"] == tailed_pair.NAME
     assert record["bias"]["ibias_ua"] == 50.0
-    assert code["span"] == pytest.approx(1.75)
+    span = vco_target().coarse_span
+    assert code["span"] == pytest.approx(span)
     assert len(code["levels"]) == 8 and code["levels"] == sorted(code["levels"])
-    assert code["levels"][-1] / code["levels"][0] == pytest.approx(1.75, rel=1e-3)
+    assert code["levels"][-1] / code["levels"][0] == pytest.approx(span, rel=1e-3)
 
 
 def test_inductive_port_at_the_middle_code(record, bench):

@@ -2,8 +2,10 @@
 
 import json
 import math
+import re
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -44,10 +46,13 @@ def test_supply_row_just_past_and_just_inside():
 
 
 def test_design_file_gives_the_tank_inductance():
-    print("L of a 180 fF tank at 2.5 GHz")
+    design = tomllib.loads((ROOT / "design" / "vco.toml").read_text())
+    tank, pair = design["target"]["tank_ff"], design["pair"]["current_ma"]
+    print(f"L of a {tank:g} fF tank at 2.5 GHz, {pair / 2:g} mA a port for the pair")
     target = sizing.target_from_design(ROOT / "design" / "vco.toml")
-    assert target.l_nh == pytest.approx(1e9 / ((2 * math.pi * 2.5e9) ** 2 * 90e-15), rel=1e-9)
-    assert target.resonate and target.swing_mvpp == 500 and target.supply_ma == 6 and target.port_sink_ma == 0.2
+    assert target.l_nh == pytest.approx(1e9 / ((2 * math.pi * 2.5e9) ** 2 * tank * 0.5e-15), rel=1e-9)
+    assert target.resonate and target.swing_mvpp == 500 and target.supply_ma == 6
+    assert target.port_sink_ma == pytest.approx(pair / 2, rel=1e-12)
 
 
 @pytest.mark.parametrize("text", ["[target]\nfrequency_ghz = 2.5\n", "not toml at all [", ""])
@@ -62,7 +67,7 @@ def test_garbled_design_file_fails(tmp_path, text):
 def test_negative_pair_current_is_refused(tmp_path):
     print("a design file whose pair draws -0.1 mA")
     path = tmp_path / "vco.toml"
-    path.write_text((ROOT / "design" / "vco.toml").read_text().replace("current_ma = 0.4", "current_ma = -0.1"))
+    path.write_text(re.sub(r"current_ma = [0-9.]+", "current_ma = -0.1", (ROOT / "design" / "vco.toml").read_text()))
     with pytest.raises(sizing.SizingError, match="pair's current"):
         sizing.target_from_design(path)
 
@@ -160,8 +165,9 @@ def test_lossy_resonance_aim_includes_the_loss(full):
     print("design mode aims L below the lossless 1 / (w^2 C)")
     target = sizing.target_from_design(ROOT / "design" / "vco.toml")
     p = tailed_pair.design(target, full)["predicted"]
-    lossless = 1 / ((2 * math.pi * 2.5e9) ** 2 * 90e-15)
-    aim = equations.inductance_for_resonance(2 * math.pi * 2.5e9, 90e-15, p["go1_ms"] * 1e-3, p["c1_ff"] * 1e-15)
+    half_tank = target.load_ff * 0.5e-15
+    lossless = 1 / ((2 * math.pi * 2.5e9) ** 2 * half_tank)
+    aim = equations.inductance_for_resonance(2 * math.pi * 2.5e9, half_tank, p["go1_ms"] * 1e-3, p["c1_ff"] * 1e-15)
     print(f"  aim {p['l_aim_nh']:.3f} nH against {lossless * 1e9:.3f} nH lossless")
     assert p["l_aim_nh"] == pytest.approx(aim * 1e9, rel=1e-3)
     assert p["l_aim_nh"] < lossless * 1e9

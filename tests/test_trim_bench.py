@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -15,6 +16,7 @@ from rigyro import kit, trim
 from tests.build import ROOT, built
 
 VCO_NETLIST = ROOT / "build" / "spice" / "vco.spice"
+LIMITS = ROOT / "signoff" / "vco.limits.toml"
 WORKERS = 2
 MIDDLE = (4, 8)
 SEEDS = (1, 2)
@@ -248,24 +250,27 @@ def test_command_without_signoff_header(tmp_path):
 
 # the commands end to end
 
-def test_trim_command_reports_the_top_end(runs):
+def test_trim_command_reaches_the_target(runs):
     _, futures = runs
     done = futures["trim"].result()
     print(done.stderr.strip())
     print(done.stdout.strip())
 
-    # expect the tank's known shortfall: the highest code below the target
-    assert done.returncode == 1
-    message = re.search(r"out of reach at the top end: C=111 F=0000 measures ([\d.]+) GHz", done.stderr)
-    assert message, "no top-end verdict on stderr"
-    f_top = float(message.group(1))
-    print(f"highest code at tt: {f_top:.6f} GHz, {100 * (f_top * 1e9 / trim.TARGET_HZ - 1):+.2f}% from the target")
-    assert 0 < f_top * 1e9 < trim.TARGET_HZ
+    # expect a trimmed code at tt and every figure that signoff judges
+    assert done.returncode == 0
+    values = kit.values(done.stdout)
+    for name in ("idd_ma", "ferr_pct", "vpp_mv", "coarse", "fine"):
+        assert name in values, f"no {name} on stdout"
+    limit = tomllib.loads(LIMITS.read_text())
+    error_max = next(row["max"] for row in limit["spec"] if row["name"] == "trimmed_error")
+    print(f"C={int(values['coarse']):03b} F={int(values['fine']):04b}: {values['ferr_pct']:.3f}% from the target "
+          f"(limit {error_max:g}%)")
+    assert values["ferr_pct"] <= error_max
+    assert 0 <= values["coarse"] < 8 and 0 <= values["fine"] < 16
 
-    # a failed trim leaves no figure for signoff to judge
-    assert not kit.values(done.stdout)
+    # the search walks the coarse codes first, then the fine bits
     progress = [line for line in done.stderr.split("\n") if line.startswith("trim C=")]
-    assert len(progress) == 3 and "C=111 F=0000" in progress[-1]
+    assert progress and "F=0000" in progress[0]
 
 
 def sliding_envelope(t, vd, period):

@@ -1,6 +1,7 @@
 """VCO operating point and DC latch check"""
 
 import json
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,6 +18,7 @@ MIDDLE = (4, 8)
 SPAN_A = 0.5e-3
 STEP_A = 5e-6
 HYSTERESIS_MV = 1.0
+PAIR_MA = tomllib.loads((ROOT / "design" / "vco.toml").read_text())["pair"]["current_ma"]
 FIGURES = ("idd_ma", "vcm_port", "voff_mv", "bias_v", "stage1_ma", "stage2_ma", "pair_ma")
 
 
@@ -99,7 +101,7 @@ def test_enabled_operating_point_matches_the_fai_bench(runs, corner):
     # hold the stage currents of the FAI bench with its port sinks, and the planned pair current
     assert values["stage1_ma"] == pytest.approx(step["gm1_ma"], rel=0.03)
     assert values["stage2_ma"] == pytest.approx(step["gm2_ma"], rel=0.03)
-    assert values["pair_ma"] == pytest.approx(0.4, rel=0.05)
+    assert values["pair_ma"] == pytest.approx(PAIR_MA, rel=0.05)
     if corner == "tt":
         vcm = json.loads(built(SIZING).read_text())["fitted"]["vcm_port_v"]
         assert values["vcm_port"] == pytest.approx(vcm, abs=0.02)

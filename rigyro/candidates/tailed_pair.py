@@ -32,7 +32,7 @@ SPAN_TOLERANCE = 0.02
 
 # C1 per internal node, device capacitance plus cap_cmim; a larger C1 lowers the internal swing but
 # raises gm, the node currents and so C2, which must stay under 72 fF
-C1_FF = 140.0
+C1_FF = 120.0
 
 # the pair takes the Vgs that the stack leaves it; past this gm/ID it is too narrow a transconductor
 PAIR_L = 0.18
@@ -60,19 +60,28 @@ SATURATION_MARGIN_V = 0.05
 # node by an rppd drop, which lifts the node by that drop and leaves room for tail and pair.
 CM_L = 0.13
 CM_VSG = 0.55
-CM_CURRENT_A = 40e-6
+CM_CURRENT_A = 30e-6
 SHIFT_CURRENT_A = 10e-6
 
 # A small cross-coupled NMOS pair on its own coded tail on each node pair cancels this share of the
 # node's loss at every frequency. Without it the port's Q near its self-resonance at slow_hot is too
 # low for Im(Z) to keep rising up to 0.8 of it, and fai_ac cannot fit the port there. A wider PMOS
 # cross device instead cancels loss only below its gate filter's pole.
-NEG_SHARE = 0.5
+NEG_SHARE = 1.0
 NEG_L = 0.13
 NEG_GM_ID = 12.0
 
-# the source line's diode carries this fraction of one source
-SOURCE_LINE_RATIO = 8
+# The source line's diode carries this fraction of one source. A sixth rather than an eighth gives the
+# push a whole contacted finger of the fixed diode's unit, whose width then stays near the diode's own
+# density, so the port sinks and C2 grow little.
+SOURCE_LINE_RATIO = 6
+
+# The push is a few microamps, too little for a contacted finger at the fixed diode's density. Draw it
+# as whole fingers of the diode's unit, at least this wide, so that the two match in finger and L and
+# the push follows the diode at every corner.
+CONTACTED_WIDTH_UM = 0.3
+PUSH_FINGERS_MAX = 4
+PUSH_RATIO_TOLERANCE = 0.01
 
 # bias mirrors and code switches
 MIRROR_L = 0.5
@@ -159,6 +168,17 @@ def drawn(table, l_um, vgs, vds, current, finger, what):
         fingers = count(width, finger)
         width = current / density(table, l_um, vgs, vds, what, width / fingers)
     return round(width, 3), fingers
+
+
+def push_units(i_push):
+    """Finger counts of push and fixed diode, on one unit, whose ratio gives the push's share of the line"""
+    ratio = FIXED_REFERENCE_A / i_push
+    for fingers in range(1, PUSH_FINGERS_MAX + 1):
+        units = round(fingers * ratio)
+        if units > fingers and abs(units / (fingers * ratio) - 1) <= PUSH_RATIO_TOLERANCE:
+            return fingers, units
+    raise SizingError(f"no push of up to {PUSH_FINGERS_MAX} fingers carries {i_push * 1e6:.2f} uA of the fixed "
+                      f"diode's {FIXED_REFERENCE_A * 1e6:g} uA within {PUSH_RATIO_TOLERANCE:.0%} on one unit")
 
 
 def body(n, vgs0, v_source, finger=FINGER_UM, l_um=PAIR_L):
@@ -371,20 +391,25 @@ def design(target, tab, corrections=None, progress=None):
     i_line = i_source_mid / SOURCE_LINE_RATIO
     source_diode = drawn(p, SOURCE_L, vsg_source_mid, None, i_line, w_source / source_ng, "source diode")
     i_push = (CM_CURRENT_A - SHIFT_CURRENT_A) / SOURCE_LINE_RATIO
+
+    # mirror the fixed line into the port sinks' sources and the push, the push on the diode's unit
+    push_ng, diode_units = push_units(i_push)
+    natural = drawn(p, SINK_L, SOURCE_VSG, None, FIXED_REFERENCE_A, FINGER_UM / 2, "fixed diode")
+    unit = max(CONTACTED_WIDTH_UM, round(natural[0] / diode_units, 3))
+    fixed_diode = (round(unit * diode_units, 3), diode_units)
+    vsg_fixed = vgs_at(p, SINK_L, FIXED_REFERENCE_A / fixed_diode[0], None, "fixed diode", unit)
+    fixed_mirror = drawn(n, MIRROR_L, vgs_ref, vdd - vsg_fixed, FIXED_REFERENCE_A, MIRROR_FINGER_UM, "fixed mirror")
+    sink_device = drawn(p, SINK_L, vsg_fixed, vsd, port_sink, FINGER_UM, "port sink source")
+    push = (round(unit * push_ng, 3), push_ng)
+
+    # size the pull for the push as drawn, whose drain sits at the source line's level, not the diode's
+    i_push = push[0] * density(p, SINK_L, vsg_fixed, vsg_source_mid, "push source", unit)
     pull = drawn(n, TAIL_L, vg_mid, vdd - vsg_source_mid, i_line + i_push, tail_finger, "source pull")
 
     # draw the negative-conductance pairs and their tails
     neg_pair = drawn(n, NEG_L, vgs_neg, vgs_neg, i_neg, FINGER_UM / 2, "negative-conductance pair")
     v_neg_tail = vnode - body(n, vgs_neg, vnode - vgs_neg, l_um=NEG_L)
     neg_tail = drawn(n, TAIL_L, vg_mid, v_neg_tail, 2 * i_neg, tail_finger, "negative-conductance tail")
-
-    # mirror the fixed line into the port sinks' sources and the push
-    fixed_diode = drawn(p, SINK_L, SOURCE_VSG, None, FIXED_REFERENCE_A, FINGER_UM / 2, "fixed diode")
-    vsg_fixed = vgs_at(p, SINK_L, FIXED_REFERENCE_A / fixed_diode[0], None, "fixed diode",
-                       fixed_diode[0] / fixed_diode[1])
-    fixed_mirror = drawn(n, MIRROR_L, vgs_ref, vdd - vsg_fixed, FIXED_REFERENCE_A, MIRROR_FINGER_UM, "fixed mirror")
-    sink_device = drawn(p, SINK_L, vsg_fixed, vsd, port_sink, FINGER_UM, "port sink source")
-    push = drawn(p, SINK_L, vsg_fixed, vsg_source_mid, i_push, FINGER_UM / 2, "push source")
 
     # draw the common-mode load and the sinks that hang its gates
     diode = drawn(p, CM_L, CM_VSG, vsd, CM_CURRENT_A / 2, FINGER_UM / 2, "common-mode load")

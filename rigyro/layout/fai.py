@@ -23,20 +23,23 @@ class Row:
     order: tuple = ()
     tracks: int = 0
     band: bool = False
+    tie: bool = False
 
 
 # Rows from the bottom up. A mirrored row has an optional centred device on the axis, then its
 # left half from the axis outwards and the mirror image of each of those devices on the right;
 # the P half is on the left. A bias row lists its devices from left to right. A flipped row has
 # its gate straps below the Activ and its source rails above. Tracks are the routing tracks in
-# the channel below a row, and a band is an NWell tie band between that channel and the row.
+# the channel below a row, and a band is an NWell tie band between that channel and the row. A tie
+# row puts a substrate tie on the far side of its centre device's source rail, because the middle of a
+# wide row sits more than 20 um from every side of the ring (LU.b).
 ROWS = (
     Row("tail2", centre="MT2"),
     Row("tail1", centre="MT1"),
     Row("gm1", centre="MQTX", left=("MQXP", "M1B", "RSXP", "MSXP"), right=("MQXN", "M1A", "RSXN", "MSXN"),
         tracks=2),
     Row("gm2", flipped=True, centre="MQT", left=("MQP", "M2A", "RSP", "MSP"), right=("MQN", "M2B", "RSN", "MSN"),
-        tracks=5),
+        tracks=5, tie=True),
     Row("cm", left=("MKP", "MDP", "MXP", "MXXP", "MDXP"), right=("MKN", "MDN", "MXN", "MXXN", "MDXN"),
         tracks=2, band=True),
     Row("sources", flipped=True, left=("MLP", "MLXP"), right=("MLN", "MLXN"), tracks=4),
@@ -479,8 +482,26 @@ class Floorplan:
             names = list(reversed(row.left)) + [row.centre] * bool(row.centre) + list(row.right)
         self.rows[row.name] = names
         boxes = [self.placed[n].bbox for n in names]
+        if row.tie:
+            boxes.append(self.tie_rail(row.centre))
         self.row_extent[row.name] = db.DBox(min(b.left for b in boxes), min(b.bottom for b in boxes),
                                             max(b.right for b in boxes), max(b.top for b in boxes))
+
+    def tie_rail(self, name):
+        """A substrate tie along the outer edge of a device's VSS source rail; returns its extent."""
+        placed = self.placed[name]
+        rail = placed.pins["S"]
+        if rail.net != "VSS":
+            raise LayoutError(f"{name}: a substrate tie needs its source on VSS, not {rail.net}")
+
+        # overlap the rail's outer edge on the side away from the Activ
+        box = rail.box
+        outward = self.activ(placed).center().y < box.center().y
+        y = box.top - OVERLAP if outward else box.bottom + OVERLAP - p.TAP_WIDTH
+        tie = p.ptap_row(self.layout, snap(box.width()))
+        tap = p.place(self.top, tie, box.left, snap(y))["tap"].box
+        self.board.add("Metal1", tap, "VSS")
+        return tie.cell.dbbox().moved(db.DVector(box.left, snap(y)))
 
     def row_bounds(self, row):
         """Extent of a row and of its NMOS Activ about its base line, from a trial placement."""

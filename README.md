@@ -39,8 +39,10 @@ sits on each node pair and cancels part of the node loss. C1 is the capacitance 
 cap_cmim plus the devices' own.
 
 C[2:0] sets the current of both tails through a binary-weighted PMOS DAC, so gm, and with it L, steps by
-1.75 from C = 000 to C = 111. The ports carry the VCO pair's DC current (0.2 mA each), which fixed PMOS
-sources on P and N supply, so every FAI bench draws it out of the ports.
+about 2 from C = 000 to C = 111 (the design file's span is 2.05). The cross-coupled NMOS pairs on each node
+pair cancel the whole node loss at the design's bias, which raises the cell's Q to about 10. The ports carry
+the VCO pair's DC current (0.045 mA each), which fixed PMOS sources on P and N supply, so every FAI bench
+draws it out of the ports.
 
 | pin | direction | function |
 |---|---|---|
@@ -64,27 +66,28 @@ whole stage (output current at one side per volt of differential input):
 
 These come from `signoff run signoff/fai.toml` on the extracted netlist of the sizing of
 design/vco.toml (fai_ac at each corner at C = 100 with the port sinks,
-`build/signoff/fai/spec/fai_ac/CORNER/command.log`), run on the commit that brought in the tailed-pair
-layout. The run ends in SIGNOFF PASS.
+`build/signoff/fai/spec/fai_ac/CORNER/command.log`), run on the commit that adopted the 0.09 mA pair and
+the 245 fF tank. The run ends in SIGNOFF PASS.
 
 | figure | tt | slow_hot | fast_cold | row |
 |---|---|---|---|---|
-| fitted L (nH) | 49.76 | 71.12 | 37.11 | |
-| fitted L against the equation (%) | 1.30 | 0.51 | 1.51 | l_agreement, at most 20 |
-| fitted L against the sizer's target of 44.32 nH (%) | 12.3 | | | l_target, at most 20, tt only |
-| stage gm (mS) | 1.264 | 1.081 | 1.431 | |
-| C1 per internal node (fF) | 157.2 | 166.3 | 149.4 | |
-| C2 per port (fF) | 85.3 | 84.1 | 85.4 | |
-| self-resonance (GHz) | 3.48 | 2.91 | 4.02 | |
-| Q at 2.5 GHz | 1.76 | 0.88 | 2.16 | q, at least 10 (stretch, unmet) |
-| Rp (kOhm) and its error against 2 / go2 (%) | 4.82, 15.4 | 5.44, 13.6 | 4.17, 16.7 | rp_agreement, at most 20 (stretch) |
-| DC conductance (mS) | 11.0 | 9.4 | 11.8 | |
-| common-mode loop gain | 0.045 | 0.051 | 0.036 | |
-| supply current with the port sinks (mA) | 1.90 | 1.80 | 2.06 | |
+| fitted L (nH) | 38.08 | 53.43 | 29.09 | |
+| fitted L against the equation (%) | 1.05 | 1.30 | 1.19 | l_agreement, at most 20 |
+| fitted L against the sizer's target of 33.04 nH (%) | 15.4 | | | l_target, at most 20, tt only |
+| stage gm (mS) | 1.365 | 1.171 | 1.538 | |
+| C1 per internal node (fF) | 139.9 | 144.1 | 135.7 | |
+| C2 per port (fF) | 89.1 | 87.9 | 90.0 | |
+| self-resonance (GHz) | 3.91 | 3.32 | 4.44 | |
+| Q at 2.5 GHz | 10.05 | 8.04 | 9.31 | q, at least 10 (stretch, unmet at slow_hot and fast_cold) |
+| Rp (kOhm) | 30.5 | 34.0 | 25.6 | rp_agreement, at most 20% against 2 / go2 (stretch, unmet: 116% to 136%) |
+| DC conductance (mS) | 36.6 | 34.0 | 35.4 | |
+| common-mode loop gain | 0.072 | 0.082 | 0.057 | |
+| supply current with the port sinks (mA) | 1.75 | 1.64 | 1.92 | |
 
-The same run gives a cell area of 2591 um2 and 303.5 fF of extracted wiring capacitance. The wiring adds
-about 17 fF to each internal node and each port, so the extracted L sits 12% over the schematic's 44.32 nH
-(doc/design_review.rst, F11). The spread of L over the corners is for the coarse code and the VCO's trim
+The same run gives a cell area of 2891 um2 and 316 fF of extracted wiring capacitance. The wiring adds
+about 20 fF to each internal node and 18 fF to each port, so the extracted L sits 15% over the schematic's
+33.04 nH (doc/design_review.rst, F11). Because the loss-cancelling pairs cancel go2 as well, 2 / go2 no
+longer describes the fitted Rp. The spread of L over the corners is for the coarse code and the VCO's trim
 to absorb.
 
 `make sizing` also measures the rules of the revision on the schematic at three corners and both extreme
@@ -92,15 +95,18 @@ codes, and prints each with its verdict. Three are missed, and each stays a row 
 
 | rule | figure | limit | worst at |
 |---|---|---|---|
-| common-mode loop gain | 0.067 | at most 0.5 | slow_hot, C = 111 |
-| coarse path, stage current ratio | 1.72 to 1.73 | monotone, within 10% of 1.75 | three corners |
-| headroom at the operating point | 52 mV on MT1 | at least 50 mV | slow_hot, C = 111 |
-| headroom at the 500 mVpp swing peaks | -93 mV on MLXP | at least 50 mV (missed) | fast_cold, C = 111 |
-| L at 500 mVpp against the fit | 28.1% | at most 10% (missed) | fast_cold, C = 111 |
-| common-mode shift at 500 mVpp | 13 mV | at most 50 mV | fast_cold, C = 111 |
-| C2 | 68.9 fF | at most 72 fF at tt | tt, C = 111 |
-| self-resonance | 2.79 GHz | at least 4.0 GHz at slow_hot (missed) | slow_hot, C = 000 |
-| supply with the port sinks | 2.38 mA | at most 5 mA (5.4 mA less the pair's 0.4 mA) | fast_cold, C = 111 |
+| common-mode loop gain | 0.106 | at most 0.5 | slow_hot, C = 111 |
+| coarse path, stage current ratio | 1.98 to 2.00 | monotone, within 10% of 2.05 | three corners |
+| headroom at the operating point | 53 mV on MT2 | at least 50 mV | slow_hot, C = 111 |
+| headroom at the 500 mVpp swing peaks | -121 mV on MXXN | at least 50 mV (missed) | fast_cold, C = 111 |
+| L at 500 mVpp against the fit | 31.8% | at most 10% (missed) | fast_cold, C = 111 |
+| common-mode shift at 500 mVpp | 23.6 mV | at most 50 mV | fast_cold, C = 111 |
+| C2 | 71.5 fF | at most 72 fF at tt | tt, C = 111 |
+| self-resonance | 3.02 GHz | at least 4.0 GHz at slow_hot (missed) | slow_hot, C = 000 |
+| supply with the port sinks | 2.35 mA | at most 5 mA (5.4 mA less the pair's 0.4 mA budget) | fast_cold, C = 111 |
+
+The C2 limit stays at 72 fF, 40% of the 180 fF tank that the revision planned, although the design file
+now plans 245 fF.
 
 ## Device tables
 
@@ -146,10 +152,10 @@ works out the cell from them. The stage gm follows from L and C1 by the equation
 gm/ID from the headroom that the stack leaves at 1.2 V, and the widths from the current densities. Where
 the devices give less than C1, a cap_cmim fills the rest.
 
-With `--fit`, the sizer runs fai_ac at tt at C = 100, with 0.2 mA drawn out of each port, on the netlist
+With `--fit`, the sizer runs fai_ac at tt at C = 100, with half the pair's current drawn out of each port, on the netlist
 of each pass, folds the measured over the predicted figures into the next pass, and stops when the
 fitted L is within 1% of its aim. It prints `first_pass_l_err_pct`, the error of the tables alone, and
-`fitted_l_nh`. For design/vco.toml the first pass was 4.87% off and the closing reached 44.32 nH
+`fitted_l_nh`. For design/vco.toml the first pass was 7.54% off and the closing reached 33.04 nH
 (`make sizing`). Without `--fit` the record holds the tables' prediction only.
 
 With `--design` and `--fit`, the sizer then measures the revision's rules on the cell at three corners
@@ -200,7 +206,7 @@ Vdsat, and its common-mode step reads as an overshoot, as doc/design_review.rst 
 sizes each candidate of the revision in rigyro/candidates/ (the tailed pair, the pseudo-differential
 pair with a common-mode tail resistor and the inverter-based Nauta cell) from the tables for the VCO's
 tank at 500 mVpp, closes each on fai_ac at tt at C = 100, and measures it at tt, slow_hot and fast_cold
-at C = 000 and C = 111 with 0.2 mA drawn out of each port for the VCO pair. It writes
+at C = 000 and C = 111 with half the design file's pair current drawn out of each port. It writes
 doc/fai_topologies.md, one table a candidate with every rule's figure, limit and verdict, and the
 choice, which design/vco.toml records under `[fai]`. The study takes about a minute on eight cores and runs outside CI; `tests/test_fai_chosen.py`
 runs the chosen cell in CI. Every candidate cell has the pins P, N, XP, XN, VDD, VSS, IBIAS (50 uA) and
@@ -220,7 +226,7 @@ on and 11 off (`tests/test_bank.py`).
     python3 -m rigyro.tank        (after make tables sizing netlist)
 
 builds the VCO's tank at schematic level from the FAI of build/spice/fai.spice, a cross-coupled NMOS pair
-M5A and M5B on its own tail (sized from the tables at gm/ID 18 for the design's 0.4 mA), the 4-bit fine
+M5A and M5B on its own tail (sized from the tables at gm/ID 18 for the design's 0.09 mA), the 4-bit fine
 bank (bit k holds 2^k unit cells, each an instance of its own) and a 20 fF load on each port. It finds the
 .ac resonance (Im Z between OUTP and OUTN falling through zero) at every coarse code with F = 0000 and
 F = 1111 at tt, slow_hot and fast_cold, and runs a transient from a small kick at C = 111, F = 0000 at
@@ -228,10 +234,10 @@ slow_hot and at C = 000, F = 1111 at fast_cold, each again at half the time step
 oscillation and the .ac resonance sets the margin of the coverage judgement. The study writes
 doc/tank_plan.md and doc/tank_plan.json, and takes about three minutes on three cores.
 
-The run that made the committed plan misses coverage at every corner. The pair adds 176 fF to each port
-of a tank planned at 180 fF, so the highest code resonates at only 1.78 GHz at slow_hot, and the
-oscillation runs 23.7% (slow_hot, C = 111) and 45.8% (fast_cold, C = 000) under the .ac resonance at a
-swing of 632 and 519 mVpp. doc/design_review.rst (F12) follows this. `tests/test_tank.py` runs the
+The run that made the committed plan meets coverage at tt and misses it at slow_hot and fast_cold by 1.2%
+and 1.3%. The oscillation runs 6.2% (slow_hot, C = 111) and 10.4% (fast_cold, C = 000) under the .ac
+resonance at a swing of 419 and 318 mVpp, and coverage takes the larger shift as a band at both ends,
+although each end's own shift is smaller. doc/design_review.rst (F12) follows this. `tests/test_tank.py` runs the
 extreme codes at three corners in CI, judges them with the plan's shift and compares one resonance with
 1 / (2 pi sqrt(L C / 2)) from the parts.
 
@@ -241,8 +247,10 @@ extreme codes at three corners in CI, judges them with the plan's shift and comp
 
 sizes the VCO around the FAI of build/sizing/fai.json and writes build/sizing/vco.json and
 build/spice/vco.spice, which holds the subcircuits fai, bank_unit and vco. The cross-coupled NMOS pair
-M5A and M5B (gm/ID 18, 68 um at 0.13 um for 0.4 mA) sits on its own tail M5T, which is mirrored eight to
-one from the FAI's bias diode on IREF. Bit k of F[3:0] switches the number of unit cells that
+M5A and M5B (gm/ID 18, 15.3 um at 0.13 um for 0.09 mA) sits on its own tail M5T, nine fingers mirrored from
+the five of the FAI's bias diode on IREF. The tail's gate comes from IREF through a 17 kOhm rppd and a
+97 fF cap_cmim, so that the pair comes up after the FAI's stage tails and cannot latch the outputs while the
+bias settles. Bit k of F[3:0] switches the number of unit cells that
 `rigyro.vco.BANK_WEIGHTS` gives it (1, 2, 4 and 8), each an instance of its own. When EN is low, MOFF
 grounds the bias line, which takes IREF and turns every tail off.
 
@@ -255,24 +263,25 @@ grounds the bias line, which takes IREF and turns every tail off.
 | C0, C1, C2 | input | coarse code, C2 the most significant bit, steps both FAI tails |
 | F0 to F3 | input | fine code, F3 the most significant bit, switches the bank |
 
-The VCO is built at schematic level only, and its tank does not reach 2.5 GHz yet. `signoff run
-signoff/vco.toml` runs its benches on the schematic netlist. In the run made with this sizing, the trim
-search finds the target out of reach at the top end at every corner, because C = 111, F = 0000 oscillates
-at 1.673 GHz at tt, 1.384 GHz at slow_hot and 1.994 GHz at fast_cold (1.473 to 1.776 GHz over the 40
-mismatch samples at tt). The startup bench gives t90 of 12.0, 13.3 and 10.5 ns at tt, slow_hot and
-fast_cold, but the VCO first latches while its bias comes up (doc/design_review.rst, DR7). Each row stays in
-signoff/pending with its figure.
+The VCO is built at schematic level only. `signoff run signoff/vco.toml` runs its benches on the schematic
+netlist, and its result is SIGNOFF OPEN. doc/trim_table.md gives the trimmed code at each corner without
+mismatch (`python3 -m rigyro.trim table`): C = 011, F = 0001 at tt, C = 110, F = 0001 at slow_hot and
+C = 010, F = 1010 at fast_cold, each within 0.27% of 2.5 GHz, at a supply of 1.61 to 1.89 mA. In the
+sign-off run on this sizing the trimmed error stays under 0.5% over the 40 mismatch samples at tt, two or
+three fine codes lie within 1% at each corner, and t90 is 9.0 to 11.9 ns. The swing at the trimmed code is
+373, 410 and 316 mVpp at tt, slow_hot and fast_cold, under the 400 mVpp row at two corners, and that row
+stays in signoff/pending with its figures.
 
 | bench | what it does | figures |
 |---|---|---|
-| trim (`python3 -m rigyro.trim trim`) | the trim search, each evaluation a 10.5 ns transient at a fixed 2 ps step from a differential charge kick, measured over five periods after 5 ns | idd_ma, ferr_pct, vpp_mv, coarse, fine, f_ghz |
+| trim (`python3 -m rigyro.trim trim`) | the trim search, each evaluation a 10.5 ns transient at a fixed 4 ps step from a differential charge kick, measured over five periods after 5 ns | idd_ma, ferr_pct, vpp_mv, coarse, fine, f_ghz |
 | sweep (`python3 -m rigyro.trim sweep`) | the trim search, then the 16 fine codes at the trimmed coarse code | window_codes |
 | startup (`python3 -m rigyro.trim startup`) | EN steps high at 0.1 ns and a 0.2 mV kick follows at 3 ns, at C = 100, F = 1000, for 30 ns | t90_ns |
 | vco_dc (benches/vco_dc.sp, `tests/test_vco_dc.py`) | the operating point with EN high and low, and a DC sweep of +-0.5 mA of differential current, up and down | supply, port common mode, stage and pair currents, hysteresis |
 
 With EN high, the VCO's operating point holds the FAI bench's stage currents within 3% and the pair's
-0.4 mA within 5% at three corners (`tests/test_vco_dc.py`). The DC sweep folds back between 0.18 and
-0.24 mA of drive at three corners, while the balanced point at zero drive is unique (DR3).
+0.09 mA within 5% at three corners (`tests/test_vco_dc.py`). The DC sweep folds back by about 120 mV near
+0.3 mA of drive at tt and slow_hot, while the balanced point at zero drive is unique (DR3).
 
 ## Trim search
 
@@ -293,7 +302,7 @@ that each search measured.
 
 | bench | what it does | figures |
 |---|---|---|
-| fai_ac (rigyro/fai_ac.py, benches/fai_ac.sp) | sets the coarse code (C = 100 for sign-off) and draws 0.2 mA out of each port, drives each stage on the named nets with the other node pair held at AC ground by bench capacitors, sweeps the port impedance, and fits the network of Figure 2.6 | l_nh, l_model_err_pct, l_target_err_pct, rs/cp/rp_model_err_pct, q, the stage figures, cm_loop_gain |
+| fai_ac (rigyro/fai_ac.py, benches/fai_ac.sp) | sets the coarse code (C = 100 for sign-off) and draws the record's port sink (0.045 mA) out of each port, drives each stage on the named nets with the other node pair held at AC ground by bench capacitors, sweeps the port impedance, and fits the network of Figure 2.6 | l_nh, l_model_err_pct, l_target_err_pct, rs/cp/rp_model_err_pct, q, the stage figures, cm_loop_gain |
 | fai_large (rigyro/fai_large.py, benches/fai_large.sp) | drives the port with a 2.5 GHz differential sine at the design swing (500 mVpp) through 500 Ohm at a given corner and code, measures the fundamental over eight periods, and takes the small-signal Cp and Rp off it | l_fund_nh, l_fund_err_pct against the small-signal fit, the common-mode shift of both node pairs |
 | fai_op (rigyro/fai_studies.py) | operating point of every device, on the schematic netlist | Vds minus Vdsat per device |
 | fai_cmstep (rigyro/fai_studies.py) | a common-mode current step into one node pair | overshoot and settling |

@@ -2,91 +2,91 @@
 
 # FAI topology study
 
-Every candidate of the revision is sized by rigyro from its own tables for the VCO's tank (L at the lossy resonance of 180 fF per port at 2.5 GHz, design swing 500 mVpp) and closed on fai_ac at tt at C = 100. Each is then measured at tt, slow_hot and fast_cold at C = 000 and C = 111, with 0.2 mA drawn out of each port for the VCO pair's current in every bench. Every figure below comes from the command in the first line, which writes its raw figures to build/study/fai_topologies.json.
+Every candidate of the revision is sized by rigyro from its own tables for the VCO's tank (L at the lossy resonance of 245 fF per port at 2.5 GHz, design swing 500 mVpp) and closed on fai_ac at tt at C = 100. Each is then measured at tt, slow_hot and fast_cold at C = 000 and C = 111, with 0.045 mA drawn out of each port for the VCO pair's current in every bench. Every figure below comes from the command in the first line, which writes its raw figures to build/study/fai_topologies.json.
 
 ## NMOS pairs on coded tails
 
-`tailed_pair`: 8 of 11 rules met, missed: headroom_peak, linear_range_l, fsr_ghz, by 4.97 of their limits in all.
+`tailed_pair`: 8 of 11 rules met, missed: headroom_peak, linear_range_l, fsr_ghz, by 5.86 of their limits in all.
 
 | rule | figure | limit | met | worst at |
 |---|---|---|---|---|
-| cm_loop_gain | 0.067 | at most 0.5 | pass | slow_hot, C=111 |
+| cm_loop_gain | 0.106 | at most 0.5 | pass | slow_hot, C=111 |
 | cm_step | no ringing | no ringing of either node pair | pass | every corner and code |
-| coarse_path | tt gm1 1.73; tt gm2 1.73; slow_hot gm1 1.73; slow_hot gm2 1.73; fast_cold gm1 1.72; fast_cold gm2 1.72 | monotone, ratio within 10% of the planned 1.75 | pass | three corners, eight codes |
-| headroom_op | 52 mV on MT1 | at least 50 mV | pass | slow_hot, C=111 |
-| headroom_peak | -93 mV on MLXP | at least 50 mV | miss | fast_cold, C=111 |
-| linear_range_l | 28.1 % | at most 10 % | miss | fast_cold, C=111 |
-| linear_range_cm | 13.0 mV | at most 50 mV | pass | fast_cold, C=111 |
-| c2_ff | 68.9 fF | at most 72 fF at tt | pass | tt, C=111 |
-| fsr_ghz | 2.79 GHz | at least 4 GHz at slow_hot, lowest code | miss | slow_hot, C=000 |
-| q | 1.50 | printed (stretch row at least 10) | pass | tt, C=000 |
-| supply | 2.38 mA | at most 5 mA at fast_cold, highest code | pass | fast_cold, C=111 |
+| coarse_path | tt gm1 2.00; tt gm2 2.00; slow_hot gm1 1.99; slow_hot gm2 2.00; fast_cold gm1 1.98; fast_cold gm2 1.98 | monotone, ratio within 10% of the planned 2.05 | pass | three corners, eight codes |
+| headroom_op | 53 mV on MT2 | at least 50 mV | pass | slow_hot, C=111 |
+| headroom_peak | -121 mV on MXXN | at least 50 mV | miss | fast_cold, C=111 |
+| linear_range_l | 31.8 % | at most 10 % | miss | fast_cold, C=111 |
+| linear_range_cm | 23.6 mV | at most 50 mV | pass | fast_cold, C=111 |
+| c2_ff | 71.5 fF | at most 72 fF at tt | pass | tt, C=111 |
+| fsr_ghz | 3.02 GHz | at least 4 GHz at slow_hot, lowest code | miss | slow_hot, C=000 |
+| q | 9.62 | printed (stretch row at least 10) | pass | tt, C=000 |
+| supply | 2.35 mA | at most 5 mA at fast_cold, highest code | pass | fast_cold, C=111 |
 
 | corner | C | L (nH) | gm1 (mS) | C1 (fF) | C2 (fF) | fsr (GHz) | fsr from L and Cp (GHz) | Q | CM loop | idd (mA) | gm1 stage (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 000 | 69.45 | 1.008 | 139.6 | 67.7 | 3.31 | 3.33 | 1.50 | 0.035 | 1.49 | 0.414 |
-| tt | 111 | 34.91 | 1.425 | 140.5 | 68.9 | 4.62 | 4.67 | 2.87 | 0.055 | 2.19 | 0.717 |
-| slow_hot | 000 | 98.96 | 0.863 | 146.5 | 66.6 | 2.79 | 2.81 | 0.62 | 0.038 | 1.41 | 0.381 |
-| slow_hot | 111 | 50.24 | 1.215 | 147.9 | 67.6 | 3.88 | 3.90 | 2.33 | 0.067 | 2.07 | 0.661 |
-| fast_cold | 000 | 51.23 | 1.146 | 132.5 | 69.1 | 3.81 | 3.84 | 2.03 | 0.028 | 1.60 | 0.466 |
-| fast_cold | 111 | 26.13 | 1.609 | 133.8 | 70.2 | 5.30 | 5.38 | 2.88 | 0.043 | 2.38 | 0.801 |
+| tt | 000 | 59.15 | 1.014 | 119.0 | 69.6 | 3.55 | 3.56 | 9.62 | 0.055 | 1.18 | 0.397 |
+| tt | 111 | 24.89 | 1.572 | 120.9 | 71.5 | 5.31 | 5.50 | 16.42 | 0.086 | 2.15 | 0.792 |
+| slow_hot | 000 | 82.38 | 0.873 | 122.4 | 68.4 | 3.02 | 3.04 | 6.43 | 0.062 | 1.11 | 0.368 |
+| slow_hot | 111 | 35.05 | 1.344 | 124.6 | 70.1 | 4.53 | 4.62 | 19.93 | 0.106 | 2.00 | 0.734 |
+| fast_cold | 000 | 44.75 | 1.147 | 115.5 | 71.6 | 4.05 | 4.06 | 10.18 | 0.044 | 1.29 | 0.443 |
+| fast_cold | 111 | 19.13 | 1.767 | 117.2 | 73.1 | 6.22 | 6.30 | 11.69 | 0.067 | 2.35 | 0.878 |
 
 ## pseudo-differential with a common-mode tail resistor
 
-`cm_resistor`: 7 of 11 rules met, missed: headroom_peak, linear_range_cm, c2_ff, fsr_ghz, by 5.11 of their limits in all.
+`cm_resistor`: 7 of 11 rules met, missed: headroom_peak, linear_range_cm, c2_ff, fsr_ghz, by 5.35 of their limits in all.
 
 | rule | figure | limit | met | worst at |
 |---|---|---|---|---|
-| cm_loop_gain | 0.286 | at most 0.5 | pass | slow_hot, C=111 |
+| cm_loop_gain | 0.306 | at most 0.5 | pass | slow_hot, C=111 |
 | cm_step | no ringing | no ringing of either node pair | pass | every corner and code |
-| coarse_path | tt gm1 1.79; tt gm2 1.77; slow_hot gm1 1.83; slow_hot gm2 1.75; fast_cold gm1 1.76; fast_cold gm2 1.78 | monotone, ratio within 10% of the planned 1.78 | pass | three corners, eight codes |
+| coarse_path | tt gm1 1.78; tt gm2 1.78; slow_hot gm1 1.79; slow_hot gm2 1.77; fast_cold gm1 1.78; fast_cold gm2 1.78 | monotone, ratio within 10% of the planned 1.78 | pass | three corners, eight codes |
 | headroom_op | 187 mV on MR2 | at least 50 mV | pass | slow_hot, C=000 |
-| headroom_peak | -115 mV on MXXP | at least 50 mV | miss | fast_cold, C=111 |
-| linear_range_l | 7.3 % | at most 10 % | pass | fast_cold, C=000 |
-| linear_range_cm | 97.9 mV | at most 50 mV | miss | fast_cold, C=111 |
-| c2_ff | 96.2 fF | at most 72 fF at tt | miss | tt, C=111 |
-| fsr_ghz | 1.96 GHz | at least 4 GHz at slow_hot, lowest code | miss | slow_hot, C=000 |
-| q | 0.14 | printed (stretch row at least 10) | pass | tt, C=000 |
-| supply | 1.88 mA | at most 5 mA at fast_cold, highest code | pass | fast_cold, C=111 |
+| headroom_peak | -113 mV on MXXP | at least 50 mV | miss | fast_cold, C=111 |
+| linear_range_l | 8.1 % | at most 10 % | pass | fast_cold, C=000 |
+| linear_range_cm | 98.8 mV | at most 50 mV | miss | fast_cold, C=111 |
+| c2_ff | 117.7 fF | at most 72 fF at tt | miss | tt, C=111 |
+| fsr_ghz | 2.10 GHz | at least 4 GHz at slow_hot, lowest code | miss | slow_hot, C=000 |
+| q | 1.10 | printed (stretch row at least 10) | pass | tt, C=000 |
+| supply | 1.98 mA | at most 5 mA at fast_cold, highest code | pass | fast_cold, C=111 |
 
 | corner | C | L (nH) | gm1 (mS) | C1 (fF) | C2 (fF) | fsr (GHz) | fsr from L and Cp (GHz) | Q | CM loop | idd (mA) | gm1 stage (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 000 | 88.99 | 0.680 | 83.8 | 88.5 | 2.53 | 2.53 | 0.14 | 0.247 | 1.01 | 0.254 |
-| tt | 111 | 30.59 | 1.214 | 91.2 | 96.2 | 4.15 | 4.15 | 4.99 | 0.254 | 1.41 | 0.454 |
-| slow_hot | 000 | 151.96 | 0.497 | 81.0 | 86.2 | 1.96 | 1.97 | -3.08 | 0.273 | 0.87 | 0.174 |
-| slow_hot | 111 | 51.40 | 0.902 | 87.6 | 92.5 | 3.25 | 3.26 | 3.22 | 0.286 | 1.16 | 0.319 |
-| fast_cold | 000 | 48.85 | 0.947 | 86.4 | 91.3 | 3.36 | 3.37 | 3.09 | 0.216 | 1.28 | 0.395 |
-| fast_cold | 111 | 17.00 | 1.676 | 94.5 | 99.5 | 5.47 | 5.47 | 5.24 | 0.220 | 1.88 | 0.697 |
+| tt | 000 | 65.75 | 0.899 | 107.1 | 108.5 | 2.66 | 2.67 | 1.10 | 0.265 | 0.86 | 0.337 |
+| tt | 111 | 22.65 | 1.599 | 115.9 | 117.7 | 4.36 | 4.36 | 5.84 | 0.266 | 1.39 | 0.599 |
+| slow_hot | 000 | 109.38 | 0.682 | 103.5 | 105.2 | 2.10 | 2.10 | -3.70 | 0.303 | 0.68 | 0.244 |
+| slow_hot | 111 | 37.34 | 1.218 | 111.7 | 113.3 | 3.46 | 3.46 | 4.53 | 0.306 | 1.07 | 0.436 |
+| fast_cold | 000 | 36.85 | 1.223 | 110.0 | 111.4 | 3.50 | 3.51 | 4.36 | 0.226 | 1.20 | 0.505 |
+| fast_cold | 111 | 12.80 | 2.173 | 120.8 | 122.1 | 5.69 | 5.69 | 5.63 | 0.227 | 1.98 | 0.896 |
 
 ## inverter-based (Nauta) transconductor
 
-`nauta`: 8 of 11 rules met, missed: linear_range_l, c2_ff, fsr_ghz, by 10.94 of their limits in all.
+`nauta`: 8 of 11 rules met, missed: linear_range_l, c2_ff, fsr_ghz, by 13.58 of their limits in all.
 
 | rule | figure | limit | met | worst at |
 |---|---|---|---|---|
-| cm_loop_gain | 0.281 | at most 0.5 | pass | fast_cold, C=000 |
+| cm_loop_gain | 0.286 | at most 0.5 | pass | fast_cold, C=000 |
 | cm_step | no ringing | no ringing of either node pair | pass | every corner and code |
-| coarse_path | tt gm1 1.69; tt gm2 1.70; slow_hot gm1 1.72; slow_hot gm2 1.68; fast_cold gm1 1.66; fast_cold gm2 1.73 | monotone, ratio within 10% of the planned 1.75 | pass | three corners, eight codes |
+| coarse_path | tt gm1 1.70; tt gm2 1.70; slow_hot gm1 1.70; slow_hot gm2 1.69; fast_cold gm1 1.69; fast_cold gm2 1.71 | monotone, ratio within 10% of the planned 1.75 | pass | three corners, eight codes |
 | headroom_op | 93 mV on MH1 | at least 50 mV | pass | slow_hot, C=111 |
-| headroom_peak | 53 mV on MNXP | at least 50 mV | pass | fast_cold, C=000 |
-| linear_range_l | 36.3 % | at most 10 % | miss | fast_cold, C=111 |
-| linear_range_cm | 39.9 mV | at most 50 mV | pass | fast_cold, C=000 |
-| c2_ff | 616.0 fF | at most 72 fF at tt | miss | tt, C=111 |
-| fsr_ghz | 0.98 GHz | at least 4 GHz at slow_hot, lowest code | miss | slow_hot, C=000 |
-| q | -29.59 | printed (stretch row at least 10) | pass | tt, C=000 |
-| supply | 2.69 mA | at most 5 mA at fast_cold, highest code | pass | fast_cold, C=111 |
+| headroom_peak | 52 mV on MNXN | at least 50 mV | pass | fast_cold, C=000 |
+| linear_range_l | 35.7 % | at most 10 % | miss | fast_cold, C=111 |
+| linear_range_cm | 39.6 mV | at most 50 mV | pass | fast_cold, C=000 |
+| c2_ff | 811.1 fF | at most 72 fF at tt | miss | tt, C=111 |
+| fsr_ghz | 1.00 GHz | at least 4 GHz at slow_hot, lowest code | miss | slow_hot, C=000 |
+| q | -29.41 | printed (stretch row at least 10) | pass | tt, C=000 |
+| supply | 3.10 mA | at most 5 mA at fast_cold, highest code | pass | fast_cold, C=111 |
 
 | corner | C | L (nH) | gm1 (mS) | C1 (fF) | C2 (fF) | fsr (GHz) | fsr from L and Cp (GHz) | Q | CM loop | idd (mA) | gm1 stage (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 000 | 73.09 | 1.979 | 574.6 | 597.7 | 1.07 | 1.08 | -29.59 | 0.280 | 1.74 | 0.206 |
-| tt | 111 | 34.68 | 2.918 | 592.7 | 616.0 | 1.54 | 1.54 | -14.16 | 0.276 | 2.52 | 0.348 |
-| slow_hot | 000 | 91.07 | 1.750 | 554.8 | 577.8 | 0.98 | 0.98 | -31.20 | 0.278 | 1.68 | 0.188 |
-| slow_hot | 111 | 42.90 | 2.583 | 572.0 | 595.3 | 1.40 | 1.41 | -16.22 | 0.274 | 2.42 | 0.324 |
-| fast_cold | 000 | 61.81 | 2.182 | 595.6 | 619.0 | 1.15 | 1.15 | -27.43 | 0.281 | 1.85 | 0.235 |
-| fast_cold | 111 | 29.40 | 3.220 | 614.3 | 638.1 | 1.63 | 1.64 | -12.15 | 0.278 | 2.69 | 0.389 |
+| tt | 000 | 53.75 | 2.691 | 781.3 | 786.9 | 1.09 | 1.09 | -29.41 | 0.285 | 1.84 | 0.279 |
+| tt | 111 | 25.49 | 3.968 | 805.5 | 811.1 | 1.56 | 1.57 | -13.65 | 0.280 | 2.89 | 0.473 |
+| slow_hot | 000 | 66.42 | 2.382 | 754.8 | 760.4 | 1.00 | 1.00 | -30.58 | 0.283 | 1.77 | 0.266 |
+| slow_hot | 111 | 31.39 | 3.515 | 777.6 | 783.5 | 1.43 | 1.44 | -15.57 | 0.277 | 2.78 | 0.451 |
+| fast_cold | 000 | 45.91 | 2.962 | 809.4 | 815.2 | 1.16 | 1.16 | -27.60 | 0.286 | 1.96 | 0.303 |
+| fast_cold | 111 | 21.73 | 4.374 | 835.0 | 841.0 | 1.66 | 1.66 | -11.78 | 0.281 | 3.10 | 0.512 |
 
 ## Choice
 
-The study chooses `tailed_pair` (NMOS pairs on coded tails). No candidate meets every rule. It misses the fewest (3), nearest to their limits, and each miss stays a pending row with its figure: headroom_peak at -93 mV on MLXP; linear_range_l at 28.1 %; fsr_ghz at 2.79 GHz.
+The study chooses `tailed_pair` (NMOS pairs on coded tails). No candidate meets every rule. It misses the fewest (3), nearest to their limits, and each miss stays a pending row with its figure: headroom_peak at -121 mV on MXXN; linear_range_l at 31.8 %; fsr_ghz at 3.02 GHz.
 
-Its port capacitance at tt is at most 68.9 fF, which leaves 111.1 fF of the 180 fF tank per port for the pair, the bank and the load.
+Its port capacitance at tt is at most 71.5 fF, which leaves 173.5 fF of the 245 fF tank per port for the pair, the bank and the load.

@@ -2,25 +2,25 @@
 
 # VCO tank plan
 
-The VCO's tank is the FAI of build/sizing/fai.json between OUTP and OUTN, the cross-coupled pair M5A/M5B on its own tail M5T, the 4-bit fine bank F[3:0] and a bench load of 20 fF from each output to VSS. This plan gives the tank's .ac resonance at every coarse code with the bank empty (F = 0000) and full (F = 1111) at tt, slow_hot and fast_cold, the oscillation at the two extreme codes, and the coverage of 2.5 GHz that follows. Every figure below comes from the command in the first line, which also writes doc/tank_plan.json. That run took 171 s on 3 workers, at schematic level.
+The VCO's tank is the FAI of build/sizing/fai.json between OUTP and OUTN, the cross-coupled pair M5A/M5B on its own tail M5T, the 4-bit fine bank F[3:0] and a bench load of 20 fF from each output to VSS. This plan gives the tank's .ac resonance at every coarse code with the bank empty (F = 0000) and full (F = 1111) at tt, slow_hot and fast_cold, the oscillation at the two extreme codes, and the coverage of 2.5 GHz that follows. Every figure below comes from the command in the first line, which also writes doc/tank_plan.json. That run took 113 s on 4 workers, at schematic level.
 
 ## Design
 
-design/vco.toml asks for 180 fF per port at the middle trim code, 0.4 mA for the pair and 500 mVpp of swing. The FAI is sized for that tank, with 0.2 mA drawn out of each port for the pair. At tt and C = 100 its fitted L is 44.32 nH and its port capacitance C2 68.3 fF.
+design/vco.toml asks for 245 fF per port at the middle trim code, 0.09 mA for the pair and 500 mVpp of swing. The FAI is sized for that tank, with 0.045 mA drawn out of each port for the pair. At tt and C = 100 its fitted L is 33.04 nH and its port capacitance C2 71.0 fF.
 
 ### Pair
 
 | device | W (um) | L (um) | fingers | function |
 |---|---|---|---|---|
-| M5A, M5B | 68.119 | 0.13 | 34 | cross-coupled pair, drains on OUTP and OUTN, gm/ID 18.0 at tt |
-| M5T | 66.796 | 0.5 | 16 | tail, 8 times M5R, 0.4 mA |
-| M5R | 8.349 | 0.5 | 2 | diode of the bench mirror, fed 50 uA from VDD |
+| M5A, M5B | 15.327 | 0.13 | 8 | cross-coupled pair, drains on OUTP and OUTN, gm/ID 18.0 at tt |
+| M5T | 15.029 | 0.5 | 16 | tail, 8 times M5R, 0.09 mA |
+| M5R | 1.879 | 0.5 | 2 | diode of the bench mirror, fed 11.25 uA from VDD |
 
-The tables give gm5 3.60 mS and gds5 0.254 mS a device at tt. The loop gain (gm5 - gds5)/2 times the tank resistance is taken from every .ac run, with gm5 and gds5 from the operating point and the tank resistance from Re(Y) at the resonance with the pair's conductance taken off. It must be at least 2. Its lowest value is 2.36 at fast_cold, C=111 F=1111, where the tank resistance is 1341 Ohm differential.
+The tables give gm5 0.81 mS and gds5 0.057 mS a device at tt. The loop gain (gm5 - gds5)/2 times the tank resistance is taken from every .ac run, with gm5 and gds5 from the operating point and the tank resistance from Re(Y) at the resonance with the pair's conductance taken off. It must be at least 2. Its lowest value is 2.67 at fast_cold, C=111 F=1111, where the tank resistance is 6802 Ohm differential.
 
 ### Bank
 
-Bit k holds 2^k identical instances of the unit cell of rigyro/bank.py between OUTP and OUTN, and its EN is driven at VSS (off) or VDD (on). F[3] is the MSB. The unit is sized at tt for an LSB of 1.2% of the frequency on the design's tank of 180 fF per port.
+Bit k holds 2^k identical instances of the unit cell of rigyro/bank.py between OUTP and OUTN, and its EN is driven at VSS (off) or VDD (on). F[3] is the MSB. The unit is sized at tt for an LSB of 0.79% of the frequency on the design's tank of 245 fF per port.
 
 | bit | units | EN |
 |---|---|---|
@@ -31,12 +31,12 @@ Bit k holds 2^k identical instances of the unit cell of rigyro/bank.py between O
 
 | part of the unit | size |
 |---|---|
-| cap_cmim, each port | 2.26 um by 2.26 um |
-| switch MS | 2.17 um by 0.13 um |
+| cap_cmim, each port | 2.17 um by 2.17 um |
+| switch MS | 2 um by 0.13 um |
 | pull-downs MDP, MDN | 0.3 um by 0.13 um |
 | hold-off rppd RHP, RHN | 0.5 um by 98.19 um |
 
-From the tables at tt the unit holds 8.02 fF per port when on and 3.67 fF when off, because its switch node carries 6.77 fF (4.72 fF of it the hold-off rppd).
+From the tables at tt the unit holds 7.41 fF per port when on and 3.50 fF when off, because its switch node carries 6.63 fF (4.72 fF of it the hold-off rppd).
 
 ### Capacitance per port at tt
 
@@ -44,13 +44,13 @@ The sum below is a hand figure from the parts. The .ac runs measure the whole ta
 
 | part | F = 0000 (fF) | F = 1000 (fF) | F = 1111 (fF) |
 |---|---|---|---|
-| FAI port capacitance C2 (C = 100) | 68.3 | 68.3 | 68.3 |
-| pair | 176.0 | 176.0 | 176.0 |
+| FAI port capacitance C2 (C = 100) | 71.0 | 71.0 | 71.0 |
+| pair | 39.6 | 39.6 | 39.6 |
 | load | 20.0 | 20.0 | 20.0 |
-| bank | 55.1 | 89.9 | 120.3 |
-| sum | 319.4 | 354.2 | 384.7 |
+| bank | 52.5 | 83.8 | 111.2 |
+| sum | 183.2 | 214.4 | 241.8 |
 
-The design's tank is 180 fF per port at F = 1000.
+The design's tank is 245 fF per port at F = 1000.
 
 ## Resonance
 
@@ -60,40 +60,40 @@ The resonance is where Im of the differential impedance between OUTP and OUTN fa
 
 | C | f, F = 0000 (GHz) | f, F = 1111 (GHz) | fine range (%) | step (%) | loop gain, F = 0000 |
 |---|---|---|---|---|---|
-| 000 | 1.5058 | 1.3720 | 8.88 | - | 3.66 |
-| 001 | 1.6085 | 1.4655 | 8.89 | 6.39 | 3.51 |
-| 010 | 1.7054 | 1.5536 | 8.90 | 5.68 | 3.38 |
-| 011 | 1.7971 | 1.6370 | 8.91 | 5.10 | 3.25 |
-| 100 | 1.8843 | 1.7163 | 8.91 | 4.63 | 3.14 |
-| 101 | 1.9674 | 1.7919 | 8.92 | 4.23 | 3.04 |
-| 110 | 2.0469 | 1.8643 | 8.92 | 3.88 | 2.95 |
-| 111 | 2.1231 | 1.9336 | 8.93 | 3.59 | 2.86 |
+| 000 | 2.1721 | 1.8982 | 12.61 | - | 3.38 |
+| 001 | 2.3756 | 2.0762 | 12.60 | 8.56 | 3.42 |
+| 010 | 2.5634 | 2.2406 | 12.59 | 7.33 | 3.45 |
+| 011 | 2.7385 | 2.3939 | 12.58 | 6.39 | 3.48 |
+| 100 | 2.9026 | 2.5377 | 12.57 | 5.66 | 3.51 |
+| 101 | 3.0575 | 2.6734 | 12.56 | 5.06 | 3.52 |
+| 110 | 3.2041 | 2.8019 | 12.55 | 4.58 | 3.52 |
+| 111 | 3.3435 | 2.9241 | 12.54 | 4.17 | 3.52 |
 
 ### slow_hot
 
 | C | f, F = 0000 (GHz) | f, F = 1111 (GHz) | fine range (%) | step (%) | loop gain, F = 0000 |
 |---|---|---|---|---|---|
-| 000 | 1.2724 | 1.1446 | 10.04 | - | 4.00 |
-| 001 | 1.3584 | 1.2219 | 10.05 | 6.33 | 3.85 |
-| 010 | 1.4393 | 1.2944 | 10.06 | 5.62 | 3.70 |
-| 011 | 1.5156 | 1.3629 | 10.07 | 5.03 | 3.57 |
-| 100 | 1.5878 | 1.4278 | 10.08 | 4.55 | 3.46 |
-| 101 | 1.6564 | 1.4894 | 10.08 | 4.14 | 3.35 |
-| 110 | 1.7217 | 1.5480 | 10.09 | 3.79 | 3.25 |
-| 111 | 1.7839 | 1.6038 | 10.09 | 3.49 | 3.15 |
+| 000 | 1.8395 | 1.5820 | 14.00 | - | 3.64 |
+| 001 | 2.0103 | 1.7291 | 13.99 | 8.50 | 3.69 |
+| 010 | 2.1676 | 1.8646 | 13.98 | 7.25 | 3.75 |
+| 011 | 2.3136 | 1.9905 | 13.97 | 6.31 | 3.80 |
+| 100 | 2.4499 | 2.1081 | 13.95 | 5.57 | 3.84 |
+| 101 | 2.5779 | 2.2185 | 13.94 | 4.96 | 3.87 |
+| 110 | 2.6985 | 2.3225 | 13.93 | 4.47 | 3.88 |
+| 111 | 2.8123 | 2.4208 | 13.92 | 4.05 | 3.87 |
 
 ### fast_cold
 
 | C | f, F = 0000 (GHz) | f, F = 1111 (GHz) | fine range (%) | step (%) | loop gain, F = 0000 |
 |---|---|---|---|---|---|
-| 000 | 1.7332 | 1.5993 | 7.72 | - | 3.27 |
-| 001 | 1.8488 | 1.7058 | 7.74 | 6.25 | 3.13 |
-| 010 | 1.9576 | 1.8060 | 7.74 | 5.56 | 3.00 |
-| 011 | 2.0607 | 1.9010 | 7.75 | 5.00 | 2.88 |
-| 100 | 2.1587 | 1.9912 | 7.76 | 4.54 | 2.77 |
-| 101 | 2.2521 | 2.0773 | 7.76 | 4.15 | 2.68 |
-| 110 | 2.3416 | 2.1597 | 7.77 | 3.82 | 2.59 |
-| 111 | 2.4274 | 2.2387 | 7.77 | 3.53 | 2.50 |
+| 000 | 2.4967 | 2.2183 | 11.15 | - | 3.10 |
+| 001 | 2.7258 | 2.4220 | 11.15 | 8.40 | 3.08 |
+| 010 | 2.9371 | 2.6100 | 11.14 | 7.19 | 3.06 |
+| 011 | 3.1339 | 2.7851 | 11.13 | 6.28 | 3.03 |
+| 100 | 3.3185 | 2.9495 | 11.12 | 5.56 | 3.00 |
+| 101 | 3.4928 | 3.1047 | 11.11 | 4.99 | 2.96 |
+| 110 | 3.6580 | 3.2519 | 11.10 | 4.52 | 2.91 |
+| 111 | 3.8152 | 3.3919 | 11.09 | 4.12 | 2.85 |
 
 ## Oscillation
 
@@ -101,10 +101,10 @@ Each transient starts from a differential kick of 1 fC at 1 ns, runs for 40 ns a
 
 | corner | code | f .ac (GHz) | f oscillation (GHz) | shift (%) | swing (mVpp) | f at 0.5 ps (GHz) | change (%) |
 |---|---|---|---|---|---|---|---|
-| slow_hot | C=111 F=0000 | 1.7839 | 1.3614 | 23.68 | 632 | 1.3617 | 0.026 |
-| fast_cold | C=000 F=1111 | 1.5993 | 0.8665 | 45.82 | 519 | 0.8665 | 0.004 |
+| slow_hot | C=111 F=0000 | 2.8123 | 2.6375 | 6.22 | 419 | 2.6379 | 0.018 |
+| fast_cold | C=000 F=1111 | 2.2183 | 1.9879 | 10.39 | 318 | 1.9880 | 0.009 |
 
-Coverage is judged with the larger size of the two shifts, 45.82%, at every corner.
+Coverage is judged with the larger size of the two shifts, 10.39%, at every corner.
 
 ## Coverage
 
@@ -112,16 +112,12 @@ Coverage is met at a corner when the highest code (C = 111, F = 0000) still osci
 
 | corner | highest (GHz) | must reach (GHz) | margin (%) | lowest (GHz) | must reach (GHz) | margin (%) | worst step (%) | fine range less 2% (%) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.1231 | 4.7068 | -54.89 | 1.3720 | 1.3044 | -5.18 | 6.39 (000 to 001) | 6.89 | missed |
-| slow_hot | 1.7839 | 4.7068 | -62.10 | 1.1446 | 1.3044 | 12.25 | 6.33 (000 to 001) | 8.05 | missed |
-| fast_cold | 2.4274 | 4.7068 | -48.43 | 1.5993 | 1.3044 | -22.61 | 6.25 (000 to 001) | 5.74 | missed |
+| tt | 3.3435 | 2.8455 | 17.50 | 1.8982 | 2.1903 | 13.34 | 8.56 (000 to 001) | 10.60 | met |
+| slow_hot | 2.8123 | 2.8455 | -1.17 | 1.5820 | 2.1903 | 27.77 | 8.50 (000 to 001) | 11.99 | missed |
+| fast_cold | 3.8152 | 2.8455 | 34.08 | 2.2183 | 2.1903 | -1.27 | 8.40 (000 to 001) | 9.15 | missed |
 
-At tt the highest code reaches 2.1231 GHz, 54.89% short of 4.7068 GHz.
-At tt the lowest code stays at 1.3720 GHz, 5.18% above 1.3044 GHz.
-At slow_hot the highest code reaches 1.7839 GHz, 62.10% short of 4.7068 GHz.
-At fast_cold the highest code reaches 2.4274 GHz, 48.43% short of 4.7068 GHz.
-At fast_cold the lowest code stays at 1.5993 GHz, 22.61% above 1.3044 GHz.
-At fast_cold the step from C = 000 to 001 is 6.25%, 0.52% more than the fine range less 2%.
+At slow_hot the highest code reaches 2.8123 GHz, 1.17% short of 2.8455 GHz.
+At fast_cold the lowest code stays at 2.2183 GHz, 1.27% above 2.1903 GHz.
 
 ## Running the study
 

@@ -6,17 +6,14 @@ Each corner was trimmed to 2.5 GHz by the search of rigyro.trim on build/spice/v
 
 | corner | C[2:0] | F[3:0] | frequency (GHz) | error (%) | swing (mVpp) | supply (mA) |
 |---|---|---|---|---|---|---|
-| tt | - | - | - | - | - | - |
-| slow_hot | - | - | - | - | - | - |
-| fast_cold | - | - | - | - | - | - |
+| tt | 011 | 0001 | 2.4933 | -0.268 | 373 | 1.613 |
+| slow_hot | 110 | 0001 | 2.4949 | -0.205 | 410 | 1.886 |
+| fast_cold | 010 | 1010 | 2.5000 | +0.001 | 316 | 1.617 |
 
 ## Codes measured
 
-At tt the search stopped: the target 2.500000 GHz is out of reach at the top end: C=111 F=0000 measures 1.673317 GHz.
-The search at tt measured C=100 F=0000 at 1.3526 GHz and 567 mVpp, C=110 F=0000 at 1.5721 GHz and 547 mVpp, C=111 F=0000 at 1.6733 GHz and 539 mVpp.
+The search at tt measured C=100 F=0000 at 2.6877 GHz and 377 mVpp, C=010 F=0000 at 2.3391 GHz and 378 mVpp, C=011 F=0000 at 2.5188 GHz and 377 mVpp, C=011 F=1000 at 2.3342 GHz and 348 mVpp, C=011 F=0100 at 2.4213 GHz and 362 mVpp, C=011 F=0010 at 2.4686 GHz and 370 mVpp, C=011 F=0001 at 2.4933 GHz and 373 mVpp.
 
-At slow_hot the search stopped: the target 2.500000 GHz is out of reach at the top end: C=111 F=0000 measures 1.384346 GHz.
-The search at slow_hot measured C=100 F=0000 at 1.1110 GHz and 644 mVpp, C=110 F=0000 at 1.2984 GHz and 623 mVpp, C=111 F=0000 at 1.3843 GHz and 614 mVpp.
+The search at slow_hot measured C=100 F=0000 at 2.2654 GHz and 416 mVpp, C=110 F=0000 at 2.5234 GHz and 415 mVpp, C=101 F=0000 at 2.3980 GHz and 416 mVpp, C=110 F=1000 at 2.3187 GHz and 378 mVpp, C=110 F=0100 at 2.4147 GHz and 395 mVpp, C=110 F=0010 at 2.4673 GHz and 405 mVpp, C=110 F=0001 at 2.4949 GHz and 410 mVpp.
 
-At fast_cold the search stopped: the target 2.500000 GHz is out of reach at the top end: C=111 F=0000 measures 1.993845 GHz.
-The search at fast_cold measured C=100 F=0000 at 1.6377 GHz and 495 mVpp, C=110 F=0000 at 1.8817 GHz and 477 mVpp, C=111 F=0000 at 1.9938 GHz and 469 mVpp.
+The search at fast_cold measured C=100 F=0000 at 3.1087 GHz and 340 mVpp, C=010 F=0000 at 2.7128 GHz and 345 mVpp, C=001 F=0000 at 2.4940 GHz and 347 mVpp, C=010 F=1000 at 2.5387 GHz and 321 mVpp, C=010 F=1100 at 2.4631 GHz and 311 mVpp, C=010 F=1010 at 2.5000 GHz and 316 mVpp, C=010 F=1011 at 2.4814 GHz and 314 mVpp.
