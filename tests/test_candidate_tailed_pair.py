@@ -96,7 +96,7 @@ def test_record_holds_the_plan(record):
 def test_inductive_port_at_the_middle_code(record, bench):
     folder, header, netlist = bench
     aim = record["predicted"]["l_aim_nh"]
-    r = fai_ac.run(header, netlist, 50e-6, folder / "ac4", 2.5e9, aim * 1e-9, code=4, sink_a=fai_study.SINK_A)
+    r = fai_ac.run(header, netlist, 50e-6, folder / "ac4", 2.5e9, aim * 1e-9, code=4, sink_a=fai_study.sink_a())
     print(f"C = 100: fitted L {r['l_nh']:.2f} nH against {aim:.2f} nH ({r['l_nh'] / aim - 1:+.1%}), "
           f"gm1 {r['gm1_ms']:.3f} mS, C1 {r['c1_ff']:.1f} fF, C2 {r['c2_ff']:.1f} fF, Q {r['q']:.2f}, "
           f"fsr {r['fsr_ghz']:.2f} GHz")
@@ -107,7 +107,7 @@ def test_inductive_port_at_the_middle_code(record, bench):
 @pytest.mark.parametrize("code", [0, 7])
 def test_common_mode_loop_at_the_extreme_codes(bench, code):
     folder, header, netlist = bench
-    r = fai_ac.run(header, netlist, 50e-6, folder / f"ac{code}", 2.5e9, code=code, sink_a=fai_study.SINK_A)
+    r = fai_ac.run(header, netlist, 50e-6, folder / f"ac{code}", 2.5e9, code=code, sink_a=fai_study.sink_a())
     print(f"C = {code:03b}: CM loop {r['cm_loop_gain']:.3f}, L {r['l_nh']:.2f} nH, idd {r['idd_ma']:.2f} mA")
     assert r["cm_loop_gain"] <= CM_LOOP_MAX
 
@@ -117,7 +117,7 @@ def test_stage_current_follows_the_code(record, bench):
     block = tailed_pair.block(record)
     stage, least = {}, {}
     for code in (0, 7):
-        margins, currents = fai_studies.op_point(block, header, netlist, 50e-6, folder / f"op{code}", code, fai_study.SINK_A)
+        margins, currents = fai_studies.op_point(block, header, netlist, 50e-6, folder / f"op{code}", code, fai_study.sink_a())
         stage[code] = fai_studies.stage_currents(block, currents)
         least[code] = min(margins, key=margins.get), min(margins.values())
         print(f"C = {code:03b}: stages {stage[code]['gm1'] * 1e3:.3f} and {stage[code]['gm2'] * 1e3:.3f} mA, "

@@ -142,3 +142,16 @@ def test_rule_benches_carry_the_records_own_sink_and_swing():
             del changed["target"]["swing_mvpp"]
         with pytest.raises(fai_study.StudyError):
             fai_study.drive(changed)
+
+
+def test_a_bad_design_file_fails_where_the_study_reads_it(tmp_path, monkeypatch):
+    # the module reads the design file only when a study or a bench asks for it, so the other commands
+    # that import it still run with a broken design file
+    from rigyro import sizing
+    print("the study's design file missing, then garbled")
+    monkeypatch.setattr(fai_study, "DESIGN", tmp_path / "vco.toml")
+    with pytest.raises(sizing.SizingError, match="no design file"):
+        fai_study.sink_a()
+    (tmp_path / "vco.toml").write_text("[target\n")
+    with pytest.raises(sizing.SizingError, match="not a readable design file"):
+        fai_study.target()
