@@ -52,8 +52,9 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - The tank study takes (gm5 - gds5)/2 times the tank resistance from every .ac run, and its least
        value is 2.36 (fast_cold, C = 111, F = 1111) over eight coarse codes, both fine ends and three
        corners. ``test_tank.py::test_loop_gain_at_short_form`` holds at least 2 at the extreme
-       codes in CI. The pair that gives it adds 176 fF a port to the tank (F12). The VCO's own
-       loop-gain test comes with the VCO schematic.
+       codes in CI. The pair that gives it adds 176 fF a port to the tank (F12). On the adopted design
+       (F14) ``test_tank.py::test_loop_gain_over_the_plan`` reads the plan's every coarse code at both
+       fine ends and three corners, whose least loop gain is 2.67 (fast_cold, C = 111, F = 1111).
    * - DR3
      - An AC-coupled FAI is open at DC, so the pair can latch.
      - serious
@@ -69,7 +70,11 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        where the FAI's stages limit and the pair's negative conductance takes over. At zero drive the
        balanced point is unique at three corners (``test_balanced_point_is_unique``), so a latch needs
        an outside DC current of about 0.2 mA. ``test_no_hysteresis_in_a_differential_dc_sweep`` fails
-       at three corners and is a listed miss. The EN ramps come with the startup bench.
+       at three corners and is a listed miss. On the adopted design the fold is about 120 mV at tt and
+       slow_hot (listed) and gone at fast_cold. ``test_vco_tuning.py::test_startup_with_slow_enable_edges``
+       starts the VCO with EN edges of 0.1, 5 and 20 ns at three corners. None latches, each edge ends at
+       the same amplitude within 1%, and t90 from the start of the edge is 9.0 to 12.0 ns for 0.1 ns,
+       12.5 to 14.6 ns for 5 ns and 26.0 to 28.5 ns for 20 ns.
    * - DR4
      - Resistive loads make the FAI lossy, which pulls the resonance low and caps Q.
      - serious
@@ -106,8 +111,12 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - The tank study judges every step at three corners on the .ac resonance. The worst step
        (C = 000 to 001) has a margin of 0.50% at tt and 1.72% at slow_hot, and misses by 0.52% at
        fast_cold, where the fine range is smallest (7.7%). ``test_tank.py::test_step_at_the_fine_range_limit``
-       holds the judgement just inside and just past the limit. The trim search and the 8 by 16
-       sweep come with the VCO.
+       holds the judgement just inside and just past the limit. On the VCO's transient
+       (``test_vco_tuning.py::test_each_coarse_step_within_the_fine_range``, every coarse code at F = 0000
+       and 1111, adopted design) every step keeps the 2% overlap at tt (least margin 1.22%) and slow_hot
+       (2.86%), and the step from C = 000 to 001 at fast_cold misses it by 0.21% (9.49% against a fine
+       range of 11.28%), a listed miss. The plan's .ac resonances leave 0.74% there. The 8 by 16 sweep
+       outside CI is not built.
    * - DR7
      - The startup bench starts from solver noise.
      - moderate
@@ -130,15 +139,22 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - The same patch gets a second entry on the FAI's l_target row.
      - The fault gm1_width_halved (tests/faults/gm1_width_halved.patch, a patch on the tailed pair's block
        description) has its entry on the FAI's l_target in signoff/fai.toml, caught at 52.5% against 20%
-       at tt. Its entry on the VCO's trim_reach waits for a trim that reaches 2.5 GHz, because that row
-       fails without the fault today (row rigyro:fault_gm1_width_halved).
+       at tt. Its entry on the VCO's trim_reach in signoff/vco.toml rebuilds the VCO's netlist from the
+       patched block. The trim brings it back into the window at tt (C = 101, F = 0010, +0.22%) and
+       fast_cold (C = 011, F = 0110, -0.09%), and at slow_hot the highest code measures 2.337 GHz, so the
+       sweep counts no code within 1% and the entry is caught (``signoff run signoff/vco.toml``).
    * - DR9
      - The bank swap can land in the window by chance.
      - moderate
      - A second entry on trimmed_error_mc if the first misses.
-     - The bit-to-weight map lives in the VCO's block description (``rigyro.vco.BANK_WEIGHTS``), where
-       the patch will land. The fault waits for a trim that reaches 2.5 GHz, because trimmed_error fails
-       without it today (row rigyro:fault_bank_msb_lsb_swapped).
+     - The fault bank_msb_lsb_swapped (tests/faults/bank_msb_lsb_swapped.patch) swaps F0 and F3 in
+       ``rigyro.vco.BANK_WEIGHTS``, which schematic and layout both read, and its entry is on trimmed_error.
+       The trim bench runs the successive approximation as trim logic on the chip would and prints the
+       codes that measure out of order on stderr. Under the fault it lands at +0.75% at tt and +0.94% at
+       slow_hot, inside the window by chance, and at +2.35% at fast_cold, which catches it
+       (``signoff run signoff/vco.toml``), so no second entry is needed. ``rigyro.trim.search`` keeps a
+       strict mode that stops at the first code out of order, and ``test_trim.py`` holds both modes on a
+       swapped stand-in bank.
    * - DR10
      - Two plain stages make a latch, not an inductor.
      - moderate
@@ -436,13 +452,17 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        VCO runs at 1.27 GHz. The bench's t90 judges the amplitude only, and the first bench's t90 read a
        latch that ran straight into oscillation as started.
      - moderate
-     - Open for the FAI. A PMOS or transmission-gate pass in place of MW0 to MW2, or every unit's gate
-       kept on VBD with its drain switched, would remove the drift, and VBT's 0.95 pF wants more than
-       the DAC's 48 uA. The bench now counts a stretch longer than a period on one side as not
-       started (``rigyro.trim.start_time``).
+     - The passes MW0 to MW2 are drawn 4 um wide in two fingers (``PASS_W`` in the tailed pair's block
+       description), where they were 0.5 um. The bench counts a stretch longer than a period on one
+       side as not started (``rigyro.trim.start_time``).
      - ``test_trim.py::test_start_time_counts_a_latch_as_not_started`` (both ways into the oscillation)
-       and ``test_start_time_of_a_run_that_stays_latched_fails``. The frequency's settling after EN
-       has no test yet.
+       and ``test_start_time_of_a_run_that_stays_latched_fails``.
+       ``test_vco_tuning.py::test_frequency_settles_soon_after_enable`` runs the start-up bench at tt,
+       C = 100, F = 1000 to 150 ns and asks for the frequency 20 to 25 ns after EN within 0.1% of the
+       last 5 ns. With 0.5 um passes it ran 28.8% low there and came within 0.1% only about 100 ns
+       after EN. With 4 um passes it runs 0.26% low at 20 ns and 0.002% low at 30 ns, and wider passes
+       gain little more (0.18% at 5 um and 0.16% at 10 um in scratch runs), so the case stays a listed
+       miss.
    * - F14
      - The first tailed-pair sizing could not reach 2.5 GHz in the VCO (F12). A scratch exploration of
        the sizing knobs, with the rule benches drawing the record's own pair current, found a point near
@@ -456,8 +476,8 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        ``signoff run signoff/fai.toml`` ends in SIGNOFF PASS (l_target 15.4% at tt, three faults
        caught). The tank plan meets coverage at tt and misses it at slow_hot (-1.17%) and fast_cold
        (-1.27%) with the 10.39% shift band, while the VCO's trim search (doc/trim_table.md) finds a code
-       within 0.25% of 2.5 GHz at all three corners on the schematic. The swing at the trimmed code is
-       373, 410 and 316 mVpp at tt, slow_hot and fast_cold, under the 400 mVpp row at two corners. The
+       within 0.28% of 2.5 GHz at all three corners on the schematic. The swing at the trimmed code is
+       374, 410 and 316 mVpp at tt, slow_hot and fast_cold, under the 400 mVpp row at two corners. The
        DC hysteresis fell to about 120 mV, and the DC run now gives a differential conductance 57% over
        2 gm1 gm2 / go1 (a listed miss).
      - The rows of signoff/pending and the listed misses quote this design's figures.

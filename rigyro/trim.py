@@ -24,11 +24,19 @@ COARSE_TOP = 2 ** COARSE_BITS - 1
 FINE_TOP = 2 ** FINE_BITS - 1
 
 # reserve the search's own figures
-REPORTED = ("coarse", "fine", "f_hz", "ferr_pct", "evaluations", "trace")
+REPORTED = ("coarse", "fine", "f_hz", "ferr_pct", "evaluations", "trace", "disorder")
 
 
 class TrimError(RuntimeError):
     pass
+
+
+class OutOfReach(TrimError):
+    """The target lies beyond the codes' range; coarse is the code at the nearer end"""
+
+    def __init__(self, message, coarse):
+        super().__init__(message)
+        self.coarse = coarse
 
 
 def label(coarse, fine):
@@ -74,9 +82,12 @@ def disorder(measured, coarse, fine, f_hz):
     return None
 
 
-def search(measure, target=TARGET_HZ, progress=print):
+def search(measure, target=TARGET_HZ, progress=print, strict=True):
+    """The successive approximation over the coarse and then the fine code. Strict, it stops at the first
+    code out of order; otherwise it notes the disorder and lands where trim logic on the chip would."""
     target = frequency(target, "target")
     measured = {}
+    disorder_seen = []
 
     def evaluate(coarse, fine):
         if (coarse, fine) in measured:
@@ -98,16 +109,19 @@ def search(measure, target=TARGET_HZ, progress=print):
 
         # check the order against every earlier code
         problem = disorder(measured, coarse, fine, f_hz)
-        if problem:
+        if problem and strict:
             raise TrimError(problem)
+        if problem:
+            progress(f"warning: {problem}; the search goes on as trim logic would")
+            disorder_seen.append(problem)
         measured[(coarse, fine)] = dict(figures, f_hz=f_hz)
         return f_hz
 
     # find the highest coarse code below the target
     below = approximate(COARSE_BITS, lambda coarse: evaluate(coarse, 0) < target)
     if below == COARSE_TOP:
-        raise TrimError(f"the target {ghz(target)} is out of reach at the top end: "
-                        f"{label(COARSE_TOP, 0)} measures {ghz(evaluate(COARSE_TOP, 0))}")
+        raise OutOfReach(f"the target {ghz(target)} is out of reach at the top end: "
+                         f"{label(COARSE_TOP, 0)} measures {ghz(evaluate(COARSE_TOP, 0))}", COARSE_TOP)
 
     # step up to the lowest code at or above it
     coarse = below + 1
@@ -117,8 +131,8 @@ def search(measure, target=TARGET_HZ, progress=print):
     # keep fine bits at or above the target
     fine = approximate(FINE_BITS, lambda trial: evaluate(coarse, trial) >= target)
     if coarse == 0 and fine == FINE_TOP and evaluate(0, FINE_TOP) > target:
-        raise TrimError(f"the target {ghz(target)} is out of reach at the bottom end: "
-                        f"{label(0, FINE_TOP)} measures {ghz(evaluate(0, FINE_TOP))}")
+        raise OutOfReach(f"the target {ghz(target)} is out of reach at the bottom end: "
+                         f"{label(0, FINE_TOP)} measures {ghz(evaluate(0, FINE_TOP))}", 0)
 
     # Compare with the nearest code beneath the target. With every fine bit kept that is the lower coarse
     # code at F=0000, which the coarse search measured, because only a coarse step wider than the fine
@@ -139,6 +153,7 @@ def search(measure, target=TARGET_HZ, progress=print):
     report = dict(coarse=kept[0], fine=kept[1], f_hz=figures["f_hz"], ferr_pct=error_pct(figures["f_hz"], target))
     report.update((name, value) for name, value in figures.items() if name != "f_hz")
     report["evaluations"] = len(measured)
+    report["disorder"] = disorder_seen
     report["trace"] = [dict(coarse=code[0], fine=code[1], f_hz=entry["f_hz"]) for code, entry in measured.items()]
     return report
 
@@ -386,11 +401,16 @@ def start_time(t, vd, t_start=EN_AT_S, window=FINAL_WINDOW_S):
     return dict(t90_ns=t90 * 1e9, amplitude_mv=final * 1e3, held_ns=held_s * 1e9, held_from_ns=held_from_s * 1e9)
 
 
-def startup(header, netlist, folder, step=STEP_S, code=STARTUP_CODE, deck=DECK):
-    """Start-up from the enable step with a small kick: the time to 90% of the final amplitude"""
-    enable = f"pulse(0 {{vdd}} {EN_AT_S:.6g} {EN_EDGE_S:.6g} {EN_EDGE_S:.6g} 1)"
-    kick = kick_source(STARTUP_KICK_V * PORT_FF * 1e-15 / 2, STARTUP_KICK_AT_S)
-    table, log = run_bench(header, netlist, folder, code_sources(*code), enable, kick, step, STARTUP_STOP_S, deck)
+def startup(header, netlist, folder, step=STEP_S, code=STARTUP_CODE, deck=DECK, edge=EN_EDGE_S):
+    """Start-up from the enable edge with a small kick: the time from the edge's start to 90% of the final
+    amplitude. A slower edge delays the kick and the end of the run by as much as it is slower."""
+    if not EN_EDGE_S <= edge <= STARTUP_STOP_S:
+        raise TrimError(f"an enable edge of {edge!r} s lies outside {EN_EDGE_S:g} to {STARTUP_STOP_S:g} s")
+    later = edge - EN_EDGE_S
+    enable = f"pulse(0 {{vdd}} {EN_AT_S:.6g} {edge:.6g} {EN_EDGE_S:.6g} 1)"
+    kick = kick_source(STARTUP_KICK_V * PORT_FF * 1e-15 / 2, STARTUP_KICK_AT_S + later)
+    table, log = run_bench(header, netlist, folder, code_sources(*code), enable, kick, step, STARTUP_STOP_S + later,
+                           deck)
     try:
         return start_time(table[:, 0], table[:, 1])
     except TrimError as error:
@@ -424,12 +444,19 @@ def trim(header, netlist, folder):
     def progress(line):
         print(f"{line} ({spent[-1]:.1f} s)", file=sys.stderr, flush=True)
 
-    return search(evaluate, progress=progress)
+    return search(evaluate, progress=progress, strict=False)
 
 
 def sweep(header, netlist, folder, jobs=1):
-    """Every fine code at the trimmed coarse code, reusing the codes that the search measured"""
-    report = trim(header, netlist, folder)
+    """Every fine code at the trimmed coarse code, reusing the codes that the search measured. Where the
+    target is out of reach, the coarse code at the nearer end, whose window then counts the codes that
+    still lie within it"""
+    try:
+        report = trim(header, netlist, folder)
+    except OutOfReach as error:
+        print(f"sweep: {error}; sweeping C={error.coarse:0{COARSE_BITS}b}, the nearer end, instead",
+              file=sys.stderr, flush=True)
+        report = dict(coarse=error.coarse, trace=[])
     coarse = report["coarse"]
     found = {entry["fine"]: entry["f_hz"] for entry in report["trace"] if entry["coarse"] == coarse}
     missing = [fine for fine in range(FINE_TOP + 1) if fine not in found]
@@ -473,7 +500,7 @@ def corner_trim(corner, netlist, folder):
         print(f"{corner}: {line}", file=sys.stderr, flush=True)
 
     try:
-        return dict(corner=corner, report=search(evaluate, progress=progress), trace=measured)
+        return dict(corner=corner, report=search(evaluate, progress=progress, strict=False), trace=measured)
     except TrimError as error:
         return dict(corner=corner, error=str(error), trace=measured)
 
@@ -498,6 +525,8 @@ def write_table(results, path, netlist):
     for result in results:
         if "error" in result:
             lines.append(f"At {result['corner']} the search stopped: {result['error']}.")
+        for problem in result.get("report", {}).get("disorder", []):
+            lines.append(f"At {result['corner']} {problem.replace(', so a successive', '. A successive')}.")
         codes = ", ".join(f"{label(m['coarse'], m['fine'])} at {m['f_hz'] / 1e9:.4f} GHz and {m['vpp_mv']:.0f} mVpp"
                           for m in result["trace"])
         lines += [f"The search at {result['corner']} measured {codes or 'no code'}.", ""]

@@ -298,6 +298,58 @@ def test_visible_coarse_dip_is_refused():
     print(caught.value)
 
 
+# the bank's F0 and F3 swapped: F0 switches eight units and F3 one
+SWAPPED_UNITS = (8, 2, 4, 1)
+
+
+def swapped_bank(coarse, fine):
+    units = sum(weight for bit, weight in enumerate(SWAPPED_UNITS) if fine >> bit & 1)
+    return F0 * (1 + 0.06 * coarse) * (1 - 0.012 * units)
+
+
+def blind(law, target):
+    """The successive approximation as trim logic runs it, without looking at the order"""
+    coarse = trim.approximate(trim.COARSE_BITS, lambda c: law(c, 0) < target)
+    coarse = coarse + 1 if coarse or law(0, 0) < target else 0
+    fine = trim.approximate(trim.FINE_BITS, lambda f: law(coarse, f) >= target)
+    beneath = (coarse, fine + 1) if fine < trim.FINE_TOP else (coarse - 1, 0)
+    return min(((coarse, fine), beneath), key=lambda code: abs(law(*code) - target))
+
+
+@pytest.mark.parametrize("target", [F0 * 1.17, F0 * 1.2, F0 * 1.31])
+def test_lenient_search_lands_where_trim_logic_would(target):
+    lines = []
+    measure = stand_in(swapped_bank)
+    result = trim.search(measure, target=target, progress=lines.append, strict=False)
+    warnings = [line for line in lines if line.startswith("warning:")]
+    print("\n".join(lines))
+    print(f"kept {trim.label(result['coarse'], result['fine'])} {result['ferr_pct']:+.3f}%")
+    assert (result["coarse"], result["fine"]) == blind(swapped_bank, target)
+    assert result["disorder"] and len(warnings) == len(result["disorder"])
+    assert all("not monotone" in line for line in warnings)
+
+    # the strict search refuses the same bank
+    with pytest.raises(trim.TrimError, match="not monotone"):
+        trim.search(stand_in(swapped_bank), target=target, progress=lambda line: None)
+
+
+def test_lenient_search_of_an_ordered_bank_notes_nothing():
+    result = trim.search(stand_in(monotone), target=F0 * 1.2, progress=lambda line: None, strict=False)
+    strict = trim.search(stand_in(monotone), target=F0 * 1.2, progress=lambda line: None)
+    assert result["disorder"] == [] and (result["coarse"], result["fine"]) == (strict["coarse"], strict["fine"])
+
+
+def test_trim_table_notes_disorder(tmp_path):
+    problem = ("the frequency is not monotone in the codes (C=011 F=0100 measures 2.421340 GHz, C=011 F=1000 "
+               "measures 2.493305 GHz), so a successive approximation cannot be trusted")
+    found = dict(coarse=3, fine=0, f_hz=2.5188e9, ferr_pct=0.75, vpp_mv=380.0, idd_ma=1.6, disorder=[problem])
+    path = tmp_path / "trim_table.md"
+    trim.write_table([dict(corner="tt", report=found, trace=[])], path, "build/spice/vco.spice")
+    text = path.read_text()
+    print(text)
+    assert "At tt the frequency is not monotone in the codes" in text and "A successive approximation" in text
+
+
 def test_hidden_coarse_fault_is_not_seen():
     # Document the limit of the order check: C=001 sits above C=011, but the successive approximation for
     # this target measures only C=100, C=010 and C=011, so it settles on C=100. The kept code still brackets

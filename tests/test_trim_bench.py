@@ -320,12 +320,13 @@ def stand_in(coarse, fine, header, netlist, folder, **options):
     return dict(f_hz=f_hz, vpp_mv=520.0 + coarse, idd_ma=3.0 + 0.1 * coarse)
 
 
-def run_main(monkeypatch, capsys, tmp_path, mode):
+def run_main(monkeypatch, capsys, tmp_path, mode, scale=1.0):
     calls = []
 
     def measure(coarse, fine, *args, **options):
         calls.append((coarse, fine))
-        return stand_in(coarse, fine, *args, **options)
+        figures = stand_in(coarse, fine, *args, **options)
+        return dict(figures, f_hz=scale * figures["f_hz"])
 
     monkeypatch.setattr(trim, "measure", measure)
     for name in SIGNOFF_VARIABLES:
@@ -361,3 +362,23 @@ def test_sweep_command_figures(monkeypatch, capsys, tmp_path):
     # measure each code once
     assert len(calls) == len(set(calls))
     assert {fine for c, fine in calls if c == coarse} == set(range(trim.FINE_TOP + 1))
+
+
+# the stand-in's top code, C=111 F=0000, at 3.124 GHz, and its bottom code, C=000 F=1111, at 1.804 GHz
+@pytest.mark.parametrize("scale, end, inside", [(2.5 / 3.124 * 0.985, 7, 0), (2.5 / 3.124 * 0.995, 7, 1),
+                                                (2.5 / 1.804 * 1.015, 0, 0), (2.5 / 1.804 * 1.005, 0, 1)])
+def test_sweep_out_of_reach_counts_the_nearer_end(monkeypatch, capsys, tmp_path, scale, end, inside):
+    status, figures, calls, err = run_main(monkeypatch, capsys, tmp_path, "sweep", scale)
+    assert status == 0
+    assert "out of reach" in err and f"C={end:03b}" in err
+    assert figures["coarse"] == end
+    sweep = {fine: scale * stand_in(end, fine, None, None, None)["f_hz"] for fine in range(trim.FINE_TOP + 1)}
+    expected = sum(abs(f_hz / trim.TARGET_HZ - 1) <= trim.WINDOW for f_hz in sweep.values())
+    print(f"window_codes {figures['window_codes']}, counted here {expected}")
+    assert figures["window_codes"] == expected == inside
+
+
+def test_trim_out_of_reach_exits_with_the_reason(monkeypatch, capsys, tmp_path):
+    status, figures, _, err = run_main(monkeypatch, capsys, tmp_path, "trim", 0.5)
+    assert status == 1
+    assert "out of reach at the top end" in err and not figures

@@ -92,6 +92,11 @@ FIXED_REFERENCE_A = 20e-6
 SWITCH_W = 0.5
 SWITCH_L = 0.13
 
+# Draw the pass that carries VBD to a DAC group's gates wide. It ends in subthreshold, so at 0.5 um the
+# gates and with them the frequency settled over about 100 ns after EN.
+PASS_W = 4.0
+PASS_FINGERS = 2
+
 # aimed finger widths; every device is looked up at its drawn finger
 FINGER_UM = 2.0
 TAIL_FINGER_UM = 4.0
@@ -421,7 +426,7 @@ def design(target, tab, corrections=None, progress=None):
                  source=(w_source, source_ng), source_diode=source_diode, sink=sink_device, fixed_diode=fixed_diode,
                  push=push, cm=diode, neg=neg_pair, neg_tail=neg_tail, ref=(w_ref, REFERENCE_FINGERS),
                  dac_mirror=dac_mirror, fixed_mirror=fixed_mirror, shift_sink=shift_sink,
-                 dac_diode=(w_dac_diode, dac_diode_ng))
+                 dac_diode=(w_dac_diode, dac_diode_ng), dac_pass=(PASS_W, PASS_FINGERS))
     devices = dict(topology=NAME, pair_l=PAIR_L, tail_l=TAIL_L, source_l=SOURCE_L, sink_l=SINK_L, cm_l=CM_L,
                    neg_l=NEG_L, mirror_l=MIRROR_L, dac_unit_w=MIRROR_FINGER_UM, dac_base=base, dac_lsb=DAC_LSB,
                    switch_w=SWITCH_W, switch_l=SWITCH_L, shift_w=RPPD_W, shift_l=shift_l, c1_w=mim, c1_l=mim)
@@ -525,8 +530,8 @@ def block(record):
         gate = f"GU{bit}"
         add(Device(f"MU{bit}", PMOS, dict(d="VBT", g=gate, s="VDD", b="VDD"), w=unit * units, l=s["mirror_l"],
                    ng=units, group="code"))
-        add(Device(f"MW{bit}", NMOS, dict(d="VBD", g=f"C{bit}", s=gate, b="VSS"), w=s["switch_w"], l=s["switch_l"],
-                   group="switch"))
+        add(Device(f"MW{bit}", NMOS, dict(d="VBD", g=f"C{bit}", s=gate, b="VSS"), w=s["dac_pass_w"],
+                   l=s["switch_l"], ng=s["dac_pass_ng"], group="switch"))
         add(Device(f"MV{bit}", PMOS, dict(d=gate, g=f"C{bit}", s="VDD", b="VDD"), w=s["switch_w"], l=s["switch_l"],
                    group="switch"))
 

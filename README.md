@@ -266,10 +266,10 @@ grounds the bias line, which takes IREF and turns every tail off.
 The VCO is built at schematic level only. `signoff run signoff/vco.toml` runs its benches on the schematic
 netlist, and its result is SIGNOFF OPEN. doc/trim_table.md gives the trimmed code at each corner without
 mismatch (`python3 -m rigyro.trim table`): C = 011, F = 0001 at tt, C = 110, F = 0001 at slow_hot and
-C = 010, F = 1010 at fast_cold, each within 0.27% of 2.5 GHz, at a supply of 1.61 to 1.89 mA. In the
+C = 010, F = 1010 at fast_cold, each within 0.28% of 2.5 GHz, at a supply of 1.61 to 1.89 mA. In the
 sign-off run on this sizing the trimmed error stays under 0.5% over the 40 mismatch samples at tt, two or
 three fine codes lie within 1% at each corner, and t90 is 9.0 to 11.9 ns. The swing at the trimmed code is
-373, 410 and 316 mVpp at tt, slow_hot and fast_cold, under the 400 mVpp row at two corners, and that row
+374, 410 and 316 mVpp at tt, slow_hot and fast_cold, under the 400 mVpp row at two corners, and that row
 stays in signoff/pending with its figures.
 
 | bench | what it does | figures |
@@ -283,6 +283,13 @@ With EN high, the VCO's operating point holds the FAI bench's stage currents wit
 0.09 mA within 5% at three corners (`tests/test_vco_dc.py`). The DC sweep folds back by about 120 mV near
 0.3 mA of drive at tt and slow_hot, while the balanced point at zero drive is unique (DR3).
 
+`tests/test_vco_tuning.py` measures every coarse code at F = 0000 and F = 1111 at three corners on the
+transient and holds each coarse step under the fine range less 2%. It also compares the swing with a pair
+that switches its whole tail current into the tank, runs the sweep at tt against the search's own codes,
+starts the VCO with EN edges of 0.1, 5 and 20 ns at three corners, and follows the frequency for 150 ns
+after EN. doc/design_review.rst (DR3, DR6, F13) gives the figures, and signoff/pending lists the cases
+that miss.
+
 ## Trim search
 
 `rigyro.trim.search(measure)` finds the VCO's trim code for 2.5 GHz from a function that measures the
@@ -291,8 +298,12 @@ lowest coarse code at or above the target, then one over F[3:0] that keeps a fin
 stays at or above the target, and keeps the nearer of the final code and the code just beneath it. When
 every fine bit is kept, the code beneath is the lower coarse code at F = 0000, so that a coarse step wider
 than the fine range still gives the nearest code. The search measures each code once, at most eight in
-all, and ends with an error, never a code, when a measurement fails, when the target lies past either end
-of the range, or when the measured frequencies are not monotone in the codes. `rigyro.trim.window_codes`
+all, and ends with an error, never a code, when a measurement fails or when the target lies past either
+end of the range. Where the measured frequencies are not monotone in the codes, the trim, sweep and table
+commands print a warning and go on as trim logic on the chip would, so that the trimmed error shows what
+the disorder costs. `search(..., strict=True)`, the default, stops there instead. When the target is out
+of reach, the sweep counts the codes within 1% at the coarse code of the nearer end, which is then usually
+none. `rigyro.trim.window_codes`
 counts the fine codes within 1% of the target at one coarse code. `tests/test_trim.py` runs the search on
 stand-in maps, and `tests/test_trim_bench.py` runs its evaluation on the VCO. `python3 -m rigyro.trim table`
 trims the schematic at the three corners without mismatch and writes doc/trim_table.md, with every code
@@ -316,7 +327,7 @@ with frequency there, or when a stage figure has the wrong sign.
 | configuration | cell | checks |
 |---|---|---|
 | signoff/fai.toml | fai | drc, lvs, pex, spec (fai_ac at three corners at C = 100), faults (sizer_factor_two, guard_ring_removed, gm1_width_halved) |
-| signoff/vco.toml | vco, at schematic level | spec (trim, sweep and startup on the schematic netlist at three corners, trim at 40 mismatch samples at tt); drc, lvs, pex and the layout rows wait for the layout |
+| signoff/vco.toml | vco, at schematic level | spec (trim, sweep and startup on the schematic netlist at three corners, trim at 40 mismatch samples at tt), faults (gm1_width_halved on trim_reach, bank_msb_lsb_swapped on trimmed_error); drc, lvs, pex and the layout rows wait for the layout |
 
 The project's own layout check, `python3 -m rigyro.checks.guard_ring GDS CELL`, requires one closed ring
 of substrate tie (Activ, pSD, Cont and Metal1) around every device shape of the cell.

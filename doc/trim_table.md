@@ -6,14 +6,14 @@ Each corner was trimmed to 2.5 GHz by the search of rigyro.trim on build/spice/v
 
 | corner | C[2:0] | F[3:0] | frequency (GHz) | error (%) | swing (mVpp) | supply (mA) |
 |---|---|---|---|---|---|---|
-| tt | 011 | 0001 | 2.4933 | -0.268 | 373 | 1.613 |
-| slow_hot | 110 | 0001 | 2.4949 | -0.205 | 410 | 1.886 |
-| fast_cold | 010 | 1010 | 2.5000 | +0.001 | 316 | 1.617 |
+| tt | 011 | 0001 | 2.4932 | -0.271 | 374 | 1.613 |
+| slow_hot | 110 | 0001 | 2.4949 | -0.206 | 410 | 1.886 |
+| fast_cold | 010 | 1010 | 2.5000 | -0.001 | 316 | 1.617 |
 
 ## Codes measured
 
-The search at tt measured C=100 F=0000 at 2.6877 GHz and 377 mVpp, C=010 F=0000 at 2.3391 GHz and 378 mVpp, C=011 F=0000 at 2.5188 GHz and 377 mVpp, C=011 F=1000 at 2.3342 GHz and 348 mVpp, C=011 F=0100 at 2.4213 GHz and 362 mVpp, C=011 F=0010 at 2.4686 GHz and 370 mVpp, C=011 F=0001 at 2.4933 GHz and 373 mVpp.
+The search at tt measured C=100 F=0000 at 2.6877 GHz and 377 mVpp, C=010 F=0000 at 2.3391 GHz and 378 mVpp, C=011 F=0000 at 2.5187 GHz and 378 mVpp, C=011 F=1000 at 2.3342 GHz and 348 mVpp, C=011 F=0100 at 2.4213 GHz and 362 mVpp, C=011 F=0010 at 2.4686 GHz and 370 mVpp, C=011 F=0001 at 2.4932 GHz and 374 mVpp.
 
-The search at slow_hot measured C=100 F=0000 at 2.2654 GHz and 416 mVpp, C=110 F=0000 at 2.5234 GHz and 415 mVpp, C=101 F=0000 at 2.3980 GHz and 416 mVpp, C=110 F=1000 at 2.3187 GHz and 378 mVpp, C=110 F=0100 at 2.4147 GHz and 395 mVpp, C=110 F=0010 at 2.4673 GHz and 405 mVpp, C=110 F=0001 at 2.4949 GHz and 410 mVpp.
+The search at slow_hot measured C=100 F=0000 at 2.2654 GHz and 416 mVpp, C=110 F=0000 at 2.5234 GHz and 415 mVpp, C=101 F=0000 at 2.3980 GHz and 416 mVpp, C=110 F=1000 at 2.3187 GHz and 378 mVpp, C=110 F=0100 at 2.4146 GHz and 395 mVpp, C=110 F=0010 at 2.4673 GHz and 405 mVpp, C=110 F=0001 at 2.4949 GHz and 410 mVpp.
 
-The search at fast_cold measured C=100 F=0000 at 3.1087 GHz and 340 mVpp, C=010 F=0000 at 2.7128 GHz and 345 mVpp, C=001 F=0000 at 2.4940 GHz and 347 mVpp, C=010 F=1000 at 2.5387 GHz and 321 mVpp, C=010 F=1100 at 2.4631 GHz and 311 mVpp, C=010 F=1010 at 2.5000 GHz and 316 mVpp, C=010 F=1011 at 2.4814 GHz and 314 mVpp.
+The search at fast_cold measured C=100 F=0000 at 3.1087 GHz and 340 mVpp, C=010 F=0000 at 2.7127 GHz and 345 mVpp, C=001 F=0000 at 2.4939 GHz and 347 mVpp, C=010 F=1000 at 2.5386 GHz and 321 mVpp, C=010 F=1100 at 2.4631 GHz and 311 mVpp, C=010 F=1010 at 2.5000 GHz and 316 mVpp, C=010 F=1001 at 2.5191 GHz and 319 mVpp.
