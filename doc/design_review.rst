@@ -10,10 +10,12 @@ F12). Each row names the test or run that covers it. Where the covering part is 
 says so and names the part. The tests named here are in ``tests/`` and run in CI with
 ``make test``; the sign-off runs are ``signoff run signoff/fai.toml`` and ``signoff run signoff/vco.toml``.
 
-The design was re-sized at the end of this delivery (F14): the pair's current fell from 0.4 to 0.09 mA,
-the planned tank rose from 180 to 245 fF a port and the FAI's loss-cancelling pairs now cancel the whole
-node loss. The figures of rows DR1 to F13 were measured on the first tailed-pair sizing (commit 53cb725)
-unless a row says otherwise, and F14 gives the adopted design's figures with their runs. Figures quoted
+The design was re-sized twice. F14 took the pair's current from 0.4 to 0.09 mA, the planned tank from
+180 to 245 fF a port, and let the FAI's loss-cancelling pairs cancel the whole node loss. F15, the design
+now adopted, raised the swing over 400 mVpp with the pair at 0.13 mA, the tank at 280 fF and more linear
+loss-cancelling pairs. The figures of rows DR1 to F13 were measured on the first tailed-pair sizing
+(commit 53cb725) unless a row names F14 or F15, and those two rows give their designs' figures with
+their runs. Figures quoted
 below come from these runs. The first cell's figures (F1, F2) are from
 ``signoff sim signoff/fai.toml fai_ac --schematic`` on the first sizer's record, and that cell is no
 longer built. The chosen tailed pair's schematic figures are from ``make sizing``, which measures the
@@ -53,8 +55,8 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        value is 2.36 (fast_cold, C = 111, F = 1111) over eight coarse codes, both fine ends and three
        corners. ``test_tank.py::test_loop_gain_at_short_form`` holds at least 2 at the extreme
        codes in CI. The pair that gives it adds 176 fF a port to the tank (F12). On the adopted design
-       (F14) ``test_tank.py::test_loop_gain_over_the_plan`` reads the plan's every coarse code at both
-       fine ends and three corners, whose least loop gain is 2.67 (fast_cold, C = 111, F = 1111).
+       (F15) ``test_tank.py::test_loop_gain_over_the_plan`` reads the plan's every coarse code at both
+       fine ends and three corners, whose least loop gain is 3.00 (slow_hot, C = 111, F = 1111).
    * - DR3
      - An AC-coupled FAI is open at DC, so the pair can latch.
      - serious
@@ -70,11 +72,13 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        where the FAI's stages limit and the pair's negative conductance takes over. At zero drive the
        balanced point is unique at three corners (``test_balanced_point_is_unique``), so a latch needs
        an outside DC current of about 0.2 mA. ``test_no_hysteresis_in_a_differential_dc_sweep`` fails
-       at three corners and is a listed miss. On the adopted design the fold is about 120 mV at tt and
-       slow_hot (listed) and gone at fast_cold. ``test_vco_tuning.py::test_startup_with_slow_enable_edges``
-       starts the VCO with EN edges of 0.1, 5 and 20 ns at three corners. None latches, each edge ends at
-       the same amplitude within 1%, and t90 from the start of the edge is 9.0 to 12.0 ns for 0.1 ns,
-       12.5 to 14.6 ns for 5 ns and 26.0 to 28.5 ns for 20 ns.
+       at three corners and is a listed miss. On the 0.09 mA design (F14) the fold was about 120 mV at
+       tt and slow_hot and gone at fast_cold, and on the adopted design (F15) it is 261, 267 and 245 mV at
+       tt, slow_hot and fast_cold, each a listed miss, while the balanced point at zero drive stays unique.
+       ``test_vco_tuning.py::test_startup_with_slow_enable_edges`` starts the adopted VCO with EN edges of
+       0.1, 5 and 20 ns at three corners. None latches, each edge ends at the same amplitude within 0.1%,
+       and t90 from the start of the edge is 9.6 to 11.6 ns for 0.1 ns, 12.2 to 13.4 ns for 5 ns and 23.1
+       to 27.7 ns for 20 ns.
    * - DR4
      - Resistive loads make the FAI lossy, which pulls the resonance low and caps Q.
      - serious
@@ -90,8 +94,10 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        finds Rp of 4.8 kOhm at tt within 15.4% of 2 / go2 (stretch row rp_agreement, met). The VCO's
        transient at tt, C = 100, F = 1000 runs at 1.267 GHz (the trim bench's evaluation), where the
        sizer aims the tank at 2.5 GHz, because the pair adds 176 fF a port and the FAI compresses
-       (F12). ``test_trim_bench.py::test_middle_code_lands_near_the_sizers_aim`` holds it within 3%, fails
-       and is a listed miss.
+       (F12). ``test_trim_bench.py::test_middle_code_lands_near_the_sizers_aim`` holds it within 3%. It
+       passed on the 0.09 mA design (F14), and on the adopted design (F15) the middle code runs at
+       2.3432 GHz, 6.3% under the aim, because the oscillation at about 470 mVpp runs 11% to 20% under
+       the tank's .ac resonance. It is a listed miss again.
    * - DR5
      - Device probes do not exist on an extracted netlist, so model values cannot be formed.
      - serious
@@ -113,10 +119,10 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        fast_cold, where the fine range is smallest (7.7%). ``test_tank.py::test_step_at_the_fine_range_limit``
        holds the judgement just inside and just past the limit. On the VCO's transient
        (``test_vco_tuning.py::test_each_coarse_step_within_the_fine_range``, every coarse code at F = 0000
-       and 1111, adopted design) every step keeps the 2% overlap at tt (least margin 1.22%) and slow_hot
-       (2.86%), and the step from C = 000 to 001 at fast_cold misses it by 0.21% (9.49% against a fine
-       range of 11.28%), a listed miss. The plan's .ac resonances leave 0.74% there. The 8 by 16 sweep
-       outside CI is not built.
+       and 1111, adopted design F15) every step keeps the 2% overlap at tt (least margin 0.86%) and
+       slow_hot (2.46%), and the step from C = 000 to 001 at fast_cold misses it by 0.69% (10.57% against a
+       fine range of 11.88%), a listed miss. The plan's .ac resonances leave 0.85% there. The 8 by 16
+       sweep outside CI is not built.
    * - DR7
      - The startup bench starts from solver noise.
      - moderate
@@ -129,9 +135,9 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        of the bench with EN ramps of 0.1, 5 and 20 ns at three corners no case latched, and t90 was
        10.9 to 16.0 ns for the 0.1 and 5 ns ramps and 21.1 to 23.6 ns from the start of the 20 ns ramp.
        ``test_trim.py`` holds the bench's reading of a latched start as not started (F13). On the
-       adopted design (F14) the outputs still stay on one side for 0.7 to 2.1 ns while the FAI's bias
-       settles, t90 is 10.1, 11.9 and 9.0 ns at tt, slow_hot and fast_cold in the sign-off run, and
-       ``test_trim_bench.py::test_startup_against_its_growth`` (t90 10.1 ns at tt against 7.2 to 8.6 ns
+       adopted design (F15) the outputs still stay on one side for 0.8 to 2.9 ns while the FAI's bias
+       settles, t90 is 10.5, 11.6 and 9.6 ns at tt, slow_hot and fast_cold in the sign-off run, and
+       ``test_trim_bench.py::test_startup_against_its_growth`` (t90 10.5 ns at tt against 7.2 to 8.3 ns
        from the growth) fails and is a listed miss. The filter was tuned on the first sizing.
    * - DR8
      - A halved gm1 can be trimmed back into the window.
@@ -140,9 +146,10 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - The fault gm1_width_halved (tests/faults/gm1_width_halved.patch, a patch on the tailed pair's block
        description) has its entry on the FAI's l_target in signoff/fai.toml, caught at 52.5% against 20%
        at tt. Its entry on the VCO's trim_reach in signoff/vco.toml rebuilds the VCO's netlist from the
-       patched block. The trim brings it back into the window at tt (C = 101, F = 0010, +0.22%) and
-       fast_cold (C = 011, F = 0110, -0.09%), and at slow_hot the highest code measures 2.337 GHz, so the
-       sweep counts no code within 1% and the entry is caught (``signoff run signoff/vco.toml``).
+       patched block. On the adopted design (F15) the trim brings it back into the window at tt (C = 110,
+       two codes within 1%) and fast_cold (C = 011, two codes), and at slow_hot the highest code measures
+       2.340 GHz, so the sweep counts no code within 1% and the entry is caught
+       (``signoff run signoff/vco.toml``).
    * - DR9
      - The bank swap can land in the window by chance.
      - moderate
@@ -150,9 +157,10 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - The fault bank_msb_lsb_swapped (tests/faults/bank_msb_lsb_swapped.patch) swaps F0 and F3 in
        ``rigyro.vco.BANK_WEIGHTS``, which schematic and layout both read, and its entry is on trimmed_error.
        The trim bench runs the successive approximation as trim logic on the chip would and prints the
-       codes that measure out of order on stderr. Under the fault it lands at +0.75% at tt and +0.94% at
-       slow_hot, inside the window by chance, and at +2.35% at fast_cold, which catches it
-       (``signoff run signoff/vco.toml``), so no second entry is needed. ``rigyro.trim.search`` keeps a
+       codes that measure out of order on stderr. Under the fault on the adopted design (F15) it lands on
+       F = 1000 at every corner, which now switches one unit. At tt and fast_cold that is the bank of the
+       clean trim (+0.28% and +0.30%), inside the window by chance, and at slow_hot it lands at +1.67%,
+       which catches it (``signoff run signoff/vco.toml``), so no second entry is needed. ``rigyro.trim.search`` keeps a
        strict mode that stops at the first code out of order, and ``test_trim.py`` holds both modes on a
        swapped stand-in bank.
    * - DR10
@@ -190,7 +198,7 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - The measured frequency depends on the time step by about 1%.
      - serious
      - The trim bench's step is chosen so that halving it moves the frequency by less than 0.1%.
-     - The trim bench runs at a fixed step of 4 ps. On the adopted design (F14) at tt, C = 011, F = 0001
+     - The trim bench runs at a fixed step of 4 ps. On the 0.09 mA design (F14) at tt, C = 011, F = 0001
        it gives 2.493305 GHz, against 2.493906 GHz at 2 ps and 2.494055 GHz at 1 ps (one scratch run of
        ``rigyro.trim.measure`` at each step). ``test_trim_bench.py::test_half_step_moves_the_frequency_little``
        holds C = 100, F = 1000 at tt at half the step within 0.1%.
@@ -461,8 +469,9 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        C = 100, F = 1000 to 150 ns and asks for the frequency 20 to 25 ns after EN within 0.1% of the
        last 5 ns. With 0.5 um passes it ran 28.8% low there and came within 0.1% only about 100 ns
        after EN. With 4 um passes it runs 0.26% low at 20 ns and 0.002% low at 30 ns, and wider passes
-       gain little more (0.18% at 5 um and 0.16% at 10 um in scratch runs), so the case stays a listed
-       miss.
+       gain little more (0.18% at 5 um and 0.16% at 10 um in scratch runs). These figures are from the
+       0.09 mA design (F14). On the adopted design (F15) the VCO runs 0.547% low 20 to 25 ns after EN and
+       0.007% low 30 to 35 ns after EN, and the case stays a listed miss.
    * - F14
      - The first tailed-pair sizing could not reach 2.5 GHz in the VCO (F12). A scratch exploration of
        the sizing knobs, with the rule benches drawing the record's own pair current, found a point near
@@ -480,4 +489,34 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        374, 410 and 316 mVpp at tt, slow_hot and fast_cold, under the 400 mVpp row at two corners. The
        DC hysteresis fell to about 120 mV, and the DC run now gives a differential conductance 57% over
        2 gm1 gm2 / go1 (a listed miss).
+     - Superseded by F15. Its figures above are from the runs on this design.
+   * - F15
+     - On the 0.09 mA design the VCO swung 374, 410 and 316 mVpp at its trimmed codes at tt, slow_hot
+       and fast_cold, under the 400 mVpp row at two corners. The swing is 0.35 of what the pair's tail
+       current would give in the tank, because the FAI's loss-cancelling pairs leave their linear range
+       first and the node loss returns. Raising the pair's current alone bought little (0.15 mA gave
+       457 and 409 mVpp at tt and fast_cold) and its capacitance pushed slow_hot out of reach.
+     - serious
+     - Adopted after a scratch exploration of five full attempts (``make sizing netlist`` and
+       ``python3 -m rigyro.trim table``, the tank study for the last two) and about 25 shorter probes:
+       the loss-cancelling pairs at gm/ID 9 and 0.22 um (the kit's lower Vth at that length keeps their
+       tails' headroom), the PMOS sources at a Vsg of 0.65 V, C1 of 130 fF, the pair at 0.13 mA (22.1 um,
+       57 fF a port) and a planned tank of 280 fF a port. Halving the loss cancelling instead dropped Q
+       to 3.5 and let the common mode ring, and gm/ID 8 at 0.13 um took MQTX out of saturation.
+       The trim table (``python3 -m rigyro.trim table``) gives C = 100, F = 0001 at tt, C = 111, F = 0010
+       at slow_hot and C = 010, F = 0001 at fast_cold, within 0.54% of 2.5 GHz, at 463, 474 and 434 mVpp
+       and 1.73 to 2.13 mA. ``signoff run signoff/vco.toml`` meets every schematic row (swing 434 to
+       474 mVpp, trimmed error 0.54%, 0.49% worst of 40 samples, two codes in the window at every corner,
+       t90 9.6 to 11.6 ns) and catches both faults. ``signoff run signoff/fai.toml`` ends in SIGNOFF PASS
+       (l_target 12.7% at tt). ``make sizing`` keeps the same three rule misses (headroom_peak -127 mV
+       on MLXP, linear_range_l 46.3%, fsr_ghz 3.24 GHz) with C2 70.8 fF and a supply of 2.49 mA.
+       The costs are named in the rows they touch. The shift between the oscillation and the .ac
+       resonance grows about as the square of the swing, to 20.15% at fast_cold, C = 000, F = 1111,
+       so the tank plan's coverage, which takes that shift as a band at both ends, misses by 9.72% and
+       15.11% (row rigyro:tank_plan), while the top code at slow_hot still oscillates at 2.56 GHz. The
+       middle code runs 6.3% under the sizer's aim (DR4), the DC fold grew to about 250 mV (DR3), the
+       step from C = 000 to 001 at fast_cold misses the 2% overlap by 0.69% (DR6), and the pair carries
+       5.5% under its 0.13 mA at slow_hot (``test_vco_dc.py``). The top code at slow_hot now lies 2.4%
+       above 2.5 GHz, where the extracted FAI's 12% higher L will take it under, so the VCO's layout
+       must win that back.
      - The rows of signoff/pending and the listed misses quote this design's figures.

@@ -32,7 +32,7 @@ SPAN_TOLERANCE = 0.02
 
 # C1 per internal node, device capacitance plus cap_cmim; a larger C1 lowers the internal swing but
 # raises gm, the node currents and so C2, which must stay under 72 fF
-C1_FF = 120.0
+C1_FF = 130.0
 
 # the pair takes the Vgs that the stack leaves it; past this gm/ID it is too narrow a transconductor
 PAIR_L = 0.18
@@ -45,7 +45,7 @@ TAIL_GM_ID = 14.0
 # coded current sources on every node, and fixed ones on the ports for the VCO pair's current; short
 # sources carry the most current per fF and per mV of saturation voltage, at the price of their gds
 SOURCE_L = 0.13
-SOURCE_VSG = 0.6
+SOURCE_VSG = 0.65
 
 # the port sinks' sources share the coded sources' length and saturation voltage
 SINK_L = 0.13
@@ -67,9 +67,12 @@ SHIFT_CURRENT_A = 10e-6
 # node's loss at every frequency. Without it the port's Q near its self-resonance at slow_hot is too
 # low for Im(Z) to keep rising up to 0.8 of it, and fai_ac cannot fit the port there. A wider PMOS
 # cross device instead cancels loss only below its gate filter's pole.
+#
+# The pairs' linear range sets the VCO's swing, so they run at gm/ID 9. At 0.22 um the kit's lower Vth
+# gives them that gm/ID at the Vgs that 0.13 um needed for 12, and their tails keep the same headroom.
 NEG_SHARE = 1.0
-NEG_L = 0.13
-NEG_GM_ID = 12.0
+NEG_L = 0.22
+NEG_GM_ID = 9.0
 
 # The source line's diode carries this fraction of one source. A sixth rather than an eighth gives the
 # push a whole contacted finger of the fixed diode's unit, whose width then stays near the diode's own

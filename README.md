@@ -66,27 +66,27 @@ whole stage (output current at one side per volt of differential input):
 
 These come from `signoff run signoff/fai.toml` on the extracted netlist of the sizing of
 design/vco.toml (fai_ac at each corner at C = 100 with the port sinks,
-`build/signoff/fai/spec/fai_ac/CORNER/command.log`), run on the commit that adopted the 0.09 mA pair and
-the 245 fF tank. The run ends in SIGNOFF PASS.
+`build/signoff/fai/spec/fai_ac/CORNER/command.log`), run on the commit that adopted the 0.13 mA pair and
+the 280 fF tank. The run ends in SIGNOFF PASS.
 
 | figure | tt | slow_hot | fast_cold | row |
 |---|---|---|---|---|
-| fitted L (nH) | 38.08 | 53.43 | 29.09 | |
-| fitted L against the equation (%) | 1.05 | 1.30 | 1.19 | l_agreement, at most 20 |
-| fitted L against the sizer's target of 33.04 nH (%) | 15.4 | | | l_target, at most 20, tt only |
-| stage gm (mS) | 1.365 | 1.171 | 1.538 | |
-| C1 per internal node (fF) | 139.9 | 144.1 | 135.7 | |
-| C2 per port (fF) | 89.1 | 87.9 | 90.0 | |
-| self-resonance (GHz) | 3.91 | 3.32 | 4.44 | |
-| Q at 2.5 GHz | 10.05 | 8.04 | 9.31 | q, at least 10 (stretch, unmet at slow_hot and fast_cold) |
-| Rp (kOhm) | 30.5 | 34.0 | 25.6 | rp_agreement, at most 20% against 2 / go2 (stretch, unmet: 116% to 136%) |
-| DC conductance (mS) | 36.6 | 34.0 | 35.4 | |
-| common-mode loop gain | 0.072 | 0.082 | 0.057 | |
-| supply current with the port sinks (mA) | 1.75 | 1.64 | 1.92 | |
+| fitted L (nH) | 32.55 | 45.60 | 24.73 | |
+| fitted L against the equation (%) | 1.07 | 1.36 | 1.39 | l_agreement, at most 20 |
+| fitted L against the sizer's target of 28.88 nH (%) | 12.7 | | | l_target, at most 20, tt only |
+| stage gm (mS) | 1.520 | 1.307 | 1.713 | |
+| C1 per internal node (fF) | 148.0 | 152.9 | 142.9 | |
+| C2 per port (fF) | 86.5 | 85.3 | 87.8 | |
+| self-resonance (GHz) | 4.25 | 3.62 | 4.91 | |
+| Q at 2.5 GHz | 11.67 | 7.11 | 11.52 | q, at least 10 (stretch, unmet at slow_hot) |
+| Rp (kOhm) | 33.7 | 22.8 | 36.9 | rp_agreement, at most 20% against 2 / go2 (stretch, unmet: 103% to 270%) |
+| DC conductance (mS) | 41.7 | 29.0 | 43.8 | |
+| common-mode loop gain | 0.076 | 0.087 | 0.060 | |
+| supply current with the port sinks (mA) | 1.86 | 1.74 | 2.04 | |
 
-The same run gives a cell area of 2891 um2 and 316 fF of extracted wiring capacitance. The wiring adds
-about 20 fF to each internal node and 18 fF to each port, so the extracted L sits 15% over the schematic's
-33.04 nH (doc/design_review.rst, F11). Because the loss-cancelling pairs cancel go2 as well, 2 / go2 no
+The same run gives a cell area of 2895 um2 and 311 fF of extracted wiring capacitance. The wiring adds
+about 18 fF to each internal node and 16 fF to each port, so the extracted L sits 12.5% over the schematic's
+28.94 nH (doc/design_review.rst, F11). Because the loss-cancelling pairs cancel go2 as well, 2 / go2 no
 longer describes the fitted Rp. The spread of L over the corners is for the coarse code and the VCO's trim
 to absorb.
 
@@ -95,18 +95,18 @@ codes, and prints each with its verdict. Three are missed, and each stays a row 
 
 | rule | figure | limit | worst at |
 |---|---|---|---|
-| common-mode loop gain | 0.106 | at most 0.5 | slow_hot, C = 111 |
-| coarse path, stage current ratio | 1.98 to 2.00 | monotone, within 10% of 2.05 | three corners |
-| headroom at the operating point | 53 mV on MT2 | at least 50 mV | slow_hot, C = 111 |
-| headroom at the 500 mVpp swing peaks | -121 mV on MXXN | at least 50 mV (missed) | fast_cold, C = 111 |
-| L at 500 mVpp against the fit | 31.8% | at most 10% (missed) | fast_cold, C = 111 |
-| common-mode shift at 500 mVpp | 23.6 mV | at most 50 mV | fast_cold, C = 111 |
-| C2 | 71.5 fF | at most 72 fF at tt | tt, C = 111 |
-| self-resonance | 3.02 GHz | at least 4.0 GHz at slow_hot (missed) | slow_hot, C = 000 |
-| supply with the port sinks | 2.35 mA | at most 5 mA (5.4 mA less the pair's 0.4 mA budget) | fast_cold, C = 111 |
+| common-mode loop gain | 0.109 | at most 0.5 | slow_hot, C = 111 |
+| coarse path, stage current ratio | 1.99 to 2.00 | monotone, within 10% of 2.05 | three corners |
+| headroom at the operating point | 52 mV on MT2 | at least 50 mV | slow_hot, C = 111 |
+| headroom at the 500 mVpp swing peaks | -127 mV on MLXP | at least 50 mV (missed) | fast_cold, C = 111 |
+| L at 500 mVpp against the fit | 46.3% | at most 10% (missed) | fast_cold, C = 111 |
+| common-mode shift at 500 mVpp | 23.2 mV | at most 50 mV | fast_cold, C = 111 |
+| C2 | 70.8 fF | at most 72 fF at tt | tt, C = 111 |
+| self-resonance | 3.24 GHz | at least 4.0 GHz at slow_hot (missed) | slow_hot, C = 000 |
+| supply with the port sinks | 2.49 mA | at most 5 mA (5.4 mA less the pair's 0.4 mA budget) | fast_cold, C = 111 |
 
 The C2 limit stays at 72 fF, 40% of the 180 fF tank that the revision planned, although the design file
-now plans 245 fF.
+now plans 280 fF.
 
 ## Device tables
 
@@ -226,7 +226,7 @@ on and 11 off (`tests/test_bank.py`).
     python3 -m rigyro.tank        (after make tables sizing netlist)
 
 builds the VCO's tank at schematic level from the FAI of build/spice/fai.spice, a cross-coupled NMOS pair
-M5A and M5B on its own tail (sized from the tables at gm/ID 18 for the design's 0.09 mA), the 4-bit fine
+M5A and M5B on its own tail (sized from the tables at gm/ID 18 for the design's 0.13 mA), the 4-bit fine
 bank (bit k holds 2^k unit cells, each an instance of its own) and a 20 fF load on each port. It finds the
 .ac resonance (Im Z between OUTP and OUTN falling through zero) at every coarse code with F = 0000 and
 F = 1111 at tt, slow_hot and fast_cold, and runs a transient from a small kick at C = 111, F = 0000 at
@@ -234,10 +234,12 @@ slow_hot and at C = 000, F = 1111 at fast_cold, each again at half the time step
 oscillation and the .ac resonance sets the margin of the coverage judgement. The study writes
 doc/tank_plan.md and doc/tank_plan.json, and takes about three minutes on three cores.
 
-The run that made the committed plan meets coverage at tt and misses it at slow_hot and fast_cold by 1.2%
-and 1.3%. The oscillation runs 6.2% (slow_hot, C = 111) and 10.4% (fast_cold, C = 000) under the .ac
-resonance at a swing of 419 and 318 mVpp, and coverage takes the larger shift as a band at both ends,
-although each end's own shift is smaller. doc/design_review.rst (F12) follows this. `tests/test_tank.py` runs the
+The run that made the committed plan meets coverage at tt and misses it at slow_hot and fast_cold by 9.7%
+and 15.1%. The oscillation runs 11.2% (slow_hot, C = 111, 493 mVpp) and 20.2% (fast_cold, C = 000,
+399 mVpp) under the .ac resonance, and coverage takes the larger shift as a band at both ends, although
+each end's own shift is smaller. The shift grows about as the square of the swing, so the larger swing of
+the adopted design (F15) costs the plan its coverage, while the trim search on the transient still finds
+2.5 GHz at every corner (doc/trim_table.md). doc/design_review.rst (F12, F15) follows this. `tests/test_tank.py` runs the
 extreme codes at three corners in CI, judges them with the plan's shift and compares one resonance with
 1 / (2 pi sqrt(L C / 2)) from the parts.
 
@@ -247,7 +249,7 @@ extreme codes at three corners in CI, judges them with the plan's shift and comp
 
 sizes the VCO around the FAI of build/sizing/fai.json and writes build/sizing/vco.json and
 build/spice/vco.spice, which holds the subcircuits fai, bank_unit and vco. The cross-coupled NMOS pair
-M5A and M5B (gm/ID 18, 15.3 um at 0.13 um for 0.09 mA) sits on its own tail M5T, nine fingers mirrored from
+M5A and M5B (gm/ID 18, 22.1 um at 0.13 um for 0.13 mA) sits on its own tail M5T, 13 fingers mirrored from
 the five of the FAI's bias diode on IREF. The tail's gate comes from IREF through a 17 kOhm rppd and a
 97 fF cap_cmim, so that the pair comes up after the FAI's stage tails and cannot latch the outputs while the
 bias settles. Bit k of F[3:0] switches the number of unit cells that
@@ -265,12 +267,12 @@ grounds the bias line, which takes IREF and turns every tail off.
 
 The VCO is built at schematic level only. `signoff run signoff/vco.toml` runs its benches on the schematic
 netlist, and its result is SIGNOFF OPEN. doc/trim_table.md gives the trimmed code at each corner without
-mismatch (`python3 -m rigyro.trim table`): C = 011, F = 0001 at tt, C = 110, F = 0001 at slow_hot and
-C = 010, F = 1010 at fast_cold, each within 0.28% of 2.5 GHz, at a supply of 1.61 to 1.89 mA. In the
-sign-off run on this sizing the trimmed error stays under 0.5% over the 40 mismatch samples at tt, two or
-three fine codes lie within 1% at each corner, and t90 is 9.0 to 11.9 ns. The swing at the trimmed code is
-374, 410 and 316 mVpp at tt, slow_hot and fast_cold, under the 400 mVpp row at two corners, and that row
-stays in signoff/pending with its figures.
+mismatch (`python3 -m rigyro.trim table`): C = 100, F = 0001 at tt, C = 111, F = 0010 at slow_hot and
+C = 010, F = 0001 at fast_cold, each within 0.54% of 2.5 GHz, at a supply of 1.73 to 2.13 mA and a swing
+of 463, 474 and 434 mVpp. In the sign-off run on this sizing every row is met on the schematic. The
+trimmed error stays under 0.5% over the 40 mismatch samples at tt, two fine codes lie within 1% at each
+corner, the swing is 434 to 474 mVpp and t90 is 9.6 to 11.6 ns. The highest code at slow_hot oscillates
+only 2.4% above 2.5 GHz, which the extracted FAI's higher L will take away (doc/design_review.rst, F15).
 
 | bench | what it does | figures |
 |---|---|---|
@@ -279,9 +281,10 @@ stays in signoff/pending with its figures.
 | startup (`python3 -m rigyro.trim startup`) | EN steps high at 0.1 ns and a 0.2 mV kick follows at 3 ns, at C = 100, F = 1000, for 30 ns | t90_ns |
 | vco_dc (benches/vco_dc.sp, `tests/test_vco_dc.py`) | the operating point with EN high and low, and a DC sweep of +-0.5 mA of differential current, up and down | supply, port common mode, stage and pair currents, hysteresis |
 
-With EN high, the VCO's operating point holds the FAI bench's stage currents within 3% and the pair's
-0.09 mA within 5% at three corners (`tests/test_vco_dc.py`). The DC sweep folds back by about 120 mV near
-0.3 mA of drive at tt and slow_hot, while the balanced point at zero drive is unique (DR3).
+With EN high, the VCO's operating point holds the FAI bench's stage currents within 3% at three corners
+and the pair's 0.13 mA within 5% at tt and fast_cold, while at slow_hot the pair carries 5.5% less
+(`tests/test_vco_dc.py`, a listed miss). The DC sweep folds back by 245 to 267 mV near 0.3 mA of drive at
+three corners, while the balanced point at zero drive is unique (DR3).
 
 `tests/test_vco_tuning.py` measures every coarse code at F = 0000 and F = 1111 at three corners on the
 transient and holds each coarse step under the fine range less 2%. It also compares the swing with a pair

@@ -2,91 +2,91 @@
 
 # FAI topology study
 
-Every candidate of the revision is sized by rigyro from its own tables for the VCO's tank (L at the lossy resonance of 245 fF per port at 2.5 GHz, design swing 500 mVpp) and closed on fai_ac at tt at C = 100. Each is then measured at tt, slow_hot and fast_cold at C = 000 and C = 111, with 0.045 mA drawn out of each port for the VCO pair's current in every bench. Every figure below comes from the command in the first line, which writes its raw figures to build/study/fai_topologies.json.
+Every candidate of the revision is sized by rigyro from its own tables for the VCO's tank (L at the lossy resonance of 280 fF per port at 2.5 GHz, design swing 500 mVpp) and closed on fai_ac at tt at C = 100. Each is then measured at tt, slow_hot and fast_cold at C = 000 and C = 111, with 0.065 mA drawn out of each port for the VCO pair's current in every bench. Every figure below comes from the command in the first line, which writes its raw figures to build/study/fai_topologies.json.
 
 ## NMOS pairs on coded tails
 
-`tailed_pair`: 8 of 11 rules met, missed: headroom_peak, linear_range_l, fsr_ghz, by 5.86 of their limits in all.
+`tailed_pair`: 8 of 11 rules met, missed: headroom_peak, linear_range_l, fsr_ghz, by 7.35 of their limits in all.
 
 | rule | figure | limit | met | worst at |
 |---|---|---|---|---|
-| cm_loop_gain | 0.106 | at most 0.5 | pass | slow_hot, C=111 |
+| cm_loop_gain | 0.109 | at most 0.5 | pass | slow_hot, C=111 |
 | cm_step | no ringing | no ringing of either node pair | pass | every corner and code |
-| coarse_path | tt gm1 2.00; tt gm2 2.00; slow_hot gm1 1.99; slow_hot gm2 2.00; fast_cold gm1 1.98; fast_cold gm2 1.98 | monotone, ratio within 10% of the planned 2.05 | pass | three corners, eight codes |
-| headroom_op | 53 mV on MT2 | at least 50 mV | pass | slow_hot, C=111 |
-| headroom_peak | -121 mV on MXXN | at least 50 mV | miss | fast_cold, C=111 |
-| linear_range_l | 31.8 % | at most 10 % | miss | fast_cold, C=111 |
-| linear_range_cm | 23.6 mV | at most 50 mV | pass | fast_cold, C=111 |
-| c2_ff | 71.5 fF | at most 72 fF at tt | pass | tt, C=111 |
-| fsr_ghz | 3.02 GHz | at least 4 GHz at slow_hot, lowest code | miss | slow_hot, C=000 |
-| q | 9.62 | printed (stretch row at least 10) | pass | tt, C=000 |
-| supply | 2.35 mA | at most 5 mA at fast_cold, highest code | pass | fast_cold, C=111 |
+| coarse_path | tt gm1 2.00; tt gm2 2.00; slow_hot gm1 2.00; slow_hot gm2 2.00; fast_cold gm1 1.99; fast_cold gm2 1.99 | monotone, ratio within 10% of the planned 2.05 | pass | three corners, eight codes |
+| headroom_op | 52 mV on MT2 | at least 50 mV | pass | slow_hot, C=111 |
+| headroom_peak | -127 mV on MLXP | at least 50 mV | miss | fast_cold, C=111 |
+| linear_range_l | 46.3 % | at most 10 % | miss | fast_cold, C=111 |
+| linear_range_cm | 23.2 mV | at most 50 mV | pass | fast_cold, C=111 |
+| c2_ff | 70.8 fF | at most 72 fF at tt | pass | tt, C=111 |
+| fsr_ghz | 3.24 GHz | at least 4 GHz at slow_hot, lowest code | miss | slow_hot, C=000 |
+| q | 13.95 | printed (stretch row at least 10) | pass | tt, C=000 |
+| supply | 2.49 mA | at most 5 mA at fast_cold, highest code | pass | fast_cold, C=111 |
 
 | corner | C | L (nH) | gm1 (mS) | C1 (fF) | C2 (fF) | fsr (GHz) | fsr from L and Cp (GHz) | Q | CM loop | idd (mA) | gm1 stage (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 000 | 59.15 | 1.014 | 119.0 | 69.6 | 3.55 | 3.56 | 9.62 | 0.055 | 1.18 | 0.397 |
-| tt | 111 | 24.89 | 1.572 | 120.9 | 71.5 | 5.31 | 5.50 | 16.42 | 0.086 | 2.15 | 0.792 |
-| slow_hot | 000 | 82.38 | 0.873 | 122.4 | 68.4 | 3.02 | 3.04 | 6.43 | 0.062 | 1.11 | 0.368 |
-| slow_hot | 111 | 35.05 | 1.344 | 124.6 | 70.1 | 4.53 | 4.62 | 19.93 | 0.106 | 2.00 | 0.734 |
-| fast_cold | 000 | 44.75 | 1.147 | 115.5 | 71.6 | 4.05 | 4.06 | 10.18 | 0.044 | 1.29 | 0.443 |
-| fast_cold | 111 | 19.13 | 1.767 | 117.2 | 73.1 | 6.22 | 6.30 | 11.69 | 0.067 | 2.35 | 0.878 |
+| tt | 000 | 52.52 | 1.121 | 128.7 | 68.6 | 3.76 | 3.82 | 13.95 | 0.059 | 1.26 | 0.403 |
+| tt | 111 | 21.59 | 1.760 | 130.8 | 70.8 | 5.71 | 5.98 | 15.46 | 0.089 | 2.27 | 0.805 |
+| slow_hot | 000 | 73.27 | 0.966 | 133.1 | 66.9 | 3.24 | 3.27 | 6.47 | 0.066 | 1.19 | 0.373 |
+| slow_hot | 111 | 30.27 | 1.510 | 135.5 | 69.1 | 4.93 | 5.03 | 11.53 | 0.109 | 2.12 | 0.746 |
+| fast_cold | 000 | 39.38 | 1.270 | 124.5 | 70.8 | 4.40 | 4.36 | 16.93 | 0.047 | 1.38 | 0.449 |
+| fast_cold | 111 | 16.51 | 1.979 | 126.5 | 72.7 | 6.76 | 6.88 | 12.62 | 0.070 | 2.49 | 0.891 |
 
 ## pseudo-differential with a common-mode tail resistor
 
-`cm_resistor`: 7 of 11 rules met, missed: headroom_peak, linear_range_cm, c2_ff, fsr_ghz, by 5.35 of their limits in all.
+`cm_resistor`: 7 of 11 rules met, missed: headroom_peak, linear_range_cm, c2_ff, fsr_ghz, by 5.74 of their limits in all.
 
 | rule | figure | limit | met | worst at |
 |---|---|---|---|---|
-| cm_loop_gain | 0.306 | at most 0.5 | pass | slow_hot, C=111 |
+| cm_loop_gain | 0.308 | at most 0.5 | pass | slow_hot, C=111 |
 | cm_step | no ringing | no ringing of either node pair | pass | every corner and code |
-| coarse_path | tt gm1 1.78; tt gm2 1.78; slow_hot gm1 1.79; slow_hot gm2 1.77; fast_cold gm1 1.78; fast_cold gm2 1.78 | monotone, ratio within 10% of the planned 1.78 | pass | three corners, eight codes |
+| coarse_path | tt gm1 1.78; tt gm2 1.78; slow_hot gm1 1.79; slow_hot gm2 1.77; fast_cold gm1 1.77; fast_cold gm2 1.78 | monotone, ratio within 10% of the planned 1.78 | pass | three corners, eight codes |
 | headroom_op | 187 mV on MR2 | at least 50 mV | pass | slow_hot, C=000 |
-| headroom_peak | -113 mV on MXXP | at least 50 mV | miss | fast_cold, C=111 |
-| linear_range_l | 8.1 % | at most 10 % | pass | fast_cold, C=000 |
-| linear_range_cm | 98.8 mV | at most 50 mV | miss | fast_cold, C=111 |
-| c2_ff | 117.7 fF | at most 72 fF at tt | miss | tt, C=111 |
-| fsr_ghz | 2.10 GHz | at least 4 GHz at slow_hot, lowest code | miss | slow_hot, C=000 |
-| q | 1.10 | printed (stretch row at least 10) | pass | tt, C=000 |
-| supply | 1.98 mA | at most 5 mA at fast_cold, highest code | pass | fast_cold, C=111 |
+| headroom_peak | -120 mV on MXXP | at least 50 mV | miss | fast_cold, C=111 |
+| linear_range_l | 8.8 % | at most 10 % | pass | fast_cold, C=111 |
+| linear_range_cm | 101.4 mV | at most 50 mV | miss | fast_cold, C=111 |
+| c2_ff | 132.3 fF | at most 72 fF at tt | miss | tt, C=111 |
+| fsr_ghz | 2.12 GHz | at least 4 GHz at slow_hot, lowest code | miss | slow_hot, C=000 |
+| q | 1.18 | printed (stretch row at least 10) | pass | tt, C=000 |
+| supply | 2.25 mA | at most 5 mA at fast_cold, highest code | pass | fast_cold, C=111 |
 
 | corner | C | L (nH) | gm1 (mS) | C1 (fF) | C2 (fF) | fsr (GHz) | fsr from L and Cp (GHz) | Q | CM loop | idd (mA) | gm1 stage (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 000 | 65.75 | 0.899 | 107.1 | 108.5 | 2.66 | 2.67 | 1.10 | 0.265 | 0.86 | 0.337 |
-| tt | 111 | 22.65 | 1.599 | 115.9 | 117.7 | 4.36 | 4.36 | 5.84 | 0.266 | 1.39 | 0.599 |
-| slow_hot | 000 | 109.38 | 0.682 | 103.5 | 105.2 | 2.10 | 2.10 | -3.70 | 0.303 | 0.68 | 0.244 |
-| slow_hot | 111 | 37.34 | 1.218 | 111.7 | 113.3 | 3.46 | 3.46 | 4.53 | 0.306 | 1.07 | 0.436 |
-| fast_cold | 000 | 36.85 | 1.223 | 110.0 | 111.4 | 3.50 | 3.51 | 4.36 | 0.226 | 1.20 | 0.505 |
-| fast_cold | 111 | 12.80 | 2.173 | 120.8 | 122.1 | 5.69 | 5.69 | 5.63 | 0.227 | 1.98 | 0.896 |
+| tt | 000 | 57.46 | 1.018 | 119.6 | 121.6 | 2.68 | 2.69 | 1.18 | 0.266 | 0.99 | 0.381 |
+| tt | 111 | 19.80 | 1.810 | 130.2 | 132.3 | 4.38 | 4.39 | 5.67 | 0.268 | 1.59 | 0.678 |
+| slow_hot | 000 | 95.35 | 0.772 | 115.9 | 118.3 | 2.12 | 2.12 | -3.25 | 0.304 | 0.79 | 0.276 |
+| slow_hot | 111 | 32.54 | 1.379 | 125.2 | 127.6 | 3.48 | 3.49 | 4.42 | 0.308 | 1.22 | 0.494 |
+| fast_cold | 000 | 32.34 | 1.383 | 123.3 | 125.2 | 3.52 | 3.53 | 4.27 | 0.228 | 1.37 | 0.570 |
+| fast_cold | 111 | 11.24 | 2.455 | 135.0 | 137.3 | 5.72 | 5.72 | 5.51 | 0.229 | 2.25 | 1.011 |
 
 ## inverter-based (Nauta) transconductor
 
-`nauta`: 8 of 11 rules met, missed: linear_range_l, c2_ff, fsr_ghz, by 13.58 of their limits in all.
+`nauta`: 8 of 11 rules met, missed: linear_range_l, c2_ff, fsr_ghz, by 15.13 of their limits in all.
 
 | rule | figure | limit | met | worst at |
 |---|---|---|---|---|
-| cm_loop_gain | 0.286 | at most 0.5 | pass | fast_cold, C=000 |
+| cm_loop_gain | 0.290 | at most 0.5 | pass | fast_cold, C=000 |
 | cm_step | no ringing | no ringing of either node pair | pass | every corner and code |
 | coarse_path | tt gm1 1.70; tt gm2 1.70; slow_hot gm1 1.70; slow_hot gm2 1.69; fast_cold gm1 1.69; fast_cold gm2 1.71 | monotone, ratio within 10% of the planned 1.75 | pass | three corners, eight codes |
-| headroom_op | 93 mV on MH1 | at least 50 mV | pass | slow_hot, C=111 |
+| headroom_op | 94 mV on MH1 | at least 50 mV | pass | slow_hot, C=111 |
 | headroom_peak | 52 mV on MNXN | at least 50 mV | pass | fast_cold, C=000 |
-| linear_range_l | 35.7 % | at most 10 % | miss | fast_cold, C=111 |
-| linear_range_cm | 39.6 mV | at most 50 mV | pass | fast_cold, C=000 |
-| c2_ff | 811.1 fF | at most 72 fF at tt | miss | tt, C=111 |
+| linear_range_l | 35.0 % | at most 10 % | miss | fast_cold, C=111 |
+| linear_range_cm | 39.2 mV | at most 50 mV | pass | fast_cold, C=000 |
+| c2_ff | 927.5 fF | at most 72 fF at tt | miss | tt, C=111 |
 | fsr_ghz | 1.00 GHz | at least 4 GHz at slow_hot, lowest code | miss | slow_hot, C=000 |
-| q | -29.41 | printed (stretch row at least 10) | pass | tt, C=000 |
-| supply | 3.10 mA | at most 5 mA at fast_cold, highest code | pass | fast_cold, C=111 |
+| q | -29.92 | printed (stretch row at least 10) | pass | tt, C=000 |
+| supply | 3.54 mA | at most 5 mA at fast_cold, highest code | pass | fast_cold, C=111 |
 
 | corner | C | L (nH) | gm1 (mS) | C1 (fF) | C2 (fF) | fsr (GHz) | fsr from L and Cp (GHz) | Q | CM loop | idd (mA) | gm1 stage (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 000 | 53.75 | 2.691 | 781.3 | 786.9 | 1.09 | 1.09 | -29.41 | 0.285 | 1.84 | 0.279 |
-| tt | 111 | 25.49 | 3.968 | 805.5 | 811.1 | 1.56 | 1.57 | -13.65 | 0.280 | 2.89 | 0.473 |
-| slow_hot | 000 | 66.42 | 2.382 | 754.8 | 760.4 | 1.00 | 1.00 | -30.58 | 0.283 | 1.77 | 0.266 |
-| slow_hot | 111 | 31.39 | 3.515 | 777.6 | 783.5 | 1.43 | 1.44 | -15.57 | 0.277 | 2.78 | 0.451 |
-| fast_cold | 000 | 45.91 | 2.962 | 809.4 | 815.2 | 1.16 | 1.16 | -27.60 | 0.286 | 1.96 | 0.303 |
-| fast_cold | 111 | 21.73 | 4.374 | 835.0 | 841.0 | 1.66 | 1.66 | -11.78 | 0.281 | 3.10 | 0.512 |
+| tt | 000 | 46.83 | 3.080 | 891.1 | 898.8 | 1.09 | 1.10 | -29.92 | 0.290 | 2.10 | 0.320 |
+| tt | 111 | 22.21 | 4.540 | 919.5 | 927.5 | 1.56 | 1.57 | -13.84 | 0.284 | 3.31 | 0.542 |
+| slow_hot | 000 | 57.87 | 2.726 | 861.0 | 868.9 | 1.00 | 1.00 | -31.14 | 0.288 | 2.02 | 0.304 |
+| slow_hot | 111 | 27.35 | 4.022 | 887.2 | 895.2 | 1.43 | 1.44 | -15.81 | 0.281 | 3.17 | 0.516 |
+| fast_cold | 000 | 39.99 | 3.390 | 923.6 | 931.8 | 1.16 | 1.17 | -28.02 | 0.290 | 2.24 | 0.348 |
+| fast_cold | 111 | 18.94 | 5.005 | 953.2 | 961.1 | 1.66 | 1.67 | -11.92 | 0.285 | 3.54 | 0.588 |
 
 ## Choice
 
-The study chooses `tailed_pair` (NMOS pairs on coded tails). No candidate meets every rule. It misses the fewest (3), nearest to their limits, and each miss stays a pending row with its figure: headroom_peak at -121 mV on MXXN; linear_range_l at 31.8 %; fsr_ghz at 3.02 GHz.
+The study chooses `tailed_pair` (NMOS pairs on coded tails). No candidate meets every rule. It misses the fewest (3), nearest to their limits, and each miss stays a pending row with its figure: headroom_peak at -127 mV on MLXP; linear_range_l at 46.3 %; fsr_ghz at 3.24 GHz.
 
-Its port capacitance at tt is at most 71.5 fF, which leaves 173.5 fF of the 245 fF tank per port for the pair, the bank and the load.
+Its port capacitance at tt is at most 70.8 fF, which leaves 209.2 fF of the 280 fF tank per port for the pair, the bank and the load.

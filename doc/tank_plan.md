@@ -2,25 +2,25 @@
 
 # VCO tank plan
 
-The VCO's tank is the FAI of build/sizing/fai.json between OUTP and OUTN, the cross-coupled pair M5A/M5B on its own tail M5T, the 4-bit fine bank F[3:0] and a bench load of 20 fF from each output to VSS. This plan gives the tank's .ac resonance at every coarse code with the bank empty (F = 0000) and full (F = 1111) at tt, slow_hot and fast_cold, the oscillation at the two extreme codes, and the coverage of 2.5 GHz that follows. Every figure below comes from the command in the first line, which also writes doc/tank_plan.json. That run took 113 s on 4 workers, at schematic level.
+The VCO's tank is the FAI of build/sizing/fai.json between OUTP and OUTN, the cross-coupled pair M5A/M5B on its own tail M5T, the 4-bit fine bank F[3:0] and a bench load of 20 fF from each output to VSS. This plan gives the tank's .ac resonance at every coarse code with the bank empty (F = 0000) and full (F = 1111) at tt, slow_hot and fast_cold, the oscillation at the two extreme codes, and the coverage of 2.5 GHz that follows. Every figure below comes from the command in the first line, which also writes doc/tank_plan.json. That run took 147 s on 4 workers, at schematic level.
 
 ## Design
 
-design/vco.toml asks for 245 fF per port at the middle trim code, 0.09 mA for the pair and 500 mVpp of swing. The FAI is sized for that tank, with 0.045 mA drawn out of each port for the pair. At tt and C = 100 its fitted L is 33.04 nH and its port capacitance C2 71.0 fF.
+design/vco.toml asks for 280 fF per port at the middle trim code, 0.13 mA for the pair and 500 mVpp of swing. The FAI is sized for that tank, with 0.065 mA drawn out of each port for the pair. At tt and C = 100 its fitted L is 28.94 nH and its port capacitance C2 70.0 fF.
 
 ### Pair
 
 | device | W (um) | L (um) | fingers | function |
 |---|---|---|---|---|
-| M5A, M5B | 15.327 | 0.13 | 8 | cross-coupled pair, drains on OUTP and OUTN, gm/ID 18.0 at tt |
-| M5T | 15.029 | 0.5 | 16 | tail, 8 times M5R, 0.09 mA |
-| M5R | 1.879 | 0.5 | 2 | diode of the bench mirror, fed 11.25 uA from VDD |
+| M5A, M5B | 22.139 | 0.13 | 12 | cross-coupled pair, drains on OUTP and OUTN, gm/ID 18.1 at tt |
+| M5T | 21.713 | 0.5 | 16 | tail, 8 times M5R, 0.13 mA |
+| M5R | 2.714 | 0.5 | 2 | diode of the bench mirror, fed 16.25 uA from VDD |
 
-The tables give gm5 0.81 mS and gds5 0.057 mS a device at tt. The loop gain (gm5 - gds5)/2 times the tank resistance is taken from every .ac run, with gm5 and gds5 from the operating point and the tank resistance from Re(Y) at the resonance with the pair's conductance taken off. It must be at least 2. Its lowest value is 2.67 at fast_cold, C=111 F=1111, where the tank resistance is 6802 Ohm differential.
+The tables give gm5 1.18 mS and gds5 0.083 mS a device at tt. The loop gain (gm5 - gds5)/2 times the tank resistance is taken from every .ac run, with gm5 and gds5 from the operating point and the tank resistance from Re(Y) at the resonance with the pair's conductance taken off. It must be at least 2. Its lowest value is 3.00 at slow_hot, C=111 F=1111, where the tank resistance is 6004 Ohm differential.
 
 ### Bank
 
-Bit k holds 2^k identical instances of the unit cell of rigyro/bank.py between OUTP and OUTN, and its EN is driven at VSS (off) or VDD (on). F[3] is the MSB. The unit is sized at tt for an LSB of 0.79% of the frequency on the design's tank of 245 fF per port.
+Bit k holds 2^k identical instances of the unit cell of rigyro/bank.py between OUTP and OUTN, and its EN is driven at VSS (off) or VDD (on). F[3] is the MSB. The unit is sized at tt for an LSB of 0.79% of the frequency on the design's tank of 280 fF per port.
 
 | bit | units | EN |
 |---|---|---|
@@ -31,12 +31,12 @@ Bit k holds 2^k identical instances of the unit cell of rigyro/bank.py between O
 
 | part of the unit | size |
 |---|---|
-| cap_cmim, each port | 2.17 um by 2.17 um |
-| switch MS | 2 um by 0.13 um |
+| cap_cmim, each port | 2.28 um by 2.28 um |
+| switch MS | 2.21 um by 0.13 um |
 | pull-downs MDP, MDN | 0.3 um by 0.13 um |
 | hold-off rppd RHP, RHN | 0.5 um by 98.19 um |
 
-From the tables at tt the unit holds 7.41 fF per port when on and 3.50 fF when off, because its switch node carries 6.63 fF (4.72 fF of it the hold-off rppd).
+From the tables at tt the unit holds 8.16 fF per port when on and 3.71 fF when off, because its switch node carries 6.81 fF (4.72 fF of it the hold-off rppd).
 
 ### Capacitance per port at tt
 
@@ -44,13 +44,13 @@ The sum below is a hand figure from the parts. The .ac runs measure the whole ta
 
 | part | F = 0000 (fF) | F = 1000 (fF) | F = 1111 (fF) |
 |---|---|---|---|
-| FAI port capacitance C2 (C = 100) | 71.0 | 71.0 | 71.0 |
-| pair | 39.6 | 39.6 | 39.6 |
+| FAI port capacitance C2 (C = 100) | 70.0 | 70.0 | 70.0 |
+| pair | 57.2 | 57.2 | 57.2 |
 | load | 20.0 | 20.0 | 20.0 |
-| bank | 52.5 | 83.8 | 111.2 |
-| sum | 183.2 | 214.4 | 241.8 |
+| bank | 55.7 | 91.3 | 122.4 |
+| sum | 202.9 | 238.5 | 269.7 |
 
-The design's tank is 245 fF per port at F = 1000.
+The design's tank is 280 fF per port at F = 1000.
 
 ## Resonance
 
@@ -60,40 +60,40 @@ The resonance is where Im of the differential impedance between OUTP and OUTN fa
 
 | C | f, F = 0000 (GHz) | f, F = 1111 (GHz) | fine range (%) | step (%) | loop gain, F = 0000 |
 |---|---|---|---|---|---|
-| 000 | 2.1721 | 1.8982 | 12.61 | - | 3.38 |
-| 001 | 2.3756 | 2.0762 | 12.60 | 8.56 | 3.42 |
-| 010 | 2.5634 | 2.2406 | 12.59 | 7.33 | 3.45 |
-| 011 | 2.7385 | 2.3939 | 12.58 | 6.39 | 3.48 |
-| 100 | 2.9026 | 2.5377 | 12.57 | 5.66 | 3.51 |
-| 101 | 3.0575 | 2.6734 | 12.56 | 5.06 | 3.52 |
-| 110 | 3.2041 | 2.8019 | 12.55 | 4.58 | 3.52 |
-| 111 | 3.3435 | 2.9241 | 12.54 | 4.17 | 3.52 |
+| 000 | 2.1953 | 1.9113 | 12.94 | - | 5.12 |
+| 001 | 2.4052 | 2.0943 | 12.92 | 8.73 | 5.12 |
+| 010 | 2.5998 | 2.2642 | 12.91 | 7.49 | 5.08 |
+| 011 | 2.7819 | 2.4232 | 12.90 | 6.54 | 4.99 |
+| 100 | 2.9533 | 2.5728 | 12.88 | 5.80 | 4.87 |
+| 101 | 3.1155 | 2.7145 | 12.87 | 5.21 | 4.72 |
+| 110 | 3.2695 | 2.8491 | 12.86 | 4.71 | 4.54 |
+| 111 | 3.4164 | 2.9774 | 12.85 | 4.30 | 4.35 |
 
 ### slow_hot
 
 | C | f, F = 0000 (GHz) | f, F = 1111 (GHz) | fine range (%) | step (%) | loop gain, F = 0000 |
 |---|---|---|---|---|---|
-| 000 | 1.8395 | 1.5820 | 14.00 | - | 3.64 |
-| 001 | 2.0103 | 1.7291 | 13.99 | 8.50 | 3.69 |
-| 010 | 2.1676 | 1.8646 | 13.98 | 7.25 | 3.75 |
-| 011 | 2.3136 | 1.9905 | 13.97 | 6.31 | 3.80 |
-| 100 | 2.4499 | 2.1081 | 13.95 | 5.57 | 3.84 |
-| 101 | 2.5779 | 2.2185 | 13.94 | 4.96 | 3.87 |
-| 110 | 2.6985 | 2.3225 | 13.93 | 4.47 | 3.88 |
-| 111 | 2.8123 | 2.4208 | 13.92 | 4.05 | 3.87 |
+| 000 | 1.8609 | 1.5928 | 14.41 | - | 4.14 |
+| 001 | 2.0378 | 1.7446 | 14.39 | 8.68 | 4.07 |
+| 010 | 2.2017 | 1.8853 | 14.37 | 7.44 | 3.98 |
+| 011 | 2.3547 | 2.0166 | 14.36 | 6.50 | 3.88 |
+| 100 | 2.4983 | 2.1400 | 14.35 | 5.75 | 3.76 |
+| 101 | 2.6337 | 2.2563 | 14.33 | 5.14 | 3.63 |
+| 110 | 2.7618 | 2.3663 | 14.32 | 4.64 | 3.48 |
+| 111 | 2.8833 | 2.4707 | 14.31 | 4.21 | 3.33 |
 
 ### fast_cold
 
 | C | f, F = 0000 (GHz) | f, F = 1111 (GHz) | fine range (%) | step (%) | loop gain, F = 0000 |
 |---|---|---|---|---|---|
-| 000 | 2.4967 | 2.2183 | 11.15 | - | 3.10 |
-| 001 | 2.7258 | 2.4220 | 11.15 | 8.40 | 3.08 |
-| 010 | 2.9371 | 2.6100 | 11.14 | 7.19 | 3.06 |
-| 011 | 3.1339 | 2.7851 | 11.13 | 6.28 | 3.03 |
-| 100 | 3.3185 | 2.9495 | 11.12 | 5.56 | 3.00 |
-| 101 | 3.4928 | 3.1047 | 11.11 | 4.99 | 2.96 |
-| 110 | 3.6580 | 3.2519 | 11.10 | 4.52 | 2.91 |
-| 111 | 3.8152 | 3.3919 | 11.09 | 4.12 | 2.85 |
+| 000 | 2.5289 | 2.2401 | 11.42 | - | 5.34 |
+| 001 | 2.7656 | 2.4501 | 11.41 | 8.56 | 5.26 |
+| 010 | 2.9847 | 2.6446 | 11.39 | 7.34 | 5.13 |
+| 011 | 3.1894 | 2.8263 | 11.38 | 6.42 | 4.96 |
+| 100 | 3.3820 | 2.9974 | 11.37 | 5.69 | 4.76 |
+| 101 | 3.5642 | 3.1592 | 11.36 | 5.11 | 4.54 |
+| 110 | 3.7374 | 3.3130 | 11.35 | 4.63 | 4.32 |
+| 111 | 3.9026 | 3.4598 | 11.35 | 4.23 | 4.09 |
 
 ## Oscillation
 
@@ -101,10 +101,10 @@ Each transient starts from a differential kick of 1 fC at 1 ns, runs for 40 ns a
 
 | corner | code | f .ac (GHz) | f oscillation (GHz) | shift (%) | swing (mVpp) | f at 0.5 ps (GHz) | change (%) |
 |---|---|---|---|---|---|---|---|
-| slow_hot | C=111 F=0000 | 2.8123 | 2.6375 | 6.22 | 419 | 2.6379 | 0.018 |
-| fast_cold | C=000 F=1111 | 2.2183 | 1.9879 | 10.39 | 318 | 1.9880 | 0.009 |
+| slow_hot | C=111 F=0000 | 2.8833 | 2.5605 | 11.20 | 493 | 2.5607 | 0.010 |
+| fast_cold | C=000 F=1111 | 2.2401 | 1.7887 | 20.15 | 399 | 1.7887 | 0.003 |
 
-Coverage is judged with the larger size of the two shifts, 10.39%, at every corner.
+Coverage is judged with the larger size of the two shifts, 20.15%, at every corner.
 
 ## Coverage
 
@@ -112,12 +112,12 @@ Coverage is met at a corner when the highest code (C = 111, F = 0000) still osci
 
 | corner | highest (GHz) | must reach (GHz) | margin (%) | lowest (GHz) | must reach (GHz) | margin (%) | worst step (%) | fine range less 2% (%) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.3435 | 2.8455 | 17.50 | 1.8982 | 2.1903 | 13.34 | 8.56 (000 to 001) | 10.60 | met |
-| slow_hot | 2.8123 | 2.8455 | -1.17 | 1.5820 | 2.1903 | 27.77 | 8.50 (000 to 001) | 11.99 | missed |
-| fast_cold | 3.8152 | 2.8455 | 34.08 | 2.2183 | 2.1903 | -1.27 | 8.40 (000 to 001) | 9.15 | missed |
+| tt | 3.4164 | 3.1937 | 6.97 | 1.9113 | 1.9461 | 1.79 | 8.73 (000 to 001) | 10.92 | met |
+| slow_hot | 2.8833 | 3.1937 | -9.72 | 1.5928 | 1.9461 | 18.16 | 8.68 (000 to 001) | 12.39 | missed |
+| fast_cold | 3.9026 | 3.1937 | 22.20 | 2.2401 | 1.9461 | -15.11 | 8.56 (000 to 001) | 9.41 | missed |
 
-At slow_hot the highest code reaches 2.8123 GHz, 1.17% short of 2.8455 GHz.
-At fast_cold the lowest code stays at 2.2183 GHz, 1.27% above 2.1903 GHz.
+At slow_hot the highest code reaches 2.8833 GHz, 9.72% short of 3.1937 GHz.
+At fast_cold the lowest code stays at 2.2401 GHz, 15.11% above 1.9461 GHz.
 
 ## Running the study
 

@@ -6,14 +6,14 @@ Each corner was trimmed to 2.5 GHz by the search of rigyro.trim on build/spice/v
 
 | corner | C[2:0] | F[3:0] | frequency (GHz) | error (%) | swing (mVpp) | supply (mA) |
 |---|---|---|---|---|---|---|
-| tt | 011 | 0001 | 2.4932 | -0.271 | 374 | 1.613 |
-| slow_hot | 110 | 0001 | 2.4949 | -0.206 | 410 | 1.886 |
-| fast_cold | 010 | 1010 | 2.5000 | -0.001 | 316 | 1.617 |
+| tt | 100 | 0001 | 2.5071 | +0.283 | 463 | 1.865 |
+| slow_hot | 111 | 0010 | 2.5134 | +0.538 | 474 | 2.132 |
+| fast_cold | 010 | 0001 | 2.5074 | +0.297 | 434 | 1.729 |
 
 ## Codes measured
 
-The search at tt measured C=100 F=0000 at 2.6877 GHz and 377 mVpp, C=010 F=0000 at 2.3391 GHz and 378 mVpp, C=011 F=0000 at 2.5187 GHz and 378 mVpp, C=011 F=1000 at 2.3342 GHz and 348 mVpp, C=011 F=0100 at 2.4213 GHz and 362 mVpp, C=011 F=0010 at 2.4686 GHz and 370 mVpp, C=011 F=0001 at 2.4932 GHz and 374 mVpp.
+The search at tt measured C=100 F=0000 at 2.5333 GHz and 469 mVpp, C=010 F=0000 at 2.1690 GHz and 472 mVpp, C=011 F=0000 at 2.3562 GHz and 470 mVpp, C=100 F=1000 at 2.3432 GHz and 430 mVpp, C=100 F=0100 at 2.4330 GHz and 448 mVpp, C=100 F=0010 at 2.4817 GHz and 458 mVpp, C=100 F=0001 at 2.5071 GHz and 463 mVpp.
 
-The search at slow_hot measured C=100 F=0000 at 2.2654 GHz and 416 mVpp, C=110 F=0000 at 2.5234 GHz and 415 mVpp, C=101 F=0000 at 2.3980 GHz and 416 mVpp, C=110 F=1000 at 2.3187 GHz and 378 mVpp, C=110 F=0100 at 2.4146 GHz and 395 mVpp, C=110 F=0010 at 2.4673 GHz and 405 mVpp, C=110 F=0001 at 2.4949 GHz and 410 mVpp.
+The search at slow_hot measured C=100 F=0000 at 2.1593 GHz and 499 mVpp, C=110 F=0000 at 2.4399 GHz and 491 mVpp, C=111 F=0000 at 2.5710 GHz and 487 mVpp, C=111 F=1000 at 2.3611 GHz and 439 mVpp, C=111 F=0100 at 2.4595 GHz and 462 mVpp, C=111 F=0010 at 2.5134 GHz and 474 mVpp, C=111 F=0011 at 2.4860 GHz and 468 mVpp.
 
-The search at fast_cold measured C=100 F=0000 at 3.1087 GHz and 340 mVpp, C=010 F=0000 at 2.7127 GHz and 345 mVpp, C=001 F=0000 at 2.4939 GHz and 347 mVpp, C=010 F=1000 at 2.5386 GHz and 321 mVpp, C=010 F=1100 at 2.4631 GHz and 311 mVpp, C=010 F=1010 at 2.5000 GHz and 316 mVpp, C=010 F=1001 at 2.5191 GHz and 319 mVpp.
+The search at fast_cold measured C=100 F=0000 at 2.9437 GHz and 434 mVpp, C=010 F=0000 at 2.5305 GHz and 438 mVpp, C=001 F=0000 at 2.3041 GHz and 440 mVpp, C=010 F=1000 at 2.3613 GHz and 407 mVpp, C=010 F=0100 at 2.4418 GHz and 422 mVpp, C=010 F=0010 at 2.4850 GHz and 430 mVpp, C=010 F=0001 at 2.5074 GHz and 434 mVpp.
