@@ -1,6 +1,6 @@
 # rigyro: build every view of the default design, then test and sign off
 PYTHON ?= python3
-SOURCES := $(wildcard rigyro/*.py rigyro/candidates/*.py rigyro/layout/*.py) benches/fai_ac.sp
+SOURCES := $(wildcard rigyro/*.py rigyro/candidates/*.py) benches/fai_ac.sp
 TABLES := build/tables/passives_tt.csv
 
 .PHONY: all tables sizing netlist layout extracted study test pending clean
@@ -10,7 +10,7 @@ all: tables sizing netlist layout
 tables: $(TABLES)
 sizing: build/sizing/fai.json
 netlist: build/spice/fai.spice build/spice/vco.spice
-layout: build/gds/fai.gds
+layout: build/gds/fai.gds build/gds/bank_unit.gds build/gds/vco.gds
 
 # gm/ID, gds and capacitance tables of both devices at every corner
 $(TABLES): rigyro/tables.py rigyro/kit.py benches/device_sweep.sp
@@ -29,6 +29,14 @@ build/spice/vco.spice: build/sizing/fai.json design/vco.toml $(TABLES) rigyro/vc
 
 build/gds/fai.gds: build/sizing/fai.json rigyro/blocks.py $(wildcard rigyro/layout/*.py)
 	$(PYTHON) -m rigyro layout --sizing $< --out $@
+
+# the fine bank's unit cell and its netlist, from the VCO record that the VCO rule writes with its netlist
+build/gds/bank_unit.gds build/spice/bank_unit.spice &: build/spice/vco.spice rigyro/bank.py rigyro/blocks.py $(wildcard rigyro/layout/*.py)
+	$(PYTHON) -m rigyro.layout.bank --record build/sizing/vco.json --gds build/gds/bank_unit.gds --spice build/spice/bank_unit.spice
+
+# the whole VCO: the FAI, the pair and its bias, and the bank column
+build/gds/vco.gds: build/spice/vco.spice build/sizing/fai.json rigyro/vco.py rigyro/bank.py rigyro/blocks.py $(wildcard rigyro/layout/*.py)
+	$(PYTHON) -m rigyro.layout.vco --record build/sizing/vco.json --sizing build/sizing/fai.json --out $@
 
 # the extracted netlist that signoff characterises, for the project's own comparisons
 extracted: build/extracted/fai.spice

@@ -5,8 +5,8 @@ This table follows each finding of the design review of the plan (DR1 to DR14), 
 second review of the plan (R2.1 and R2.2), the review of the tank-plan revision (R3.1 to R3.5),
 the findings made while the first FAI cell was built (F1 and
 F2), those made with the device tables and the table-driven sizer (F3 to F6), those of the FAI topology
-study and the bank cell (F7 to F9), and those of the chosen cell's layout and the tank study (F10 to
-F12). Each row names the test or run that covers it. Where the covering part is not built yet, the row
+study and the bank cell (F7 to F9), those of the chosen cell's layout and the tank study (F10 to
+F12), and those of the VCO's schematic and layout (F13 to F16). Each row names the test or run that covers it. Where the covering part is not built yet, the row
 says so and names the part. The tests named here are in ``tests/`` and run in CI with
 ``make test``; the sign-off runs are ``signoff run signoff/fai.toml`` and ``signoff run signoff/vco.toml``.
 
@@ -520,3 +520,34 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        above 2.5 GHz, where the extracted FAI's 12% higher L will take it under, so the VCO's layout
        must win that back.
      - The rows of signoff/pending and the listed misses quote this design's figures.
+   * - F16
+     - The VCO is laid out (``python3 -m rigyro.layout.vco``, 10470 um2), and a scratch run of
+       ``signoff run signoff/vco.toml`` with the layout named finds it clean in drc and lvs (168 devices,
+       13 ports) and extracts 966 fF of wiring. On that extracted netlist the trim bench's evaluations
+       run 14.4% to 15.2% under the schematic's at the same code (tt, C = 100, F = 0000: 2.1598 against
+       2.5333 GHz; slow_hot, C = 110: 2.0736 against 2.4399 GHz; fast_cold, C = 010: 2.1597 against
+       2.5305 GHz), so the highest code at slow_hot, 2.571 GHz on the schematic, lands near 2.19 GHz and
+       the trim cannot reach 2.5 GHz there. Each evaluation also took about 260 s against about 5 s on the
+       schematic, because the extracted netlist holds 750 single-finger transistors and 4291 capacitors.
+     - serious
+     - Open. The sizer must aim past the wiring (about 18 fF on each internal node and 16 fF on each port
+       of the FAI, F11) and the tank must carry the core's and the bank's wiring. The benches must fit CI
+       on the extracted netlist at three corners and 40 samples: a 1.5 ns piece of the trim bench took
+       51.6 s on the extracted netlist and 5.8 s with ngspice's KLU solver (``.options klu``, the same
+       operating point to 1e-9), against 1.06 s on the schematic, which KLU does not speed up. A
+       scratch study of whole evaluations on the extracted netlist at tt (C = 100 and 110), slow_hot and
+       fast_cold (C = 100) found KLU alone at 21 to 28 s with the same frequency, and KLU with a 6 ps
+       step, 3 ns of settling and a 6.235 ns run at 8.7 to 9.8 s, within 0.052% of today's frequency
+       and 0.05% of its swing, with 0.057% between 6 and 3 ps. An 8 ps step misses the 0.1% half-step
+       rule (0.101% at fast_cold). With KLU every point takes three Newton iterations at the full step,
+       so solver tolerances change nothing, and the frequency still drifts down by about 0.2% with a
+       2 ns time constant after the kick. The study puts the extracted sign-off at about 29 minutes on
+       two cores with that setting, before the schematic rows and the faults. The configuration keeps
+       the layout out until the benches fit and the design is centred for extraction, and the fault
+       cross_drain_open waits for it (row rigyro:fault_cross_drain_open).
+     - ``tests/test_layout_vco.py`` (pair order and dummies, column, axis, labels, the guard-ring check
+       on the FAI inside the VCO) and ``tests/test_layout_bank.py``. The extracted figures are from the
+       scratch sign-off run, stopped after the first trim evaluations, the solver times from single
+       ngspice runs of the saved deck, and the evaluation times from ``rigyro.trim.measure`` on a copy of
+       the extracted netlist, each run in its own folder, at most three at once.
+

@@ -61,6 +61,22 @@ ROUTE_ORDER = ("C0", "C1", "C2", "GU0", "GU1", "GU2", "VBF", "VBS", "VBD", "IBIA
 # Capacitors over the tails: left and right, each with its plus net's trunk to reach
 CAPACITORS = (("C1P", "C1N"),)
 
+
+@dataclass(frozen=True)
+class Plan:
+    """The rows, capacitor pairs and routing order of one block's floorplan."""
+
+    name: str
+    rows: tuple
+    capacitors: tuple = ()
+    mirrored_nets: tuple = ()
+    local_nets: tuple = ()
+    route_order: tuple = ()
+    dummies: tuple = ()
+
+
+FAI_PLAN = Plan("FAI", ROWS, CAPACITORS, MIRRORED_NETS, LOCAL_NETS, ROUTE_ORDER)
+
 # Spacings and sizes, in micrometres
 AXIS_GAP = 0.6
 DEVICE_GAP = 0.5
@@ -277,11 +293,11 @@ def finger_width(device):
     return snapped
 
 
-def primitive(layout, device, strips=1):
+def primitive(layout, device, strips=1, dummies=0):
     kind = kind_of(device)
     if kind == "mos":
         flavour = "nmos" if device.model == blocks.NMOS else "pmos"
-        return p.mos_row(layout, flavour, finger_width(device), snap(device.l), device.ng)
+        return p.mos_row(layout, flavour, finger_width(device), snap(device.l), device.ng, dummies)
     if kind == "chain":
         return p.rppd_chain(layout, snap(device.w), snap(device.l), strips)
     return p.cap_cmim(layout, snap(device.w), snap(device.l), plus_exit="top")
@@ -333,8 +349,9 @@ def primitive_shapes(prim, kind):
 class Floorplan:
     """The devices of one block in rows about a vertical axis, and the wiring between them."""
 
-    def __init__(self, block, layout, top):
+    def __init__(self, block, layout, top, plan=FAI_PLAN):
         self.block = block
+        self.plan = plan
         self.layout = layout
         self.top = top
         self.board = Board(top)
@@ -355,26 +372,27 @@ class Floorplan:
     def check_members(self):
         names = [d.name for d in self.block.devices]
         wanted = []
-        for row in ROWS:
+        for row in self.plan.rows:
             wanted += ([row.centre] if row.centre else []) + list(row.left) + list(row.right) + list(row.order)
-        for left, right in CAPACITORS:
+        for left, right in self.plan.capacitors:
             wanted += [left, right]
         missing = sorted(set(wanted) - set(names))
         if missing:
-            raise LayoutError(f"the FAI floorplan needs {', '.join(missing)}, which the block does not hold")
+            raise LayoutError(f"the {self.plan.name} floorplan needs {', '.join(missing)}, which the block does not "
+                              "hold")
         left_over = sorted(set(names) - set(wanted))
         if left_over:
-            raise LayoutError(f"the FAI floorplan has no place for {', '.join(left_over)}")
+            raise LayoutError(f"the {self.plan.name} floorplan has no place for {', '.join(left_over)}")
 
         # mirror images need one model and size
-        pairs = [pair for row in ROWS for pair in zip(row.left, row.right)] + list(CAPACITORS)
+        pairs = [pair for row in self.plan.rows for pair in zip(row.left, row.right)] + list(self.plan.capacitors)
         for name, mate in pairs:
             one, other = self.block.device(name), self.block.device(mate)
             if (one.model, one.w, one.l, one.ng) != (other.model, other.w, other.l, other.ng):
                 raise LayoutError(f"{name} and {mate} mirror each other, so they need one model and size")
 
     def prim(self, device):
-        return primitive(self.layout, device, self.strips.get(device.name, 1))
+        return primitive(self.layout, device, self.strips.get(device.name, 1), int(device.name in self.plan.dummies))
 
     def width(self, name):
         device = self.block.device(name)
@@ -399,10 +417,10 @@ class Floorplan:
 
     def fold_resistors(self):
         """Fold each resistor into as few strips as fit beside the devices of its row."""
-        plain = [row for row in ROWS if not any(kind_of(self.block.device(n)) == "chain" for n in row.left)]
+        plain = [row for row in self.plan.rows if not any(kind_of(self.block.device(n)) == "chain" for n in row.left)]
         room = max(self.half_width(row) for row in plain)
         self.room = 2 * room
-        for row in ROWS:
+        for row in self.plan.rows:
             chains = [n for n in row.left if kind_of(self.block.device(n)) == "chain"]
             if not chains:
                 continue
@@ -446,6 +464,10 @@ class Floorplan:
                     raise LayoutError(f"{device.name}: its {metal} comes too close to net {clash}")
             self.board.add(metal, moved, net)
         self.placed[device.name] = placed
+
+        # count a capacitor's top plate and its Metal5 exit as one
+        if kind == "cmim":
+            self.join((device.name, "PLUS"), (device.name, "PLUS_M5"))
         return placed
 
     def layout_row(self, row, base):
@@ -520,7 +542,7 @@ class Floorplan:
     def place_rows(self):
         previous = None
         self.band_rows = []
-        for row in ROWS:
+        for row in self.plan.rows:
             extent, activ = self.row_bounds(row)
             if previous is None:
                 base = RING_MARGIN + FIRST_ROW_LIFT - extent.bottom
@@ -609,7 +631,7 @@ class Floorplan:
 
     def place_caps(self):
         self.rows["c1"] = []
-        for left, right in CAPACITORS:
+        for left, right in self.plan.capacitors:
             for name, side in ((left, -1), (right, 1)):
                 device = self.block.device(name)
                 if device.nets["minus"] != "VSS":
@@ -685,7 +707,7 @@ class Floorplan:
 
     def levels(self, pin):
         """Channel tracks below and above the row of a terminal."""
-        names = [row.name for row in ROWS]
+        names = [row.name for row in self.plan.rows]
         if pin.row not in names:
             return []
         index = names.index(pin.row)
@@ -997,10 +1019,11 @@ class Floorplan:
     def route(self):
         """Route every net; when one fails, start again with that net first."""
         nets = {pin.net for _, pin in self.pins()}
-        mirrored = {net for pair in MIRRORED_NETS for net in pair}
-        tasks = [(net,) for net in LOCAL_NETS] + list(MIRRORED_NETS)
-        tasks += [(net,) for net in ROUTE_ORDER]
-        tasks += [(net,) for net in sorted(nets - set(ROUTE_ORDER) - set(LOCAL_NETS) - mirrored)]
+        plan = self.plan
+        mirrored = {net for pair in plan.mirrored_nets for net in pair}
+        tasks = [(net,) for net in plan.local_nets] + list(plan.mirrored_nets)
+        tasks += [(net,) for net in plan.route_order]
+        tasks += [(net,) for net in sorted(nets - set(plan.route_order) - set(plan.local_nets) - mirrored)]
         tasks = [task for task in tasks if all(net in nets for net in task)]
         mark, parent = self.board.mark(), dict(self.parent)
         for attempt in range(ROUTE_ATTEMPTS):
@@ -1106,7 +1129,7 @@ def check_drawing(plan):
             if owner.setdefault(cluster, net) != net:
                 problems.add(f"nets {owner[cluster]} and {net} are shorted")
     if problems:
-        raise LayoutError("the drawn FAI does not match its description: " + "; ".join(sorted(problems)))
+        raise LayoutError(f"the drawn {plan.plan.name} does not match its description: " + "; ".join(sorted(problems)))
 
     # check metal spacing and notches where the router placed shapes close together
     for name, space in MIN_SPACE.items():
@@ -1117,12 +1140,12 @@ def check_drawing(plan):
                               f"first around ({where.left:.2f}, {where.bottom:.2f}) um")
 
 
-def build(block):
+def build(block, plan=FAI_PLAN):
     """The floorplan of a block description, drawn and checked."""
     check_bodies(block)
     layout = db.Layout()
     layout.dbu = 0.001
-    plan = Floorplan(block, layout, layout.create_cell(block.name))
+    plan = Floorplan(block, layout, layout.create_cell(block.name), plan)
     plan.check_members()
 
     # place the rows, the ties, the ring and the capacitors

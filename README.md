@@ -293,6 +293,33 @@ starts the VCO with EN edges of 0.1, 5 and 20 ns at three corners, and follows t
 after EN. doc/design_review.rst (DR3, DR6, F13) gives the figures, and signoff/pending lists the cases
 that miss.
 
+## The VCO layout
+
+    make layout        (python3 -m rigyro.layout.bank, python3 -m rigyro.layout.vco)
+
+draws the fine bank's unit cell into build/gds/bank_unit.gds (with its netlist build/spice/bank_unit.spice)
+and the whole VCO into build/gds/vco.gds, from the same block descriptions as the netlists. The VCO's top
+cell holds three parts, each in its own substrate-tie ring, on one vertical axis:
+
+| part | cell | contents |
+|---|---|---|
+| FAI | fai | the FAI's own layout, as `make layout` draws build/gds/fai.gds |
+| core | vco_core | the cross-coupled pair in the order A B B A, each half of M5A and M5B with a dummy gate at each end, the tail M5T, the tail's gate filter R5T and C5T, and the enable MOFF, MIP and MIN |
+| bank | bank_unit | 15 unit cells stacked on shared ring sides, whose Metal3 trunks form OUTP and OUTN |
+
+The column places the bit with the most units on every other slot, the next on every fourth and so on,
+so that each bit's centroid sits at the column's middle for any bit-to-weight map (`rigyro.layout.vco.column_of`).
+OUTP, OUTN, IREF and VDD join the parts on Metal5, the outputs through channels beside the core, and the
+rings join across the gaps on Metal1. F0 to F3 run on Metal3 buses beside the column. Every port is
+labelled in the top cell. The layout covers 10470 um2.
+
+A scratch run of `signoff run signoff/vco.toml` with the layout named in the configuration (the tree before
+the commit that adds this section) found no DRC violation and an LVS match of 168 devices and 13 ports. The
+configuration does not name the layout yet, because the benches are too slow on the extracted netlist for
+CI, and the extracted VCO runs about 15% under the schematic's frequency (doc/design_review.rst, F16).
+`tests/test_layout_vco.py` checks the pair's order and dummies, the column, the axis and the labels, and runs
+the guard-ring check on the FAI inside the VCO.
+
 ## Trim search
 
 `rigyro.trim.search(measure)` finds the VCO's trim code for 2.5 GHz from a function that measures the
