@@ -650,7 +650,6 @@ class Floorplan:
                 self.board.via(dbox(plate.center().x - 0.6, ring.bottom, plate.center().x + 0.6, ring.top),
                                "Metal1", "Metal5", "VSS")
                 self.join((name, "MINUS"), ("ring", "bottom"))
-                self.join((name, "PLUS"), (name, "PLUS_M5"))
 
     # routing steps
 

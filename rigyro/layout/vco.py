@@ -92,6 +92,22 @@ def column_of(weights):
     return tuple(column)
 
 
+def part_metal(plan):
+    """Each metal shape on a part's routing board once, with its layer and net, in a fixed order"""
+    found = set()
+    for layer, buckets in plan.board.items.items():
+        for entries in buckets.values():
+            for shape, net in entries:
+                found.add((layer, shape.left, shape.bottom, shape.right, shape.top, net))
+    return [(layer, db.DBox(left, bottom, right, top), net) for layer, left, bottom, right, top, net in sorted(found)]
+
+
+def run_box(a, b):
+    """A straight routing run between two points"""
+    half = ROUTE_WIDTH / 2
+    return dbox(min(a.x, b.x) - half, min(a.y, b.y) - half, max(a.x, b.x) + half, max(a.y, b.y) + half)
+
+
 class Assembly:
     """The FAI, the VCO's own devices and the bank column in one top cell, joined on Metal5"""
 
@@ -120,15 +136,8 @@ class Assembly:
 
     def add_board(self, plan, trans, nets, prefix):
         """Put a part's metal on the top board, its port nets renamed and the rest kept apart"""
-        seen = set()
-        for layer, buckets in plan.board.items.items():
-            for entries in buckets.values():
-                for shape, net in entries:
-                    key = (layer, shape.left, shape.bottom, shape.right, shape.top, net)
-                    if key in seen:
-                        continue
-                    seen.add(key)
-                    self.board.add(layer, shape.transformed(trans), nets.get(net, f"{prefix}.{net}"))
+        for layer, shape, net in part_metal(plan):
+            self.board.add(layer, shape.transformed(trans), nets.get(net, f"{prefix}.{net}"))
 
     def place(self):
         fai_ring, core_ring = self.fai.ring, self.core.ring
@@ -138,6 +147,7 @@ class Assembly:
         top_side = core_ring["top"].box
         dy = fai.snap(fai_ring["bottom"].box.bottom - CELL_GAP - top_side.top)
         self.core_trans = db.DCplxTrans(1.0, 180, True, 0.0, dy)
+
         # stack the units on a shared ring side, whose contacts then land on each other
         outer = self.unit.outer
         core_bottom = core_ring["bottom"].box.moved(db.DVector(0, dy)).bottom
@@ -219,21 +229,11 @@ class Assembly:
 
     def net_shapes(self, plan, trans, net, metals=("Metal1", "Metal2", "Metal3", "Metal4")):
         """Every metal shape of a part on a net, as placed"""
-        found = set()
-        for layer, buckets in plan.board.items.items():
-            if layer not in metals:
-                continue
-            for entries in buckets.values():
-                for shape, owner in entries:
-                    if owner == net:
-                        found.add((layer, shape.left, shape.bottom, shape.right, shape.top))
+        found = [(layer, shape.transformed(trans)) for layer, shape, owner in part_metal(plan)
+                 if owner == net and layer in metals]
         if not found:
             raise LayoutError(f"the {plan.plan.name} has no metal on net {net}")
-        return [(layer, db.DBox(l, b, r, t).transformed(trans)) for layer, l, b, r, t in sorted(found)]
-
-    def wire(self, net, layer, a, b):
-        half = ROUTE_WIDTH / 2
-        return dbox(min(a.x, b.x) - half, min(a.y, b.y) - half, max(a.x, b.x) + half, max(a.y, b.y) + half)
+        return found
 
     def route(self, net, a, b, layer="Metal5", channel=None, span=40.0):
         """Join two points on one metal by a horizontal, a vertical and a horizontal run. The vertical
@@ -248,8 +248,7 @@ class Assembly:
             xs = [fai.snap(channel + side * k * ROUTE_STEP) for k in range(int(span / ROUTE_STEP))]
         for x in xs:
             corner_a, corner_b = db.DPoint(x, a.y), db.DPoint(x, b.y)
-            runs = [self.wire(net, layer, a, corner_a), self.wire(net, layer, corner_a, corner_b),
-                    self.wire(net, layer, corner_b, b)]
+            runs = [run_box(a, corner_a), run_box(corner_a, corner_b), run_box(corner_b, b)]
             if self.board.clear([(layer, run) for run in runs], net):
                 for run in runs:
                     self.board.draw(layer, run, net)
