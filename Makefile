@@ -38,11 +38,14 @@ build/gds/bank_unit.gds build/spice/bank_unit.spice &: build/spice/vco.spice rig
 build/gds/vco.gds: build/spice/vco.spice build/sizing/fai.json rigyro/vco.py rigyro/bank.py rigyro/blocks.py $(wildcard rigyro/layout/*.py)
 	$(PYTHON) -m rigyro.layout.vco --record build/sizing/vco.json --sizing build/sizing/fai.json --out $@
 
-# the extracted netlist that signoff characterises, for the project's own comparisons
-extracted: build/extracted/fai.spice
+# the extracted netlists that signoff characterises, for the project's own comparisons and the trim table
+extracted: build/extracted/fai.spice build/extracted/vco.spice
 
 build/extracted/fai.spice: build/spice/fai.spice build/gds/fai.gds signoff/fai.toml
 	signoff extract signoff/fai.toml fai
+
+build/extracted/vco.spice: build/spice/vco.spice build/gds/vco.gds signoff/vco.toml
+	signoff extract signoff/vco.toml vco
 
 # the FAI topology study, outside CI: every candidate at three corners into doc/fai_topologies.md
 study: tables sizing

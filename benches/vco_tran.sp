@@ -21,6 +21,9 @@ Cloadn OUTN 0 20f
 * point put them.
 Ikick OUTN OUTP dc 0 @KICK@
 
+* Solve with KLU, which takes the extracted netlist about nine times faster than the default solver.
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

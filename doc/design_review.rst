@@ -2,7 +2,8 @@ Design review
 =============
 
 This table follows each finding of the design review of the plan (DR1 to DR14), the cases of the
-second review of the plan (R2.1 and R2.2), the review of the tank-plan revision (R3.1 to R3.5),
+second review of the plan (R2.1 and R2.2), the review of the tank-plan revision (R3.1 to R3.5), the
+review of the revision after the VCO's first layout (R4.1 to R4.5),
 the findings made while the first FAI cell was built (F1 and
 F2), those made with the device tables and the table-driven sizer (F3 to F6), those of the FAI topology
 study and the bank cell (F7 to F9), those of the chosen cell's layout and the tank study (F10 to
@@ -148,8 +149,13 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        at tt. Its entry on the VCO's trim_reach in signoff/vco.toml rebuilds the VCO's netlist from the
        patched block. On the adopted design (F15) the trim brings it back into the window at tt (C = 110,
        two codes within 1%) and fast_cold (C = 011, two codes), and at slow_hot the highest code measures
-       2.340 GHz, so the sweep counts no code within 1% and the entry is caught
-       (``signoff run signoff/vco.toml``).
+       2.340 GHz, so the sweep counts no code within 1% and the entry was caught
+       (``signoff run signoff/vco.toml`` on the schematic). With the layout named, the entry rebuilds
+       the VCO's layout too, and trim_reach is judged on the patched layout's extraction. The clean
+       extracted VCO already has no code within 1% at slow_hot, so signoff finds that the entry can catch
+       nothing and it is a listed miss (row vco:faults:gm1_width_halved). Under the fault the top code
+       at tt falls to 2.3343 GHz (0 codes against 2 without it), slow_hot stays at 0 and fast_cold keeps
+       2 codes at C = 110.
    * - DR9
      - The bank swap can land in the window by chance.
      - moderate
@@ -160,7 +166,13 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        codes that measure out of order on stderr. Under the fault on the adopted design (F15) it lands on
        F = 1000 at every corner, which now switches one unit. At tt and fast_cold that is the bank of the
        clean trim (+0.28% and +0.30%), inside the window by chance, and at slow_hot it lands at +1.67%,
-       which catches it (``signoff run signoff/vco.toml``), so no second entry is needed. ``rigyro.trim.search`` keeps a
+       which caught it (``signoff run signoff/vco.toml`` on the schematic). On the extracted netlist the
+       clean VCO already misses trimmed_error at slow_hot (out of reach), so the entry can catch nothing
+       and is a listed miss (row vco:faults:bank_msb_lsb_swapped). Under the fault tt lands on F = 1010,
+       three units as in the clean trim (0.212%), fast_cold on F = 0000 at 0.781%, and slow_hot stays at
+       its top code. The second entry on trimmed_error_mc is not added, because that row also fails
+       without the fault (five samples out of reach) and its 40 samples would add about 20 minutes to CI
+       on two cores. ``rigyro.trim.search`` keeps a
        strict mode that stops at the first code out of order, and ``test_trim.py`` holds both modes on a
        swapped stand-in bank.
    * - DR10
@@ -272,6 +284,59 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - ``test_fai_chosen.py::test_linear_range_at_the_design_swing`` (L 28.1% off at fast_cold,
        C = 111, a listed miss; common mode 13 mV). At the VCO's own amplitude and frequency the
        internal swing is larger still (F12).
+   * - R4.1
+     - The reach rule does not close on three coarse bits once the mismatch sigma, 3 sigma + 2% at both
+       ends and the unequal extraction shift are counted.
+     - serious
+     - A fourth coarse bit with most of the added span at the low end, 20 samples and 3.5 sigma + 2%. This
+       comes with the centring for extraction, which is not built yet (row rigyro:vco_rule_*).
+     - The VCO's rows now run on the extracted netlist at three corners, so reach is measured there:
+       the top code C = 111, F = 0000 runs at 2.5816 GHz at tt (3.3% above 2.5 GHz) and 2.1869 GHz at
+       slow_hot, which is out of reach (doc/trim_table.md, rows vco:spec:trimmed_error and
+       vco:spec:trim_reach). The reach rule with 3.5 sigma and the coarse-step rule on the extracted
+       netlist come with the centring.
+   * - R4.2
+     - Matching at gm/ID 8 leaves no headroom in 1.2 V.
+     - serious
+     - gm/ID set by the headroom at slow_hot, and matching bought with length and area from a Pelgrom
+       fit. This comes with the matching study, which is not built yet (row rigyro:matching).
+     - ``test_vco_peaks.py::test_every_device_keeps_its_margin_at_the_swing_peaks`` reads the margin at
+       the swing peaks at slow_hot and fast_cold at both extreme codes, and misses at four cases
+       (least -57 mV on MXXP and MXXN at fast_cold, C = 000). The sigma study comes with the matching
+       study.
+   * - R4.3
+     - The frequency spread from mismatch cannot reach a sigma of 1.5% while the amplitude sets the
+       frequency.
+     - serious
+     - The amplitude is set by the pair's tail current with the FAI in its linear range, or by an
+       amplitude loop, so that the shift stays under 5%. This comes with the matching study (rows
+       rigyro:matching and rigyro:vco_rule_*).
+     - Not built yet. The sign-off run's 40 samples at tt show the spread after extraction: 5 samples find
+       2.5 GHz above their top code, whose frequency falls to 2.4426 GHz against 2.5816 GHz without
+       mismatch (row vco:spec:trimmed_error_mc).
+   * - R4.4
+     - Back-annotating the port wiring into the bank would remove the fine range.
+     - serious
+     - Port and tank-net wiring is compensated in the FAI (C1 first, then gm), and the bank unit stays as
+       sized. This comes with the centring for extraction (row rigyro:back_annotation).
+     - Not built yet.
+   * - R4.5
+     - The CI estimate was low and rested on a time step proven on the schematic only.
+     - serious
+     - The VCO's rows run on the extracted netlist only. The trim bench takes KLU, a 6 ps step, 3 ns of
+       settling and a 6.235 ns run, and runs a code again to 11.5 ns, measured after 6 ns, when it
+       oscillates under 1.7 GHz or has not settled. A mismatch sample starts at its corner's coarse code in
+       doc/trim_table.md and runs the fine search, and the whole search when 2.5 GHz is not bracketed
+       there.
+     - ``test_trim_bench.py::test_half_step_moves_the_frequency_little`` runs the extracted netlist at
+       tt, C = 100, F = 0000: 2.160777 GHz at 6 ps in 12.1 s and 2.161678 GHz at 3 ps in 28.8 s, a change
+       of 0.042% (limit 0.1%). ``test_trim.py::test_start_where_the_target_is_bracketed``,
+       ``test_start_where_the_target_is_not_bracketed`` (above and below) and the sample tests of
+       ``test_trim_bench.py`` hold the start on stand-in maps. In the sign-off run the 40 samples took 4
+       to 7 evaluations each (180 in all, seven for each of the five outside their bracket), and an extracted evaluation
+       took 13.4 s on average with two runs on two cores. ``test_trim_second.py`` compares the bench's
+       frequency with a 24 ns run, which settles 0.133% lower at tt, C = 100 (limit 0.1%, a listed miss).
+       CI on two cores: CI_TIME.
    * - F1
      - With the plan's bias (loads set to the replica current minus the common-mode load's current,
        so that the node sits at a replica voltage) the common-mode load at fast_cold carries more
@@ -542,9 +607,10 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        rule (0.101% at fast_cold). With KLU every point takes three Newton iterations at the full step,
        so solver tolerances change nothing, and the frequency still drifts down by about 0.2% with a
        2 ns time constant after the kick. The study puts the extracted sign-off at about 29 minutes on
-       two cores with that setting, before the schematic rows and the faults. The configuration keeps
-       the layout out until the benches fit and the design is centred for extraction, and the fault
-       cross_drain_open waits for it (row rigyro:fault_cross_drain_open).
+       two cores with that setting, before the schematic rows and the faults. signoff/vco.toml now
+       names the layout and the trim bench takes that setting (R4.5). The design is not centred for
+       extraction yet, so the rows that depend on the frequency and the swing stay open with their
+       extracted figures, and the fault cross_drain_open is caught by lvs.
      - ``tests/test_layout_vco.py`` (pair order and dummies, column, axis, labels, the guard-ring check
        on the FAI inside the VCO) and ``tests/test_layout_bank.py``. The extracted figures are from the
        scratch sign-off run, stopped after the first trim evaluations, the solver times from single

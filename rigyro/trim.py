@@ -4,6 +4,7 @@ import argparse
 import math
 import numbers
 import os
+import re
 import sys
 import time
 from collections.abc import Mapping
@@ -24,19 +25,29 @@ COARSE_TOP = 2 ** COARSE_BITS - 1
 FINE_TOP = 2 ** FINE_BITS - 1
 
 # reserve the search's own figures
-REPORTED = ("coarse", "fine", "f_hz", "ferr_pct", "evaluations", "trace", "disorder")
+REPORTED = ("coarse", "fine", "f_hz", "ferr_pct", "evaluations", "trace", "disorder", "start", "bracketed")
 
 
 class TrimError(RuntimeError):
     pass
 
 
-class OutOfReach(TrimError):
-    """The target lies beyond the codes' range; coarse is the code at the nearer end"""
+class TooSlow(TrimError):
+    """An oscillation with too few zero crossings in the run to measure"""
 
-    def __init__(self, message, coarse):
+
+class Unsettled(TrimError):
+    """An oscillation whose frequency or swing still moves over the measured periods"""
+
+
+class OutOfReach(TrimError):
+    """The target lies beyond the codes' range. The report is that of the code at the nearer end, where trim
+    logic on the chip would stop."""
+
+    def __init__(self, message, report):
         super().__init__(message)
-        self.coarse = coarse
+        self.report = report
+        self.coarse = report["coarse"]
 
 
 def label(coarse, fine):
@@ -58,6 +69,12 @@ def frequency(value, where):
     if not math.isfinite(value) or value <= 0:
         raise TrimError(f"{where}: {value!r} is not a finite positive frequency")
     return float(value)
+
+
+def coarse_code(value, where="the start"):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not 0 <= value <= COARSE_TOP:
+        raise TrimError(f"{where}: no coarse code {value!r}, it must lie between 0 and {COARSE_TOP}")
+    return int(value)
 
 
 def approximate(bits, keep):
@@ -82,21 +99,25 @@ def disorder(measured, coarse, fine, f_hz):
     return None
 
 
-def search(measure, target=TARGET_HZ, progress=print, strict=True):
-    """The successive approximation over the coarse and then the fine code. Strict, it stops at the first
-    code out of order; otherwise it notes the disorder and lands where trim logic on the chip would."""
-    target = frequency(target, "target")
-    measured = {}
-    disorder_seen = []
+class Search:
+    """The codes measured so far, each once, and the steps of the successive approximation over them"""
 
-    def evaluate(coarse, fine):
-        if (coarse, fine) in measured:
-            return measured[(coarse, fine)]["f_hz"]
+    def __init__(self, measure, target, progress, strict):
+        self.measure = measure
+        self.target = frequency(target, "target")
+        self.progress = progress
+        self.strict = strict
+        self.measured = {}
+        self.disorder = []
+
+    def __call__(self, coarse, fine):
+        if (coarse, fine) in self.measured:
+            return self.measured[(coarse, fine)]["f_hz"]
         where = label(coarse, fine)
 
         # measure once, refusing anything but a frequency
         try:
-            figures = measure(coarse, fine)
+            figures = self.measure(coarse, fine)
         except Exception as error:
             raise TrimError(f"{where} could not be measured: {error}") from error
         if not isinstance(figures, Mapping) or "f_hz" not in figures:
@@ -105,56 +126,94 @@ def search(measure, target=TARGET_HZ, progress=print, strict=True):
         if clash:
             raise TrimError(f"{where}: the evaluation returned {', '.join(clash)}, which the search reports itself")
         f_hz = frequency(figures["f_hz"], where)
-        progress(f"trim {where} {ghz(f_hz)} {error_pct(f_hz, target):+.3f}%")
+        self.progress(f"trim {where} {ghz(f_hz)} {error_pct(f_hz, self.target):+.3f}%")
 
         # check the order against every earlier code
-        problem = disorder(measured, coarse, fine, f_hz)
-        if problem and strict:
+        problem = disorder(self.measured, coarse, fine, f_hz)
+        if problem and self.strict:
             raise TrimError(problem)
         if problem:
-            progress(f"warning: {problem}; the search goes on as trim logic would")
-            disorder_seen.append(problem)
-        measured[(coarse, fine)] = dict(figures, f_hz=f_hz)
+            self.progress(f"warning: {problem}; the search goes on as trim logic would")
+            self.disorder.append(problem)
+        self.measured[(coarse, fine)] = dict(figures, f_hz=f_hz)
         return f_hz
 
-    # find the highest coarse code below the target
-    below = approximate(COARSE_BITS, lambda coarse: evaluate(coarse, 0) < target)
-    if below == COARSE_TOP:
-        raise OutOfReach(f"the target {ghz(target)} is out of reach at the top end: "
-                         f"{label(COARSE_TOP, 0)} measures {ghz(evaluate(COARSE_TOP, 0))}", COARSE_TOP)
+    def coarse(self):
+        """The lowest coarse code at or above the target at F=0000"""
+        below = approximate(COARSE_BITS, lambda coarse: self(coarse, 0) < self.target)
+        if below == COARSE_TOP:
+            raise OutOfReach(f"the target {ghz(self.target)} is out of reach at the top end: "
+                             f"{label(COARSE_TOP, 0)} measures {ghz(self(COARSE_TOP, 0))}",
+                             self.report((COARSE_TOP, 0)))
+        if below == 0 and self(0, 0) >= self.target:
+            return 0
+        return below + 1
 
-    # step up to the lowest code at or above it
-    coarse = below + 1
-    if below == 0 and evaluate(0, 0) >= target:
-        coarse = 0
+    def fine(self, coarse):
+        """The fine bits kept at or above the target"""
+        return approximate(FINE_BITS, lambda trial: self(coarse, trial) >= self.target)
 
-    # keep fine bits at or above the target
-    fine = approximate(FINE_BITS, lambda trial: evaluate(coarse, trial) >= target)
-    if coarse == 0 and fine == FINE_TOP and evaluate(0, FINE_TOP) > target:
-        raise OutOfReach(f"the target {ghz(target)} is out of reach at the bottom end: "
-                         f"{label(0, FINE_TOP)} measures {ghz(evaluate(0, FINE_TOP))}", 0)
+    def bracketed(self, coarse, fine):
+        """Whether the target lies between the ends of the fine range at this coarse code, after the fine
+        search ended at fine"""
+        if fine == 0 and self(coarse, 0) < self.target:
+            return False
+        return not (fine == FINE_TOP and self(coarse, FINE_TOP) > self.target)
 
-    # Compare with the nearest code beneath the target. With every fine bit kept that is the lower coarse
-    # code at F=0000, which the coarse search measured, because only a coarse step wider than the fine
-    # range gets here and the lower code can then be the nearer one.
-    final = (coarse, fine)
-    if fine < FINE_TOP:
-        beneath = (coarse, fine + 1)
-    elif coarse > 0:
-        beneath = (coarse - 1, 0)
-    else:
-        beneath = final
+    def finish(self, coarse, fine):
+        """The nearer of the final code and the nearest code beneath the target"""
+        if coarse == 0 and fine == FINE_TOP and self(0, FINE_TOP) > self.target:
+            raise OutOfReach(f"the target {ghz(self.target)} is out of reach at the bottom end: "
+                             f"{label(0, FINE_TOP)} measures {ghz(self(0, FINE_TOP))}", self.report((0, FINE_TOP)))
 
-    # keep the nearer, the final code on a tie
-    kept = min((final, beneath), key=lambda code: abs(evaluate(*code) - target))
+        # With every fine bit kept the nearest code beneath is the lower coarse code at F=0000, which the
+        # coarse search measured, because only a coarse step wider than the fine range gets here and the
+        # lower code can then be the nearer one.
+        final = (coarse, fine)
+        if fine < FINE_TOP:
+            beneath = (coarse, fine + 1)
+        elif coarse > 0:
+            beneath = (coarse - 1, 0)
+        else:
+            beneath = final
 
-    # report the kept code
-    figures = measured[kept]
-    report = dict(coarse=kept[0], fine=kept[1], f_hz=figures["f_hz"], ferr_pct=error_pct(figures["f_hz"], target))
-    report.update((name, value) for name, value in figures.items() if name != "f_hz")
-    report["evaluations"] = len(measured)
-    report["disorder"] = disorder_seen
-    report["trace"] = [dict(coarse=code[0], fine=code[1], f_hz=entry["f_hz"]) for code, entry in measured.items()]
+        # keep the nearer, the final code on a tie
+        return self.report(min((final, beneath), key=lambda code: abs(self(*code) - self.target)))
+
+    def report(self, kept):
+        figures = self.measured[kept]
+        report = dict(coarse=kept[0], fine=kept[1], f_hz=figures["f_hz"],
+                      ferr_pct=error_pct(figures["f_hz"], self.target))
+        report.update((name, value) for name, value in figures.items() if name != "f_hz")
+        report["evaluations"] = len(self.measured)
+        report["disorder"] = list(self.disorder)
+        report["trace"] = [dict(coarse=code[0], fine=code[1], f_hz=entry["f_hz"])
+                           for code, entry in self.measured.items()]
+        return report
+
+
+def search(measure, target=TARGET_HZ, progress=print, strict=True, start=None):
+    """The successive approximation over the coarse and then the fine code. Strict, it stops at the first
+    code out of order; otherwise it notes the disorder and lands where trim logic on the chip would.
+    Given a start, it runs the fine search at that coarse code alone, and the whole search where the
+    target is not bracketed there; codes measured on the way are not measured again."""
+    steps = Search(measure, target, progress, strict)
+
+    # try the fine search at the start
+    if start is not None:
+        start = coarse_code(start)
+        fine = steps.fine(start)
+        if steps.bracketed(start, fine):
+            return dict(steps.finish(start, fine), start=start, bracketed=True)
+        side = "above" if fine == 0 else "below"
+        progress(f"the target is not bracketed at C={start:0{COARSE_BITS}b}: it lies {side} the fine range, so "
+                 "the whole search runs")
+
+    # search the coarse code, then the fine code
+    coarse = steps.coarse()
+    report = steps.finish(coarse, steps.fine(coarse))
+    if start is not None:
+        report.update(start=start, bracketed=False)
     return report
 
 
@@ -190,9 +249,10 @@ DECK = ROOT / "benches" / "vco_tran.sp"
 COMMAND = "python3 -m rigyro.trim"
 COLUMNS = ("vd", "vc", "idd")
 
-# Halving the 4 ps step moves the frequency by 0.024% at 2.49 GHz (tt, C = 011, F = 0001), under the 0.1%
-# that the trim allows, and 4 ps still gives 100 points a period at 2.5 GHz.
-STEP_S = 4e-12
+# On the extracted netlist (tt, C = 100, F = 0000) halving the 6 ps step moves the frequency by 0.042%, under
+# the 0.1% that the trim allows, where 8 ps misses it at fast_cold. 6 ps still gives 67 points a period at
+# 2.5 GHz.
+STEP_S = 6e-12
 
 # Start each evaluation with 40 fC, which puts the outputs about 0.25 V apart across the tank's 350 fF
 # a port, near the amplitude of the oscillation.
@@ -202,12 +262,16 @@ KICK_AT_S = 10e-12
 KICK_EDGE_S = 5e-12
 KICK_WIDTH_S = 20e-12
 
-# Measure whole periods after the settling time. The run holds five periods down to 1 GHz, because the
-# tank oscillates far below the target today and 7 ns would hold them only from 2.5 GHz up.
-SETTLE_S = 5e-9
+# Measure whole periods after the settling time. The short run holds five periods down to 1.7 GHz. A code
+# that oscillates slower, or has not settled by then (the lowest coarse codes), is run again, settling for
+# 6 ns and holding five periods down to 1 GHz.
+SETTLE_S = 3e-9
 MEASURED_PERIODS = 5
-FLOOR_HZ = 1e9
+FLOOR_HZ = 1.7e9
 T_STOP_S = SETTLE_S + (MEASURED_PERIODS + 0.5) / FLOOR_HZ
+LONG_SETTLE_S = 6e-9
+LONG_FLOOR_HZ = 1e9
+LONG_T_STOP_S = LONG_SETTLE_S + (MEASURED_PERIODS + 0.5) / LONG_FLOOR_HZ
 SWING_MIN_MV = 50.0
 SETTLED_FREQUENCY = 2e-3
 SETTLED_SWING = 0.02
@@ -299,7 +363,7 @@ def oscillation(t, vd, idd, t_from=SETTLE_S, periods=MEASURED_PERIODS):
         raise TrimError(f"the zero crossings after {t_from * 1e9:g} ns do not alternate between rising and falling")
     if len(times) < 2 * periods + 1:
         slowest = periods / (t[-1] - t_from)
-        raise TrimError(f"{len(times)} zero crossings after {t_from * 1e9:g} ns, fewer than the {2 * periods + 1} of "
+        raise TooSlow(f"{len(times)} zero crossings after {t_from * 1e9:g} ns, fewer than the {2 * periods + 1} of "
                         f"{periods} periods: no oscillation at or above {slowest * 1e-9:.3g} GHz")
 
     # take whole periods, so that an uneven duty cycle cancels
@@ -319,20 +383,30 @@ def oscillation(t, vd, idd, t_from=SETTLE_S, periods=MEASURED_PERIODS):
     drift = f_late / f_early - 1
     growth = vpp_late / vpp_early - 1
     if abs(drift) > SETTLED_FREQUENCY or abs(growth) > SETTLED_SWING:
-        raise TrimError(f"not settled after {t_from * 1e9:g} ns: the frequency moves {drift:+.3%} and the swing "
+        raise Unsettled(f"not settled after {t_from * 1e9:g} ns: the frequency moves {drift:+.3%} and the swing "
                         f"{growth:+.2%} between the halves of {whole} periods (limits {SETTLED_FREQUENCY:.1%} and "
                         f"{SETTLED_SWING:.0%})")
     return dict(f_hz=float(f_hz), vpp_mv=vpp * 1e3, idd_ma=current * 1e3)
 
 
-def measure(coarse, fine, header, netlist, folder, step=STEP_S, t_stop=T_STOP_S, deck=DECK):
-    """Frequency, swing and supply current of one code from one transient, kicked near its amplitude"""
-    table, log = run_bench(header, netlist, folder, code_sources(coarse, fine), "dc {vdd}",
-                           kick_source(KICK_C, KICK_AT_S), step, t_stop, deck)
-    try:
-        return oscillation(table[:, 0], table[:, 1], table[:, 3])
-    except TrimError as error:
-        raise TrimError(f"{error}; see {log}") from None
+def measure(coarse, fine, header, netlist, folder, step=STEP_S, t_stop=T_STOP_S, deck=DECK, settle=SETTLE_S,
+            long_stop=LONG_T_STOP_S, long_settle=LONG_SETTLE_S):
+    """Frequency, swing and supply current of one code from one transient, kicked near its amplitude. A code
+    that oscillates too slowly for the run, or has not settled in it, is run again to long_stop and measured
+    after long_settle."""
+    tries = ((t_stop, settle), (long_stop, long_settle))
+    for attempt, (stop, t_from) in enumerate(tries, 1):
+        table, log = run_bench(header, netlist, folder, code_sources(coarse, fine), "dc {vdd}",
+                               kick_source(KICK_C, KICK_AT_S), step, stop, deck)
+        try:
+            return oscillation(table[:, 0], table[:, 1], table[:, 3], t_from=t_from)
+        except (TooSlow, Unsettled) as error:
+            if attempt == len(tries):
+                raise TrimError(f"{error}; see {log}") from None
+            print(f"{label(coarse, fine)}: {error}; running again to {long_stop * 1e9:g} ns and measuring after "
+                  f"{long_settle * 1e9:g} ns", file=sys.stderr, flush=True)
+        except TrimError as error:
+            raise TrimError(f"{error}; see {log}") from None
 
 
 def envelope(t, vd):
@@ -430,7 +504,7 @@ def setting(value, variable, option):
     return Path(value)
 
 
-def trim(header, netlist, folder):
+def trim(header, netlist, folder, start=None):
     """The trim search on the transient, one folder a code, with a progress line a code on stderr"""
     spent = []
 
@@ -442,9 +516,10 @@ def trim(header, netlist, folder):
             spent.append(time.monotonic() - begun)
 
     def progress(line):
-        print(f"{line} ({spent[-1]:.1f} s)", file=sys.stderr, flush=True)
+        timing = f" ({spent[-1]:.1f} s)" if line.startswith("trim ") else ""
+        print(line + timing, file=sys.stderr, flush=True)
 
-    return search(evaluate, progress=progress, strict=False)
+    return search(evaluate, progress=progress, strict=False, start=start)
 
 
 def sweep(header, netlist, folder, jobs=1):
@@ -456,7 +531,7 @@ def sweep(header, netlist, folder, jobs=1):
     except OutOfReach as error:
         print(f"sweep: {error}; sweeping C={error.coarse:0{COARSE_BITS}b}, the nearer end, instead",
               file=sys.stderr, flush=True)
-        report = dict(coarse=error.coarse, trace=[])
+        report = error.report
     coarse = report["coarse"]
     found = {entry["fine"]: entry["f_hz"] for entry in report["trace"] if entry["coarse"] == coarse}
     missing = [fine for fine in range(FINE_TOP + 1) if fine not in found]
@@ -481,6 +556,9 @@ def sweep(header, netlist, folder, jobs=1):
 TABLE_DOC = ROOT / "doc" / "trim_table.md"
 TABLE_WORK = ROOT / "build" / "runs" / "trim_table"
 VCO_NETLIST = ROOT / "build" / "spice" / "vco.spice"
+EXTRACTED_NETLIST = ROOT / "build" / "extracted" / "vco.spice"
+TABLE_HEADING = ("corner", f"C[{COARSE_BITS - 1}:0]", f"F[{FINE_BITS - 1}:0]", "frequency (GHz)", "error (%)",
+                 "swing (mVpp)", "supply (mA)", "target")
 
 
 def corner_trim(corner, netlist, folder):
@@ -501,6 +579,8 @@ def corner_trim(corner, netlist, folder):
 
     try:
         return dict(corner=corner, report=search(evaluate, progress=progress, strict=False), trace=measured)
+    except OutOfReach as error:
+        return dict(corner=corner, report=error.report, out_of_reach=str(error), trace=measured)
     except TrimError as error:
         return dict(corner=corner, error=str(error), trace=measured)
 
@@ -510,21 +590,25 @@ def write_table(results, path, netlist):
     lines = [f"*Generated by `{COMMAND} table` (rigyro/trim.py). Run the command again rather than editing this "
              "file.*", "", "# Trim table", "",
              f"Each corner was trimmed to {TARGET_HZ / 1e9:g} GHz by the search of rigyro.trim on "
-             f"{netlist}, without mismatch, in the run of `{COMMAND} table` that wrote this file. A corner whose "
-             "search found the target out of reach lists the reason in place of a code.", "",
-             "| corner | C[2:0] | F[3:0] | frequency (GHz) | error (%) | swing (mVpp) | supply (mA) |",
-             "|---|---|---|---|---|---|---|"]
+             f"{netlist}, without mismatch, in the run of `{COMMAND} table` that wrote this file. Where the "
+             "target is out of reach, the row gives the code at the nearer end, where trim logic stops, and its "
+             "frequency. A mismatch sample of the trim bench starts its fine search at its corner's coarse code "
+             "in this table.", "",
+             "| " + " | ".join(TABLE_HEADING) + " |", "|---" * len(TABLE_HEADING) + "|"]
     for result in results:
         if "report" in result:
             r = result["report"]
+            reach = "out of reach" if "out_of_reach" in result else "in reach"
             lines.append(f"| {result['corner']} | {r['coarse']:0{COARSE_BITS}b} | {r['fine']:0{FINE_BITS}b} | "
-                         f"{r['f_hz'] / 1e9:.4f} | {r['ferr_pct']:+.3f} | {r['vpp_mv']:.0f} | {r['idd_ma']:.3f} |")
+                         f"{r['f_hz'] / 1e9:.4f} | {r['ferr_pct']:+.3f} | {r['vpp_mv']:.0f} | {r['idd_ma']:.3f} | "
+                         f"{reach} |")
         else:
-            lines.append(f"| {result['corner']} | - | - | - | - | - | - |")
+            lines.append(f"| {result['corner']} |" + " - |" * (len(TABLE_HEADING) - 2) + " failed |")
     lines += ["", "## Codes measured", ""]
     for result in results:
-        if "error" in result:
-            lines.append(f"At {result['corner']} the search stopped: {result['error']}.")
+        for key, words in (("error", "the search stopped"), ("out_of_reach", "the search ended")):
+            if key in result:
+                lines.append(f"At {result['corner']} {words}: {result[key]}.")
         for problem in result.get("report", {}).get("disorder", []):
             lines.append(f"At {result['corner']} {problem.replace(', so a successive', '. A successive')}.")
         codes = ", ".join(f"{label(m['coarse'], m['fine'])} at {m['f_hz'] / 1e9:.4f} GHz and {m['vpp_mv']:.0f} mVpp"
@@ -533,11 +617,49 @@ def write_table(results, path, netlist):
     Path(path).write_text("\n".join(lines))
 
 
-def table(netlist=VCO_NETLIST, out=TABLE_DOC, work=TABLE_WORK, jobs=3):
+def table_codes(path=TABLE_DOC):
+    """The coarse code of each corner in the trim table, read strictly"""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"no trim table {path}: run {COMMAND} table")
+    lines = path.read_text().split("\n")
+    heading = "| " + " | ".join(TABLE_HEADING) + " |"
+    if heading not in lines:
+        raise TrimError(f"{path} holds no trim table with the heading {heading}")
+
+    # read the rows under the heading up to the first blank line
+    codes = {}
+    for number, line in enumerate(lines[lines.index(heading) + 2:], lines.index(heading) + 3):
+        if not line.strip():
+            break
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(TABLE_HEADING) or cells[0] in codes:
+            raise TrimError(f"{path}:{number}: a garbled or repeated row {line!r}")
+        if cells[-1] == "failed":
+            continue
+        if not re.fullmatch(f"[01]{{{COARSE_BITS}}}", cells[1]):
+            raise TrimError(f"{path}:{number}: {cells[1]!r} is not a coarse code of {COARSE_BITS} bits")
+        codes[cells[0]] = int(cells[1], 2)
+    if not codes:
+        raise TrimError(f"{path}: the trim table has no corner with a code")
+    return codes
+
+
+def sample_start(corner, path=TABLE_DOC):
+    """The coarse code from which a mismatch sample at this corner starts its fine search"""
+    if not corner:
+        raise TrimError("$SIGNOFF_CORNER is not set, so a mismatch sample cannot find its corner's code")
+    codes = table_codes(path)
+    if corner not in codes:
+        raise TrimError(f"the trim table {path} gives no code at {corner}, only at {', '.join(sorted(codes))}")
+    return codes[corner]
+
+
+def table(netlist=EXTRACTED_NETLIST, out=TABLE_DOC, work=TABLE_WORK, jobs=3):
     """Trim every corner in parallel and write the trim table"""
     netlist = Path(netlist)
     if not netlist.exists():
-        raise TrimError(f"no netlist {netlist}: run make netlist first")
+        raise TrimError(f"no netlist {netlist}: run make extracted first")
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(lambda corner: corner_trim(corner, netlist.resolve(), Path(work) / corner),
                                 kit.CORNERS))
@@ -546,27 +668,44 @@ def table(netlist=VCO_NETLIST, out=TABLE_DOC, work=TABLE_WORK, jobs=3):
     return results
 
 
+def print_trim(report):
+    print(f"idd_ma = {report['idd_ma']:.4f}")
+    print(f"ferr_pct = {abs(report['ferr_pct']):.4f}")
+    print(f"vpp_mv = {report['vpp_mv']:.2f}")
+    print(f"coarse = {report['coarse']}")
+    print(f"fine = {report['fine']}")
+    print(f"f_ghz = {report['f_hz'] / 1e9:.6f}")
+    print(f"evaluations = {report['evaluations']}")
+    if "start" in report:
+        print(f"start = {report['start']}")
+        print(f"bracketed = {int(report['bracketed'])}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="trim the VCO to 2.5 GHz, sweep its fine code or "
                                      "time its start-up, on the transient")
     parser.add_argument("mode", nargs="?", default="trim", choices=("trim", "sweep", "startup", "table"))
     parser.add_argument("--header", help="the model header (default: $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="the netlist holding the vco cell (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--netlist", help="the netlist holding the vco cell (default: $SIGNOFF_NETLIST, and for "
+                        "the table the extracted netlist)")
     parser.add_argument("--dir", help="the run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs in the sweep (default: 1)")
+    parser.add_argument("--start", type=int, help="run the fine search at this coarse code first (default: for a "
+                        "mismatch sample, its corner's code in the trim table)")
+    parser.add_argument("--table", default=str(TABLE_DOC), help="the trim table that mismatch samples start from")
     args = parser.parse_args(argv)
 
     # trim every corner into the trim table
     if args.mode == "table":
         try:
-            results = table(args.netlist or VCO_NETLIST, jobs=max(1, args.jobs))
+            results = table(args.netlist or EXTRACTED_NETLIST, jobs=max(1, args.jobs))
         except TrimError as error:
             print(f"trim: error: {error}", file=sys.stderr)
             return 1
         for result in results:
-            print(f"{result['corner']}: " + (f"C={result['report']['coarse']:03b} F={result['report']['fine']:04b}, "
-                                             f"{result['report']['ferr_pct']:+.3f}%" if "report" in result
-                                             else result["error"]))
+            r = result.get("report")
+            print(f"{result['corner']}: " + (f"{label(r['coarse'], r['fine'])}, {r['ferr_pct']:+.3f}%" if r
+                                             else result["error"]) + " (out of reach)" * ("out_of_reach" in result))
         print(f"trim: wrote {TABLE_DOC.relative_to(ROOT)}")
         return 0 if all("report" in result for result in results) else 1
     try:
@@ -586,7 +725,20 @@ def main(argv=None):
             report, found = sweep(header, netlist, folder, args.jobs)
             count = window_codes(found)
         else:
-            report = trim(header, netlist, folder)
+            # start a mismatch sample from its corner's code
+            start = args.start
+            seed = os.environ.get("SIGNOFF_SEED", "")
+            if start is None and seed:
+                corner = os.environ.get("SIGNOFF_CORNER", "")
+                start = sample_start(corner, args.table)
+                print(f"trim: mismatch sample {seed} at {corner} starts at C={start:0{COARSE_BITS}b}, its corner's "
+                      "code in the trim table", file=sys.stderr, flush=True)
+            try:
+                report = trim(header, netlist, folder, start)
+            except OutOfReach as error:
+                print(f"trim: {error}; the figures are those of {label(error.report['coarse'], error.report['fine'])}"
+                      ", where trim logic stops", file=sys.stderr, flush=True)
+                report = error.report
     except TrimError as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
@@ -598,13 +750,7 @@ def main(argv=None):
         for fine in sorted(found):
             print(f"fine_{fine:0{FINE_BITS}b}_ghz = {found[fine] / 1e9:.6f}")
         return 0
-    print(f"idd_ma = {report['idd_ma']:.4f}")
-    print(f"ferr_pct = {abs(report['ferr_pct']):.4f}")
-    print(f"vpp_mv = {report['vpp_mv']:.2f}")
-    print(f"coarse = {report['coarse']}")
-    print(f"fine = {report['fine']}")
-    print(f"f_ghz = {report['f_hz'] / 1e9:.6f}")
-    print(f"evaluations = {report['evaluations']}")
+    print_trim(report)
     return 0
 
 

@@ -1,6 +1,9 @@
 """Built views that the tests read"""
 
 import json
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -15,6 +18,18 @@ NETLIST = ROOT / "build" / "spice" / "fai.spice"
 GDS = ROOT / "build" / "gds" / "fai.gds"
 TABLES = ROOT / "build" / "tables"
 KIT_MODELS = {blocks.NMOS, blocks.PMOS, blocks.RPPD, blocks.CMIM}
+
+
+SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_SEED")
+
+
+def trim_command(mode, header, netlist, folder, corner="tt"):
+    """One mode of python3 -m rigyro.trim, run as signoff runs it at one corner without mismatch"""
+    env = {key: value for key, value in os.environ.items() if key not in SIGNOFF_VARIABLES}
+    env.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
+               SIGNOFF_CORNER=corner)
+    return subprocess.run([sys.executable, "-m", "rigyro.trim", mode], cwd=ROOT, env=env, capture_output=True,
+                          text=True)
 
 
 def built(path):

@@ -184,22 +184,34 @@ def test_every_reachable_code_is_hit_exactly():
 
 def test_target_past_the_top_end():
     target = monotone(*TOP) * (1 + 1e-6)
-    with pytest.raises(trim.TrimError) as caught:
+    with pytest.raises(trim.OutOfReach) as caught:
         run(monotone, target, "past the top")
     message = str(caught.value)
     print(message)
     assert "top end" in message and "C=111 F=0000" in message
     assert trim.ghz(monotone(*TOP)) in message
 
+    # report the code where trim logic stops
+    report = caught.value.report
+    assert (report["coarse"], report["fine"]) == TOP == (caught.value.coarse, 0)
+    assert report["f_hz"] == monotone(*TOP)
+    assert report["ferr_pct"] == pytest.approx(100 * (monotone(*TOP) / target - 1), abs=1e-12)
+    assert report["ferr_pct"] < 0
+    assert report["vpp_mv"] == 400.0 + 10 * trim.COARSE_TOP
+
 
 def test_target_past_the_bottom_end():
     target = monotone(*BOTTOM) * (1 - 1e-6)
-    with pytest.raises(trim.TrimError) as caught:
+    with pytest.raises(trim.OutOfReach) as caught:
         run(monotone, target, "past the bottom")
     message = str(caught.value)
     print(message)
     assert "bottom end" in message and "C=000 F=1111" in message
     assert trim.ghz(monotone(*BOTTOM)) in message
+    report = caught.value.report
+    assert (report["coarse"], report["fine"]) == BOTTOM
+    assert report["ferr_pct"] == pytest.approx(100 * (monotone(*BOTTOM) / target - 1), abs=1e-12)
+    assert report["ferr_pct"] > 0
 
 
 def test_targets_just_inside_the_ends():
@@ -508,3 +520,134 @@ def test_start_time_of_a_run_that_stays_latched_fails():
     print("a run that ends latched")
     with pytest.raises(trim.TrimError):
         trim.start_time(t, vd, t_start=0.0)
+
+
+# a search that starts at a given coarse code, as a mismatch sample does
+
+def run_from(law, target, start):
+    measure = stand_in(law)
+    lines = []
+    result = trim.search(measure, target=target, start=start, progress=lines.append)
+    print("\n".join(lines))
+    print(f"start C={start:03b}: kept {trim.label(result['coarse'], result['fine'])} after "
+          f"{result['evaluations']} evaluations, bracketed {result['bracketed']}")
+    return result, measure.calls, lines
+
+
+def test_start_where_the_target_is_bracketed():
+    # the whole search lands on C=100 here, so the fine search alone must find the same code
+    target = (monotone(4, 3) + monotone(4, 4)) / 2
+    whole, _ = run(monotone, target)
+    assert whole["coarse"] == 4
+    result, calls, _ = run_from(monotone, target, 4)
+    assert result["bracketed"] and result["start"] == 4
+    assert (result["coarse"], result["fine"]) == (whole["coarse"], whole["fine"])
+    assert all(coarse == 4 for coarse, _ in calls)
+    assert result["evaluations"] == len(calls) == len(set(calls)) <= 5
+    assert result["f_hz"] == monotone(result["coarse"], result["fine"])
+
+
+@pytest.mark.parametrize("start, side", [(0, "above"), (7, "below")])
+def test_start_where_the_target_is_not_bracketed(start, side):
+    # the target lies above the fine range of C=000 and below that of C=111
+    target = (monotone(1, 3) + monotone(1, 4)) / 2
+    assert monotone(0, 0) < target < monotone(7, trim.FINE_TOP)
+    result, calls, lines = run_from(monotone, target, start)
+    assert not result["bracketed"] and result["start"] == start
+    assert any(f"not bracketed at C={start:03b}" in line and side in line for line in lines)
+
+    # land where the whole search lands, measuring no code twice
+    assert (result["coarse"], result["fine"]) == brute(monotone, target)
+    assert len(calls) == len(set(calls)) == result["evaluations"]
+
+
+def test_start_at_the_lowest_fine_code():
+    # every fine bit is dropped, so F=0000 must be measured to show the bracket
+    target = monotone(4, 0) * (1 - 1e-6)
+    result, calls, _ = run_from(monotone, target, 4)
+    assert result["bracketed"] and (result["coarse"], result["fine"]) == (4, 0)
+    assert (4, 0) in calls
+
+
+def test_start_on_the_top_fine_code_exactly():
+    # a target equal to F=1111 is inside the range
+    target = monotone(4, trim.FINE_TOP)
+    result, _, _ = run_from(monotone, target, 4)
+    assert result["bracketed"] and (result["coarse"], result["fine"]) == (4, trim.FINE_TOP)
+
+
+def test_start_beyond_the_top_end_reports_the_top_code():
+    with pytest.raises(trim.OutOfReach) as caught:
+        run_from(monotone, monotone(*TOP) * 1.01, 4)
+    assert (caught.value.report["coarse"], caught.value.report["fine"]) == TOP
+
+
+@pytest.mark.parametrize("start", [-1, trim.COARSE_TOP + 1, 2.0, True, "4", None])
+def test_start_must_be_a_coarse_code(start):
+    if start is None:
+        assert "start" not in trim.search(stand_in(monotone), target=2.5e9, progress=lambda line: None)
+        return
+    with pytest.raises(trim.TrimError, match="no coarse code"):
+        trim.search(stand_in(monotone), target=2.5e9, start=start, progress=lambda line: None)
+
+
+# one evaluation run again where the short run cannot be measured
+
+def waveform(f_hz, stop, drift=0.0, step=2e-12):
+    """OUTP - OUTN of 0.4 Vpp whose frequency falls by drift per ns, with a supply current of 2 mA"""
+    t = np.arange(0, stop, step)
+    phase = 2 * np.pi * f_hz * (t - drift * t ** 2 / 2e-9)
+    return np.column_stack([t, 0.2 * np.sin(phase), np.full_like(t, 0.6), np.full_like(t, 2e-3)])
+
+
+def replaying(monkeypatch, tables):
+    """run_bench replaced by one that hands out the given tables in turn, recording each run's stop"""
+    stops = []
+
+    def run_bench(header, netlist, folder, code, enable, kick, step, t_stop, deck=None):
+        stops.append(t_stop)
+        return tables[len(stops) - 1](t_stop), "stand-in.log"
+
+    monkeypatch.setattr(trim, "run_bench", run_bench)
+    return stops
+
+
+@pytest.mark.parametrize("first, words", [
+    (lambda stop: waveform(2.5e9, stop, drift=3e-3), "not settled"),
+    (lambda stop: waveform(1.2e9, stop), "zero crossings"),
+])
+def test_measure_runs_a_slow_or_unsettled_code_again(monkeypatch, capsys, first, words):
+    stops = replaying(monkeypatch, [first, lambda stop: waveform(1.2e9, stop)])
+    figures = trim.measure(0, 15, "h", "n", "folder")
+    err = capsys.readouterr().err
+    print(err)
+    assert words in err and "running again" in err
+    assert stops == [trim.T_STOP_S, trim.LONG_T_STOP_S]
+    assert figures["f_hz"] == pytest.approx(1.2e9, rel=1e-4)
+    assert figures["vpp_mv"] == pytest.approx(400, rel=1e-3)
+
+
+def test_measure_of_a_settled_code_runs_once(monkeypatch):
+    stops = replaying(monkeypatch, [lambda stop: waveform(2.5e9, stop)])
+    assert trim.measure(4, 0, "h", "n", "folder")["f_hz"] == pytest.approx(2.5e9, rel=1e-4)
+    assert stops == [trim.T_STOP_S]
+
+
+def test_measure_fails_where_the_long_run_has_not_settled_either(monkeypatch):
+    stops = replaying(monkeypatch, [lambda stop: waveform(2.5e9, stop, drift=3e-3)] * 2)
+    with pytest.raises(trim.TrimError, match="not settled") as caught:
+        trim.measure(4, 0, "h", "n", "folder")
+    print(caught.value)
+    assert len(stops) == 2
+
+
+def test_measure_does_not_run_a_silent_code_again(monkeypatch):
+    def silent(stop):
+        table = waveform(2.5e9, stop)
+        table[:, 1] *= 1e-3
+        return table
+
+    stops = replaying(monkeypatch, [silent])
+    with pytest.raises(trim.TrimError, match="no oscillation"):
+        trim.measure(4, 0, "h", "n", "folder")
+    assert len(stops) == 1

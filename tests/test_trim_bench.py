@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 import time
@@ -13,12 +12,14 @@ import numpy as np
 import pytest
 
 from rigyro import kit, trim
-from tests.build import ROOT, built
+from tests.build import ROOT, SIGNOFF_VARIABLES, built, trim_command
 
 VCO_NETLIST = ROOT / "build" / "spice" / "vco.spice"
+EXTRACTED_NETLIST = ROOT / "build" / "extracted" / "vco.spice"
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
 WORKERS = 2
 MIDDLE = (4, 8)
+STEP_CODE = (4, 0)
 SEEDS = (1, 2)
 
 # second calculations
@@ -32,26 +33,20 @@ OTHER_SEED_MIN = 1e-4
 EXPONENTIAL_RATIO = math.log(9) / math.log(5)
 CUBIC_RATIO = (math.log(0.81 / 0.19) - math.log(0.01 / 0.99)) / (math.log(0.25 / 0.75) - math.log(0.01 / 0.99))
 
-SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_SEED")
-
-
 def timed(name, work, *args, **options):
     begun = time.monotonic()
     result = work(*args, **options)
-    print(f"  {name} done in {time.monotonic() - begun:.1f} s", flush=True)
+    spent = time.monotonic() - begun
+    print(f"  {name} done in {spent:.1f} s", flush=True)
+    if isinstance(result, dict):
+        result = dict(result, seconds=spent)
     return result
-
-
-def command(mode, header, netlist, folder):
-    env = {key: value for key, value in os.environ.items() if key not in SIGNOFF_VARIABLES}
-    env.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt")
-    return subprocess.run([sys.executable, "-m", "rigyro.trim", mode], cwd=ROOT, env=env, capture_output=True,
-                          text=True)
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     built(VCO_NETLIST)
+    built(EXTRACTED_NETLIST)
     work = tmp_path_factory.mktemp("trim_bench")
     headers = {None: work / "header_tt.spice"}
     headers[None].write_text(kit.header("tt"))
@@ -61,9 +56,10 @@ def runs(tmp_path_factory):
 
     # start every ngspice run at once, longest first
     jobs = {
-        "trim": (command, "trim", headers[None], VCO_NETLIST, work / "trim"),
-        "startup": (command, "startup", headers[None], VCO_NETLIST, work / "startup"),
-        "half": (trim.measure, *MIDDLE, headers[None], VCO_NETLIST, work / "half"),
+        "half": (trim.measure, *STEP_CODE, headers[None], EXTRACTED_NETLIST, work / "half"),
+        "extracted": (trim.measure, *STEP_CODE, headers[None], EXTRACTED_NETLIST, work / "extracted"),
+        "trim": (trim_command, "trim", headers[None], VCO_NETLIST, work / "trim"),
+        "startup": (trim_command, "startup", headers[None], VCO_NETLIST, work / "startup"),
         "middle": (trim.measure, *MIDDLE, headers[None], VCO_NETLIST, work / "middle"),
         "seed_a": (trim.measure, *MIDDLE, headers[SEEDS[0]], VCO_NETLIST, work / "seed_a"),
         "seed_b": (trim.measure, *MIDDLE, headers[SEEDS[0]], VCO_NETLIST, work / "seed_b"),
@@ -128,12 +124,13 @@ def test_middle_code_lands_near_the_sizers_aim(runs):
 
 
 def test_half_step_moves_the_frequency_little(runs):
+    # on the extracted netlist, where the sign-off's trim runs
     _, futures = runs
-    f_bench = futures["middle"].result()["f_hz"]
-    f_half = futures["half"].result()["f_hz"]
-    change = f_half / f_bench - 1
-    print(f"{trim.STEP_S * 1e12:g} ps: {f_bench / 1e9:.6f} GHz, {trim.STEP_S * 0.5e12:g} ps: {f_half / 1e9:.6f} GHz, "
-          f"change {100 * change:+.4f}% (limit {100 * STEP_BAR:g}%)")
+    bench, half = futures["extracted"].result(), futures["half"].result()
+    change = half["f_hz"] / bench["f_hz"] - 1
+    print(f"extracted, tt, {trim.label(*STEP_CODE)}: {trim.STEP_S * 1e12:g} ps {bench['f_hz'] / 1e9:.6f} GHz in "
+          f"{bench['seconds']:.1f} s, {trim.STEP_S * 0.5e12:g} ps {half['f_hz'] / 1e9:.6f} GHz in "
+          f"{half['seconds']:.1f} s, change {100 * change:+.4f}% (limit {100 * STEP_BAR:g}%)")
     assert abs(change) < STEP_BAR
 
 
@@ -320,7 +317,7 @@ def stand_in(coarse, fine, header, netlist, folder, **options):
     return dict(f_hz=f_hz, vpp_mv=520.0 + coarse, idd_ma=3.0 + 0.1 * coarse)
 
 
-def run_main(monkeypatch, capsys, tmp_path, mode, scale=1.0):
+def run_main(monkeypatch, capsys, tmp_path, mode, scale=1.0, options=(), environment=None):
     calls = []
 
     def measure(coarse, fine, *args, **options):
@@ -331,8 +328,10 @@ def run_main(monkeypatch, capsys, tmp_path, mode, scale=1.0):
     monkeypatch.setattr(trim, "measure", measure)
     for name in SIGNOFF_VARIABLES:
         monkeypatch.delenv(name, raising=False)
+    for name, value in (environment or {}).items():
+        monkeypatch.setenv(name, value)
     status = trim.main([mode, "--header", str(tmp_path / "h"), "--netlist", str(tmp_path / "n"), "--dir",
-                        str(tmp_path)])
+                        str(tmp_path), *options])
     out, err = capsys.readouterr()
     print(err)
     print(out)
@@ -378,7 +377,120 @@ def test_sweep_out_of_reach_counts_the_nearer_end(monkeypatch, capsys, tmp_path,
     assert figures["window_codes"] == expected == inside
 
 
-def test_trim_out_of_reach_exits_with_the_reason(monkeypatch, capsys, tmp_path):
-    status, figures, _, err = run_main(monkeypatch, capsys, tmp_path, "trim", 0.5)
-    assert status == 1
-    assert "out of reach at the top end" in err and not figures
+@pytest.mark.parametrize("scale, code", [(0.5, (7, 0)), (2.0, (0, 15))])
+def test_trim_out_of_reach_prints_the_nearer_end(monkeypatch, capsys, tmp_path, scale, code):
+    status, figures, _, err = run_main(monkeypatch, capsys, tmp_path, "trim", scale)
+    assert status == 0
+    assert "out of reach" in err and f"those of {trim.label(*code)}" in err
+    assert (figures["coarse"], figures["fine"]) == code
+    f_hz = scale * stand_in(*code, None, None, None)["f_hz"]
+    assert figures["f_ghz"] == pytest.approx(f_hz / 1e9, abs=1e-6)
+    assert figures["ferr_pct"] == pytest.approx(abs(100 * (f_hz / trim.TARGET_HZ - 1)), abs=1e-4)
+    assert figures["ferr_pct"] > trim.WINDOW * 100
+
+
+# mismatch samples start from the trim table
+
+def table_results(codes):
+    results = []
+    for corner, code in codes.items():
+        if code is None:
+            results.append(dict(corner=corner, error="C=100 F=0000 could not be measured", trace=[]))
+            continue
+        figures = stand_in(*code, None, None, None)
+        report = dict(coarse=code[0], fine=code[1], f_hz=figures["f_hz"], ferr_pct=0.1, vpp_mv=500.0, idd_ma=2.0)
+        results.append(dict(corner=corner, report=report, trace=[dict(coarse=code[0], fine=code[1], **figures)]))
+    return results
+
+
+def write_stand_in_table(path, codes):
+    trim.write_table(table_results(codes), path, "stand-in.spice")
+    return path
+
+
+def test_table_codes_read_back(tmp_path):
+    path = write_stand_in_table(tmp_path / "table.md", {"tt": (4, 1), "slow_hot": (7, 0), "fast_cold": (2, 9)})
+    print(path.read_text())
+    assert trim.table_codes(path) == {"tt": 4, "slow_hot": 7, "fast_cold": 2}
+    assert trim.sample_start("fast_cold", path) == 2
+
+
+def test_table_codes_leave_out_a_failed_corner(tmp_path):
+    path = write_stand_in_table(tmp_path / "table.md", {"tt": (4, 1), "slow_hot": None})
+    assert trim.table_codes(path) == {"tt": 4}
+    with pytest.raises(trim.TrimError, match="no code at slow_hot"):
+        trim.sample_start("slow_hot", path)
+
+
+@pytest.mark.parametrize("damage, words", [
+    (None, "no trim table"),
+    (lambda text: text.replace("| corner |", "| place |"), "no trim table with the heading"),
+    (lambda text: text.replace("| 100 |", "| 1x0 |"), "not a coarse code"),
+    (lambda text: text.replace("| 100 |", "| 1000 |"), "not a coarse code"),
+    (lambda text: text.replace("| tt | 100 | 0001 |", "| tt | 100 |"), "garbled"),
+    (lambda text: text.replace("| fast_cold |", "| tt |"), "repeated"),
+])
+def test_table_codes_refuse_a_bad_table(tmp_path, damage, words):
+    path = write_stand_in_table(tmp_path / "table.md", {"tt": (4, 1), "fast_cold": (2, 9)})
+    if damage is None:
+        path.unlink()
+    else:
+        path.write_text(damage(path.read_text()))
+    with pytest.raises(trim.TrimError, match=words) as caught:
+        trim.table_codes(path)
+    print(caught.value)
+
+
+def run_sample(monkeypatch, capsys, tmp_path, table_code, corner="tt"):
+    path = write_stand_in_table(tmp_path / "table.md", {"tt": table_code, "fast_cold": (1, 0)})
+    environment = dict(SIGNOFF_SEED="17", **({"SIGNOFF_CORNER": corner} if corner else {}))
+    return run_main(monkeypatch, capsys, tmp_path, "trim", options=("--table", str(path)), environment=environment)
+
+
+def test_sample_runs_the_fine_search_at_its_corners_code(monkeypatch, capsys, tmp_path):
+    # the stand-in's whole search lands on C=100 at 2.5 GHz
+    whole = trim.search(lambda coarse, fine: stand_in(coarse, fine, None, None, None), progress=lambda line: None)
+    status, figures, calls, err = run_sample(monkeypatch, capsys, tmp_path, (whole["coarse"], 0))
+    assert status == 0
+    assert f"starts at C={whole['coarse']:03b}" in err
+    assert (figures["coarse"], figures["fine"], figures["bracketed"]) == (whole["coarse"], whole["fine"], 1)
+    assert figures["start"] == whole["coarse"]
+    assert {coarse for coarse, _ in calls} == {whole["coarse"]} and len(calls) < whole["evaluations"]
+
+
+@pytest.mark.parametrize("table_code", [(1, 0), (7, 0)])
+def test_sample_outside_its_bracket_runs_the_whole_search(monkeypatch, capsys, tmp_path, table_code):
+    whole = trim.search(lambda coarse, fine: stand_in(coarse, fine, None, None, None), progress=lambda line: None)
+    status, figures, calls, err = run_sample(monkeypatch, capsys, tmp_path, table_code)
+    assert status == 0
+    assert "not bracketed" in err and figures["bracketed"] == 0
+    assert (figures["coarse"], figures["fine"]) == (whole["coarse"], whole["fine"])
+    assert len(calls) == len(set(calls))
+
+
+@pytest.mark.parametrize("corner, words", [("", "SIGNOFF_CORNER is not set"), ("slow_hot", "no code at slow_hot")])
+def test_sample_without_its_corners_code_fails(monkeypatch, capsys, tmp_path, corner, words):
+    status, figures, calls, err = run_sample(monkeypatch, capsys, tmp_path, (4, 0), corner)
+    assert status == 1 and words in err
+    assert not figures and not calls
+
+
+# a mismatch sample that a review draw found out of reach on the schematic
+
+REVIEW_SAMPLE = ("slow_hot", 4203)
+
+
+def test_review_sample_trims_into_the_window(tmp_path):
+    built(VCO_NETLIST)
+    corner, seed = REVIEW_SAMPLE
+    header = tmp_path / "header.spice"
+    header.write_text(kit.header(corner, seed))
+    print(f"{corner}, mismatch seed {seed}, on {VCO_NETLIST.relative_to(ROOT)}", flush=True)
+    try:
+        report = trim.trim(header, VCO_NETLIST, tmp_path / "trim")
+    except trim.OutOfReach as error:
+        report = error.report
+        print(f"out of reach: {error}")
+    print(f"kept {trim.label(report['coarse'], report['fine'])} at {report['f_hz'] / 1e9:.4f} GHz, "
+          f"{report['ferr_pct']:+.3f}% (limit {100 * trim.WINDOW:g}%)")
+    assert abs(report["ferr_pct"]) <= 100 * trim.WINDOW

@@ -3,10 +3,7 @@ the sweep against the search's own codes, and start-up with slow enable edges (D
 
 import json
 import math
-import os
 import re
-import subprocess
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -14,14 +11,13 @@ import numpy as np
 import pytest
 
 from rigyro import kit, tank, trim
-from tests.build import ROOT, built
+from tests.build import ROOT, built, trim_command
 
 VCO_NETLIST = ROOT / "build" / "spice" / "vco.spice"
 PLAN = ROOT / "doc" / "tank_plan.json"
 WORKERS = 2
 FINE_ENDS = (0, trim.FINE_TOP)
 EDGES_NS = (0.1, 5.0, 20.0)
-SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_SEED")
 
 # second calculations
 SWING_CODE = (3, 0)
@@ -46,11 +42,7 @@ def timed(name, work, *args, **options):
 
 
 def sweep_command(header, folder):
-    env = {key: value for key, value in os.environ.items() if key not in SIGNOFF_VARIABLES}
-    env.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(VCO_NETLIST), SIGNOFF_DIR=str(folder),
-               SIGNOFF_CORNER="tt")
-    return subprocess.run([sys.executable, "-m", "rigyro.trim", "sweep"], cwd=ROOT, env=env, capture_output=True,
-                          text=True)
+    return trim_command("sweep", header, VCO_NETLIST, folder)
 
 
 def settling_run(header, folder):

@@ -4,9 +4,9 @@ rigyro sizes gyrator-C floating active inductors (FAIs) and proves them on IHP S
 it a target inductance, frequency and load. It characterises the kit's sg13_lv_nmos and sg13_lv_pmos
 with its own ngspice sweeps, sizes the FAI from those tables, closes the sizing on a small-signal run,
 writes the SPICE netlist and a layout drawn from rigyro's own primitives, and hands the cell to
-`signoff`. The first block is the FAI of a trimmable 2.5 GHz active-inductor LC-VCO. The VCO itself and
-its trim search are built at schematic level. The VCO's layout and the lattice all-pass filter follow in
-later deliveries.
+`signoff`. The first block is the FAI of a trimmable 2.5 GHz active-inductor LC-VCO. The VCO is laid out and
+signed off on its extracted netlist, where it is not yet centred. The lattice all-pass filter follows in a
+later delivery.
 
 ## Getting started
 
@@ -265,18 +265,30 @@ grounds the bias line, which takes IREF and turns every tail off.
 | C0, C1, C2 | input | coarse code, C2 the most significant bit, steps both FAI tails |
 | F0 to F3 | input | fine code, F3 the most significant bit, switches the bank |
 
-The VCO is built at schematic level only. `signoff run signoff/vco.toml` runs its benches on the schematic
-netlist, and its result is SIGNOFF OPEN. doc/trim_table.md gives the trimmed code at each corner without
-mismatch (`python3 -m rigyro.trim table`): C = 100, F = 0001 at tt, C = 111, F = 0010 at slow_hot and
-C = 010, F = 0001 at fast_cold, each within 0.54% of 2.5 GHz, at a supply of 1.73 to 2.13 mA and a swing
-of 463, 474 and 434 mVpp. In the sign-off run on this sizing every row is met on the schematic. The
-trimmed error stays under 0.5% over the 40 mismatch samples at tt, two fine codes lie within 1% at each
-corner, the swing is 434 to 474 mVpp and t90 is 9.6 to 11.6 ns. The highest code at slow_hot oscillates
-only 2.4% above 2.5 GHz, which the extracted FAI's higher L will take away (doc/design_review.rst, F15).
+`signoff run signoff/vco.toml` names the VCO's layout, so every row of the specification is judged on the
+netlist that signoff extracts from build/gds/vco.gds, at three corners and over 40 mismatch samples at tt.
+Its result is SIGNOFF OPEN. The extracted VCO runs 14% to 15% under the schematic at the same code, and the
+design is not yet centred for it, so the rows that depend on the frequency and the swing miss.
+
+| row | tt | slow_hot | fast_cold | limit |
+|---|---|---|---|---|
+| supply current at the trimmed code (mA) | 2.289 | 2.135 | 2.050 | at most 6 |
+| trimmed error (%) | 0.212 | 12.52 (missed) | 0.118 | at most 1 |
+| trimmed error, 40 mismatch samples at tt (%) | 0.01 to 2.30 (missed in 5 samples) | | | at most 1 |
+| codes within 1% of 2.5 GHz | 2 | 0 (missed) | 3 | at least 1 |
+| swing at the trimmed code (mVpp) | 368.3 (missed) | 390.2 (missed) | 357.0 (missed) | at least 400 |
+| t90 from EN (ns) | 12.63 | 12.88 | 11.50 | at most 20 |
+| area (um2) | 10470 | | | at most 20000 |
+
+The figures come from `signoff run signoff/vco.toml` (build/signoff/vco/spec/values.csv) on the commit that
+names the layout. At slow_hot the top code, C = 111, F = 0000, runs at 2.1869 GHz, so the trim stops there.
+Five of the 40 samples at tt find 2.5 GHz above their top code (2.4426 to 2.4718 GHz) and trim 1.13% to 2.30%
+low. doc/trim_table.md gives the trimmed code of each corner on the extracted netlist without mismatch
+(`python3 -m rigyro.trim table`), and signoff/pending keeps each missed row with these figures.
 
 | bench | what it does | figures |
 |---|---|---|
-| trim (`python3 -m rigyro.trim trim`) | the trim search, each evaluation a 10.5 ns transient at a fixed 4 ps step from a differential charge kick, measured over five periods after 5 ns | idd_ma, ferr_pct, vpp_mv, coarse, fine, f_ghz |
+| trim (`python3 -m rigyro.trim trim`) | the trim search, each evaluation a 6.235 ns transient at a fixed 6 ps step with the KLU solver from a differential charge kick, measured over five periods after 3 ns. A code that oscillates under 1.7 GHz, or has not settled by then, is run again to 11.5 ns and measured after 6 ns. A mismatch sample starts at its corner's coarse code in doc/trim_table.md | idd_ma, ferr_pct, vpp_mv, coarse, fine, f_ghz |
 | sweep (`python3 -m rigyro.trim sweep`) | the trim search, then the 16 fine codes at the trimmed coarse code | window_codes |
 | startup (`python3 -m rigyro.trim startup`) | EN steps high at 0.1 ns and a 0.2 mV kick follows at 3 ns, at C = 100, F = 1000, for 30 ns | t90_ns |
 | vco_dc (benches/vco_dc.sp, `tests/test_vco_dc.py`) | the operating point with EN high and low, and a DC sweep of +-0.5 mA of differential current, up and down | supply, port common mode, stage and pair currents, hysteresis |
@@ -313,10 +325,9 @@ OUTP, OUTN, IREF and VDD join the parts on Metal5, the outputs through channels 
 rings join across the gaps on Metal1. F0 to F3 run on Metal3 buses beside the column. Every port is
 labelled in the top cell. The layout covers 10470 um2.
 
-A scratch run of `signoff run signoff/vco.toml` with the layout named in the configuration (the tree before
-the commit that adds this section) found no DRC violation and an LVS match of 168 devices and 13 ports. The
-configuration does not name the layout yet, because the benches are too slow on the extracted netlist for
-CI, and the extracted VCO runs about 15% under the schematic's frequency (doc/design_review.rst, F16).
+The sign-off run finds no DRC violation in the layout and an LVS match of 168 devices and 13 ports, and its
+extraction adds 966 fF of wiring (doc/design_review.rst, F16). A planted fault, cross_drain_open, opens the
+drain of one half of M5A in the layout generator, and lvs catches it.
 `tests/test_layout_vco.py` checks the pair's order and dummies, the column, the axis and the labels, and runs
 the guard-ring check on the FAI inside the VCO.
 
@@ -332,12 +343,22 @@ all, and ends with an error, never a code, when a measurement fails or when the 
 end of the range. Where the measured frequencies are not monotone in the codes, the trim, sweep and table
 commands print a warning and go on as trim logic on the chip would, so that the trimmed error shows what
 the disorder costs. `search(..., strict=True)`, the default, stops there instead. When the target is out
-of reach, the sweep counts the codes within 1% at the coarse code of the nearer end, which is then usually
-none. `rigyro.trim.window_codes`
-counts the fine codes within 1% of the target at one coarse code. `tests/test_trim.py` runs the search on
-stand-in maps, and `tests/test_trim_bench.py` runs its evaluation on the VCO. `python3 -m rigyro.trim table`
-trims the schematic at the three corners without mismatch and writes doc/trim_table.md, with every code
-that each search measured.
+of reach, the search reports the code at the nearer end, where trim logic stops (C = 111, F = 0000 at the
+top, C = 000, F = 1111 at the bottom), and the trim command prints that code's figures, so the trimmed error
+shows how far the target lies outside. The sweep then counts the codes within 1% at that coarse code, which
+is usually none. `rigyro.trim.window_codes` counts the fine codes within 1% of the target at one coarse code.
+
+`search(measure, start=C)` runs the fine search at coarse code C alone, and the whole search, reusing every
+code already measured, when the target is not bracketed there (F = 0000 below it, or F = 1111 above it). A
+mismatch sample of the trim bench (`$SIGNOFF_SEED` set) starts this way at its corner's coarse code in
+doc/trim_table.md and takes about four evaluations, where the whole search takes up to eight. `--start C`
+gives the code by hand. The sample fails with an error when the table is missing or garbled or gives no code
+at its corner.
+
+`tests/test_trim.py` runs the search on stand-in maps, and `tests/test_trim_bench.py` runs its evaluation on
+the VCO. `python3 -m rigyro.trim table` trims the extracted netlist (build/extracted/vco.spice, from
+`make extracted`) at the three corners without mismatch and writes doc/trim_table.md, with every code that
+each search measured.
 
 ## Benches
 
@@ -357,12 +378,15 @@ with frequency there, or when a stage figure has the wrong sign.
 | configuration | cell | checks |
 |---|---|---|
 | signoff/fai.toml | fai | drc, lvs, pex, spec (fai_ac at three corners at C = 100), faults (sizer_factor_two, guard_ring_removed, gm1_width_halved) |
-| signoff/vco.toml | vco, at schematic level | spec (trim, sweep and startup on the schematic netlist at three corners, trim at 40 mismatch samples at tt), faults (gm1_width_halved on trim_reach, bank_msb_lsb_swapped on trimmed_error); drc, lvs, pex and the layout rows wait for the layout |
+| signoff/vco.toml | vco, with the fai inside | drc, lvs, pex, spec (trim, sweep and startup on the extracted netlist at three corners, trim at 40 mismatch samples at tt, area), faults (gm1_width_halved on trim_reach, bank_msb_lsb_swapped on trimmed_error, cross_drain_open on lvs) |
 
 The project's own layout check, `python3 -m rigyro.checks.guard_ring GDS CELL`, requires one closed ring
 of substrate tie (Activ, pSD, Cont and Metal1) around every device shape of the cell.
 
-The faults in tests/faults/ are deliberate bugs that `signoff` plants in a copy of the project.
+The faults in tests/faults/ are deliberate bugs that `signoff` plants in a copy of the project. The VCO's
+entries gm1_width_halved (on trim_reach) and bank_msb_lsb_swapped (on trimmed_error) can catch nothing while
+those rows fail without them at slow_hot, so both stay in signoff/pending with their figures until the
+design is centred for extraction.
 
 ## Design review
 

@@ -2,18 +2,19 @@
 
 # Trim table
 
-Each corner was trimmed to 2.5 GHz by the search of rigyro.trim on build/spice/vco.spice, without mismatch, in the run of `python3 -m rigyro.trim table` that wrote this file. A corner whose search found the target out of reach lists the reason in place of a code.
+Each corner was trimmed to 2.5 GHz by the search of rigyro.trim on build/extracted/vco.spice, without mismatch, in the run of `python3 -m rigyro.trim table` that wrote this file. Where the target is out of reach, the row gives the code at the nearer end, where trim logic stops, and its frequency. A mismatch sample of the trim bench starts its fine search at its corner's coarse code in this table.
 
-| corner | C[2:0] | F[3:0] | frequency (GHz) | error (%) | swing (mVpp) | supply (mA) |
-|---|---|---|---|---|---|---|
-| tt | 100 | 0001 | 2.5071 | +0.283 | 463 | 1.865 |
-| slow_hot | 111 | 0010 | 2.5134 | +0.538 | 474 | 2.132 |
-| fast_cold | 010 | 0001 | 2.5074 | +0.297 | 434 | 1.729 |
+| corner | C[2:0] | F[3:0] | frequency (GHz) | error (%) | swing (mVpp) | supply (mA) | target |
+|---|---|---|---|---|---|---|---|
+| tt | 111 | 0011 | 2.5053 | +0.212 | 368 | 2.289 | in reach |
+| slow_hot | 111 | 0000 | 2.1869 | -12.524 | 390 | 2.135 | out of reach |
+| fast_cold | 100 | 0001 | 2.4971 | -0.118 | 357 | 2.050 | in reach |
 
 ## Codes measured
 
-The search at tt measured C=100 F=0000 at 2.5333 GHz and 469 mVpp, C=010 F=0000 at 2.1690 GHz and 472 mVpp, C=011 F=0000 at 2.3562 GHz and 470 mVpp, C=100 F=1000 at 2.3432 GHz and 430 mVpp, C=100 F=0100 at 2.4330 GHz and 448 mVpp, C=100 F=0010 at 2.4817 GHz and 458 mVpp, C=100 F=0001 at 2.5071 GHz and 463 mVpp.
+The search at tt measured C=100 F=0000 at 2.1608 GHz and 393 mVpp, C=110 F=0000 at 2.4469 GHz and 379 mVpp, C=111 F=0000 at 2.5816 GHz and 372 mVpp, C=111 F=1000 at 2.3925 GHz and 362 mVpp, C=111 F=0100 at 2.4813 GHz and 367 mVpp, C=111 F=0010 at 2.5300 GHz and 369 mVpp, C=111 F=0011 at 2.5053 GHz and 368 mVpp.
 
-The search at slow_hot measured C=100 F=0000 at 2.1593 GHz and 499 mVpp, C=110 F=0000 at 2.4399 GHz and 491 mVpp, C=111 F=0000 at 2.5710 GHz and 487 mVpp, C=111 F=1000 at 2.3611 GHz and 439 mVpp, C=111 F=0100 at 2.4595 GHz and 462 mVpp, C=111 F=0010 at 2.5134 GHz and 474 mVpp, C=111 F=0011 at 2.4860 GHz and 468 mVpp.
+At slow_hot the search ended: the target 2.500000 GHz is out of reach at the top end: C=111 F=0000 measures 2.186903 GHz.
+The search at slow_hot measured C=100 F=0000 at 1.8324 GHz and 418 mVpp, C=110 F=0000 at 2.0738 GHz and 400 mVpp, C=111 F=0000 at 2.1869 GHz and 390 mVpp.
 
-The search at fast_cold measured C=100 F=0000 at 2.9437 GHz and 434 mVpp, C=010 F=0000 at 2.5305 GHz and 438 mVpp, C=001 F=0000 at 2.3041 GHz and 440 mVpp, C=010 F=1000 at 2.3613 GHz and 407 mVpp, C=010 F=0100 at 2.4418 GHz and 422 mVpp, C=010 F=0010 at 2.4850 GHz and 430 mVpp, C=010 F=0001 at 2.5074 GHz and 434 mVpp.
+The search at fast_cold measured C=100 F=0000 at 2.5195 GHz and 358 mVpp, C=010 F=0000 at 2.1616 GHz and 372 mVpp, C=011 F=0000 at 2.3451 GHz and 365 mVpp, C=100 F=1000 at 2.3557 GHz and 349 mVpp, C=100 F=0100 at 2.4333 GHz and 354 mVpp, C=100 F=0010 at 2.4752 GHz and 356 mVpp, C=100 F=0001 at 2.4971 GHz and 357 mVpp.
