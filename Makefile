@@ -53,10 +53,13 @@ study: tables sizing
 
 # every test, every sign-off, then the open list; a failure still prints the list
 test: all extracted
-	status=0; \
-	$(PYTHON) -m pytest -q -rxs tests || status=1; \
+	status=0; begun=$$(date +%s); \
+	$(PYTHON) -m pytest -q -rxs --durations=15 tests || status=1; \
+	echo "== pytest took $$(( $$(date +%s) - begun )) s"; \
 	for config in signoff/fai.toml signoff/vco.toml; do \
-		echo "== signoff run $$config"; signoff run $$config || status=1; \
+		echo "== signoff run $$config"; begun=$$(date +%s); \
+		signoff run $$config || status=1; \
+		echo "== signoff run $$config took $$(( $$(date +%s) - begun )) s"; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -210,10 +210,17 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - The measured frequency depends on the time step by about 1%.
      - serious
      - The trim bench's step is chosen so that halving it moves the frequency by less than 0.1%.
-     - The trim bench runs at a fixed step of 4 ps. On the 0.09 mA design (F14) at tt, C = 011, F = 0001
-       it gives 2.493305 GHz, against 2.493906 GHz at 2 ps and 2.494055 GHz at 1 ps (one scratch run of
-       ``rigyro.trim.measure`` at each step). ``test_trim_bench.py::test_half_step_moves_the_frequency_little``
-       holds C = 100, F = 1000 at tt at half the step within 0.1%.
+     - The trim bench runs at a fixed step of 6 ps on the extracted netlist (R4.5).
+       ``test_trim_bench.py::test_half_step_moves_the_frequency_little`` holds C = 100, F = 0000 at tt on
+       the extracted netlist at half the step within 0.1% (0.042%). At fast_cold the same code moves by
+       0.057% from 6 to 3 ps and by 0.077% from 7 to 3.5 ps (scratch runs of ``rigyro.trim.measure`` on
+       the extracted netlist), so 6 ps keeps a margin for the higher frequencies of the top codes, where
+       the step's error grows as the square of the frequency. The step's error and the drift after the
+       kick pull the measured frequency in opposite directions: the bench reads 0.133% above the frequency
+       that a 24 ns run settles at (``test_trim_second.py::test_frequency_against_the_settled_frequency``,
+       a listed miss), because the frequency still falls with a time constant of about 3 ns after the
+       kick. The pair's tail gate is not the cause: in a 24 ns schematic run at that code it moves by
+       0.5 mV from 0.5 ns to the end.
    * - DR14
      - The common mode of a pseudo-differential gyrator is a positive-feedback loop.
      - serious
@@ -336,7 +343,9 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        to 7 evaluations each (180 in all, seven for each of the five outside their bracket), and an extracted evaluation
        took 13.4 s on average with two runs on two cores. ``test_trim_second.py`` compares the bench's
        frequency with a 24 ns run, which settles 0.133% lower at tt, C = 100 (limit 0.1%, a listed miss).
-       CI on two cores: CI_TIME.
+       ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit f1e6332 took 3298 s: 206 s of
+       installs and builds, 548 s of pytest, 137 s for the FAI's sign-off and 2403 s for the VCO's (spec
+       1682 s, faults 721 s).
    * - F1
      - With the plan's bias (loads set to the replica current minus the common-mode load's current,
        so that the node sits at a replica voltage) the common-mode load at fast_cold carries more

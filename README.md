@@ -280,8 +280,8 @@ design is not yet centred for it, so the rows that depend on the frequency and t
 | t90 from EN (ns) | 12.63 | 12.88 | 11.50 | at most 20 |
 | area (um2) | 10470 | | | at most 20000 |
 
-The figures come from `signoff run signoff/vco.toml` (build/signoff/vco/spec/values.csv) on the commit that
-names the layout. At slow_hot the top code, C = 111, F = 0000, runs at 2.1869 GHz, so the trim stops there.
+The figures come from `signoff run signoff/vco.toml` (build/signoff/vco/spec/values.csv) in the CI run of
+commit f1e6332, the first to name the layout. At slow_hot the top code, C = 111, F = 0000, runs at 2.1869 GHz, so the trim stops there.
 Five of the 40 samples at tt find 2.5 GHz above their top code (2.4426 to 2.4718 GHz) and trim 1.13% to 2.30%
 low. doc/trim_table.md gives the trimmed code of each corner on the extracted netlist without mismatch
 (`python3 -m rigyro.trim table`), and signoff/pending keeps each missed row with these figures.
@@ -304,6 +304,12 @@ that switches its whole tail current into the tank, runs the sweep at tt against
 starts the VCO with EN edges of 0.1, 5 and 20 ns at three corners, and follows the frequency for 150 ns
 after EN. doc/design_review.rst (DR3, DR6, F13) gives the figures, and signoff/pending lists the cases
 that miss.
+
+`tests/test_trim_second.py` holds the trim bench's figures against a second deck of its own at tt on the
+schematic. A 24 ns run gives the swing within 0.1% of the bench's 468.6 mVpp at C = 100, F = 0000, and a
+run that steps F[3:0] through all 16 codes at the sweep's coarse code gives every code within 0.14% of the
+sweep's frequency and the same count of window codes. The bench's frequency reads 0.133% above the
+frequency that the 24 ns run settles at, which is a listed miss against 0.1%.
 
 ## The VCO layout
 
