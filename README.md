@@ -308,7 +308,8 @@ that miss.
 `tests/test_trim_second.py` holds the trim bench's figures against a second deck of its own at tt on the
 schematic. A 24 ns run gives the swing within 0.1% of the bench's 468.6 mVpp at C = 100, F = 0000, and a
 run that steps F[3:0] through all 16 codes at the sweep's coarse code gives every code within 0.14% of the
-sweep's frequency and the same count of window codes. The bench's frequency reads 0.133% above the
+sweep's frequency. It puts 1 to 3 codes within 1% of 2.5 GHz, leaving two codes within 0.3% of the
+window's edge undecided, and the sweep counts 2. The bench's frequency reads 0.133% above the
 frequency that the 24 ns run settles at, which is a listed miss against 0.1%.
 
 ## The VCO layout
