@@ -29,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 
 * run at a fixed step from the operating point
-save v(OUTP) v(OUTN) i(Vdd)
+save outp outn vdd#branch
 tran @STEP@ @T_STOP@ 0 @STEP@
 
 * write the outputs and the supply current

@@ -334,8 +334,14 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        settling and a 6.235 ns run, and runs a code again to 11.5 ns, measured after 6 ns, when it
        oscillates under 1.7 GHz or has not settled. A mismatch sample starts at its corner's coarse code in
        doc/trim_table.md and runs the fine search, and the whole search when 2.5 GHz is not bracketed
-       there.
-     - ``test_trim_bench.py::test_half_step_moves_the_frequency_little`` runs the extracted netlist at
+       there. Each trim, sweep and table search runs in one ngspice session (``rigyro.kit.Session``,
+       ngspice in pipe mode), which reads the circuit once and sets each code by altering the code
+       sources, so an evaluation after the first costs no parsing of the 750-transistor netlist.
+     - ``test_trim_bench.py::test_bench_held_open_matches_runs_of_their_own`` holds the session's
+       figures to a run of their own within 1e-7 (they agree to nine digits at tt, C = 100, F = 1000 on
+       the schematic), also after another code has run. In a scratch run of four codes on the extracted
+       netlist at tt the session took 44.5 s where runs of their own took 52.9 s, with the same figures
+       to 1e-10. ``test_trim_bench.py::test_half_step_moves_the_frequency_little`` runs the extracted netlist at
        tt, C = 100, F = 0000: 2.160777 GHz at 6 ps in 12.1 s and 2.161678 GHz at 3 ps in 28.8 s, a change
        of 0.042% (limit 0.1%). ``test_trim.py::test_start_where_the_target_is_bracketed``,
        ``test_start_where_the_target_is_not_bracketed`` (above and below) and the sample tests of

@@ -2,7 +2,9 @@
 
 import os
 import re
+import selectors
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -101,13 +103,117 @@ def ngspice(deck_text, folder, name="run", timeout=600):
 
 def fill(template, **fields):
     """A deck template with its @NAME@ fields filled; a field left over is an error"""
-    text = Path(template).read_text()
+    return fill_text(Path(template).read_text(), Path(template).name, **fields)
+
+
+def fill_text(text, name, **fields):
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z_]+@", text)
     if left:
-        raise SimulationError(f"{Path(template).name} kept unfilled fields {' '.join(left)}")
+        raise SimulationError(f"{name} kept unfilled fields {' '.join(left)}")
     return text
+
+
+class Session:
+    """One ngspice in pipe mode in its own folder, with one thread, for a series of runs on one circuit that
+    it reads once. Every command's output goes to the log; an error line, a lost ngspice or a command past
+    the time-out raises SimulationError."""
+
+    MARK = "rigyro_session_mark"
+
+    def __init__(self, folder, circuit_text, name="session", timeout=600):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.timeout = timeout
+        self.log_path = self.folder / f"{name}.log"
+        self.process = None
+        self.stuck = False
+
+        # write the start-up file and the circuit
+        (self.folder / ".spiceinit").write_text(spiceinit())
+        self.deck = self.folder / f"{name}.sp"
+        self.deck.write_text(circuit_text)
+        env = dict(os.environ, PDK=KIT, SPICE_USERINIT_DIR=str(self.folder), OMP_NUM_THREADS="1",
+                   OPENBLAS_NUM_THREADS="1")
+
+        # start ngspice and read the circuit
+        self.log = open(self.log_path, "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=env, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=0)
+        except FileNotFoundError:
+            self.log.close()
+            raise SimulationError("ngspice is not on PATH") from None
+        self.pending = b""
+        try:
+            self.command(f"source {self.deck.name}")
+        except SimulationError:
+            self.close()
+            raise
+
+    def command(self, text):
+        """Send lines and wait until ngspice has done them; return what it printed"""
+        try:
+            self.process.stdin.write(f"{text}\necho {self.MARK}\n".encode())
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SimulationError(f"ngspice has stopped; see {self.log_path}") from None
+
+        # read up to the mark, within the time-out
+        lines = []
+        deadline = time.monotonic() + self.timeout
+        with selectors.DefaultSelector() as selector:
+            selector.register(self.process.stdout, selectors.EVENT_READ)
+            while True:
+                while b"\n" not in self.pending:
+                    left = deadline - time.monotonic()
+                    if left <= 0 or not selector.select(left):
+                        self.log.write("".join(lines))
+                        self.stuck = True
+                        raise SimulationError(f"ngspice ran past {self.timeout} s on {text.splitlines()[0]!r}; "
+                                              f"see {self.log_path}")
+                    chunk = os.read(self.process.stdout.fileno(), 65536)
+                    if not chunk:
+                        self.log.write("".join(lines))
+                        raise SimulationError(f"ngspice stopped during {text.splitlines()[0]!r}; see {self.log_path}")
+                    self.pending += chunk
+                line, self.pending = self.pending.split(b"\n", 1)
+                line = line.decode(errors="replace")
+                if line.strip() == self.MARK:
+                    break
+                lines.append(line + "\n")
+        output = "".join(lines)
+        self.log.write(output)
+        self.log.flush()
+
+        # refuse a command with errors
+        bad = [m.group(0).strip() for m in ERROR_LINE.finditer(output)]
+        if bad:
+            raise SimulationError(f"ngspice failed on {self.deck}: {'; '.join(bad[:3])}; see {self.log_path}")
+        return output
+
+    def close(self):
+        # stop a busy ngspice at once, and let an idle one quit
+        if self.process and self.stuck:
+            self.process.kill()
+        if self.process and self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        if self.process:
+            self.process.stdout.close()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 def read_columns(path, names, rows_min, error=SimulationError, falling=False):

@@ -233,13 +233,17 @@ def prepare(work, design_path=DESIGN, sizing_path=SIZING, fai_netlist=FAI_NETLIS
 
 # benches
 
-def code_sources(coarse, fine):
-    """Sources that set C[2:0] and F[3:0], bit 0 the least significant"""
+def code_bits(coarse, fine):
+    """(source, pin, level) of each bit of C[2:0] and F[3:0], bit 0 the least significant"""
     if coarse not in COARSE_CODES or not 0 <= fine <= FINE_ON:
         raise TankError(f"no such code {coarse}, {fine}")
-    lines = [f"Vc{k} C{k} 0 {{vdd * {(coarse >> k) & 1}}}" for k in range(fai_ac.CODE_BITS)]
-    lines += [f"Vf{k} F{k} 0 {{vdd * {(fine >> k) & 1}}}" for k in range(FINE_BITS)]
-    return "\n".join(lines)
+    bits = [(f"Vc{k}", f"C{k}", (coarse >> k) & 1) for k in range(fai_ac.CODE_BITS)]
+    return bits + [(f"Vf{k}", f"F{k}", (fine >> k) & 1) for k in range(FINE_BITS)]
+
+
+def code_sources(coarse, fine):
+    """Sources that set C[2:0] and F[3:0]"""
+    return "\n".join(f"{source} {pin} 0 {{vdd * {level}}}" for source, pin, level in code_bits(coarse, fine))
 
 
 PAIR_PROBES = (("m5a", "gm"), ("m5b", "gm"), ("m5a", "gds"), ("m5b", "gds"), ("m5a", "ids"), ("m5b", "ids"),

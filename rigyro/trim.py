@@ -333,6 +333,77 @@ def run_bench(header, netlist, folder, code, enable, kick, step, t_stop, deck=DE
     return table, log
 
 
+class Bench:
+    """The trim bench read once into one ngspice session and run at one code after another, each code set by
+    altering the code sources and run by the deck's own control block. The session starts at the first run."""
+
+    def __init__(self, header, netlist, folder, deck=DECK):
+        self.header, self.netlist, self.deck = Path(header), Path(netlist), Path(deck)
+        self.folder = Path(folder)
+        self.session = None
+
+    def open(self):
+        for role, path in (("model header", self.header), ("netlist", self.netlist), ("deck", self.deck)):
+            if not path.is_file():
+                raise TrimError(f"no {role} {path}")
+
+        # split the deck into its circuit and its control block
+        template = self.deck.read_text()
+        parts = re.split(r"(?im)^\.control\s*$", template)
+        ends = re.split(r"(?im)^\.endc\s*$", parts[-1]) if len(parts) == 2 else []
+        if len(ends) != 2:
+            raise TrimError(f"{self.deck} holds no single .control block")
+        control, rest = ends
+        self.control = "\n".join(line for line in control.splitlines()
+                                 if line.strip() and not line.lstrip().startswith("*"))
+
+        # read the circuit at code 0 with the trim's enable and kick
+        try:
+            circuit = kit.fill_text(parts[0] + rest, self.deck.name, HEADER=self.header.resolve(),
+                                    NETLIST=self.netlist.resolve(), CODE=code_sources(0, 0), ENABLE="dc {vdd}",
+                                    KICK=kick_source(KICK_C, KICK_AT_S))
+            self.session = kit.Session(self.folder, circuit, "vco_tran")
+        except SimulationError as error:
+            raise TrimError(str(error)) from None
+
+    def run(self, coarse, fine, step, t_stop):
+        """The table of time, vd, vc and idd at one code, and the session's log"""
+        code_sources(coarse, fine)
+        if self.session is None:
+            self.open()
+        if not 0 < step < t_stop:
+            raise TrimError(f"a step of {step!r} s does not fit a run of {t_stop!r} s")
+        data = self.folder / f"c{coarse:0{COARSE_BITS}b}_f{fine:0{FINE_BITS}b}.data"
+        data.unlink(missing_ok=True)
+        log = self.session.log_path
+
+        # set the code and run the control block
+        alters = [f"alter {source} dc = {'@vdd[dc]' if level else 0}"
+                  for source, _, level in tank.code_bits(coarse, fine)]
+        try:
+            control = kit.fill_text(self.control, self.deck.name, STEP=f"{step:.6g}", T_STOP=f"{t_stop:.6g}",
+                                    DATA=data.name)
+            output = self.session.command("\n".join(alters + [control, "destroy all"]))
+        except SimulationError as error:
+            raise TrimError(f"{label(coarse, fine)}: {error}") from None
+        if kit.values(output).get("vco_tran_done") != 1:
+            raise TrimError(f"the vco_tran control block stopped early at {label(coarse, fine)}; see {log}")
+
+        # read the data strictly
+        return kit.read_columns(data, COLUMNS, int(0.5 * t_stop / step),
+                                lambda message: TrimError(f"{message}; see {log}")), log
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
 def zero_crossings(t, vd):
     """Times where vd crosses zero either way, in order, and whether each one rises"""
     rising = tank.crossings(t, vd)
@@ -390,14 +461,17 @@ def oscillation(t, vd, idd, t_from=SETTLE_S, periods=MEASURED_PERIODS):
 
 
 def measure(coarse, fine, header, netlist, folder, step=STEP_S, t_stop=T_STOP_S, deck=DECK, settle=SETTLE_S,
-            long_stop=LONG_T_STOP_S, long_settle=LONG_SETTLE_S):
-    """Frequency, swing and supply current of one code from one transient, kicked near its amplitude. A code
-    that oscillates too slowly for the run, or has not settled in it, is run again to long_stop and measured
-    after long_settle."""
+            long_stop=LONG_T_STOP_S, long_settle=LONG_SETTLE_S, bench=None):
+    """Frequency, swing and supply current of one code from one transient, kicked near its amplitude, in a
+    bench held open or else in a run of its own. A code that oscillates too slowly for the run, or has not
+    settled in it, is run again to long_stop and measured after long_settle."""
     tries = ((t_stop, settle), (long_stop, long_settle))
     for attempt, (stop, t_from) in enumerate(tries, 1):
-        table, log = run_bench(header, netlist, folder, code_sources(coarse, fine), "dc {vdd}",
-                               kick_source(KICK_C, KICK_AT_S), step, stop, deck)
+        if bench is None:
+            table, log = run_bench(header, netlist, folder, code_sources(coarse, fine), "dc {vdd}",
+                                   kick_source(KICK_C, KICK_AT_S), step, stop, deck)
+        else:
+            table, log = bench.run(coarse, fine, step, stop)
         try:
             return oscillation(table[:, 0], table[:, 1], table[:, 3], t_from=t_from)
         except (TooSlow, Unsettled) as error:
@@ -504,14 +578,17 @@ def setting(value, variable, option):
     return Path(value)
 
 
-def trim(header, netlist, folder, start=None):
-    """The trim search on the transient, one folder a code, with a progress line a code on stderr"""
+def trim(header, netlist, folder, start=None, bench=None):
+    """The trim search on the transient in one bench held open, with a progress line a code on stderr"""
+    if bench is None:
+        with Bench(header, netlist, Path(folder) / "bench") as bench:
+            return trim(header, netlist, folder, start, bench)
     spent = []
 
     def evaluate(coarse, fine):
         begun = time.monotonic()
         try:
-            return measure(coarse, fine, header, netlist, code_folder(folder, coarse, fine))
+            return measure(coarse, fine, header, netlist, folder, bench=bench)
         finally:
             spent.append(time.monotonic() - begun)
 
@@ -522,34 +599,32 @@ def trim(header, netlist, folder, start=None):
     return search(evaluate, progress=progress, strict=False, start=start)
 
 
-def sweep(header, netlist, folder, jobs=1):
+def sweep(header, netlist, folder):
     """Every fine code at the trimmed coarse code, reusing the codes that the search measured. Where the
     target is out of reach, the coarse code at the nearer end, whose window then counts the codes that
     still lie within it"""
-    try:
-        report = trim(header, netlist, folder)
-    except OutOfReach as error:
-        print(f"sweep: {error}; sweeping C={error.coarse:0{COARSE_BITS}b}, the nearer end, instead",
-              file=sys.stderr, flush=True)
-        report = error.report
-    coarse = report["coarse"]
-    found = {entry["fine"]: entry["f_hz"] for entry in report["trace"] if entry["coarse"] == coarse}
-    missing = [fine for fine in range(FINE_TOP + 1) if fine not in found]
-
-    def evaluate(fine):
-        begun = time.monotonic()
+    with Bench(header, netlist, Path(folder) / "bench") as bench:
         try:
-            figures = measure(coarse, fine, header, netlist, code_folder(folder, coarse, fine))
-        except TrimError as error:
-            raise TrimError(f"{label(coarse, fine)} could not be measured: {error}") from None
-        f_hz = frequency(figures["f_hz"], label(coarse, fine))
-        print(f"sweep {label(coarse, fine)} {ghz(f_hz)} {error_pct(f_hz, TARGET_HZ):+.3f}% "
-              f"({time.monotonic() - begun:.1f} s)", file=sys.stderr, flush=True)
-        return f_hz
+            report = trim(header, netlist, folder, bench=bench)
+        except OutOfReach as error:
+            print(f"sweep: {error}; sweeping C={error.coarse:0{COARSE_BITS}b}, the nearer end, instead",
+                  file=sys.stderr, flush=True)
+            report = error.report
+        coarse = report["coarse"]
+        found = {entry["fine"]: entry["f_hz"] for entry in report["trace"] if entry["coarse"] == coarse}
 
-    # measure the rest, one folder a worker
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        found.update(zip(missing, pool.map(evaluate, missing)))
+        # measure the rest in turn
+        for fine in range(FINE_TOP + 1):
+            if fine in found:
+                continue
+            begun = time.monotonic()
+            try:
+                figures = measure(coarse, fine, header, netlist, folder, bench=bench)
+            except TrimError as error:
+                raise TrimError(f"{label(coarse, fine)} could not be measured: {error}") from None
+            found[fine] = frequency(figures["f_hz"], label(coarse, fine))
+            print(f"sweep {label(coarse, fine)} {ghz(found[fine])} {error_pct(found[fine], TARGET_HZ):+.3f}% "
+                  f"({time.monotonic() - begun:.1f} s)", file=sys.stderr, flush=True)
     return report, found
 
 
@@ -570,7 +645,7 @@ def corner_trim(corner, netlist, folder):
     measured = []
 
     def evaluate(coarse, fine):
-        figures = measure(coarse, fine, header, netlist, code_folder(folder, coarse, fine))
+        figures = measure(coarse, fine, header, netlist, folder, bench=bench)
         measured.append(dict(coarse=coarse, fine=fine, **figures))
         return figures
 
@@ -578,7 +653,8 @@ def corner_trim(corner, netlist, folder):
         print(f"{corner}: {line}", file=sys.stderr, flush=True)
 
     try:
-        return dict(corner=corner, report=search(evaluate, progress=progress, strict=False), trace=measured)
+        with Bench(header, netlist, folder / "bench") as bench:
+            return dict(corner=corner, report=search(evaluate, progress=progress, strict=False), trace=measured)
     except OutOfReach as error:
         return dict(corner=corner, report=error.report, out_of_reach=str(error), trace=measured)
     except TrimError as error:
@@ -689,7 +765,7 @@ def main(argv=None):
     parser.add_argument("--netlist", help="the netlist holding the vco cell (default: $SIGNOFF_NETLIST, and for "
                         "the table the extracted netlist)")
     parser.add_argument("--dir", help="the run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs in the sweep (default: 1)")
+    parser.add_argument("--jobs", type=int, default=3, help="corners trimmed at once for the table (default: 3)")
     parser.add_argument("--start", type=int, help="run the fine search at this coarse code first (default: for a "
                         "mismatch sample, its corner's code in the trim table)")
     parser.add_argument("--table", default=str(TABLE_DOC), help="the trim table that mismatch samples start from")
@@ -722,7 +798,7 @@ def main(argv=None):
             print(f"t90_ns = {figures['t90_ns']:.4f}")
             return 0
         if args.mode == "sweep":
-            report, found = sweep(header, netlist, folder, args.jobs)
+            report, found = sweep(header, netlist, folder)
             count = window_codes(found)
         else:
             # start a mismatch sample from its corner's code

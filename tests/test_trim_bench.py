@@ -494,3 +494,40 @@ def test_review_sample_trims_into_the_window(tmp_path):
     print(f"kept {trim.label(report['coarse'], report['fine'])} at {report['f_hz'] / 1e9:.4f} GHz, "
           f"{report['ferr_pct']:+.3f}% (limit {100 * trim.WINDOW:g}%)")
     assert abs(report["ferr_pct"]) <= 100 * trim.WINDOW
+
+
+# the bench held open against runs of their own
+
+def test_bench_held_open_matches_runs_of_their_own(tmp_path):
+    built(VCO_NETLIST)
+    header = tmp_path / "header.spice"
+    header.write_text(kit.header("tt"))
+    alone = trim.measure(*MIDDLE, header, VCO_NETLIST, tmp_path / "alone")
+
+    # run the middle code, another code and the middle code again in one session
+    with trim.Bench(header, VCO_NETLIST, tmp_path / "bench") as bench:
+        found = [trim.measure(*code, header, VCO_NETLIST, tmp_path, bench=bench)
+                 for code in (MIDDLE, STEP_CODE, MIDDLE)]
+    for code, figures in zip((MIDDLE, STEP_CODE, MIDDLE), found):
+        print(f"session {trim.label(*code)}: {figures['f_hz'] / 1e9:.9f} GHz, {figures['vpp_mv']:.3f} mVpp")
+    print(f"run of its own {trim.label(*MIDDLE)}: {alone['f_hz'] / 1e9:.9f} GHz, {alone['vpp_mv']:.3f} mVpp")
+    for name in ("f_hz", "vpp_mv", "idd_ma"):
+        assert found[0][name] == pytest.approx(alone[name], rel=1e-7)
+        assert found[2][name] == pytest.approx(found[0][name], rel=1e-7)
+    assert found[1]["f_hz"] > 1.02 * found[0]["f_hz"]
+
+
+def test_bench_refuses_a_deck_without_one_control_block(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(trim.DECK.read_text().replace(".endc", ""))
+    header = tmp_path / "header.spice"
+    header.write_text(kit.header("tt"))
+    with trim.Bench(header, VCO_NETLIST, tmp_path / "bench", deck) as bench:
+        with pytest.raises(trim.TrimError, match="no single .control block"):
+            bench.run(*MIDDLE, trim.STEP_S, trim.T_STOP_S)
+
+
+def test_bench_without_its_header_fails_at_the_first_run(tmp_path):
+    with trim.Bench(tmp_path / "absent.spice", VCO_NETLIST, tmp_path / "bench") as bench:
+        with pytest.raises(trim.TrimError, match="no model header"):
+            trim.measure(*MIDDLE, None, None, tmp_path, bench=bench)

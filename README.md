@@ -288,8 +288,8 @@ low. doc/trim_table.md gives the trimmed code of each corner on the extracted ne
 
 | bench | what it does | figures |
 |---|---|---|
-| trim (`python3 -m rigyro.trim trim`) | the trim search, each evaluation a 6.235 ns transient at a fixed 6 ps step with the KLU solver from a differential charge kick, measured over five periods after 3 ns. A code that oscillates under 1.7 GHz, or has not settled by then, is run again to 11.5 ns and measured after 6 ns. A mismatch sample starts at its corner's coarse code in doc/trim_table.md | idd_ma, ferr_pct, vpp_mv, coarse, fine, f_ghz |
-| sweep (`python3 -m rigyro.trim sweep`) | the trim search, then the 16 fine codes at the trimmed coarse code | window_codes |
+| trim (`python3 -m rigyro.trim trim`) | the trim search in one ngspice session that reads the circuit once and sets each code by altering the code sources, each evaluation a 6.235 ns transient at a fixed 6 ps step with the KLU solver from a differential charge kick, measured over five periods after 3 ns. A code that oscillates under 1.7 GHz, or has not settled by then, is run again to 11.5 ns and measured after 6 ns. A mismatch sample starts at its corner's coarse code in doc/trim_table.md | idd_ma, ferr_pct, vpp_mv, coarse, fine, f_ghz |
+| sweep (`python3 -m rigyro.trim sweep`) | the trim search, then the 16 fine codes at the trimmed coarse code, in the same session | window_codes |
 | startup (`python3 -m rigyro.trim startup`) | EN steps high at 0.1 ns and a 0.2 mV kick follows at 3 ns, at C = 100, F = 1000, for 30 ns | t90_ns |
 | vco_dc (benches/vco_dc.sp, `tests/test_vco_dc.py`) | the operating point with EN high and low, and a DC sweep of +-0.5 mA of differential current, up and down | supply, port common mode, stage and pair currents, hysteresis |
 
