@@ -349,9 +349,12 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        to 7 evaluations each (180 in all, seven for each of the five outside their bracket), and an extracted evaluation
        took 13.4 s on average with two runs on two cores. ``test_trim_second.py`` compares the bench's
        frequency with a 24 ns run, which settles 0.133% lower at tt, C = 100 (limit 0.1%, a listed miss).
-       ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit f1e6332 took 3298 s: 206 s of
-       installs and builds, 548 s of pytest, 137 s for the FAI's sign-off and 2403 s for the VCO's (spec
-       1682 s, faults 721 s).
+       ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit f1e6332, a run of its own for every
+       evaluation, took 3298 s: 206 s of installs and builds, 548 s of pytest, 137 s for the FAI's
+       sign-off and 2403 s for the VCO's (spec 1682 s, faults 721 s). On commit dd8d12a, with the session,
+       the same command took 2829 s: builds 197 s, pytest 466 s, the FAI's sign-off 108 s and the VCO's
+       2056 s (spec 1435 s, faults 620 s), with the same figures in every row. Its 197 trim evaluations
+       took 10.9 s on average (median of the samples' 10.5 s).
    * - F1
      - With the plan's bias (loads set to the replica current minus the common-mode load's current,
        so that the node sits at a replica voltage) the common-mode load at fast_cold carries more
