@@ -3,7 +3,7 @@ PYTHON ?= python3
 SOURCES := $(wildcard rigyro/*.py rigyro/candidates/*.py) benches/fai_ac.sp
 TABLES := build/tables/passives_tt.csv
 
-.PHONY: all tables sizing netlist layout extracted study test pending clean
+.PHONY: all tables sizing netlist layout extracted study pelgrom mismatch test pending clean
 
 all: tables sizing netlist layout
 
@@ -16,8 +16,8 @@ layout: build/gds/fai.gds build/gds/bank_unit.gds build/gds/vco.gds
 $(TABLES): rigyro/tables.py rigyro/kit.py benches/device_sweep.sp
 	$(PYTHON) -m rigyro tables --out build/tables
 
-# size from the tables at tt, then close on fai_ac runs at tt
-build/sizing/fai.json: design/vco.toml $(TABLES) $(SOURCES)
+# size from the tables at tt and the Pelgrom table, then close on fai_ac runs at tt
+build/sizing/fai.json: design/vco.toml design/pelgrom.csv $(TABLES) $(SOURCES)
 	$(PYTHON) -m rigyro size-fai --design design/vco.toml --fit --out $@
 
 build/spice/fai.spice: build/sizing/fai.json rigyro/blocks.py
@@ -50,6 +50,14 @@ build/extracted/vco.spice: build/spice/vco.spice build/gds/vco.gds signoff/vco.t
 # the FAI topology study, outside CI: every candidate at three corners into doc/fai_topologies.md
 study: tables sizing
 	$(PYTHON) -m rigyro.fai_study
+
+# AVT and Abeta of both devices from mismatch runs of device pairs, into the committed table
+pelgrom:
+	$(PYTHON) -m rigyro.pelgrom
+
+# the VCO's frequency spread over 20 mismatch seeds at every corner, into doc/mismatch_study.md
+mismatch: netlist
+	$(PYTHON) -m rigyro.mismatch
 
 # every test, every sign-off, then the open list; a failure still prints the list
 test: all extracted

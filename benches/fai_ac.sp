@@ -3,6 +3,14 @@ fai_ac: stage and port small-signal bench of the floating active inductor
 .include "@HEADER@"
 .include "@NETLIST@"
 
+* port bench: a differential AC current into P, out of N, both internal nodes free
+* It comes first because ngspice draws the mismatch of each instance in netlist order, so the first cell
+* takes the draws of the FAI that leads the vco cell at the same seed.
+X3 P3 N3 XP3 XN3 VDD3 0 IB3@PINS@ fai
+Vdd3 VDD3 0 {vdd}
+Ib3 VDD3 IB3 @IBIAS@
+Iin3 N3 P3 dc 0 ac 1
+
 * stage 1 bench: P and N driven, XP and XN held at AC ground by bench capacitors
 X1 P1 N1 XP1 XN1 VDD1 0 IB1@PINS@ fai
 Vdd1 VDD1 0 {vdd}
@@ -28,12 +36,6 @@ Ch2p P2 h2p 1
 Vh2p h2p 0 dc 0 ac 0
 Ch2n N2 h2n 1
 Vh2n h2n 0 dc 0 ac 0
-
-* port bench: a differential AC current into P, out of N, both internal nodes free
-X3 P3 N3 XP3 XN3 VDD3 0 IB3@PINS@ fai
-Vdd3 VDD3 0 {vdd}
-Ib3 VDD3 IB3 @IBIAS@
-Iin3 N3 P3 dc 0 ac 1
 
 * common-mode bench of stage 1: P and N driven together, XP and XN held
 X4 P4 N4 XP4 XN4 VDD4 0 IB4@PINS@ fai

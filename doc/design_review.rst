@@ -7,7 +7,7 @@ review of the revision after the VCO's first layout (R4.1 to R4.5),
 the findings made while the first FAI cell was built (F1 and
 F2), those made with the device tables and the table-driven sizer (F3 to F6), those of the FAI topology
 study and the bank cell (F7 to F9), those of the chosen cell's layout and the tank study (F10 to
-F12), and those of the VCO's schematic and layout (F13 to F16). Each row names the test or run that covers it. Where the covering part is not built yet, the row
+F12), those of the VCO's schematic and layout (F13 to F16), and those of the matching study (F17 and F18). Each row names the test or run that covers it. Where the covering part is not built yet, the row
 says so and names the part. The tests named here are in ``tests/`` and run in CI with
 ``make test``; the sign-off runs are ``signoff run signoff/fai.toml`` and ``signoff run signoff/vco.toml``.
 
@@ -306,21 +306,24 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - Matching at gm/ID 8 leaves no headroom in 1.2 V.
      - serious
      - gm/ID set by the headroom at slow_hot, and matching bought with length and area from a Pelgrom
-       fit. This comes with the matching study, which is not built yet (row rigyro:matching).
+       fit (F17). The IBIAS mirrors and DAC units now run at L = 1.0 um, where they have headroom to
+       spare. The tails keep gm/ID 14 at L = 0.5 um, because their stack has none.
      - ``test_vco_peaks.py::test_every_device_keeps_its_margin_at_the_swing_peaks`` reads the margin at
-       the swing peaks at slow_hot and fast_cold at both extreme codes, and misses at four cases
-       (least -57 mV on MXXP and MXXN at fast_cold, C = 000). The sigma study comes with the matching
-       study.
+       the swing peaks at three corners and both extreme codes, and its misses are listed with their
+       figures. ``test_pelgrom.py`` holds the fit, and ``python3 -m rigyro.mismatch`` is the sigma study
+       (F17).
    * - R4.3
      - The frequency spread from mismatch cannot reach a sigma of 1.5% while the amplitude sets the
        frequency.
      - serious
      - The amplitude is set by the pair's tail current with the FAI in its linear range, or by an
-       amplitude loop, so that the shift stays under 5%. This comes with the matching study (rows
-       rigyro:matching and rigyro:vco_rule_*).
-     - Not built yet. The sign-off run's 40 samples at tt show the spread after extraction: 5 samples find
-       2.5 GHz above their top code, whose frequency falls to 2.4426 GHz against 2.5816 GHz without
-       mismatch (row vco:spec:trimmed_error_mc).
+       amplitude loop, so that the shift stays under 5%. F18 records the choice and its runs. The
+       spread turned out to come mostly from the bias chain (F17).
+     - ``python3 -m rigyro.rules shift`` measures the shift at both extreme codes and three corners
+       (``test_rules.py::test_shift_at_the_extreme_codes``, a listed miss at 11.00% to 21.91%), and
+       ``python3 -m rigyro.mismatch`` the sigma at three corners
+       (``test_mismatch.py::test_short_form_meets_the_sigma_rule``, a listed miss). Rows
+       rigyro:vco_rule_shift and rigyro:vco_rule_mismatch_sigma.
    * - R4.4
      - Back-annotating the port wiring into the bank would remove the fine range.
      - serious
@@ -634,4 +637,67 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        scratch sign-off run, stopped after the first trim evaluations, the solver times from single
        ngspice runs of the saved deck, and the evaluation times from ``rigyro.trim.measure`` on a copy of
        the extracted netlist, each run in its own folder, at most three at once.
-
+   * - F17
+     - Under mismatch the schematic VCO at C = 100, F = 0000 spread with a sigma of 4.69% at tt, 4.02% at
+       slow_hot and 5.02% at fast_cold over seeds 101 to 120, and the bare FAI's L with 6.45% at tt
+       (``python3 -m rigyro.mismatch`` on commit 2482d6a). Drawing the mismatch of chosen groups only
+       (``python3 -m rigyro.mismatch --corners tt --draw GROUP ...``, 20 seeds at tt, every other kit
+       device at ``mm_ok=0``) put 4.11% in the bias chain (fai.bias, fai.code and fai.switch), 3.33% of
+       it in fai.bias alone (the IBIAS mirrors, the DAC diode, the tail diode and the source line), and
+       0.26% in the gm pairs with their tails and 0.60% in the PMOS sources with the common-mode loads.
+       Earlier scratch runs on 12 seeds that split the chain further gave 1.89% for the IBIAS mirror
+       (MRD was 0.92 um2 for 20 uA), 1.49% for the source line, and 0.90% each for the DAC and the
+       tail diode.
+     - serious
+     - The sizer reads AVT and Abeta from design/pelgrom.csv (``python3 -m rigyro.pelgrom``, 2000 pairs
+       a size at tt: NMOS 5.56 mV um and 1.22 % um, PMOS 3.27 mV um and 1.21 % um) and prints the
+       predicted sigma of the stage current and of L from the chain MR, MRD, MPD, MU, MNT and MT. The
+       mirrors and DAC units moved from L = 0.5 to 1.0 um, the longest length the tables hold, the DAC
+       reference from 20 to 40 uA and the unit density from 2 to 4 uA/um, which doubles the tail diode.
+       The tails' aim rose from 115 to 120 mV, because MT2 fell 0.4 mV under 50 mV at slow_hot,
+       C = 111 without it. The prediction fell from 5.42% to 2.66% for the stage current and from 6.89%
+       to 3.37% for L. The study now gives 3.46% at tt, 2.90% at slow_hot and 3.77% at fast_cold, and
+       L 3.92% at tt, so the rule of 1.5% is still missed (row rigyro:vco_rule_mismatch_sigma). Drawn by
+       group at tt, the bias chain now gives 3.19% and fai.bias alone 2.44%, the gm pairs with their
+       tails 0.26%, the sources with the common-mode loads 0.58%, the loss-cancelling pairs 0.19%, C1
+       0.02%, and the VCO's pair, tail and bank 0.14%. Other
+       sizings were tried in scratch copies on 12 seeds at tt, where the adopted sizing gives
+       3.84%. Mirror fingers of 2 um with an 80 uA DAC reference and a 125 mV tail aim gave 3.43%, with
+       C2 at 71.6 fF of its 72 fF and L's linear-range error at 50.8%, and it was not adopted. A source
+       line at a half, a third or a quarter of a source (against a sixth) gave 3.27% to 3.53%, but the
+       common-mode step rang at C = 111 at a half and a third, and MKP or MT2 fell to 47 to 48 mV
+       at a third and a quarter. Two more took the tables to L = 2 and 4 um. Mirrors and DAC
+       units at L = 2 um with 4 um fingers, a 160 uA DAC reference, a 125 mV tail aim and a 78 mV source
+       aim predicted 1.20% for the stage current and 1.44% for L, and gave 2.98% on the 12 seeds, but
+       the VCO grew to 22198 um2 (limit 20000 um2) and its routing broke M2.b and M3.b. The adopted
+       sizing with the mirrors at L = 2 um alone predicted 2.41% for L, left MRD 28 mV above saturation
+       at slow_hot, C = 000, and grew the VCO to 17942 um2. Neither was adopted. With the bias chain at
+       L = 2 um, drawing one group at a time put 1.75% in the source line, 1.22% of it in its diode MPS
+       (3.6 x 0.13 um), whose single dl draw the fit leaves out (``test_pelgrom.py``, a listed miss at
+       5.93 times the fitted beta term at the PMOS sources' size). The source line therefore needs a
+       diode that averages that draw, or a longer L within the C2 budget, before the rule can be met.
+       Splitting MPS into two or four single-finger instances, tried by editing the netlist only
+       (``python3 -m rigyro.mismatch --corners tt --netlist`` on the edited copy, 20 seeds), gave 3.00%
+       and 2.79% at tt against 3.46%, on other dies because the extra instances shift the draws. It
+       is not built, because the sources' fingers (1.94 um) and the line's current would have to follow.
+     - ``test_pelgrom.py`` (the fit against the kit's delvto by hand, and a third size),
+       ``test_mismatch.py::test_predicted_inductance_sigma_against_the_samples`` (the sizer's 3.37%
+       against 3.92% over 20 seeds, bar a factor of 1.6) and
+       ``test_mismatch.py::test_short_form_meets_the_sigma_rule`` (six seeds, a listed miss).
+   * - F18
+     - With the loss-cancelling pairs cancelling the whole node loss, the amplitude is the small
+       difference of two large conductances, and the oscillation runs 11% to 22% under the .ac
+       resonance. Scratch runs on the sizing of commit 2482d6a at C = 100, F = 0000 with the share at
+       0.6 gave 2.7576 GHz and 337.5 mVpp at tt with the pair at 0.13 mA (against 2.5346 GHz and
+       468.6 mVpp at a share of 1.0), 2.3969 GHz and 428.2 mVpp at 0.2 mA, and 1.9946 GHz and
+       492.0 mVpp at 0.3 mA. The frequency sigma over six seeds stayed at 6.1% to 7.3% at every corner.
+     - serious
+     - The choice is the pair's tail current, not an amplitude loop. Below a share of 1.0 the tail
+       current sets the swing, as the runs show, and a loop would add a detector, a filter and a
+       start-up and stability study at three corners for no gain in sigma, since the bias chain carries
+       the spread. The share stays at 1.0 for now: at 0.6 the swing falls under 400 mVpp at 0.13 mA,
+       and a larger pair current costs 13% to 28% in frequency through the pair's capacitance and the
+       FAI's compression, which the three coarse bits cannot absorb after extraction. It comes with the
+       wider range of the centring for extraction.
+     - ``python3 -m rigyro.rules shift`` and ``crossings`` on every design (doc/vco_rules.md), rows
+       rigyro:vco_rule_shift and rigyro:vco_rule_crossing_swing.

@@ -238,6 +238,11 @@ def read_columns(path, names, rows_min, error=SimulationError, falling=False):
         raise error(f"{path}: {len(table)} rows, too few to judge")
     if not np.all(np.isfinite(table)):
         raise error(f"{path}: a value is not finite")
+
+    # Drop a last row that repeats the time before it. ngspice writes the final point twice when its last
+    # step is shorter than the printed digits can show.
+    if len(table) > rows_min and table[-1, 0] == table[-2, 0]:
+        table = table[:-1]
     steps = np.diff(table[:, 0]) * (-1 if falling else 1)
     if np.any(steps <= 0):
         raise error(f"{path}: the first column does not {'fall' if falling else 'rise'} on every row")

@@ -262,6 +262,9 @@ KICK_AT_S = 10e-12
 KICK_EDGE_S = 5e-12
 KICK_WIDTH_S = 20e-12
 
+# enable the trim bench from the start
+TRIM_ENABLE = "dc {vdd}"
+
 # Measure whole periods after the settling time. The short run holds five periods down to 1.7 GHz. A code
 # that oscillates slower, or has not settled by then (the lowest coarse codes), is run again, settling for
 # 6 ns and holding five periods down to 1 GHz.
@@ -301,11 +304,19 @@ def kick_source(charge, at):
     return f"pulse(0 {amps:.6g} {at:.6g} {KICK_EDGE_S:.6g} {KICK_EDGE_S:.6g} {KICK_WIDTH_S:.6g})"
 
 
-def run_bench(header, netlist, folder, code, enable, kick, step, t_stop, deck=DECK):
-    """One vco_tran run in its own folder: the table of time, vd, vc and idd, and the log's path"""
+def trim_kick():
+    return kick_source(KICK_C, KICK_AT_S)
+
+
+def check_inputs(header, netlist, deck):
     for role, path in (("model header", header), ("netlist", netlist), ("deck", deck)):
         if not Path(path).is_file():
             raise TrimError(f"no {role} {path}")
+
+
+def run_bench(header, netlist, folder, code, enable, kick, step, t_stop, deck=DECK):
+    """One vco_tran run in its own folder: the table of time, vd, vc and idd, and the log's path"""
+    check_inputs(header, netlist, deck)
     if not 0 < step < t_stop:
         raise TrimError(f"a step of {step!r} s does not fit a run of {t_stop!r} s")
     folder = Path(folder)
@@ -343,9 +354,7 @@ class Bench:
         self.session = None
 
     def open(self):
-        for role, path in (("model header", self.header), ("netlist", self.netlist), ("deck", self.deck)):
-            if not path.is_file():
-                raise TrimError(f"no {role} {path}")
+        check_inputs(self.header, self.netlist, self.deck)
 
         # split the deck into its circuit and its control block
         template = self.deck.read_text()
@@ -360,14 +369,15 @@ class Bench:
         # read the circuit at code 0 with the trim's enable and kick
         try:
             circuit = kit.fill_text(parts[0] + rest, self.deck.name, HEADER=self.header.resolve(),
-                                    NETLIST=self.netlist.resolve(), CODE=code_sources(0, 0), ENABLE="dc {vdd}",
-                                    KICK=kick_source(KICK_C, KICK_AT_S))
+                                    NETLIST=self.netlist.resolve(), CODE=code_sources(0, 0), ENABLE=TRIM_ENABLE,
+                                    KICK=trim_kick())
             self.session = kit.Session(self.folder, circuit, "vco_tran")
         except SimulationError as error:
             raise TrimError(str(error)) from None
 
     def run(self, coarse, fine, step, t_stop):
         """The table of time, vd, vc and idd at one code, and the session's log"""
+        # refuse a code outside the bits before anything runs
         code_sources(coarse, fine)
         if self.session is None:
             self.open()
@@ -468,8 +478,8 @@ def measure(coarse, fine, header, netlist, folder, step=STEP_S, t_stop=T_STOP_S,
     tries = ((t_stop, settle), (long_stop, long_settle))
     for attempt, (stop, t_from) in enumerate(tries, 1):
         if bench is None:
-            table, log = run_bench(header, netlist, folder, code_sources(coarse, fine), "dc {vdd}",
-                                   kick_source(KICK_C, KICK_AT_S), step, stop, deck)
+            table, log = run_bench(header, netlist, folder, code_sources(coarse, fine), TRIM_ENABLE, trim_kick(),
+                                   step, stop, deck)
         else:
             table, log = bench.run(coarse, fine, step, stop)
         try:
@@ -566,10 +576,6 @@ def startup(header, netlist, folder, step=STEP_S, code=STARTUP_CODE, deck=DECK, 
 
 
 # the command
-
-def code_folder(folder, coarse, fine):
-    return Path(folder) / f"c{coarse:0{COARSE_BITS}b}_f{fine:0{FINE_BITS}b}"
-
 
 def setting(value, variable, option):
     value = value or os.environ.get(variable, "")

@@ -59,3 +59,16 @@ def test_no_ngspice_on_the_path(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(kit.SimulationError, match="not on PATH"):
         kit.Session(tmp_path / "run", RC, "rc")
+
+
+def test_read_columns_drops_only_a_repeated_last_time(tmp_path):
+    print("a repeated last time is dropped, a repeated time inside fails, as does a last repeat at the row floor")
+    path = tmp_path / "run.data"
+    path.write_text(" time vd\n 0 1\n 1e-12 2\n 2e-12 3\n 2e-12 3.5\n")
+    assert kit.read_columns(path, ("vd",), 2).tolist() == [[0, 1], [1e-12, 2], [2e-12, 3]]
+    path.write_text(" time vd\n 0 1\n 1e-12 2\n 1e-12 3\n 2e-12 3.5\n")
+    with pytest.raises(kit.SimulationError, match="does not rise"):
+        kit.read_columns(path, ("vd",), 2)
+    path.write_text(" time vd\n 0 1\n 0 2\n")
+    with pytest.raises(kit.SimulationError, match="does not rise"):
+        kit.read_columns(path, ("vd",), 2)

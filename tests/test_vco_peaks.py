@@ -12,7 +12,7 @@ from tests.build import ROOT, SIZING, built
 DECK = ROOT / "benches" / "vco_peaks.sp"
 NETLIST = ROOT / "build" / "spice" / "vco.spice"
 RECORD = ROOT / "build" / "sizing" / "vco.json"
-CASES = [(corner, coarse) for corner in ("slow_hot", "fast_cold") for coarse in (0, trim.COARSE_TOP)]
+CASES = [(corner, coarse) for corner in kit.CORNERS for coarse in (0, trim.COARSE_TOP)]
 MARGIN_MIN_MV = 50.0
 
 
@@ -76,7 +76,7 @@ def worst(margins):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     work = tmp_path_factory.mktemp("vco_peaks")
-    print(f"vco_peaks: {len(CASES)} runs on 2 workers")
+    print(f"vco_peaks: {len(CASES)} runs on 2 workers", flush=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {case: pool.submit(run, *case, work / f"{case[0]}_c{case[1]}") for case in CASES}
         return {case: future.result() for case, future in futures.items()}

@@ -91,7 +91,7 @@ def runs(tmp_path_factory):
         for coarse in range(trim.COARSE_TOP + 1):
             for fine in FINE_ENDS:
                 jobs[("code", corner, coarse, fine)] = (trim.measure, coarse, fine, headers[corner], VCO_NETLIST,
-                                                        trim.code_folder(work / corner, coarse, fine))
+                                                        work / corner / f"c{coarse:03b}_f{fine:04b}")
     print(f"vco tuning: {len(jobs)} runs on {WORKERS} workers", flush=True)
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     futures = {key: pool.submit(timed, " ".join(map(str, key)), work_function, *args)

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from .. import equations, tables
+from .. import equations, pelgrom, tables
 from ..blocks import CMIM, NMOS, PMOS, RPPD, Block, Device, Stage
 from ..sizing import C1_GROWTH_LIMIT, Corrections, SizingError, mim_side, bisect, table_point
 from ..sizing_tailed import RPPD_W, rppd_body, rppd_end_ff
@@ -52,7 +52,7 @@ SINK_L = 0.13
 
 # The tail and the node's PMOS devices are aimed this far above saturation at C = 111 at tt, so that
 # 50 mV remain at slow_hot, where the pair's Vgs rises about 40 mV and the PMOS saturation voltage 20 mV.
-TAIL_AIM_V = 0.115
+TAIL_AIM_V = 0.12
 SOURCE_AIM_V = 0.08
 SATURATION_MARGIN_V = 0.05
 
@@ -87,13 +87,16 @@ PUSH_FINGERS_MAX = 4
 PUSH_RATIO_TOLERANCE = 0.01
 
 # bias mirrors and code switches
-MIRROR_L = 0.5
+MIRROR_L = 1.0
 REFERENCE_FINGERS = 5
-DAC_REFERENCE_A = 20e-6
-DAC_UNIT_DENSITY = 2e-6
+DAC_REFERENCE_A = 40e-6
+DAC_UNIT_DENSITY = 4e-6
 FIXED_REFERENCE_A = 20e-6
 SWITCH_W = 0.5
 SWITCH_L = 0.13
+
+# a step in current this much larger gives the pair's gm exponent d ln gm / d ln I
+EXPONENT_STEP = 0.02
 
 # Draw the pass that carries VBD to a DAC group's gates wide. It ends in subthreshold, so at 0.5 um the
 # gates and with them the frequency settled over about 100 ns after EN.
@@ -276,6 +279,37 @@ class Model:
         return vg, i_dac
 
 
+def device_sigma(device, width, l_um, gm_id, table):
+    """Relative current sigma of one device against an ideal twin, from the pair figure of the Pelgrom table"""
+    return pelgrom.sigma_current(device, width, l_um, gm_id, table) / math.sqrt(2)
+
+
+def matching(n, ops, pair_density, table=None):
+    """Predicted mismatch sigma of the stage current and of L from the bias chain IBIAS to the tails.
+
+    ops maps each device of the chain to (width, L, gm/ID): the IBIAS diode MR, the DAC mirror MRD, the DAC
+    diode MPD, the DAC units on at C = 100 (MU), the tail diode MNT and one stage tail MT. Everything up to MNT
+    moves both stages together; each stage's tail moves on its own."""
+    try:
+        parts = {name: device_sigma(PMOS if name in ("MPD", "MU") else NMOS, *ops[name], table)
+                 for name in ("MR", "MRD", "MPD", "MU", "MNT", "MT")}
+    except pelgrom.PelgromError as error:
+        raise SizingError(f"the matching prediction has no Pelgrom figures: {error}") from None
+    shared = sum(parts[k] ** 2 for k in ("MR", "MRD", "MPD", "MU", "MNT"))
+
+    # take the pair's gm exponent from the tables
+    low = along(n, "gm_id", PAIR_L, vgs_at(n, PAIR_L, pair_density, None, "pair"), None, "pair", FINGER_UM)
+    high = along(n, "gm_id", PAIR_L, vgs_at(n, PAIR_L, pair_density * (1 + EXPONENT_STEP), None, "pair"), None, "pair",
+                 FINGER_UM)
+    exponent = 1 + math.log(high / low) / math.log(1 + EXPONENT_STEP)
+
+    # L goes as 1 / (gm1 gm2); the shared part moves both gm together
+    sigma_l = exponent * math.sqrt(4 * shared + 2 * parts["MT"] ** 2)
+    return dict(sigma_stage_current_pct=100 * math.sqrt(shared + parts["MT"] ** 2), sigma_l_pct=100 * sigma_l,
+                sigma_f_from_l_pct=50 * sigma_l, gm_exponent=exponent,
+                **{f"sigma_{k.lower()}_pct": 100 * v for k, v in parts.items()})
+
+
 def design(target, tab, corrections=None, progress=None):
     """One sizing of the tailed-pair cell from the tables; returns the record"""
     c = corrections or Corrections()
@@ -436,6 +470,16 @@ def design(target, tab, corrections=None, progress=None):
     for name, (width, fingers) in sized.items():
         devices[f"{name}_w"], devices[f"{name}_ng"] = width, fingers
 
+    # predict the mismatch of the stage current and of L at C = 100
+    gm_id_ref = along(n, "gm_id", MIRROR_L, vgs_ref, None, "IBIAS diode", MIRROR_FINGER_UM)
+    gm_id_dac = along(p, "gm_id", MIRROR_L, vsg_dac, None, "DAC diode", MIRROR_FINGER_UM)
+    gm_id_tail = along(n, "gm_id", TAIL_L, vg_mid, None, "tail diode", w_diode / diode_ng)
+    ops = dict(MR=(w_ref, MIRROR_L, gm_id_ref), MRD=(dac_mirror[0], MIRROR_L, gm_id_ref),
+               MPD=(w_dac_diode, MIRROR_L, gm_id_dac), MU=(units[MID_CODE] * MIRROR_FINGER_UM, MIRROR_L, gm_id_dac),
+               MNT=(w_diode, TAIL_L, gm_id_tail), MT=(w_tail, TAIL_L, gm_id_tail))
+    spread = matching(n, ops, i_dev / w_pair)
+    offset = pelgrom.sigma_vt(NMOS, w_pair, PAIR_L) * 1e3
+
     # add up the supply at every code
     gm_mid = g * c.gm
     fixed = IBIAS_A + DAC_REFERENCE_A + FIXED_REFERENCE_A + 2 * port_sink + 4 * SHIFT_CURRENT_A + i_push
@@ -459,6 +503,7 @@ def design(target, tab, corrections=None, progress=None):
                      headroom_tail_v=v_tails[-1] - s["vdsat_tail"], headroom_source_v=vsd - source["vdsat"],
                      headroom_cm_v=vsd - cm["vdsat"], headroom_source_peak_v=vsd - source["vdsat"] - peak,
                      headroom_cm_peak_v=vsd - cm["vdsat"] - peak,
+                     sigma_gm_pair_offset_mv=offset, **spread,
                      **{f"c_{k}_ff": v * c.c_parasitic for k, v in parts.items()})
     predicted = {k: float(v) for k, v in predicted.items()}
     code = dict(span=target.coarse_span, levels=[round(i_tail_mid * x * 1e3, 4) for x in scale], dac_units=units,
@@ -468,6 +513,10 @@ def design(target, tab, corrections=None, progress=None):
                  f"(gm/ID {gm_id:.2f}), nodes {vnode:.3f} V, tails {v_tails[-1]:.3f} V at C = 111, DAC base {base}, "
                  f"C1 parasitic {c_parasitic * 1e15:.1f} fF, C2 {c2 * 1e15:.1f} fF, cap_cmim {mim:.2f} um, "
                  f"go1 {go1 * 1e3:.3f} mS")
+        chain = ", ".join(f"{k} {spread[f'sigma_{k.lower()}_pct']:.2f}%" for k in ("MR", "MRD", "MPD", "MU", "MNT", "MT"))
+        progress(f"  matching: stage current sigma {spread['sigma_stage_current_pct']:.2f}% ({chain}), L sigma "
+                 f"{spread['sigma_l_pct']:.2f}% at a gm exponent of {spread['gm_exponent']:.2f}, frequency sigma "
+                 f"through L {spread['sigma_f_from_l_pct']:.2f}%, gm pair offset sigma {offset:.2f} mV")
     return dict(devices=devices, bias=dict(ibias_ua=IBIAS_A * 1e6), code=code, predicted=predicted)
 
 

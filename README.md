@@ -66,44 +66,44 @@ whole stage (output current at one side per volt of differential input):
 
 These come from `signoff run signoff/fai.toml` on the extracted netlist of the sizing of
 design/vco.toml (fai_ac at each corner at C = 100 with the port sinks,
-`build/signoff/fai/spec/fai_ac/CORNER/command.log`), run on the commit that adopted the 0.13 mA pair and
-the 280 fF tank. The run ends in SIGNOFF PASS.
+`build/signoff/fai/spec/fai_ac/CORNER/command.log`), run on the sizing that put the bias mirrors at
+L = 1.0 um (doc/design_review.rst, F17). The run ends in SIGNOFF PASS.
 
 | figure | tt | slow_hot | fast_cold | row |
 |---|---|---|---|---|
-| fitted L (nH) | 32.55 | 45.60 | 24.73 | |
-| fitted L against the equation (%) | 1.07 | 1.36 | 1.39 | l_agreement, at most 20 |
-| fitted L against the sizer's target of 28.88 nH (%) | 12.7 | | | l_target, at most 20, tt only |
-| stage gm (mS) | 1.520 | 1.307 | 1.713 | |
-| C1 per internal node (fF) | 148.0 | 152.9 | 142.9 | |
-| C2 per port (fF) | 86.5 | 85.3 | 87.8 | |
-| self-resonance (GHz) | 4.25 | 3.62 | 4.91 | |
-| Q at 2.5 GHz | 11.67 | 7.11 | 11.52 | q, at least 10 (stretch, unmet at slow_hot) |
-| Rp (kOhm) | 33.7 | 22.8 | 36.9 | rp_agreement, at most 20% against 2 / go2 (stretch, unmet: 103% to 270%) |
-| DC conductance (mS) | 41.7 | 29.0 | 43.8 | |
-| common-mode loop gain | 0.076 | 0.087 | 0.060 | |
-| supply current with the port sinks (mA) | 1.86 | 1.74 | 2.04 | |
+| fitted L (nH) | 32.69 | 45.09 | 25.29 | |
+| fitted L against the equation (%) | 1.01 | 0.99 | 1.16 | l_agreement, at most 20 |
+| fitted L against the sizer's target of 28.88 nH (%) | 13.2 | | | l_target, at most 20, tt only |
+| stage gm (mS) | 1.516 | 1.314 | 1.694 | |
+| C1 per internal node (fF) | 148.1 | 153.3 | 143.2 | |
+| C2 per port (fF) | 87.1 | 86.2 | 88.5 | |
+| self-resonance (GHz) | 4.23 | 3.63 | 4.79 | |
+| Q at 2.5 GHz | 12.14 | 7.29 | 12.31 | q, at least 10 (stretch, unmet at slow_hot) |
+| Rp (kOhm) | 36.9 | 23.5 | 44.5 | rp_agreement, at most 20% against 2 / go2 (stretch, unmet: 109% to 330%) |
+| DC conductance (mS) | 42.9 | 29.6 | 45.4 | |
+| common-mode loop gain | 0.073 | 0.082 | 0.058 | |
+| supply current with the port sinks (mA) | 1.91 | 1.81 | 2.06 | |
 
-The same run gives a cell area of 2895 um2 and 311 fF of extracted wiring capacitance. The wiring adds
-about 18 fF to each internal node and 16 fF to each port, so the extracted L sits 12.5% over the schematic's
-28.94 nH (doc/design_review.rst, F11). Because the loss-cancelling pairs cancel go2 as well, 2 / go2 no
-longer describes the fitted Rp. The spread of L over the corners is for the coarse code and the VCO's trim
-to absorb.
+The same run gives a cell area of 3020 um2. The wiring adds about 18 fF to each internal node and 16 fF
+to each port, so the extracted L sits 13% over the schematic's (doc/design_review.rst, F11). Because the
+loss-cancelling pairs cancel go2 as well, 2 / go2 no longer describes the fitted Rp. The spread of L over
+the corners is for the coarse code and the VCO's trim to absorb.
 
 `make sizing` also measures the rules of the revision on the schematic at three corners and both extreme
 codes, and prints each with its verdict. Three are missed, and each stays a row of signoff/pending.
 
 | rule | figure | limit | worst at |
 |---|---|---|---|
-| common-mode loop gain | 0.109 | at most 0.5 | slow_hot, C = 111 |
-| coarse path, stage current ratio | 1.99 to 2.00 | monotone, within 10% of 2.05 | three corners |
-| headroom at the operating point | 52 mV on MT2 | at least 50 mV | slow_hot, C = 111 |
-| headroom at the 500 mVpp swing peaks | -127 mV on MLXP | at least 50 mV (missed) | fast_cold, C = 111 |
-| L at 500 mVpp against the fit | 46.3% | at most 10% (missed) | fast_cold, C = 111 |
-| common-mode shift at 500 mVpp | 23.2 mV | at most 50 mV | fast_cold, C = 111 |
-| C2 | 70.8 fF | at most 72 fF at tt | tt, C = 111 |
+| common-mode loop gain | 0.102 | at most 0.5 | slow_hot, C = 111 |
+| common-mode step | no ringing | no ringing of either node pair | every corner and code |
+| coarse path, stage current ratio | 2.00 to 2.02 | monotone, within 10% of 2.05 | three corners |
+| headroom at the operating point | 50 mV on MQTX | at least 50 mV | slow_hot, C = 111 |
+| headroom at the 500 mVpp swing peaks | -125 mV on MLXP | at least 50 mV (missed) | fast_cold, C = 111 |
+| L at 500 mVpp against the fit | 48.5% | at most 10% (missed) | fast_cold, C = 111 |
+| common-mode shift at 500 mVpp | 22.3 mV | at most 50 mV | fast_cold, C = 111 |
+| C2 | 71.4 fF | at most 72 fF at tt | tt, C = 111 |
 | self-resonance | 3.24 GHz | at least 4.0 GHz at slow_hot (missed) | slow_hot, C = 000 |
-| supply with the port sinks | 2.49 mA | at most 5 mA (5.4 mA less the pair's 0.4 mA budget) | fast_cold, C = 111 |
+| supply with the port sinks | 2.53 mA | at most 5 mA (5.4 mA less the pair's 0.4 mA budget) | fast_cold, C = 111 |
 
 The C2 limit stays at 72 fF, 40% of the 180 fF tank that the revision planned, although the design file
 now plans 280 fF.
@@ -155,7 +155,7 @@ the devices give less than C1, a cap_cmim fills the rest.
 With `--fit`, the sizer runs fai_ac at tt at C = 100, with half the pair's current drawn out of each port, on the netlist
 of each pass, folds the measured over the predicted figures into the next pass, and stops when the
 fitted L is within 1% of its aim. It prints `first_pass_l_err_pct`, the error of the tables alone, and
-`fitted_l_nh`. For design/vco.toml the first pass was 7.54% off and the closing reached 33.04 nH
+`fitted_l_nh`. For design/vco.toml the first pass was 7.09% off and the closing reached 28.91 nH
 (`make sizing`). Without `--fit` the record holds the tables' prediction only.
 
 With `--design` and `--fit`, the sizer then measures the revision's rules on the cell at three corners
@@ -272,17 +272,18 @@ design is not yet centred for it, so the rows that depend on the frequency and t
 
 | row | tt | slow_hot | fast_cold | limit |
 |---|---|---|---|---|
-| supply current at the trimmed code (mA) | 2.289 | 2.135 | 2.050 | at most 6 |
-| trimmed error (%) | 0.212 | 12.52 (missed) | 0.118 | at most 1 |
-| trimmed error, 40 mismatch samples at tt (%) | 0.01 to 2.30 (missed in 5 samples) | | | at most 1 |
-| codes within 1% of 2.5 GHz | 2 | 0 (missed) | 3 | at least 1 |
-| swing at the trimmed code (mVpp) | 368.3 (missed) | 390.2 (missed) | 357.0 (missed) | at least 400 |
-| t90 from EN (ns) | 12.63 | 12.88 | 11.50 | at most 20 |
-| area (um2) | 10470 | | | at most 20000 |
+| supply current at the trimmed code (mA) | 2.355 | 2.224 | 2.230 | at most 6 |
+| trimmed error (%) | 0.332 | 12.17 (missed) | 0.227 | at most 1 |
+| trimmed error, 40 mismatch samples at tt (%) | 0.01 to 2.51 (missed in 3 samples) | | | at most 1 |
+| codes within 1% of 2.5 GHz | 2 | 0 (missed) | 2 | at least 1 |
+| swing at the trimmed code (mVpp) | 370.2 (missed) | 391.0 (missed) | 346.9 (missed) | at least 400 |
+| t90 from EN (ns) | 12.70 | 16.40 | 10.16 | at most 20 |
+| area (um2) | 10960 | | | at most 20000 |
 
 The figures come from `signoff run signoff/vco.toml` (build/signoff/vco/spec/values.csv) in the CI run of
-commit f1e6332, the first to name the layout. At slow_hot the top code, C = 111, F = 0000, runs at 2.1869 GHz, so the trim stops there.
-Five of the 40 samples at tt find 2.5 GHz above their top code (2.4426 to 2.4718 GHz) and trim 1.13% to 2.30%
+commit 07f2c6f, which put the bias mirrors at L = 1.0 um. At slow_hot the top code, C = 111, F = 0000, runs
+at 2.1957 GHz, so the trim stops there. Three of the 40 samples at tt find 2.5 GHz above their top code
+(2.4373 to 2.4499 GHz) and trim 2.01% to 2.51%
 low. doc/trim_table.md gives the trimmed code of each corner on the extracted netlist without mismatch
 (`python3 -m rigyro.trim table`), and signoff/pending keeps each missed row with these figures.
 
@@ -330,13 +331,47 @@ The column places the bit with the most units on every other slot, the next on e
 so that each bit's centroid sits at the column's middle for any bit-to-weight map (`rigyro.layout.vco.column_of`).
 OUTP, OUTN, IREF and VDD join the parts on Metal5, the outputs through channels beside the core, and the
 rings join across the gaps on Metal1. F0 to F3 run on Metal3 buses beside the column. Every port is
-labelled in the top cell. The layout covers 10470 um2.
+labelled in the top cell. The layout covers 10960 um2 (the same CI run).
 
 The sign-off run finds no DRC violation in the layout and an LVS match of 168 devices and 13 ports, and its
 extraction adds 966 fF of wiring (doc/design_review.rst, F16). A planted fault, cross_drain_open, opens the
 drain of one half of M5A in the layout generator, and lvs catches it.
 `tests/test_layout_vco.py` checks the pair's order and dummies, the column, the axis and the labels, and runs
 the guard-ring check on the FAI inside the VCO.
+
+## Matching and mismatch
+
+    python3 -m rigyro.pelgrom          (make pelgrom)
+    python3 -m rigyro.mismatch         (make mismatch)
+    python3 -m rigyro.rules shift
+    python3 -m rigyro.rules crossings
+
+`python3 -m rigyro.pelgrom` runs 250 pairs of each device in one deck, four decks a size at tt with fixed
+seeds, takes the threshold and current-factor difference of every pair from its drain currents at gm/ID
+near 15 and 6, and fits AVT and Abeta for a pair at two sizes. It writes design/pelgrom.csv, which is
+committed and which the sizer reads. A third size checks the fit, and the fitted AVT is compared with the
+kit's own delvto by hand. The fit leaves out the kit's dl and dw draws, which do not shrink with area, so
+it understates the current-factor mismatch of the PMOS sources at L = 0.13 um (5.93 times at 28 x 0.13 um
+in the run that wrote the table, a listed miss).
+
+The sizer prints the predicted sigma of the stage current and of L at C = 100 from the chain that carries
+IBIAS to the tails (the IBIAS diode MR, the DAC mirror MRD, the DAC diode MPD and units MU, the tail diode
+MNT and a tail MT), with the gm pairs' offset. For the default design it predicts 2.66% for the stage
+current and 3.37% for L (`make sizing`).
+
+`python3 -m rigyro.mismatch` measures the VCO at C = 100, F = 0000 on the schematic over seeds 101 to 120
+at every corner, and fits the bare FAI's L over the same seeds at tt. It prints the sigma at each corner
+against the rule of at most 1.5% and writes doc/mismatch_study.md. `--samples 6` is the short form that
+`tests/test_mismatch.py` runs in CI. `--draw` names the groups of the block description, as cell.group
+(fai.bias, fai.code, fai.gm1, vco.pair and so on), whose devices keep their mismatch, and runs every other kit
+device with `mm_ok=0`, so that you can see where the spread comes from. A device left out no longer takes
+its draws from the sequence, so a seed then stands for another die than in the full study.
+
+`python3 -m rigyro.rules shift` measures the oscillation against the VCO's .ac resonance at both extreme
+codes and three corners (rule: at most 5%), and `python3 -m rigyro.rules crossings` trims the schematic at
+ff and ss with both passive corners at 85 C and 0 C and judges the swing (rule: at least 400 mVpp). Both
+write their section of doc/vco_rules.md, and `tests/test_rules.py` runs them in CI. The rules that the
+design misses stay in signoff/pending with their figures.
 
 ## Trim search
 

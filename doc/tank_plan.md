@@ -2,11 +2,11 @@
 
 # VCO tank plan
 
-The VCO's tank is the FAI of build/sizing/fai.json between OUTP and OUTN, the cross-coupled pair M5A/M5B on its own tail M5T, the 4-bit fine bank F[3:0] and a bench load of 20 fF from each output to VSS. This plan gives the tank's .ac resonance at every coarse code with the bank empty (F = 0000) and full (F = 1111) at tt, slow_hot and fast_cold, the oscillation at the two extreme codes, and the coverage of 2.5 GHz that follows. Every figure below comes from the command in the first line, which also writes doc/tank_plan.json. That run took 147 s on 4 workers, at schematic level.
+The VCO's tank is the FAI of build/sizing/fai.json between OUTP and OUTN, the cross-coupled pair M5A/M5B on its own tail M5T, the 4-bit fine bank F[3:0] and a bench load of 20 fF from each output to VSS. This plan gives the tank's .ac resonance at every coarse code with the bank empty (F = 0000) and full (F = 1111) at tt, slow_hot and fast_cold, the oscillation at the two extreme codes, and the coverage of 2.5 GHz that follows. Every figure below comes from the command in the first line, which also writes doc/tank_plan.json. That run took 156 s on 8 workers, at schematic level.
 
 ## Design
 
-design/vco.toml asks for 280 fF per port at the middle trim code, 0.13 mA for the pair and 500 mVpp of swing. The FAI is sized for that tank, with 0.065 mA drawn out of each port for the pair. At tt and C = 100 its fitted L is 28.94 nH and its port capacitance C2 70.0 fF.
+design/vco.toml asks for 280 fF per port at the middle trim code, 0.13 mA for the pair and 500 mVpp of swing. The FAI is sized for that tank, with 0.065 mA drawn out of each port for the pair. At tt and C = 100 its fitted L is 28.91 nH and its port capacitance C2 70.5 fF.
 
 ### Pair
 
@@ -16,7 +16,7 @@ design/vco.toml asks for 280 fF per port at the middle trim code, 0.13 mA for th
 | M5T | 21.713 | 0.5 | 16 | tail, 8 times M5R, 0.13 mA |
 | M5R | 2.714 | 0.5 | 2 | diode of the bench mirror, fed 16.25 uA from VDD |
 
-The tables give gm5 1.18 mS and gds5 0.083 mS a device at tt. The loop gain (gm5 - gds5)/2 times the tank resistance is taken from every .ac run, with gm5 and gds5 from the operating point and the tank resistance from Re(Y) at the resonance with the pair's conductance taken off. It must be at least 2. Its lowest value is 3.00 at slow_hot, C=111 F=1111, where the tank resistance is 6004 Ohm differential.
+The tables give gm5 1.18 mS and gds5 0.083 mS a device at tt. The loop gain (gm5 - gds5)/2 times the tank resistance is taken from every .ac run, with gm5 and gds5 from the operating point and the tank resistance from Re(Y) at the resonance with the pair's conductance taken off. It must be at least 2. Its lowest value is 2.95 at slow_hot, C=111 F=1111, where the tank resistance is 5916 Ohm differential.
 
 ### Bank
 
@@ -44,11 +44,11 @@ The sum below is a hand figure from the parts. The .ac runs measure the whole ta
 
 | part | F = 0000 (fF) | F = 1000 (fF) | F = 1111 (fF) |
 |---|---|---|---|
-| FAI port capacitance C2 (C = 100) | 70.0 | 70.0 | 70.0 |
+| FAI port capacitance C2 (C = 100) | 70.5 | 70.5 | 70.5 |
 | pair | 57.2 | 57.2 | 57.2 |
 | load | 20.0 | 20.0 | 20.0 |
 | bank | 55.7 | 91.3 | 122.4 |
-| sum | 202.9 | 238.5 | 269.7 |
+| sum | 203.4 | 239.0 | 270.1 |
 
 The design's tank is 280 fF per port at F = 1000.
 
@@ -60,40 +60,40 @@ The resonance is where Im of the differential impedance between OUTP and OUTN fa
 
 | C | f, F = 0000 (GHz) | f, F = 1111 (GHz) | fine range (%) | step (%) | loop gain, F = 0000 |
 |---|---|---|---|---|---|
-| 000 | 2.1953 | 1.9113 | 12.94 | - | 5.12 |
-| 001 | 2.4052 | 2.0943 | 12.92 | 8.73 | 5.12 |
-| 010 | 2.5998 | 2.2642 | 12.91 | 7.49 | 5.08 |
-| 011 | 2.7819 | 2.4232 | 12.90 | 6.54 | 4.99 |
-| 100 | 2.9533 | 2.5728 | 12.88 | 5.80 | 4.87 |
-| 101 | 3.1155 | 2.7145 | 12.87 | 5.21 | 4.72 |
-| 110 | 3.2695 | 2.8491 | 12.86 | 4.71 | 4.54 |
-| 111 | 3.4164 | 2.9774 | 12.85 | 4.30 | 4.35 |
+| 000 | 2.1838 | 1.9016 | 12.92 | - | 5.13 |
+| 001 | 2.3961 | 2.0869 | 12.90 | 8.86 | 5.15 |
+| 010 | 2.5935 | 2.2592 | 12.89 | 7.61 | 5.12 |
+| 011 | 2.7783 | 2.4206 | 12.87 | 6.65 | 5.05 |
+| 100 | 2.9526 | 2.5729 | 12.86 | 5.90 | 4.93 |
+| 101 | 3.1176 | 2.7171 | 12.85 | 5.29 | 4.79 |
+| 110 | 3.2746 | 2.8543 | 12.84 | 4.79 | 4.62 |
+| 111 | 3.4244 | 2.9852 | 12.83 | 4.37 | 4.43 |
 
 ### slow_hot
 
 | C | f, F = 0000 (GHz) | f, F = 1111 (GHz) | fine range (%) | step (%) | loop gain, F = 0000 |
 |---|---|---|---|---|---|
-| 000 | 1.8609 | 1.5928 | 14.41 | - | 4.14 |
-| 001 | 2.0378 | 1.7446 | 14.39 | 8.68 | 4.07 |
-| 010 | 2.2017 | 1.8853 | 14.37 | 7.44 | 3.98 |
-| 011 | 2.3547 | 2.0166 | 14.36 | 6.50 | 3.88 |
-| 100 | 2.4983 | 2.1400 | 14.35 | 5.75 | 3.76 |
-| 101 | 2.6337 | 2.2563 | 14.33 | 5.14 | 3.63 |
-| 110 | 2.7618 | 2.3663 | 14.32 | 4.64 | 3.48 |
-| 111 | 2.8833 | 2.4707 | 14.31 | 4.21 | 3.33 |
+| 000 | 1.8661 | 1.5976 | 14.39 | - | 4.10 |
+| 001 | 2.0464 | 1.7524 | 14.37 | 8.81 | 4.03 |
+| 010 | 2.2138 | 1.8961 | 14.35 | 7.56 | 3.95 |
+| 011 | 2.3703 | 2.0305 | 14.34 | 6.60 | 3.85 |
+| 100 | 2.5174 | 2.1568 | 14.32 | 5.84 | 3.73 |
+| 101 | 2.6562 | 2.2762 | 14.31 | 5.23 | 3.60 |
+| 110 | 2.7877 | 2.3892 | 14.29 | 4.72 | 3.45 |
+| 111 | 2.9125 | 2.4965 | 14.28 | 4.29 | 3.30 |
 
 ### fast_cold
 
 | C | f, F = 0000 (GHz) | f, F = 1111 (GHz) | fine range (%) | step (%) | loop gain, F = 0000 |
 |---|---|---|---|---|---|
-| 000 | 2.5289 | 2.2401 | 11.42 | - | 5.34 |
-| 001 | 2.7656 | 2.4501 | 11.41 | 8.56 | 5.26 |
-| 010 | 2.9847 | 2.6446 | 11.39 | 7.34 | 5.13 |
-| 011 | 3.1894 | 2.8263 | 11.38 | 6.42 | 4.96 |
-| 100 | 3.3820 | 2.9974 | 11.37 | 5.69 | 4.76 |
-| 101 | 3.5642 | 3.1592 | 11.36 | 5.11 | 4.54 |
-| 110 | 3.7374 | 3.3130 | 11.35 | 4.63 | 4.32 |
-| 111 | 3.9026 | 3.4598 | 11.35 | 4.23 | 4.09 |
+| 000 | 2.4926 | 2.2085 | 11.40 | - | 5.47 |
+| 001 | 2.7301 | 2.4192 | 11.39 | 8.70 | 5.43 |
+| 010 | 2.9502 | 2.6146 | 11.37 | 7.46 | 5.32 |
+| 011 | 3.1562 | 2.7976 | 11.36 | 6.53 | 5.17 |
+| 100 | 3.3502 | 2.9699 | 11.35 | 5.79 | 4.99 |
+| 101 | 3.5340 | 3.1332 | 11.34 | 5.20 | 4.78 |
+| 110 | 3.7089 | 3.2886 | 11.33 | 4.71 | 4.55 |
+| 111 | 3.8759 | 3.4370 | 11.32 | 4.31 | 4.32 |
 
 ## Oscillation
 
@@ -101,10 +101,10 @@ Each transient starts from a differential kick of 1 fC at 1 ns, runs for 40 ns a
 
 | corner | code | f .ac (GHz) | f oscillation (GHz) | shift (%) | swing (mVpp) | f at 0.5 ps (GHz) | change (%) |
 |---|---|---|---|---|---|---|---|
-| slow_hot | C=111 F=0000 | 2.8833 | 2.5605 | 11.20 | 493 | 2.5607 | 0.010 |
-| fast_cold | C=000 F=1111 | 2.2401 | 1.7887 | 20.15 | 399 | 1.7887 | 0.003 |
+| slow_hot | C=111 F=0000 | 2.9125 | 2.5833 | 11.30 | 489 | 2.5835 | 0.008 |
+| fast_cold | C=000 F=1111 | 2.2085 | 1.7419 | 21.12 | 399 | 1.7420 | 0.004 |
 
-Coverage is judged with the larger size of the two shifts, 20.15%, at every corner.
+Coverage is judged with the larger size of the two shifts, 21.12%, at every corner.
 
 ## Coverage
 
@@ -112,12 +112,12 @@ Coverage is met at a corner when the highest code (C = 111, F = 0000) still osci
 
 | corner | highest (GHz) | must reach (GHz) | margin (%) | lowest (GHz) | must reach (GHz) | margin (%) | worst step (%) | fine range less 2% (%) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.4164 | 3.1937 | 6.97 | 1.9113 | 1.9461 | 1.79 | 8.73 (000 to 001) | 10.92 | met |
-| slow_hot | 2.8833 | 3.1937 | -9.72 | 1.5928 | 1.9461 | 18.16 | 8.68 (000 to 001) | 12.39 | missed |
-| fast_cold | 3.9026 | 3.1937 | 22.20 | 2.2401 | 1.9461 | -15.11 | 8.56 (000 to 001) | 9.41 | missed |
+| tt | 3.4244 | 3.2330 | 5.92 | 1.9016 | 1.9219 | 1.05 | 8.86 (000 to 001) | 10.90 | met |
+| slow_hot | 2.9125 | 3.2330 | -9.91 | 1.5976 | 1.9219 | 16.87 | 8.81 (000 to 001) | 12.37 | missed |
+| fast_cold | 3.8759 | 3.2330 | 19.89 | 2.2085 | 1.9219 | -14.91 | 8.70 (000 to 001) | 9.39 | missed |
 
-At slow_hot the highest code reaches 2.8833 GHz, 9.72% short of 3.1937 GHz.
-At fast_cold the lowest code stays at 2.2401 GHz, 15.11% above 1.9461 GHz.
+At slow_hot the highest code reaches 2.9125 GHz, 9.91% short of 3.2330 GHz.
+At fast_cold the lowest code stays at 2.2085 GHz, 14.91% above 1.9219 GHz.
 
 ## Running the study
 

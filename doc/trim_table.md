@@ -6,15 +6,15 @@ Each corner was trimmed to 2.5 GHz by the search of rigyro.trim on build/extract
 
 | corner | C[2:0] | F[3:0] | frequency (GHz) | error (%) | swing (mVpp) | supply (mA) | target |
 |---|---|---|---|---|---|---|---|
-| tt | 111 | 0011 | 2.5053 | +0.212 | 368 | 2.289 | in reach |
-| slow_hot | 111 | 0000 | 2.1869 | -12.524 | 390 | 2.135 | out of reach |
-| fast_cold | 100 | 0001 | 2.4971 | -0.118 | 357 | 2.050 | in reach |
+| tt | 111 | 0011 | 2.4917 | -0.332 | 370 | 2.355 | in reach |
+| slow_hot | 111 | 0000 | 2.1957 | -12.172 | 391 | 2.224 | out of reach |
+| fast_cold | 101 | 0110 | 2.5057 | +0.227 | 347 | 2.230 | in reach |
 
 ## Codes measured
 
-The search at tt measured C=100 F=0000 at 2.1608 GHz and 393 mVpp, C=110 F=0000 at 2.4469 GHz and 379 mVpp, C=111 F=0000 at 2.5816 GHz and 372 mVpp, C=111 F=1000 at 2.3925 GHz and 362 mVpp, C=111 F=0100 at 2.4813 GHz and 367 mVpp, C=111 F=0010 at 2.5300 GHz and 369 mVpp, C=111 F=0011 at 2.5053 GHz and 368 mVpp.
+The search at tt measured C=100 F=0000 at 2.1402 GHz and 394 mVpp, C=110 F=0000 at 2.4308 GHz and 381 mVpp, C=111 F=0000 at 2.5678 GHz and 374 mVpp, C=111 F=1000 at 2.3792 GHz and 364 mVpp, C=111 F=0100 at 2.4678 GHz and 369 mVpp, C=111 F=0010 at 2.5163 GHz and 371 mVpp, C=111 F=0011 at 2.4917 GHz and 370 mVpp.
 
-At slow_hot the search ended: the target 2.500000 GHz is out of reach at the top end: C=111 F=0000 measures 2.186903 GHz.
-The search at slow_hot measured C=100 F=0000 at 1.8324 GHz and 418 mVpp, C=110 F=0000 at 2.0738 GHz and 400 mVpp, C=111 F=0000 at 2.1869 GHz and 390 mVpp.
+At slow_hot the search ended: the target 2.500000 GHz is out of reach at the top end: C=111 F=0000 measures 2.195691 GHz.
+The search at slow_hot measured C=100 F=0000 at 1.8321 GHz and 418 mVpp, C=110 F=0000 at 2.0795 GHz and 401 mVpp, C=111 F=0000 at 2.1957 GHz and 391 mVpp.
 
-The search at fast_cold measured C=100 F=0000 at 2.5195 GHz and 358 mVpp, C=010 F=0000 at 2.1616 GHz and 372 mVpp, C=011 F=0000 at 2.3451 GHz and 365 mVpp, C=100 F=1000 at 2.3557 GHz and 349 mVpp, C=100 F=0100 at 2.4333 GHz and 354 mVpp, C=100 F=0010 at 2.4752 GHz and 356 mVpp, C=100 F=0001 at 2.4971 GHz and 357 mVpp.
+The search at fast_cold measured C=100 F=0000 at 2.4711 GHz and 360 mVpp, C=110 F=0000 at 2.7984 GHz and 346 mVpp, C=101 F=0000 at 2.6382 GHz and 353 mVpp, C=101 F=1000 at 2.4662 GHz and 345 mVpp, C=101 F=0100 at 2.5476 GHz and 349 mVpp, C=101 F=0110 at 2.5057 GHz and 347 mVpp, C=101 F=0111 at 2.4855 GHz and 346 mVpp.
