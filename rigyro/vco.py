@@ -16,8 +16,9 @@ RECORD = ROOT / "build" / "sizing" / "vco.json"
 NETLIST = ROOT / "build" / "spice" / "vco.spice"
 COMMAND = "python3 -m rigyro.vco"
 
-PINS = ("OUTP", "OUTN", "VDD", "VSS", "IREF", "EN", "C0", "C1", "C2", "F0", "F1", "F2", "F3")
-FAI_PINS = ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS", "C0", "C1", "C2")
+COARSE_PINS = ("C0", "C1", "C2")
+PINS = ("OUTP", "OUTN", "VDD", "VSS", "IREF", "EN") + COARSE_PINS + ("F0", "F1", "F2", "F3")
+FAI_PINS = ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS") + COARSE_PINS
 
 # Bit k of F[3:0] switches BANK_WEIGHTS[k] unit cells; schematic and layout both read this map.
 BANK_WEIGHTS = (1, 2, 4, 8)
@@ -112,7 +113,7 @@ def block(record):
 
     # place the FAI between the outputs
     add(Instance("FAI", "fai", FAI_PINS, dict(P="OUTP", N="OUTN", XP="XP", XN="XN", VDD="VDD", VSS="VSS",
-                                              IBIAS="IREF", C0="C0", C1="C1", C2="C2"), group="fai"))
+                                              IBIAS="IREF", **{pin: pin for pin in COARSE_PINS}), group="fai"))
 
     # cross-couple the pair on its tail
     size = dict(w=pair["w"], l=pair["l"], ng=pair["ng"], group="pair")

@@ -165,8 +165,8 @@ class Assembly:
             self.top.insert(db.DCellInstArray(unit_cell.cell_index(), trans))
 
         # put every part's metal on the board
-        fai_nets = {"P": "OUTP", "N": "OUTN", "IBIAS": "IREF", "VDD": "VDD", "VSS": "VSS", "C0": "C0", "C1": "C1",
-                    "C2": "C2"}
+        fai_nets = {"P": "OUTP", "N": "OUTN", "IBIAS": "IREF", "VDD": "VDD", "VSS": "VSS"}
+        fai_nets.update({pin: pin for pin in vco.COARSE_PINS})
         self.add_board(self.fai, self.fai_trans, fai_nets, "FAI")
         self.add_board(self.core, self.core_trans, {n: n for n in CORE_PINS}, "CORE")
         for slot, trans in enumerate(self.unit_trans):
@@ -309,7 +309,7 @@ class Assembly:
             self.labels[f"F{bit}"] = ("Metal3", dbox(bus.left, low, bus.right, low + 1.0))
 
     def draw_labels(self):
-        fai_labels = {port: self.fai.labels[port] for port in ("C0", "C1", "C2", "VDD")}
+        fai_labels = {port: self.fai.labels[port] for port in vco.COARSE_PINS + ("VDD",)}
         for port, (metal, box) in fai_labels.items():
             self.labels[port] = (metal, box.transformed(self.fai_trans))
         metal, box = self.core.labels["EN"]
