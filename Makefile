@@ -17,7 +17,7 @@ $(TABLES): rigyro/tables.py rigyro/kit.py benches/device_sweep.sp
 	$(PYTHON) -m rigyro tables --out build/tables
 
 # size from the tables at tt and the Pelgrom table, then close on fai_ac runs at tt
-build/sizing/fai.json: design/vco.toml design/pelgrom.csv $(TABLES) $(SOURCES)
+build/sizing/fai.json: design/vco.toml design/pelgrom.csv design/wiring.csv $(wildcard design/centring.csv) $(TABLES) $(SOURCES)
 	$(PYTHON) -m rigyro size-fai --design design/vco.toml --fit --out $@
 
 build/spice/fai.spice: build/sizing/fai.json rigyro/blocks.py

@@ -2,7 +2,7 @@ tank_tran: VCO tank oscillating from a small differential kick
 * rigyro.tank fills the fields between at-signs before each run
 .include "@HEADER@"
 .include "@NETLIST@"
-X1 OUTP OUTN VDD 0 IBIAS IPAIR C0 C1 C2 F0 F1 F2 F3 tank
+X1 OUTP OUTN VDD 0 IBIAS IPAIR C0 C1 C2 C3 F0 F1 F2 F3 tank
 Vdd VDD 0 {vdd}
 Ib VDD IBIAS @IBIAS@
 Ipair VDD IPAIR @IPAIR@

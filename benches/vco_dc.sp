@@ -2,7 +2,7 @@ vco_dc: operating point and differential DC sweep of the VCO
 * rigyro's VCO tests fill the fields between at-signs before each run
 .include "@HEADER@"
 .include "@NETLIST@"
-X1 OUTP OUTN VDD VSS IREF EN C0 C1 C2 F0 F1 F2 F3 vco
+X1 OUTP OUTN VDD VSS IREF EN C0 C1 C2 C3 F0 F1 F2 F3 vco
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vref VREF 0 {vdd}

@@ -2,7 +2,7 @@ vco_peaks: least Vds - Vdsat of every device of the oscillating VCO
 * tests/test_vco_peaks.py fills the fields between at-signs before each run
 .include "@HEADER@"
 .include "@NETLIST@"
-X1 OUTP OUTN VDD 0 IREF EN C0 C1 C2 F0 F1 F2 F3 vco
+X1 OUTP OUTN VDD 0 IREF EN C0 C1 C2 C3 F0 F1 F2 F3 vco
 Vdd VDD 0 {vdd}
 Iref VDD IREF 50u
 Ven EN 0 {vdd}

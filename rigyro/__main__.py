@@ -59,7 +59,7 @@ def check_rules(record, out, jobs):
     out = Path(out)
     work = out.parent / (out.stem + "_rules")
     jobs = jobs or len(os.sched_getaffinity(0))
-    print(f"size-fai: the revision's rules at three corners, C = 000 and C = 111, on {jobs} workers", flush=True)
+    print(f"size-fai: the revision's rules at three corners, the lowest and the highest coarse code, on {jobs} workers", flush=True)
     rows, result = fai_study.rules(record, work, jobs)
     for row in rows:
         print(f"rule {row['rule']}: {row['figure']} ({row['limit']}) {'met' if row['met'] else 'MISSED'} at {row['at']}")

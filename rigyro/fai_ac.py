@@ -22,24 +22,62 @@ class BenchError(RuntimeError):
     """A bench run whose figures cannot be trusted"""
 
 
-CODE_BITS = 3
+@dataclass(frozen=True)
+class Code:
+    """A coarse code of a cell, C0 the least significant of its bits"""
+    value: int
+    bits: int
 
-# a cell with a coarse code is sized and signed off at the middle code, C = 100
-MIDDLE_CODE = 4
+    def __post_init__(self):
+        for name in ("value", "bits"):
+            if not isinstance(getattr(self, name), int) or isinstance(getattr(self, name), bool):
+                raise BenchError(f"coarse code {name} {getattr(self, name)!r} is not a whole number")
+        if not 1 <= self.bits <= 8 or not 0 <= self.value < 2 ** self.bits:
+            raise BenchError(f"coarse code {self.value!r} is not a code of {self.bits!r} bits")
+
+    def __str__(self):
+        return f"{self.value:0{self.bits}b}"
+
+
+def coarse_bits(record):
+    """The number of coarse bits of a sized cell, from its levels, or None for a cell without a code"""
+    code = record.get("code")
+    if not code:
+        return None
+    try:
+        count = len(code["levels"])
+    except (KeyError, TypeError) as error:
+        raise BenchError(f"the record's coarse code gives no levels ({error})") from None
+    bits = count.bit_length() - 1
+    if count < 2 or 2 ** bits != count:
+        raise BenchError(f"the record's coarse code has {count} levels, not a power of two")
+    return bits
+
+
+def middle_code(record):
+    """The code a cell is sized and signed off at: the middle one, its top bit alone set"""
+    bits = coarse_bits(record)
+    return None if bits is None else Code(2 ** (bits - 1), bits)
+
+
+def extreme_codes(record):
+    """The lowest and the highest coarse code of a cell, or (None,) for a cell without a code"""
+    bits = coarse_bits(record)
+    return (None,) if bits is None else (Code(0, bits), Code(2 ** bits - 1, bits))
 
 
 def code_pins(code):
     """Extra pins of a cell with a coarse code, or none"""
-    return "" if code is None else "".join(f" CB{k}" for k in range(CODE_BITS))
+    return "" if code is None else "".join(f" CB{k}" for k in range(code.bits))
 
 
 def code_sources(code):
-    """Sources that set C[2:0] to a code, C0 the least significant bit"""
+    """Sources that set the coarse bits to a code"""
     if code is None:
         return ""
-    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < 2 ** CODE_BITS:
-        raise BenchError(f"coarse code {code!r} is not a whole number from 0 to {2 ** CODE_BITS - 1}")
-    return "\n".join(f"Vcb{k} CB{k} 0 {{vdd * {(code >> k) & 1}}}" for k in range(CODE_BITS))
+    if not isinstance(code, Code):
+        raise BenchError(f"coarse code {code!r} is not a Code of the cell")
+    return "\n".join(f"Vcb{k} CB{k} 0 {{vdd * {(code.value >> k) & 1}}}" for k in range(code.bits))
 
 
 def port_sinks(ports, sink_a):
@@ -175,7 +213,7 @@ def figures(data, op, f0, l_target=None):
 
 
 def run(header, netlist, ibias_a, folder, f0, l_target=None, code=None, sink_a=0.0):
-    """Run the bench once and return its figures; code sets C[2:0] of a cell that has them, and sink_a
+    """Run the bench once and return its figures; code sets the coarse bits of a cell that has them, and sink_a
     draws that DC current out of each port"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -201,7 +239,7 @@ class Settings:
     ibias: float
     f0: float
     l_target: float
-    code: int | None
+    code: Code | None
     sink: float
 
 
@@ -210,7 +248,7 @@ def settings(record):
     try:
         target = record["target"]
         return Settings(float(record["bias"]["ibias_ua"]) * 1e-6, float(target["f_ghz"]) * 1e9,
-                        float(target["l_nh"]) * 1e-9, MIDDLE_CODE if record.get("code") else None,
+                        float(target["l_nh"]) * 1e-9, middle_code(record),
                         float(target.get("port_sink_ma", 0.0)) * 1e-3)
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise BenchError(f"not a readable sizing record ({error})") from None
@@ -242,7 +280,7 @@ def main(argv=None):
         return 2
     try:
         _, s = load_sizing(sizing)
-        at = "" if s.code is None else f", C = {s.code:03b}, {s.sink * 1e3:g} mA out of each port"
+        at = "" if s.code is None else f", C = {s.code}, {s.sink * 1e3:g} mA out of each port"
         print(f"fai_ac: corner {os.environ.get('SIGNOFF_CORNER', '?')}, bias {s.ibias * 1e6:.1f} uA, "
               f"f0 {s.f0 * 1e-9:.3f} GHz{at}", flush=True)
         result = run(header, netlist, s.ibias, folder, s.f0, s.l_target, code=s.code, sink_a=s.sink)

@@ -260,13 +260,13 @@ def main(argv=None):
         record, s = fai_ac.load_sizing(sizing)
         ibias, f0, code, sink = s.ibias, s.f0, s.code, s.sink
         if len(argv) > 1:
-            code = int(argv[1], 2)
+            code = fai_ac.Code(int(argv[1], 2), len(argv[1]))
         folder = Path(argv[2] if len(argv) > 2 else f"build/fai_large/{corner}_c{code}")
         swing = float(record["target"]["swing_mvpp"])
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / f"header_{corner}.spice"
         header.write_text(kit.header(corner))
-        at = "" if code is None else f", C = {code:03b}"
+        at = "" if code is None else f", C = {code}"
         print(f"fai_large: corner {corner}{at}, {swing:.0f} mVpp at {f0 * 1e-9:.3f} GHz", flush=True)
         small = fai_ac.run(header, netlist, ibias, folder / "ac", f0, code=code, sink_a=sink)
         result = run(header, netlist, ibias, folder / "tran", f0, swing, small, code=code, sink_a=sink,

@@ -18,7 +18,6 @@ DOC = ROOT / "doc" / "fai_topologies.md"
 RESULTS = Path("build") / "study" / "fai_topologies.json"
 WORK = Path("build") / "runs" / "study"
 
-CODES = (0, 7)
 
 # limits of the revision's rules; C2 keeps the 72 fF set as 40% of the first 180 fF tank
 CM_LOOP_MAX = 0.5
@@ -74,7 +73,7 @@ def measure_point(block, record, netlist, corner, code, folder):
     ibias = record["bias"]["ibias_ua"] * 1e-6
     f0 = record["target"]["f_ghz"] * 1e9
     sink, swing = drive(record)
-    out = dict(corner=corner, code=code)
+    out = dict(corner=corner, code=None if code is None else str(code))
     small = fai_ac.run(header, netlist, ibias, folder / "ac", f0, code=code, sink_a=sink)
     for key in ("l_nh", "gm1_ms", "gm2_ms", "c1_ff", "c2_ff", "go1_ms", "q", "fsr_ghz", "cm_loop_gain", "idd_ma",
                 "rs_ohm", "cp_ff", "vcm_port_v", "vcm_internal_v"):
@@ -107,12 +106,14 @@ def code_currents(block, record, netlist, corner, folder):
     header.write_text(kit.header(corner))
     levels = []
     sink, _ = drive(record)
-    for code in range(2 ** fai_ac.CODE_BITS):
+    bits = fai_ac.coarse_bits(record)
+    for value in range(2 ** bits):
+        code = fai_ac.Code(value, bits)
         margins, currents = fai_studies.op_point(block, header, netlist, record["bias"]["ibias_ua"] * 1e-6,
                                                  folder / f"code{code}", code, sink)
         stages = fai_studies.stage_currents(block, currents)
         least = min(margins, key=margins.get)
-        levels.append(dict(code=code, op_margin_mv=margins[least] * 1e3, op_margin_device=least,
+        levels.append(dict(code=value, op_margin_mv=margins[least] * 1e3, op_margin_device=least,
                            **{f"{k}_ma": v * 1e3 for k, v in stages.items()}))
     return levels
 
@@ -131,14 +132,14 @@ def measure(name, record, block, netlist, work, jobs=1, progress=print):
     """Measure a sized cell at three corners and both extreme codes, and its stage currents at every code"""
     work = Path(work)
     has_code = "code" in record
-    codes = CODES if has_code else (None,)
+    codes = fai_ac.extreme_codes(record)
     points = [(corner, code) for corner in kit.CORNERS for code in codes]
     progress(f"study: {name}, {len(points)} points on {jobs} workers")
     start = time.monotonic()
     _, swing = drive(record)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(measure_point, block, record, netlist, corner, code,
-                               work / f"{corner}_c{'x' if code is None else code}") for corner, code in points]
+                               work / f"{corner}_c{'x' if code is None else code.value}") for corner, code in points]
         if has_code:
             ladders = {corner: pool.submit(code_currents, block, record, netlist, corner, work / f"{corner}_codes")
                        for corner in kit.CORNERS}
@@ -179,7 +180,7 @@ def worst(points, key, pick=max, where=lambda point: True):
 
 
 def where_text(point):
-    return f"{point['corner']}, C={'-' if point['code'] is None else format(point['code'], '03b')}"
+    return f"{point['corner']}, C={'-' if point['code'] is None else point['code']}"
 
 
 def judge(result):
@@ -295,8 +296,8 @@ def write_doc(results, path, command):
              "Every candidate of the revision is sized by rigyro from its own tables for the VCO's tank "
              f"(L at the lossy resonance of {design.load_ff:g} fF per port at {design.f_ghz:g} GHz, design swing "
              f"{design.swing_mvpp:g} mVpp) and "
-             f"closed on fai_ac at tt at C = 100. Each is then measured at tt, slow_hot and fast_cold at C = 000 "
-             f"and C = 111, with {design.port_sink_ma:g} mA drawn out of each port for the VCO pair's current in every "
+             f"closed on fai_ac at tt at its middle code. Each is then measured at tt, slow_hot and fast_cold at its "
+             f"lowest and highest coarse code, with {design.port_sink_ma:g} mA drawn out of each port for the VCO pair's current in every "
              "bench. Every figure below comes from the command in the first line, which writes its "
              f"raw figures to {RESULTS}.", ""]
     for result in results:
@@ -314,7 +315,7 @@ def write_doc(results, path, command):
                       "Q | CM loop | idd (mA) | gm1 stage (mA) |",
                   "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for p in result["points"]:
-            code = "-" if p["code"] is None else format(p["code"], "03b")
+            code = "-" if p["code"] is None else p["code"]
             lines.append(f"| {p['corner']} | {code} | {p['l_nh']:.2f} | {p['gm1_ms']:.3f} | {p['c1_ff']:.1f} | "
                          f"{p['c2_ff']:.1f} | {p['fsr_ghz']:.2f} | {p['fsr_hand_ghz']:.2f} | {p['q']:.2f} | "
                          f"{p['cm_loop_gain']:.3f} | {p['idd_ma']:.2f} | {p['stage_gm1_ma']:.3f} |")

@@ -298,7 +298,7 @@ def run_shift(netlist, work, jobs=2, corners=tuple(kit.CORNERS), codes=CODES, ch
     if not check:
         print(f"rules: the check against the tank study is not run on {shown(netlist)}, because the tank study "
               "builds its tank from the schematic", file=sys.stderr, flush=True)
-    todo = [(shift_point, (corner, coarse, fine, netlist, work / f"{corner}_c{coarse:03b}_f{fine:04b}"))
+    todo = [(shift_point, (corner, coarse, fine, netlist, work / f"{corner}_c{coarse:0{trim.COARSE_BITS}b}_f{fine:04b}"))
             for corner in corners for coarse, fine in codes]
     if check:
         todo.append((tank_resonance, (*TANK_CHECK, work / "tank_check")))

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import blocks, equations, fai_ac, kit, tables
 
+ROOT = Path(__file__).resolve().parent.parent
 TABLES = Path("build/tables")
 
 # a common-mode loop gain of 0.3 at tt stays under 1 at slow_hot
@@ -40,6 +41,9 @@ class Target:
     supply_ma: float | None = None
     resonate: bool = False
     port_sink_ma: float = 0.0
+    wiring_port_ff: float = 0.0
+    wiring_c1_ff: float = 0.0
+    centring: float = 1.0
 
     def __post_init__(self):
         names = ["l_nh", "f_ghz", "load_ff", "vdd", "coarse_span"]
@@ -64,6 +68,13 @@ class Target:
             raise SizingError(f"port_sink_ma must be a number from 0 to 100, not {self.port_sink_ma!r}")
         if self.coarse_span < 1:
             raise SizingError(f"coarse_span = {self.coarse_span} must be 1 or more")
+        for name in ("wiring_port_ff", "wiring_c1_ff"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < 1000:
+                raise SizingError(f"{name} must be a capacitance from 0 to 1000 fF, not {value!r}")
+        if isinstance(self.centring, bool) or not isinstance(self.centring, (int, float)) \
+                or not 0.5 <= self.centring <= 2:
+            raise SizingError(f"centring must be a frequency ratio from 0.5 to 2, not {self.centring!r}")
 
 
 def target_from_design(path):
@@ -85,7 +96,28 @@ def target_from_design(path):
     if pair_ma < 0:
         raise SizingError(f"{path}: the pair's current must be zero or positive, not {pair_ma}")
     l_nh = 1e9 / ((2 * math.pi * f * 1e9) ** 2 * tank * 0.5e-15)
-    return Target(l_nh, f, tank, tank, swing, vdd, span, supply, resonate=True, port_sink_ma=pair_ma / 2)
+    return Target(l_nh, f, tank, tank, swing, vdd, span, supply, resonate=True, port_sink_ma=pair_ma / 2,
+                  **back_annotation(design.get("back_annotation"), path))
+
+
+def back_annotation(section, path):
+    """The tank-net and C1 wiring and the centring that a design file's [back_annotation] names, or none"""
+    from . import annotate, centre
+    if section is None:
+        return {}
+    try:
+        wiring = ROOT / section["wiring"]
+        centring = ROOT / section["centring"] if "centring" in section else None
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"{path}: [back_annotation] must name the wiring table ({error})") from None
+
+    # take the centring as 1 until a table is named, which the first pass measures
+    try:
+        _, summary = annotate.read(wiring)
+        ratio = 1.0 if centring is None else centre.centring(centring)
+    except (annotate.AnnotationError, centre.CentringError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    return dict(wiring_port_ff=summary["tank_ff"], wiring_c1_ff=summary["c1_ff"], centring=ratio)
 
 
 def topology_from_design(path):
@@ -152,8 +184,6 @@ def check_supply(target, record, span=None):
                           f"(stage gm {record['predicted']['gm1_ms']:.2f} mS), over the {target.supply_ma:g} mA supply row")
 
 
-# a cell with a coarse code is closed at the middle code, C = 100
-MIDDLE_CODE = fai_ac.MIDDLE_CODE
 
 
 def measure(record, folder, target, corner="tt"):
@@ -166,7 +196,7 @@ def measure(record, folder, target, corner="tt"):
     netlist = folder / "fai.spice"
     netlist.write_text(blocks.block(record).spice())
     l_goal = record["predicted"]["l_aim_nh"] * 1e-9
-    code = MIDDLE_CODE if "code" in record else None
+    code = fai_ac.middle_code(record)
     return fai_ac.run(header, netlist, record["bias"]["ibias_ua"] * 1e-6, folder / "fai_ac", target.f_ghz * 1e9, l_goal,
                       code=code, sink_a=target.port_sink_ma * 1e-3)
 

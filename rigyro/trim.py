@@ -16,7 +16,7 @@ import numpy as np
 from . import kit, tank
 from .kit import SimulationError
 
-COARSE_BITS = 3
+COARSE_BITS = tank.COARSE_BITS
 FINE_BITS = 4
 TARGET_HZ = 2.5e9
 WINDOW = 0.01

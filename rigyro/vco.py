@@ -16,7 +16,7 @@ RECORD = ROOT / "build" / "sizing" / "vco.json"
 NETLIST = ROOT / "build" / "spice" / "vco.spice"
 COMMAND = "python3 -m rigyro.vco"
 
-COARSE_PINS = ("C0", "C1", "C2")
+COARSE_PINS = tank.COARSE_PINS
 PINS = ("OUTP", "OUTN", "VDD", "VSS", "IREF", "EN") + COARSE_PINS + ("F0", "F1", "F2", "F3")
 FAI_PINS = ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS") + COARSE_PINS
 

@@ -13,21 +13,21 @@ from ..sizing_tailed import RPPD_W, rppd_body, rppd_end_ff
 NAME = "tailed_pair"
 TITLE = "NMOS pairs on coded tails"
 
-PINS = ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS", "C0", "C1", "C2")
+CODE_BITS = 4
+CODES = range(2 ** CODE_BITS)
+MID_CODE = 2 ** (CODE_BITS - 1)
+
+PINS = ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS") + tuple(f"C{k}" for k in range(CODE_BITS))
 IBIAS_A = 50e-6
 
 # the VCO pair draws its current out of each port; a target without port sinks is sized for this share,
 # since the pair's current flows through the ports whenever the VCO runs
 PORT_SINK_A = 0.2e-3
 
-CODE_BITS = 3
-CODES = range(2 ** CODE_BITS)
-MID_CODE = 4
-
-# the bits switch 3, 6 and 12 DAC units; the base is chosen so that the tails, whose Vds falls as the
+# the bits switch 2, 4, 8 and 16 DAC units; the base is chosen so that the tails, whose Vds falls as the
 # code rises, still step by the span asked
-DAC_LSB = 3
-DAC_BASE_RANGE = range(16, 41)
+DAC_LSB = 2
+DAC_BASE_RANGE = range(10, 61)
 SPAN_TOLERANCE = 0.02
 
 # C1 per internal node, device capacitance plus cap_cmim; a larger C1 lowers the internal swing but
@@ -50,7 +50,7 @@ SOURCE_VSG = 0.65
 # the port sinks' sources share the coded sources' length and saturation voltage
 SINK_L = 0.13
 
-# The tail and the node's PMOS devices are aimed this far above saturation at C = 111 at tt, so that
+# The tail and the node's PMOS devices are aimed this far above saturation at the top code at tt, so that
 # 50 mV remain at slow_hot, where the pair's Vgs rises about 40 mV and the PMOS saturation voltage 20 mV.
 TAIL_AIM_V = 0.12
 SOURCE_AIM_V = 0.08
@@ -217,7 +217,7 @@ def tail_bias(n):
 
 
 def stack(n, p, vdd):
-    """Tail voltage, node voltage and the pair's own Vgs at C = 111 that the aims leave; the node's PMOS
+    """Tail voltage, node voltage and the pair's own Vgs at the top code that the aims leave; the node's PMOS
     devices are held by the larger saturation voltage of sources and common-mode load"""
     tail_density, v_tail, vdsat_tail = tail_bias(n)
     vsd = 0.3
@@ -236,7 +236,7 @@ def stack(n, p, vdd):
 
 
 def pair_room(tab, vdd, span):
-    """The stack at C = 111, and the pair's Vgs and gm/ID at C = 100 that it leaves"""
+    """The stack at the top code, and the pair's Vgs and gm/ID at the middle code that it leaves"""
     n = tab.nmos
     s = stack(n, tab.pmos, vdd)
     if s["vgs0_top"] < n.vgs[0] + 0.05:
@@ -288,7 +288,7 @@ def matching(n, ops, pair_density, table=None):
     """Predicted mismatch sigma of the stage current and of L from the bias chain IBIAS to the tails.
 
     ops maps each device of the chain to (width, L, gm/ID): the IBIAS diode MR, the DAC mirror MRD, the DAC
-    diode MPD, the DAC units on at C = 100 (MU), the tail diode MNT and one stage tail MT. Everything up to MNT
+    diode MPD, the DAC units on at the middle code (MU), the tail diode MNT and one stage tail MT. Everything up to MNT
     moves both stages together; each stage's tail moves on its own."""
     try:
         parts = {name: device_sigma(PMOS if name in ("MPD", "MU") else NMOS, *ops[name], table)
@@ -316,21 +316,30 @@ def design(target, tab, corrections=None, progress=None):
     n, p = tab.nmos, tab.pmos
     port_sink = target.port_sink_ma * 1e-3 if target.port_sink_ma else PORT_SINK_A
     vdd = target.vdd
-    omega = 2 * math.pi * target.f_ghz * 1e9
-    c1_goal = C1_FF * 1e-15
+    omega = 2 * math.pi * target.f_ghz * 1e9 / target.centring
+    wiring_c1 = target.wiring_c1_ff * 1e-15
+    load = (target.load_ff + target.wiring_port_ff) * 0.5e-15
+
+    # Compensate the wiring and the centring in C1 first, keeping the gm that the bare tank asks. Its own
+    # wiring counts into C1, so the cap_cmim gives way to it; where the cap_cmim is gone, the gm rises.
+    shrink = target.load_ff / (target.load_ff + target.wiring_port_ff) * target.centring ** 2
+    c1_goal = C1_FF * 1e-15 * shrink - wiring_c1
+    if c1_goal <= 0:
+        raise SizingError(f"the C1 wiring of {target.wiring_c1_ff:.1f} fF is more than the {C1_FF * shrink:.1f} fF "
+                          f"that the compensated C1 may hold")
     plan = planned(target.coarse_span)
     scale = [x / plan[MID_CODE] for x in plan]
 
     # find the swing peaks of a port and an internal node
     port_peak = (target.swing_mvpp or 0.0) * 0.25e-3
-    internal_peak = port_peak * math.sqrt(target.load_ff / C1_FF)
+    internal_peak = port_peak * math.sqrt((target.load_ff + target.wiring_port_ff) / (C1_FF * shrink))
 
-    # give the pair the Vgs that tail and sources leave at C = 111
+    # give the pair the Vgs that tail and sources leave at the top code
     s, vgs_mid, gm_id = pair_room(tab, vdd, target.coarse_span)
     pair = point(n, PAIR_L, vgs_mid, vgs_mid, "pair")
     if gm_id > PAIR_GM_ID_MAX:
         raise SizingError(f"at {vdd:g} V the tail's {s['v_tail']:.3f} V and the sources' {s['vsd']:.3f} V leave the "
-                          f"pair {s['vgs0_top']:.3f} V at C = 111, so it runs at gm/ID {gm_id:.1f} at C = 100, past "
+                          f"pair {s['vgs0_top']:.3f} V at the top code, so it runs at gm/ID {gm_id:.1f} at the middle code, past "
                           f"{PAIR_GM_ID_MAX:g}")
     vnode, vsd = s["vnode"], s["vsd"]
     source = point(p, SOURCE_L, SOURCE_VSG, vsd, "current source")
@@ -351,9 +360,10 @@ def design(target, tab, corrections=None, progress=None):
     # size until C1 and go1 settle
     c1, go1 = c1_goal, 0.0
     for _ in range(60):
-        l_aim = equations.inductance_for_resonance(omega, target.load_ff * 0.5e-15, go1, c1) \
+        l_whole = equations.inductance_for_resonance(omega, load, go1, c1 + wiring_c1) \
             if target.resonate else target.l_nh * 1e-9
-        g = equations.stage_gm_for(l_aim / c.l_equation, c1) / c.gm
+        g = equations.stage_gm_for(l_whole / c.l_equation, c1 + wiring_c1) / c.gm
+        l_aim = l_whole * c1 / (c1 + wiring_c1)
         i_dev = 2 * g / gm_id
         w_pair = i_dev / pair["id_a_per_um"]
         loss = pair["gds_id"] * i_dev + source["gds_id"] * (i_dev + SHIFT_CURRENT_A - CM_CURRENT_A) \
@@ -376,7 +386,7 @@ def design(target, tab, corrections=None, progress=None):
         go = (loss + source["gds_id"] * i_neg + neg["gds_id"] * i_neg - neg["gm_id"] * i_neg) * c.go
         settled = abs(c1_next / c1 - 1) < 1e-5 and abs(go - go1) <= 1e-5 * go
         c1, go1 = c1_next, go
-        if c1 > C1_GROWTH_LIMIT * c1_goal:
+        if c1 > C1_GROWTH_LIMIT * C1_FF * 1e-15:
             raise SizingError(f"the devices alone put {c_parasitic * 1e15:.1f} fF on each internal node, more than "
                               f"{C1_GROWTH_LIMIT:g} times the {C1_FF:g} fF planned")
         if settled:
@@ -470,7 +480,7 @@ def design(target, tab, corrections=None, progress=None):
     for name, (width, fingers) in sized.items():
         devices[f"{name}_w"], devices[f"{name}_ng"] = width, fingers
 
-    # predict the mismatch of the stage current and of L at C = 100
+    # predict the mismatch of the stage current and of L at the middle code
     gm_id_ref = along(n, "gm_id", MIRROR_L, vgs_ref, None, "IBIAS diode", MIRROR_FINGER_UM)
     gm_id_dac = along(p, "gm_id", MIRROR_L, vsg_dac, None, "DAC diode", MIRROR_FINGER_UM)
     gm_id_tail = along(n, "gm_id", TAIL_L, vg_mid, None, "tail diode", w_diode / diode_ng)
@@ -509,8 +519,8 @@ def design(target, tab, corrections=None, progress=None):
     code = dict(span=target.coarse_span, levels=[round(i_tail_mid * x * 1e3, 4) for x in scale], dac_units=units,
                 table_levels=[round(x * 1e3, 4) for x in currents])
     if progress:
-        progress(f"  tables: stage gm {gm_mid * 1e3:.3f} mS, stage current {i_tail_mid * 1e3:.3f} mA at C = 100 "
-                 f"(gm/ID {gm_id:.2f}), nodes {vnode:.3f} V, tails {v_tails[-1]:.3f} V at C = 111, DAC base {base}, "
+        progress(f"  tables: stage gm {gm_mid * 1e3:.3f} mS, stage current {i_tail_mid * 1e3:.3f} mA at the middle code "
+                 f"(gm/ID {gm_id:.2f}), nodes {vnode:.3f} V, tails {v_tails[-1]:.3f} V at the top code, DAC base {base}, "
                  f"C1 parasitic {c_parasitic * 1e15:.1f} fF, C2 {c2 * 1e15:.1f} fF, cap_cmim {mim:.2f} um, "
                  f"go1 {go1 * 1e3:.3f} mS")
         chain = ", ".join(f"{k} {spread[f'sigma_{k.lower()}_pct']:.2f}%" for k in ("MR", "MRD", "MPD", "MU", "MNT", "MT"))

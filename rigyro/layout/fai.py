@@ -43,9 +43,9 @@ ROWS = (
     Row("cm", left=("MKP", "MDP", "MXP", "MXXP", "MDXP"), right=("MKN", "MDN", "MXN", "MXXN", "MDXN"),
         tracks=2, band=True),
     Row("sources", flipped=True, left=("MLP", "MLXP"), right=("MLN", "MLXN"), tracks=4),
-    Row("dac", order=("MU1", "MU", "MPD"), band=True),
-    Row("switch", flipped=True, order=("MPF", "MPB", "MPS", "MU2", "MU0", "MV2", "MV1", "MV0"), tracks=3),
-    Row("bias", flipped=True, order=("MRF", "MR", "MRD", "MNS", "MNT", "MW2", "MW1", "MW0"), tracks=3, band=True),
+    Row("dac", order=("MU3", "MU2", "MPD"), band=True),
+    Row("switch", flipped=True, order=("MPF", "MPB", "MPS", "MU", "MU1", "MU0", "MV3", "MV2", "MV1", "MV0"), tracks=3),
+    Row("bias", flipped=True, order=("MRF", "MR", "MRD", "MNS", "MNT", "MW3", "MW2", "MW1", "MW0"), tracks=3, band=True),
 )
 
 # Signal nets routed as mirror images, left net first
@@ -55,7 +55,7 @@ MIRRORED_NETS = (("XP", "XN"), ("P", "N"), ("GXP", "GXN"), ("GP", "GN"))
 LOCAL_NETS = ("T1", "T2", "TQ", "TQX")
 
 # Nets routed after the mirrored ones, in this order; the supplies come last
-ROUTE_ORDER = ("C0", "C1", "C2", "GU0", "GU1", "GU2", "VBF", "VBS", "VBD", "IBIAS", "VBT",
+ROUTE_ORDER = ("C0", "C1", "C2", "C3", "GU0", "GU1", "GU2", "GU3", "VBF", "VBS", "VBD", "IBIAS", "VBT",
                "VSS", "VDD")
 
 # Capacitors over the tails: left and right, each with its plus net's trunk to reach
