@@ -3,7 +3,7 @@ PYTHON ?= python3
 SOURCES := $(wildcard rigyro/*.py rigyro/candidates/*.py) benches/fai_ac.sp
 TABLES := build/tables/passives_tt.csv
 
-.PHONY: all tables sizing netlist layout extracted study pelgrom mismatch test pending clean
+.PHONY: all tables sizing netlist layout extracted annotate study pelgrom mismatch test pending clean
 
 all: tables sizing netlist layout
 
@@ -46,6 +46,36 @@ build/extracted/fai.spice: build/spice/fai.spice build/gds/fai.gds signoff/fai.t
 
 build/extracted/vco.spice: build/spice/vco.spice build/gds/vco.gds signoff/vco.toml
 	signoff extract signoff/vco.toml vco
+
+# the wiring table design/wiring.csv, closed on the builds: each pass builds and extracts, measures how far
+# the table moved (--moved, in %), writes it and logs the pass in doc/back_annotation.md; at most 4 passes,
+# stopping once the table moves by less than 5 %. The sizing does not read the table yet.
+ANNOTATE_PASSES := 4
+ANNOTATE_SETTLED := 5
+
+annotate:
+	@pass=1; \
+	while :; do \
+		echo "== annotate pass $$pass (at most $(ANNOTATE_PASSES))"; \
+		$(MAKE) --no-print-directory all extracted || exit 1; \
+		if [ -f design/wiring.csv ]; then \
+			moved=$$($(PYTHON) -m rigyro.annotate --moved) || exit 1; \
+		else \
+			echo "annotate: no table yet, so this pass writes the first"; moved=new; \
+		fi; \
+		$(PYTHON) -m rigyro.annotate --write --pass $$pass || exit 1; \
+		if [ "$$moved" != new ] && awk -v moved="$$moved" -v bar=$(ANNOTATE_SETTLED) 'BEGIN { exit !(moved + 0 < bar + 0) }'; then \
+			echo "== annotate: the table moved by $$moved % in pass $$pass, under $(ANNOTATE_SETTLED) %: settled"; \
+			break; \
+		fi; \
+		if [ $$pass -ge $(ANNOTATE_PASSES) ]; then \
+			echo "== annotate: the table still moved ($$moved %) in pass $$pass of $(ANNOTATE_PASSES): not settled" >&2; \
+			exit 1; \
+		fi; \
+		if [ "$$moved" = new ]; then echo "== annotate: pass $$pass wrote the first table, another pass"; \
+		else echo "== annotate: the table moved by $$moved % in pass $$pass, another pass"; fi; \
+		pass=$$((pass + 1)); \
+	done
 
 # the FAI topology study, outside CI: every candidate at three corners into doc/fai_topologies.md
 study: tables sizing

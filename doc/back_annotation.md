@@ -1,0 +1,89 @@
+# Back-annotation of the wiring
+
+The extracted VCO runs about 15% under the schematic's frequency because of the wiring that Magic extracts
+(doc/design_review.rst, F16). design/wiring.csv holds that wiring for the nets the FAI's sizing depends on,
+so that the sizer can aim past it.
+
+## What the table holds
+
+One row for each net, in fF:
+
+| net | role | read from | what it is |
+|---|---|---|---|
+| XP, XN | c1 | build/extracted/vco.spice (spelled `xp`, `xn` there) | the FAI's internal nodes, where the wiring adds to C1 |
+| P, N | port | build/extracted/fai.spice | the FAI's own port wiring, the FAI alone |
+| OUTP, OUTN | tank | build/extracted/vco.spice | the tank nets: the FAI's port wiring plus the pair's and the bank's |
+
+Each figure is a sum of the wiring capacitors of the flat Magic extraction, the lines
+`Cw<n> <net a> <net b> <farads>`. `partner_ff` is the part between the net and its partner (XP-XN, P-N,
+OUTP-OUTN), `other_ff` the rest, and `differential_ff` = `other_ff` + 2 `partner_ff`, since a capacitor between
+the two sides counts twice in differential mode. Net names match without regard to case. A missing netlist, a
+missing net and a `Cw` line that does not read as four fields each stop the command with an error; none gives
+a zero.
+
+`rigyro.annotate.read(path)` returns the rows and a summary: `c1_ff` (the mean differential figure of XP and
+XN), `port_ff` (of P and N), `tank_ff` (of OUTP and OUTN) and `tank_imbalance_ff` (OUTP less OUTN). `tank_ff`
+is the whole wiring on the tank nets and already holds the ports' wiring, so `port_ff` is never added to it.
+read() refuses a table whose first line is not the generator's, whose columns or roles differ, that lacks a
+row or repeats one, or whose differential figure is not other + 2 partner.
+
+## How it is made
+
+    make all extracted
+    python3 -m rigyro.annotate              print the fresh figures, write nothing
+    python3 -m rigyro.annotate --write      write design/wiring.csv
+    python3 -m rigyro.annotate --check      the committed table against the fresh extraction
+    python3 -m rigyro.annotate --moved      the largest move, in %, alone on standard output
+    make annotate                           the loop below
+
+`--check` prints each row's committed and fresh differential figure and the relative move, and exits 1 when
+a row moves by more than 10% (2 on an error). tests/test_annotation.py runs the same comparison in `make test` (the freshness
+test), so a layout change that moves the wiring fails CI until the table is written again and committed.
+
+`make annotate` closes the table on the builds. Each pass runs `make all extracted`, measures how far the
+committed table is from the fresh extraction (`--moved`), writes the table and logs the pass below. It stops
+when the table moved by less than 5%, and fails after 4 passes that did not settle. Until the sizing reads
+the table, a build does not change with it, so the loop settles in the first pass that finds a table (the
+second if there was none).
+
+## How the sizer uses it
+
+The sizer (rigyro/candidates/tailed_pair.py, rigyro/sizing.py) reads the summary; the sizing does not
+depend on the table yet. The wiring is compensated in the FAI:
+
+- `c1_ff` is capacitance on the internal nodes, so it is part of C1: the sizer takes it out of C1's cap_cmim.
+- The port and tank-net wiring (`tank_ff`, which holds `port_ff`) loads the tank, so the FAI's L must fall
+  to hold the frequency. L = C1 / (2 gm1 gm2), so the sizer shrinks C1's cap_cmim first, and raises gm once
+  the cap_cmim can shrink no further.
+- The bank unit is kept as sized: its wiring is part of `tank_ff` and is compensated in the FAI, not in
+  the bank.
+
+`port_ff` is the wiring that the FAI alone carries, which is what its own benches on
+build/extracted/fai.spice see.
+
+## Limits
+
+- `other_ff` treats every net but the partner as still. In the build of the committed table, about 12.5 fF
+  of the tank nets' figure is to the bank's switch nodes and 3.7 fF to the pair's tail; on XP and XN about
+  1.5 fF is to the level-shifted gate of the same side and about 2 fF to the ports. Those nets move, so the
+  capacitance that the sizer should compensate differs from the table's by up to a few fF.
+- The extraction has one set of wiring capacitances: the figures do not follow the device corners.
+
+## Passes of make annotate (generated)
+
+Written by `make annotate` (`python3 -m rigyro.annotate --write --pass N`), one subsection a pass of its last run; do not edit.
+
+### Pass 1
+
+The table moved by 0.00 % from the one before (the largest move of a row's differential figure).
+
+| net | role | partner (fF) | other (fF) | differential (fF) |
+|---|---|---|---|---|
+| XP | c1 | 1.992 | 17.433 | 21.418 |
+| XN | c1 | 1.992 | 17.823 | 21.808 |
+| P | port | 1.338 | 17.572 | 20.248 |
+| N | port | 1.338 | 17.585 | 20.262 |
+| OUTP | tank | 6.060 | 54.042 | 66.161 |
+| OUTN | tank | 6.060 | 54.364 | 66.483 |
+
+c1_ff = 21.613, port_ff = 20.255, tank_ff = 66.322, tank_imbalance_ff = -0.322
