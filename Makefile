@@ -47,33 +47,32 @@ build/extracted/fai.spice: build/spice/fai.spice build/gds/fai.gds signoff/fai.t
 build/extracted/vco.spice: build/spice/vco.spice build/gds/vco.gds signoff/vco.toml
 	signoff extract signoff/vco.toml vco
 
-# the wiring table design/wiring.csv, closed on the builds: each pass builds and extracts, measures how far
-# the table moved (--moved, in %), writes it and logs the pass in doc/back_annotation.md; at most 4 passes,
-# stopping once the table moves by less than 5 %. The sizing does not read the table yet.
+# the wiring table and the centring, closed on the builds: each pass builds and extracts, and measures how far
+# the wiring table moved and how far the middle code at tt lies from the aim. A pass that finds both settled
+# logs its figures and stops; any other writes both tables, which the sizer reads, and goes round again.
 ANNOTATE_PASSES := 4
 ANNOTATE_SETTLED := 5
+CENTRE_SETTLED := 1
 
 annotate:
 	@pass=1; \
 	while :; do \
 		echo "== annotate pass $$pass (at most $(ANNOTATE_PASSES))"; \
 		$(MAKE) --no-print-directory all extracted || exit 1; \
-		if [ -f design/wiring.csv ]; then \
-			moved=$$($(PYTHON) -m rigyro.annotate --moved) || exit 1; \
-		else \
-			echo "annotate: no table yet, so this pass writes the first"; moved=new; \
-		fi; \
-		$(PYTHON) -m rigyro.annotate --write --pass $$pass || exit 1; \
-		if [ "$$moved" != new ] && awk -v moved="$$moved" -v bar=$(ANNOTATE_SETTLED) 'BEGIN { exit !(moved + 0 < bar + 0) }'; then \
-			echo "== annotate: the table moved by $$moved % in pass $$pass, under $(ANNOTATE_SETTLED) %: settled"; \
+		moved=$$($(PYTHON) -m rigyro.annotate --moved) || exit 1; \
+		error=$$($(PYTHON) -m rigyro.centre --error) || exit 1; \
+		echo "== annotate: the table moved by $$moved %, the middle code lies $$error % from the aim"; \
+		if awk -v moved="$$moved" -v error="$$error" 'BEGIN { exit !(moved + 0 < $(ANNOTATE_SETTLED) && error + 0 <= $(CENTRE_SETTLED) && error + 0 >= -$(CENTRE_SETTLED)) }'; then \
+			$(PYTHON) -m rigyro.annotate --pass $$pass || exit 1; \
+			echo "== annotate: settled in pass $$pass"; \
 			break; \
 		fi; \
 		if [ $$pass -ge $(ANNOTATE_PASSES) ]; then \
-			echo "== annotate: the table still moved ($$moved %) in pass $$pass of $(ANNOTATE_PASSES): not settled" >&2; \
+			echo "== annotate: not settled in $(ANNOTATE_PASSES) passes" >&2; \
 			exit 1; \
 		fi; \
-		if [ "$$moved" = new ]; then echo "== annotate: pass $$pass wrote the first table, another pass"; \
-		else echo "== annotate: the table moved by $$moved % in pass $$pass, another pass"; fi; \
+		$(PYTHON) -m rigyro.annotate --write --pass $$pass || exit 1; \
+		$(PYTHON) -m rigyro.centre --write || exit 1; \
 		pass=$$((pass + 1)); \
 	done
 

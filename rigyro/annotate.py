@@ -1,25 +1,4 @@
-"""Back-annotation of wiring capacitance: the table of the wiring on the nets that the sizing depends on
-
-Magic's flat extraction (build/extracted/*.spice, written by `signoff extract`) gives each wiring capacitor
-as a line `Cw<n> <net a> <net b> <farads>`. A net's wiring capacitance is the sum of every Cw on it, split
-into the part to its partner net and the rest. In differential mode a capacitor between the partners
-counts twice, so each net's differential figure is other + 2 partner.
-
-    nets        role  read from                  spelled there
-    XP, XN      c1    build/extracted/vco.spice  xp, xn (the FAI in the VCO)
-    P, N        port  build/extracted/fai.spice  P, N (the FAI alone)
-    OUTP, OUTN  tank  build/extracted/vco.spice  OUTP, OUTN (the FAI's ports, the pair's and the bank's wiring)
-
-Net names match without regard to case, as SPICE reads them. A missing file, a missing net and a Cw line
-that does not read as `Cw<n> <net> <net> <value>` each raise AnnotationError; none of them gives a zero.
-
-    python3 -m rigyro.annotate            the fresh figures, nothing written
-    python3 -m rigyro.annotate --write    write design/wiring.csv (with --pass N, log the pass in the doc)
-    python3 -m rigyro.annotate --check    the committed table against the fresh extraction, exit 1 past 10 %
-    python3 -m rigyro.annotate --moved    the largest move of the table, in %, alone on stdout
-
-Progress goes to standard error. An error (a missing or garbled netlist or table) exits 2.
-"""
+"""Wiring back-annotation"""
 
 import argparse
 import math
@@ -260,12 +239,15 @@ def largest_move(committed, now):
     return max(abs(move) for _, _, move in moves(committed, now))
 
 
-def pass_section(number, rows, moved):
+def pass_section(number, rows, moved, written=True):
     """The doc's lines of one pass of make annotate"""
     figures = summary(rows)
     moved_text = ("There was no readable table before, so this pass wrote the first." if moved is None else
                   f"The table moved by {100 * moved:.2f} % from the one before (the largest move of a row's "
                   "differential figure).")
+    if not written:
+        moved_text += " The pass settled, so the table was left as it is."
+
     lines = [f"### Pass {number}", "", moved_text, "",
              "| net | role | partner (fF) | other (fF) | differential (fF) |", "|---|---|---|---|---|"]
     lines += [f"| {row.net} | {row.role} | {row.partner_ff:.3f} | {row.other_ff:.3f} | {row.differential_ff:.3f} |"
@@ -274,7 +256,7 @@ def pass_section(number, rows, moved):
     return lines
 
 
-def log_pass(doc, number, rows, moved):
+def log_pass(doc, number, rows, moved, written=True):
     """Add a pass to the doc's generated section; pass 1 starts the section anew"""
     doc = Path(doc)
     if not doc.exists():
@@ -286,7 +268,7 @@ def log_pass(doc, number, rows, moved):
     if number == 1:
         section = ("\n\nWritten by `make annotate` (`" + COMMAND + " --write --pass N`), one subsection a pass of "
                    "its last run; do not edit.\n\n")
-    doc.write_text(guide + GENERATED + section.rstrip("\n") + "\n\n" + "\n".join(pass_section(number, rows, moved)))
+    doc.write_text(guide + GENERATED + section.rstrip("\n") + "\n\n" + "\n".join(pass_section(number, rows, moved, written)))
 
 
 # command
@@ -313,8 +295,8 @@ def main(argv=None):
     parser.add_argument("--table", default=str(DEFAULT), help="the table")
     parser.add_argument("--doc", default=str(DOC), help="the doc that --pass logs into")
     args = parser.parse_args(argv)
-    if args.pass_number is not None and (not args.write or args.pass_number < 1):
-        parser.error("--pass takes a pass number from 1, with --write")
+    if args.pass_number is not None and (args.check or args.moved or args.pass_number < 1):
+        parser.error("--pass takes a pass number from 1, with --write or alone to log a pass that writes nothing")
 
     def progress(text):
         print(text, file=sys.stderr, flush=True)
@@ -350,6 +332,10 @@ def main(argv=None):
             print(line)
         for key, value in summary(now).items():
             print(f"{key} = {value:.3f}")
+        if not args.write and args.pass_number is not None:
+            log_pass(args.doc, args.pass_number, now, largest_move(read(args.table)[0], now), written=False)
+            progress(f"annotate: logged pass {args.pass_number} in {shown(args.doc)}, the table left as it is")
+            return 0
         if not args.write:
             progress("annotate: nothing written (give --write)")
             return 0

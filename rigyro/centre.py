@@ -104,17 +104,21 @@ def main(argv=None):
     parser.add_argument("--netlist", default=str(NETLIST))
     parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("--write", action="store_true", help="add the pass to the table, which the sizer reads")
+    parser.add_argument("--error", action="store_true", help="print only the error in %% from the aim")
     args = parser.parse_args(argv)
     try:
         target = aim_hz()
         passes = read(args.table) if Path(args.table).exists() else []
-        print(f"centre: {trim.label(*CODE)} at {CORNER} on {args.netlist}", flush=True)
+        print(f"centre: {trim.label(*CODE)} at {CORNER} on {args.netlist}", file=sys.stderr, flush=True)
         f_hz = measure(args.netlist)
     except (CentringError, trim.TrimError, kit.SimulationError) as error:
         print(f"centre: error: {error}", file=sys.stderr)
         return 1
     step = next_pass(passes, f_hz, target)
     error = 100 * (f_hz / target - 1)
+    if args.error:
+        print(f"{error:+.3f}")
+        return 0
     print(f"middle_code_ghz = {f_hz / 1e9:.6f}")
     print(f"aim_ghz = {target / 1e9:.6f}")
     print(f"middle_code_error_pct = {error:+.3f}")

@@ -4,17 +4,16 @@
 
 Each corner was trimmed to 2.5 GHz by the search of rigyro.trim on build/extracted/vco.spice, without mismatch, in the run of `python3 -m rigyro.trim table` that wrote this file. Where the target is out of reach, the row gives the code at the nearer end, where trim logic stops, and its frequency. A mismatch sample of the trim bench starts its fine search at its corner's coarse code in this table.
 
-| corner | C[2:0] | F[3:0] | frequency (GHz) | error (%) | swing (mVpp) | supply (mA) | target |
+| corner | C[3:0] | F[3:0] | frequency (GHz) | error (%) | swing (mVpp) | supply (mA) | target |
 |---|---|---|---|---|---|---|---|
-| tt | 111 | 0011 | 2.4917 | -0.332 | 370 | 2.355 | in reach |
-| slow_hot | 111 | 0000 | 2.1957 | -12.172 | 391 | 2.224 | out of reach |
-| fast_cold | 101 | 0110 | 2.5057 | +0.227 | 347 | 2.230 | in reach |
+| tt | 0110 | 0000 | 2.5027 | +0.106 | 312 | 1.783 | in reach |
+| slow_hot | 1010 | 0001 | 2.4987 | -0.053 | 305 | 1.987 | in reach |
+| fast_cold | 0100 | 0101 | 2.5014 | +0.054 | 286 | 1.753 | in reach |
 
 ## Codes measured
 
-The search at tt measured C=100 F=0000 at 2.1402 GHz and 394 mVpp, C=110 F=0000 at 2.4308 GHz and 381 mVpp, C=111 F=0000 at 2.5678 GHz and 374 mVpp, C=111 F=1000 at 2.3792 GHz and 364 mVpp, C=111 F=0100 at 2.4678 GHz and 369 mVpp, C=111 F=0010 at 2.5163 GHz and 371 mVpp, C=111 F=0011 at 2.4917 GHz and 370 mVpp.
+The search at tt measured C=1000 F=0000 at 2.7016 GHz and 307 mVpp, C=0100 F=0000 at 2.2928 GHz and 316 mVpp, C=0110 F=0000 at 2.5027 GHz and 312 mVpp, C=0101 F=0000 at 2.3992 GHz and 314 mVpp, C=0110 F=1000 at 2.3342 GHz and 293 mVpp, C=0110 F=0100 at 2.4134 GHz and 302 mVpp, C=0110 F=0010 at 2.4567 GHz and 307 mVpp, C=0110 F=0001 at 2.4793 GHz and 309 mVpp.
 
-At slow_hot the search ended: the target 2.500000 GHz is out of reach at the top end: C=111 F=0000 measures 2.195691 GHz.
-The search at slow_hot measured C=100 F=0000 at 1.8321 GHz and 418 mVpp, C=110 F=0000 at 2.0795 GHz and 401 mVpp, C=111 F=0000 at 2.1957 GHz and 391 mVpp.
+The search at slow_hot measured C=1000 F=0000 at 2.3602 GHz and 315 mVpp, C=1100 F=0000 at 2.6825 GHz and 299 mVpp, C=1010 F=0000 at 2.5250 GHz and 307 mVpp, C=1001 F=0000 at 2.4435 GHz and 311 mVpp, C=1010 F=1000 at 2.3370 GHz and 287 mVpp, C=1010 F=0100 at 2.4248 GHz and 297 mVpp, C=1010 F=0010 at 2.4732 GHz and 302 mVpp, C=1010 F=0001 at 2.4987 GHz and 305 mVpp.
 
-The search at fast_cold measured C=100 F=0000 at 2.4711 GHz and 360 mVpp, C=110 F=0000 at 2.7984 GHz and 346 mVpp, C=101 F=0000 at 2.6382 GHz and 353 mVpp, C=101 F=1000 at 2.4662 GHz and 345 mVpp, C=101 F=0100 at 2.5476 GHz and 349 mVpp, C=101 F=0110 at 2.5057 GHz and 347 mVpp, C=101 F=0111 at 2.4855 GHz and 346 mVpp.
+The search at fast_cold measured C=1000 F=0000 at 3.0556 GHz and 286 mVpp, C=0100 F=0000 at 2.6026 GHz and 296 mVpp, C=0010 F=0000 at 2.3551 GHz and 300 mVpp, C=0011 F=0000 at 2.4809 GHz and 298 mVpp, C=0100 F=1000 at 2.4468 GHz and 281 mVpp, C=0100 F=0100 at 2.5206 GHz and 288 mVpp, C=0100 F=0110 at 2.4826 GHz and 284 mVpp, C=0100 F=0101 at 2.5014 GHz and 286 mVpp.
