@@ -280,7 +280,7 @@ SETTLED_FREQUENCY = 2e-3
 SETTLED_SWING = 0.02
 
 # Start up at the middle code from a kick of 0.2 mV, after the enable has brought the bias up.
-STARTUP_CODE = (4, 8)
+STARTUP_CODE = (2 ** (COARSE_BITS - 1), 2 ** (FINE_BITS - 1))
 EN_AT_S = 100e-12
 EN_EDGE_S = 20e-12
 STARTUP_KICK_V = 0.2e-3

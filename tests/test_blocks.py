@@ -16,7 +16,7 @@ def record():
 def test_the_built_record_gives_the_chosen_cell(record):
     print(f"topology {record['devices']['topology']}, {len(blocks.block(record).devices)} devices")
     block = blocks.block(record)
-    assert block.pins == ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS", "C0", "C1", "C2")
+    assert block.pins == ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS", "C0", "C1", "C2", "C3")
     assert [s.name for s in block.stages if blocks.crossed(block, s)] == ["gm1"]
 
 

@@ -94,7 +94,7 @@ def test_port_is_inductive_on_its_aim_at_the_middle_code(record, netlist):
     print("fai_ac at tt, C = 100, with the port sinks")
     folder, header, path = netlist
     aim = record["predicted"]["l_aim_nh"]
-    r = fai_ac.run(header, path, record["bias"]["ibias_ua"] * 1e-6, folder / "c4", 2.5e9, aim * 1e-9, code=4,
+    r = fai_ac.run(header, path, record["bias"]["ibias_ua"] * 1e-6, folder / "c4", 2.5e9, aim * 1e-9, code=fai_ac.Code(4, 3),
                    sink_a=fai_study.sink_a())
     print(f"  fitted L {r['l_nh']:.2f} nH against {aim:.2f} nH, fsr {r['fsr_ghz']:.2f} GHz")
     assert r["l_nh"] > 0 and abs(r["l_nh"] / aim - 1) * 100 <= L_BAR_PCT
@@ -104,7 +104,7 @@ def test_port_is_inductive_on_its_aim_at_the_middle_code(record, netlist):
 def test_common_mode_loop_gain_at_the_extreme_codes(record, netlist, code):
     print(f"fai_ac common-mode loop gain at tt, C = {code:03b}, with the port sinks")
     folder, header, path = netlist
-    r = fai_ac.run(header, path, record["bias"]["ibias_ua"] * 1e-6, folder / f"c{code}", 2.5e9, code=code,
+    r = fai_ac.run(header, path, record["bias"]["ibias_ua"] * 1e-6, folder / f"c{code}", 2.5e9, code=fai_ac.Code(code, 3),
                    sink_a=fai_study.sink_a())
     print(f"  loop gain {r['cm_loop_gain']:.3f}")
     assert r["cm_loop_gain"] <= CM_LOOP_MAX

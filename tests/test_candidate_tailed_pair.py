@@ -8,6 +8,9 @@ from rigyro import blocks, fai_ac, fai_studies, fai_study, sizing
 from rigyro.candidates import tailed_pair
 from tests.build import assert_kit_cell, cell_files, tables_at
 
+MIDDLE = fai_ac.Code(2 ** (tailed_pair.CODE_BITS - 1), tailed_pair.CODE_BITS)
+ENDS = (fai_ac.Code(0, tailed_pair.CODE_BITS), fai_ac.Code(2 ** tailed_pair.CODE_BITS - 1, tailed_pair.CODE_BITS))
+
 PREDICTED = ("l_nh", "l_aim_nh", "gm1_ms", "c1_ff", "c2_ff", "go1_ms", "idd_ma", "stage_current_ma",
              "stage_current_000_ma", "stage_current_111_ma", "headroom_tail_v", "headroom_source_v",
              "headroom_source_peak_v", "headroom_cm_peak_v")
@@ -47,10 +50,10 @@ def test_only_gm1_is_crossed(record):
 
 
 def test_code_pins_switch_the_dac(record):
-    print("C0 to C2 gate the switches of DAC groups of 3, 6 and 12 units")
+    print("C0 to C3 gate the switches of DAC groups of 2, 4, 8 and 16 units")
     block = tailed_pair.block(record)
-    assert block.pins == ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS", "C0", "C1", "C2")
-    for bit in range(3):
+    assert block.pins == ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS", "C0", "C1", "C2", "C3")
+    for bit in range(tailed_pair.CODE_BITS):
         passing, pulling = block.device(f"MW{bit}"), block.device(f"MV{bit}")
         assert passing.nets["g"] == pulling.nets["g"] == f"C{bit}"
         assert passing.group == pulling.group == "switch"
@@ -61,7 +64,7 @@ def test_code_pins_switch_the_dac(record):
 
 def test_only_kit_devices_and_no_ideal_element(record):
     print("every device a kit model, every netlist line a subcircuit call, no multiplier")
-    assert_kit_cell(tailed_pair.block(record), "P N XP XN VDD VSS IBIAS C0 C1 C2")
+    assert_kit_cell(tailed_pair.block(record), "P N XP XN VDD VSS IBIAS C0 C1 C2 C3")
 
 
 def test_supply_just_past_the_pair_refusal(tab):
@@ -96,19 +99,19 @@ def test_record_holds_the_plan(record):
 def test_inductive_port_at_the_middle_code(record, bench):
     folder, header, netlist = bench
     aim = record["predicted"]["l_aim_nh"]
-    r = fai_ac.run(header, netlist, 50e-6, folder / "ac4", 2.5e9, aim * 1e-9, code=4, sink_a=fai_study.sink_a())
-    print(f"C = 100: fitted L {r['l_nh']:.2f} nH against {aim:.2f} nH ({r['l_nh'] / aim - 1:+.1%}), "
+    r = fai_ac.run(header, netlist, 50e-6, folder / "ac8", 2.5e9, aim * 1e-9, code=MIDDLE, sink_a=fai_study.sink_a())
+    print(f"C = {MIDDLE}: fitted L {r['l_nh']:.2f} nH against {aim:.2f} nH ({r['l_nh'] / aim - 1:+.1%}), "
           f"gm1 {r['gm1_ms']:.3f} mS, C1 {r['c1_ff']:.1f} fF, C2 {r['c2_ff']:.1f} fF, Q {r['q']:.2f}, "
           f"fsr {r['fsr_ghz']:.2f} GHz")
     assert r["l_target_err_pct"] < L_BAR_PCT
     assert r["cm_loop_gain"] <= CM_LOOP_MAX
 
 
-@pytest.mark.parametrize("code", [0, 7])
+@pytest.mark.parametrize("code", ENDS, ids=str)
 def test_common_mode_loop_at_the_extreme_codes(bench, code):
     folder, header, netlist = bench
     r = fai_ac.run(header, netlist, 50e-6, folder / f"ac{code}", 2.5e9, code=code, sink_a=fai_study.sink_a())
-    print(f"C = {code:03b}: CM loop {r['cm_loop_gain']:.3f}, L {r['l_nh']:.2f} nH, idd {r['idd_ma']:.2f} mA")
+    print(f"C = {code}: CM loop {r['cm_loop_gain']:.3f}, L {r['l_nh']:.2f} nH, idd {r['idd_ma']:.2f} mA")
     assert r["cm_loop_gain"] <= CM_LOOP_MAX
 
 
@@ -116,12 +119,12 @@ def test_stage_current_follows_the_code(record, bench):
     folder, header, netlist = bench
     block = tailed_pair.block(record)
     stage, least = {}, {}
-    for code in (0, 7):
+    for code in ENDS:
         margins, currents = fai_studies.op_point(block, header, netlist, 50e-6, folder / f"op{code}", code, fai_study.sink_a())
         stage[code] = fai_studies.stage_currents(block, currents)
         least[code] = min(margins, key=margins.get), min(margins.values())
-        print(f"C = {code:03b}: stages {stage[code]['gm1'] * 1e3:.3f} and {stage[code]['gm2'] * 1e3:.3f} mA, "
+        print(f"C = {code}: stages {stage[code]['gm1'] * 1e3:.3f} and {stage[code]['gm2'] * 1e3:.3f} mA, "
               f"least margin {least[code][1] * 1e3:.0f} mV on {least[code][0]}")
     for name in ("gm1", "gm2"):
-        assert stage[7][name] / stage[0][name] == pytest.approx(record["code"]["span"], rel=SPAN_BAR)
+        assert stage[ENDS[1]][name] / stage[ENDS[0]][name] == pytest.approx(record["code"]["span"], rel=SPAN_BAR)
     assert all(margin >= fai_studies.SATURATION_MARGIN_V for _, margin in least.values())

@@ -66,15 +66,16 @@ def test_supply_at_the_highest_code(result):
 
 
 def test_port_sinks_move_l(result, tmp_path):
-    # the plan uses the sunk figure; this prints how far the pair's current moves L at tt, C = 100
+    # the plan uses the sunk figure; this prints how far the pair's current moves L at tt, the middle code
     record, work = result["record"], tmp_path
+    code = fai_ac.middle_code(record)
     header = work / "header.spice"
     header.write_text(kit.header("tt"))
     netlist = built(ROOT / "build" / "spice" / "fai.spice")
     ibias, f0 = record["bias"]["ibias_ua"] * 1e-6, record["target"]["f_ghz"] * 1e9
-    free = fai_ac.run(header, netlist, ibias, work / "free", f0, code=4)
-    sunk = fai_ac.run(header, netlist, ibias, work / "sunk", f0, code=4, sink_a=fai_study.sink_a())
-    print(f"tt, C=100: L {free['l_nh']:.2f} nH without the sinks, {sunk['l_nh']:.2f} nH with them "
+    free = fai_ac.run(header, netlist, ibias, work / "free", f0, code=code)
+    sunk = fai_ac.run(header, netlist, ibias, work / "sunk", f0, code=code, sink_a=fai_study.sink_a())
+    print(f"tt, C={code}: L {free['l_nh']:.2f} nH without the sinks, {sunk['l_nh']:.2f} nH with them "
           f"({100 * (sunk['l_nh'] / free['l_nh'] - 1):+.1f}%), ports at {free['vcm_port_v']:.3f} and "
           f"{sunk['vcm_port_v']:.3f} V")
     assert sunk["l_nh"] == pytest.approx(record["target"]["l_nh"], rel=0.02)
@@ -93,7 +94,7 @@ def test_benches_carry_the_planned_pair_current():
     planned = design["pair"]["current_ma"] * 1e-3 / 2
     _, settings = fai_ac.load_sizing(SIZING)
     print(f"pair {design['pair']['current_ma']:g} mA: the sign-off bench sinks {settings.sink * 1e3:g} mA a port at "
-          f"C = {settings.code:03b}, the rules {fai_study.sink_a() * 1e3:g} mA")
+          f"C = {settings.code}, the rules {fai_study.sink_a() * 1e3:g} mA")
     assert settings.sink == pytest.approx(planned, rel=1e-9)
     assert fai_study.sink_a() == pytest.approx(planned, rel=1e-9)
-    assert settings.code == fai_ac.MIDDLE_CODE
+    assert settings.code == fai_ac.Code(8, 4)

@@ -80,7 +80,7 @@ def test_every_device_is_saturated_with_margin(setup, corner):
     margins = fai_studies.op_margins(block, headers[corner], built(NETLIST), cell.ibias, folder / f"op_{corner}",
                                      cell.code, cell.sink)
     worst = min(margins, key=margins.get)
-    print(f"{corner}, C = {cell.code:03b}: {len(margins)} devices, least Vds - Vdsat {margins[worst] * 1e3:.0f} mV "
+    print(f"{corner}, C = {cell.code}: {len(margins)} devices, least Vds - Vdsat {margins[worst] * 1e3:.0f} mV "
           f"on {worst}")
     assert len(margins) == len(fai_studies.mos_devices(block, switches=False))
     assert fai_studies.saturation_faults(margins) == []

@@ -75,7 +75,7 @@ def test_signal_devices_mirror_about_the_axis(plan):
 
 def test_ports_are_labelled_on_metal(plan):
     layout, top = plan.layout, plan.top
-    assert plan.block.pins == ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS", "C0", "C1", "C2")
+    assert plan.block.pins == ("P", "N", "XP", "XN", "VDD", "VSS", "IBIAS", "C0", "C1", "C2", "C3")
     for port in plan.block.pins:
         hits = []
         for metal, (drawing, pin, text) in p.METALS.items():

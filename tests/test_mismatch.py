@@ -38,7 +38,7 @@ def stand_in_measure(corner, seed, netlist, folder):
 
 
 def stand_in_fit(seed, netlist, settings, folder):
-    assert settings.code == 4 and settings.sink == pytest.approx(65e-6)
+    assert settings.code == fai_ac.Code(8, 4) and settings.sink == pytest.approx(65e-6)
     return dict(l_nh=STAND_IN_NH[seed - mismatch.FIRST_SEED], fit_rms_pct=0.5)
 
 
@@ -171,10 +171,10 @@ def unfitted(seed, netlist, settings, folder):
 
 
 @pytest.mark.parametrize("measure, fit_port, words", [
-    (silent, stand_in_fit, r"slow_hot seed 103 \(C=100 F=0000\): .*no oscillation"),
+    (silent, stand_in_fit, r"slow_hot seed 103 \(C=1000 F=0000\): .*no oscillation"),
     (small, stand_in_fit, r"seed 102: a swing of 20.0 mVpp, under 50 mV: no oscillation"),
     (unmeasured, stand_in_fit, r"fast_cold seed 10\d: no finite positive f_hz"),
-    (stand_in_measure, unfitted, r"tt seed 102 FAI \(C=100\): no self-resonance"),
+    (stand_in_measure, unfitted, r"tt seed 102 FAI \(C=1000\): no self-resonance"),
 ])
 def test_a_failing_sample_stops_the_study_and_is_named(tmp_path, measure, fit_port, words):
     with pytest.raises(mismatch.StudyError, match=words) as caught:

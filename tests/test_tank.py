@@ -11,7 +11,7 @@ from rigyro import bank, kit, tank
 from tests.build import NETLIST, SIZING, built, sizing, tables_at
 
 WORKERS = 2
-HAND_CODE = (4, tank.FINE_OFF)
+HAND_CODE = (2 ** (tank.COARSE_BITS - 1), tank.FINE_OFF)
 SHORT_FORM = [(corner,) + code for corner in kit.CORNERS for code in (tank.HIGHEST, tank.LOWEST)]
 SHORT_FORM.append(("tt",) + HAND_CODE)
 PLAN_BAR = 0.005

@@ -18,7 +18,7 @@ VCO_NETLIST = ROOT / "build" / "spice" / "vco.spice"
 EXTRACTED_NETLIST = ROOT / "build" / "extracted" / "vco.spice"
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
 WORKERS = 2
-MIDDLE = (4, 8)
+MIDDLE = (2 ** (trim.COARSE_BITS - 1), 8)
 STEP_CODE = (4, 0)
 SEEDS = (1, 2)
 

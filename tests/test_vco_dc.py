@@ -8,13 +8,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rigyro import kit
+from rigyro import kit, trim
 from tests.build import ROOT, SIZING, built
 
 DECK = ROOT / "benches" / "vco_dc.sp"
 NETLIST = ROOT / "build" / "spice" / "vco.spice"
 RULES = SIZING.parent / "fai_rules.json"
-MIDDLE = (4, 8)
+MIDDLE = (2 ** (trim.COARSE_BITS - 1), 8)
 SPAN_A = 0.5e-3
 STEP_A = 5e-6
 HYSTERESIS_MV = 1.0
@@ -26,11 +26,6 @@ class DcError(RuntimeError):
     pass
 
 
-def code_lines(coarse, fine):
-    lines = [f"Vc{k} C{k} 0 {{vdd * {(coarse >> k) & 1}}}" for k in range(3)]
-    return "\n".join(lines + [f"Vf{k} F{k} 0 {{vdd * {(fine >> k) & 1}}}" for k in range(4)])
-
-
 def run(corner, folder, enable=1, code=MIDDLE, netlist=NETLIST):
     """The operating point and the up and down sweeps of one corner"""
     folder = Path(folder)
@@ -38,7 +33,7 @@ def run(corner, folder, enable=1, code=MIDDLE, netlist=NETLIST):
     header = folder / "header.spice"
     header.write_text(kit.header(corner))
     text = kit.fill(DECK, HEADER=header.resolve(), NETLIST=Path(built(netlist)).resolve(), EN=enable,
-                    CODE=code_lines(*code), SPAN=f"{SPAN_A:g}", STEP=f"{STEP_A:g}", UP="up.data", DOWN="down.data")
+                    CODE=trim.code_sources(*code), SPAN=f"{SPAN_A:g}", STEP=f"{STEP_A:g}", UP="up.data", DOWN="down.data")
     _, values = kit.ngspice(text, folder, "vco_dc")
     if values.get("vco_dc_done") != 1:
         raise DcError(f"vco_dc stopped early at {corner}; see {folder / 'vco_dc.log'}")
