@@ -288,8 +288,11 @@ def size(target, out=None, tables_dir=TABLES, fit=False, cell=None, progress=pri
         check_supply(target, dict(predicted=dict(idd_ma=r["idd_ma"], gm1_ms=r["gm1_ms"])))
         if target.resonate:
             f = record["fitted"]
+            # resonate the wired FAI with the wired tank, as the extracted VCO will
+            whole = (f["c1_ff"] + target.wiring_c1_ff) / f["c1_ff"]
             f["lossy_resonance_ghz"] = equations.lossy_resonance(
-                f["l_nh"] * 1e-9, target.load_ff * 0.5e-15, f["go1_ms"] * 1e-3, f["c1_ff"] * 1e-15) / (2 * math.pi) * 1e-9
+                f["l_nh"] * whole * 1e-9, (target.load_ff + target.wiring_port_ff) * 0.5e-15, f["go1_ms"] * 1e-3,
+                (f["c1_ff"] + target.wiring_c1_ff) * 1e-15) / (2 * math.pi) * 1e-9
 
     record.update(source=f"rigyro.sizing ({name} cell, tables at tt" + (", closed on fai_ac at tt)" if fit else ")"),
                   target=dict(asdict(target), l_nh=record["predicted"]["l_aim_nh"], l_given_nh=target.l_nh),

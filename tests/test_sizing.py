@@ -1,5 +1,6 @@
 """Table-driven FAI sizer"""
 
+import dataclasses
 import json
 import math
 import re
@@ -148,7 +149,8 @@ def test_mim_side_below_the_smallest_plate_is_zero(full):
 
 def test_growth_of_c1_just_past_its_limit_fails(full, monkeypatch):
     print("a C1 so small that the devices put more than the allowed multiple of it on the node")
-    target = sizing.target_from_design(ROOT / "design" / "vco.toml")
+    target = dataclasses.replace(sizing.target_from_design(ROOT / "design" / "vco.toml"), wiring_port_ff=0.0,
+                                 wiring_c1_ff=0.0, centring=1.0)
     monkeypatch.setattr(tailed_pair, "C1_FF", 20.0)
     p = tailed_pair.design(target, full)["predicted"]
     growth = p["c1_ff"] / 20.0
@@ -163,7 +165,8 @@ def test_growth_of_c1_just_past_its_limit_fails(full, monkeypatch):
 
 def test_lossy_resonance_aim_includes_the_loss(full):
     print("design mode aims L below the lossless 1 / (w^2 C)")
-    target = sizing.target_from_design(ROOT / "design" / "vco.toml")
+    target = dataclasses.replace(sizing.target_from_design(ROOT / "design" / "vco.toml"), wiring_port_ff=0.0,
+                                 wiring_c1_ff=0.0, centring=1.0)
     p = tailed_pair.design(target, full)["predicted"]
     half_tank = target.load_ff * 0.5e-15
     lossless = 1 / ((2 * math.pi * 2.5e9) ** 2 * half_tank)
@@ -171,6 +174,32 @@ def test_lossy_resonance_aim_includes_the_loss(full):
     print(f"  aim {p['l_aim_nh']:.3f} nH against {lossless * 1e9:.3f} nH lossless")
     assert p["l_aim_nh"] == pytest.approx(aim * 1e9, rel=1e-3)
     assert p["l_aim_nh"] < lossless * 1e9
+
+
+def test_aim_compensates_the_wiring_and_the_centring(full):
+    # by hand: the whole L with C1's wiring resonates the wired tank at 2.5 GHz over the centring, and the
+    # schematic's aim is that L scaled by C1 over C1 with its wiring
+    bare = dataclasses.replace(sizing.target_from_design(ROOT / "design" / "vco.toml"), wiring_port_ff=0.0,
+                               wiring_c1_ff=0.0, centring=1.0)
+    wired = dataclasses.replace(bare, wiring_port_ff=60.0, wiring_c1_ff=20.0, centring=0.95)
+    p0, p = tailed_pair.design(bare, full)["predicted"], tailed_pair.design(wired, full)["predicted"]
+    c1, w1 = p["c1_ff"] * 1e-15, 20e-15
+    whole = equations.inductance_for_resonance(2 * math.pi * 2.5e9 / 0.95, (280 + 60) * 0.5e-15, p["go1_ms"] * 1e-3,
+                                               c1 + w1)
+    print(f"  bare: L {p0['l_aim_nh']:.3f} nH, C1 {p0['c1_ff']:.1f} fF, gm {p0['gm1_ms']:.3f} mS; wired: L "
+          f"{p['l_aim_nh']:.3f} nH against {whole * c1 / (c1 + w1) * 1e9:.3f} nH by hand, C1 {p['c1_ff']:.1f} fF, "
+          f"gm {p['gm1_ms']:.3f} mS")
+    assert p["l_aim_nh"] == pytest.approx(whole * c1 / (c1 + w1) * 1e9, rel=1e-3)
+    assert p["c1_ff"] + 20.0 < p0["c1_ff"] * 280 / 340 * 0.95 ** 2 * 1.05
+    assert p["gm1_ms"] == pytest.approx(p0["gm1_ms"], rel=0.05)
+
+
+def test_wiring_past_the_whole_c1_is_refused(full):
+    target = dataclasses.replace(sizing.target_from_design(ROOT / "design" / "vco.toml"), wiring_port_ff=60.0,
+                                 wiring_c1_ff=200.0, centring=1.0)
+    print("200 fF of wiring on C1")
+    with pytest.raises(sizing.SizingError, match="the C1 wiring of 200.0 fF is more than"):
+        tailed_pair.design(target, full)
 
 
 def test_built_sizing_meets_its_aims():
@@ -181,7 +210,7 @@ def test_built_sizing_meets_its_aims():
           f"{len(record['passes'])} passes, fitted L {f['l_nh']:.3f} nH against {t['l_nh']:.3f} nH")
     assert abs(f["l_nh"] / t["l_nh"] - 1) < sizing.SETTLED_PCT / 100
     assert f["cm_loop_gain"] < sizing.CM_LOOP_TARGET
-    assert f["lossy_resonance_ghz"] == pytest.approx(2.5, rel=0.01)
+    assert f["lossy_resonance_ghz"] == pytest.approx(2.5 / t["centring"], rel=0.01)
 
 
 def test_first_pass_of_the_built_sizing_is_within_ten_percent():
