@@ -34,7 +34,7 @@ build/gds/fai.gds: build/sizing/fai.json rigyro/blocks.py $(wildcard rigyro/layo
 build/gds/bank_unit.gds build/spice/bank_unit.spice &: build/spice/vco.spice rigyro/bank.py rigyro/blocks.py $(wildcard rigyro/layout/*.py)
 	$(PYTHON) -m rigyro.layout.bank --record build/sizing/vco.json --gds build/gds/bank_unit.gds --spice build/spice/bank_unit.spice
 
-# the whole VCO: the FAI, the pair and its bias, and the bank column
+# the whole VCO: the FAI, the pair and its bias, and the bank array
 build/gds/vco.gds: build/spice/vco.spice build/sizing/fai.json rigyro/vco.py rigyro/bank.py rigyro/blocks.py $(wildcard rigyro/layout/*.py)
 	$(PYTHON) -m rigyro.layout.vco --record build/sizing/vco.json --sizing build/sizing/fai.json --out $@
 

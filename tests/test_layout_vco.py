@@ -95,15 +95,67 @@ def test_column_refuses_a_map_that_is_not_binary(weights):
         layout_vco.column_of(weights)
 
 
+@pytest.mark.parametrize("weights", [(1, 2, 4, 8), (8, 2, 4, 1), (1, 2, 4), (1, 2, 4, 8, 16)])
+def test_bank_array_centres_every_bit(weights):
+    columns, rows, slots = layout_vco.array_of(weights)
+    print(f"map {weights}: {columns} x {rows}")
+    for row in reversed(range(rows)):
+        print("  " + " ".join("." if bit is None else str(bit) for bit in slots[row * columns:(row + 1) * columns]))
+    assert columns % 2 and rows % 2 and len(slots) == columns * rows
+    assert columns > 1, "the bank does not spread to both sides of the axis"
+    centre = ((columns - 1) / 2, (rows - 1) / 2)
+    for bit, weight in enumerate(weights):
+        places = [divmod(slot, columns)[::-1] for slot, b in enumerate(slots) if b == bit]
+        assert len(places) == weight
+        assert sum(c for c, _ in places) / weight == pytest.approx(centre[0])
+        assert sum(r for _, r in places) / weight == pytest.approx(centre[1])
+
+
+def test_array_follows_the_built_map(assembly, record):
+    assert (assembly.columns, assembly.rows, assembly.slots) == layout_vco.array_of(vco.bank_map(record))
+    assert assembly.columns == 3 and assembly.rows == 5
+    assert len(assembly.units) == sum(vco.bank_map(record))
+
+
 def test_parts_sit_on_the_axis(assembly):
     for name, cell, trans in (("fai", assembly.fai.top, assembly.fai_trans),
                               ("core", assembly.core.top, assembly.core_trans)):
         box = cell.dbbox().transformed(trans)
         print(f"{name}: {box}")
         assert box.left == pytest.approx(-box.right, abs=0.01)
-    for trans in assembly.unit_trans:
-        box = assembly.unit.outer.transformed(trans)
-        assert box.left == pytest.approx(-box.right, abs=0.01)
+
+    # the bank's units lie on both sides of the axis, each with its image
+    boxes = {(round(box.left, 3), round(box.bottom, 3)): box for box in
+             (assembly.unit.outer.transformed(trans) for trans in assembly.unit_trans)}
+    print(f"bank: {assembly.array}, {len(boxes)} units")
+    assert assembly.array.left == pytest.approx(-assembly.array.right, abs=0.01)
+    assert any(box.right < 0 for box in boxes.values()) and any(box.left > 0 for box in boxes.values())
+    for box in boxes.values():
+        assert (round(-box.right, 3), round(box.bottom, 3)) in boxes, f"the unit at {box} has no image"
+
+
+def test_bank_hangs_under_the_pair(assembly):
+    core = assembly.core.top.dbbox().transformed(assembly.core_trans)
+    gap = core.bottom - assembly.array.top
+    print(f"core bottom {core.bottom:.3f} um, bank top {assembly.array.top:.3f} um")
+    assert 0 < gap < 1.0
+
+
+def test_tank_buses_are_mirror_images(assembly):
+    """The bank's tank metal along its top edge is the mirror image of itself with OUTP and OUTN
+    exchanged, and under the array both nets have as much metal on each layer"""
+    shapes = {net: [(layer, box) for layer, box, owner in assembly.tank if owner == net] for net in ("OUTP", "OUTN")}
+    key = lambda layer, box: (layer, round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3))
+    top = {net: {key(layer, box) for layer, box in found if box.bottom > assembly.array.bottom}
+           for net, found in shapes.items()}
+    mirrored = {(layer, -right, bottom, -left, top) for layer, left, bottom, right, top in top["OUTP"]}
+    print(f"top edge: {len(top['OUTP'])} OUTP and {len(top['OUTN'])} OUTN shapes")
+    assert top["OUTP"] and mirrored == top["OUTN"]
+    for layer in ("Metal3", "Metal4", "Metal5"):
+        areas = {net: round(sum(box.area() for metal, box in found if metal == layer and box.bottom < assembly.array.bottom), 6)
+                 for net, found in shapes.items()}
+        print(f"under the array, {layer}: {areas} um2")
+        assert areas["OUTP"] == pytest.approx(areas["OUTN"], rel=1e-6)
 
 
 def test_every_port_is_labelled_in_the_top_cell(gds):

@@ -49,6 +49,32 @@ STACK_BOX = 0.5
 # inside the output channels.
 BIAS_REACH = 0.6
 
+# The bank is an array of BANK_COLUMNS columns side by side under the core, the middle one on the axis, each
+# column's units stacked on shared ring sides so that their Metal3 trunks run through the column. Every unit
+# keeps the P trunk on its left, so the array is the mirror image of itself with OUTP and OUTN exchanged.
+# Columns stand COLUMN_GAP apart, which keeps the units' EN lines apart and their implant over pSD.b.
+BANK_COLUMNS = 3
+COLUMN_GAP = 0.4
+
+# The tank buses join the columns' trunks on Metal5, TANK_WIDTH wide. Along the array's top edge, clear of the
+# units' port pads, OUTP joins the left half's P trunks and OUTN the right half's N trunks, mirror images.
+# Under the array OUTP joins the right half's P trunks and OUTN the left half's N trunks. These two cross
+# between the middle column's trunks, so they run on two tracks, the near one TANK_DROP under the array and
+# the far one TANK_PITCH under that: each net leaves the middle column on one track, changes track once
+# past the other's trunk and reaches its outer trunk on the other, so both have one long drop, one short
+# drop and one step, TANK_CLEAR past the other's trunk, and they run side by side only between the middle
+# trunks.
+TANK_WIDTH = 0.5
+TANK_DROP = 0.7
+TANK_PITCH = 2.0
+TANK_CLEAR = 1.0
+
+# Each column carries a Metal3 bus for each bit it holds over its left ring side, more than the extraction's
+# 8 um reach from the trunks; the buses join on Metal2 bars under the tank buses, FLAG_GAP below them.
+BUS_INSET = 0.5
+FLAG_GAP = 2.5
+FLAG_LENGTH = 1.0
+
 
 class LayoutError(ValueError):
     """A VCO that the generator cannot draw"""
@@ -92,6 +118,23 @@ def column_of(weights):
     return tuple(column)
 
 
+def array_of(weights, columns=BANK_COLUMNS):
+    """The bank array: its column and row counts and the bit of each slot, row by row from the bottom left,
+    None where a slot stays empty. The slots take the bank column's order row by row, so that a slot and its
+    image through the array's centre hold one bit and every bit's centroid is the centre, with the one-unit
+    bit on it. Odd counts of columns and rows keep the centre on a slot; the empty slots, an even number,
+    fall at both ends."""
+    column = column_of(weights)
+    units = len(column)
+    columns = max(1, min(columns, units))
+    if columns % 2 == 0:
+        raise LayoutError(f"the bank cannot be centred in {columns} columns; give an odd count")
+    rows = -(-units // columns)
+    rows += 1 - rows % 2
+    pad = (columns * rows - units) // 2
+    return columns, rows, (None,) * pad + column + (None,) * pad
+
+
 def part_metal(plan):
     """Each metal shape on a part's routing board once, with its layer and net, in a fixed order"""
     found = set()
@@ -109,18 +152,21 @@ def run_box(a, b):
 
 
 class Assembly:
-    """The FAI, the VCO's own devices and the bank column in one top cell, joined on Metal5"""
+    """The FAI, the VCO's own devices and the bank array in one top cell, joined on Metal5"""
 
     def __init__(self, record, fai_record):
         self.record = record
         self.whole = vco.block(record)
-        self.column = column_of(vco.bank_map(record))
+        weights = vco.bank_map(record)
+        self.column = column_of(weights)
+        self.columns, self.rows, self.slots = array_of(weights)
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("vco")
         self.board = fai.Board(self.top)
         self.labels = {}
         self.entries = {}
+        self.tank = []
 
         # draw the parts
         self.fai = fai.build(blocks.block(fai_record))
@@ -142,18 +188,30 @@ class Assembly:
     def place(self):
         fai_ring, core_ring = self.fai.ring, self.core.ring
 
-        # hang the core under the FAI, and the bank column under the core
+        # hang the core under the FAI, and the bank array under the core
         self.fai_trans = db.DCplxTrans()
         top_side = core_ring["top"].box
         dy = fai.snap(fai_ring["bottom"].box.bottom - CELL_GAP - top_side.top)
         self.core_trans = db.DCplxTrans(1.0, 180, True, 0.0, dy)
 
-        # stack the units on a shared ring side, whose contacts then land on each other
+        # stack each column's units on shared ring sides, whose contacts then land on each other, and set
+        # the columns side by side about the axis
         outer = self.unit.outer
         core_bottom = core_ring["bottom"].box.moved(db.DVector(0, dy)).bottom
-        pitch = fai.snap(outer.height() - p.TAP_WIDTH)
-        first = fai.snap(core_bottom - CELL_GAP - outer.height() - (len(self.column) - 1) * pitch - outer.bottom)
-        self.unit_trans = [db.DCplxTrans(0.0, fai.snap(first + k * pitch)) for k in range(len(self.column))]
+        self.row_pitch = fai.snap(outer.height() - p.TAP_WIDTH)
+        self.column_pitch = fai.snap(outer.width() + COLUMN_GAP)
+        first = fai.snap(core_bottom - CELL_GAP - outer.height() - (self.rows - 1) * self.row_pitch - outer.bottom)
+        self.column_x = [fai.snap((c - (self.columns - 1) / 2) * self.column_pitch) for c in range(self.columns)]
+        self.row_y = [fai.snap(first + r * self.row_pitch) for r in range(self.rows)]
+        self.units = []
+        for slot, bit in enumerate(self.slots):
+            if bit is not None:
+                row, column = divmod(slot, self.columns)
+                trans = db.DCplxTrans(self.column_x[column], self.row_y[row])
+                self.units.append((column, row, bit, trans))
+        self.unit_trans = [trans for _, _, _, trans in self.units]
+        self.array = dbox(self.column_x[0] + outer.left, self.row_y[0] + outer.bottom,
+                          self.column_x[-1] + outer.right, self.row_y[-1] + outer.top)
 
         # insert the cells
         fai_cell = self.copy_cell("fai", self.fai.top)
@@ -169,14 +227,19 @@ class Assembly:
         fai_nets.update({pin: pin for pin in vco.COARSE_PINS})
         self.add_board(self.fai, self.fai_trans, fai_nets, "FAI")
         self.add_board(self.core, self.core_trans, {n: n for n in CORE_PINS}, "CORE")
-        for slot, trans in enumerate(self.unit_trans):
-            self.add_unit_board(slot, trans)
+        for slot, (_, _, bit, trans) in enumerate(self.units):
+            self.add_unit_board(slot, bit, trans)
 
-    def add_unit_board(self, slot, trans):
-        """A unit's metal on the board: its trunks, EN line and ring by net, the rest kept apart"""
+    def add_unit_board(self, slot, bit, trans):
+        """A unit's metal on the board: its trunks and port pads, EN line and ring by net, the rest kept
+        apart"""
         unit, layout = self.unit, self.unit.layout
-        known = [("Metal3", unit.trunk, "OUTP"), ("Metal3", bank_layout.mirrored(unit.trunk), "OUTN"),
-                 ("Metal2", unit.en_line, f"F{self.column[slot]}")]
+        known = []
+        for net, image in (("OUTP", lambda box: box), ("OUTN", bank_layout.mirrored)):
+            known += [(metal, image(unit.trunk), net) for metal in ("Metal3", "Metal4")]
+            known += [(metal, image(unit.cap_pins[pin].box), net)
+                      for metal, pin in (("Metal5", "PLUS_M5"), ("TopMetal1", "PLUS"))]
+        known.append(("Metal2", unit.en_line, f"F{bit}"))
         known += [("Metal1", unit.ring[side].box, "VSS") for side in ("bottom", "top", "left", "right")]
         for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
             region = db.Region(unit.top.begin_shapes_rec(layout.layer(*fai.METAL[metal]))).merged()
@@ -192,18 +255,29 @@ class Assembly:
     # joins
 
     def strap_rings(self):
-        """Join each ring to the ring below it with Metal1 straps across the gap"""
+        """Join each ring to the ring below it with Metal1 straps across the gap, and the bank's columns
+        to each other with Metal1 down each gap between them"""
+        metal1 = self.top.shapes(self.layout.layer(*fai.METAL["Metal1"]))
+        core_bottom = self.core.ring["bottom"].box.transformed(self.core_trans)
         pairs = [(self.fai.ring["bottom"].box.transformed(self.fai_trans),
-                  self.core.ring["top"].box.transformed(self.core_trans)),
-                 (self.core.ring["bottom"].box.transformed(self.core_trans),
-                  self.unit.ring["top"].box.transformed(self.unit_trans[-1]))]
-        for upper, lower in pairs:
-            left, right = max(upper.left, lower.left), min(upper.right, lower.right)
+                  [self.core.ring["top"].box.transformed(self.core_trans)])]
+        pairs.append((core_bottom, [self.unit.ring["top"].box.transformed(trans)
+                                    for _, row, _, trans in self.units if row == self.rows - 1]))
+        for upper, sides in pairs:
+            left, right = max(upper.left, min(s.left for s in sides)), min(upper.right, max(s.right for s in sides))
             for x in (left + STRAP_WIDTH, 0.0, right - STRAP_WIDTH):
-                strap = dbox(x - STRAP_WIDTH / 2, lower.top - fai.OVERLAP, x + STRAP_WIDTH / 2,
-                             upper.bottom + fai.OVERLAP)
-                self.top.shapes(self.layout.layer(*fai.METAL["Metal1"])).insert(strap)
-                self.board.add("Metal1", strap, "VSS")
+                for lower in sides:
+                    if lower.left + STRAP_WIDTH / 2 <= x <= lower.right - STRAP_WIDTH / 2:
+                        strap = dbox(x - STRAP_WIDTH / 2, lower.top - fai.OVERLAP, x + STRAP_WIDTH / 2,
+                                     upper.bottom + fai.OVERLAP)
+                        metal1.insert(strap)
+                        self.board.add("Metal1", strap, "VSS")
+        outer = self.unit.outer
+        for left, right in zip(self.column_x, self.column_x[1:]):
+            gap = dbox(left + outer.right - p.TAP_WIDTH / 2, self.array.bottom, right + outer.left + p.TAP_WIDTH / 2,
+                       self.array.top)
+            metal1.insert(gap)
+            self.board.add("Metal1", gap, "VSS")
 
     def stack_at(self, net, shapes, high, towards):
         """A clear via stack from any of a net's metal shapes up to a routing metal, nearest to a point
@@ -255,19 +329,111 @@ class Assembly:
                 return runs
         raise LayoutError(f"no {layer} route joins net {net} from {a} to {b}")
 
+    def trunk_x(self, net, column):
+        """The x of a column's trunk of OUTP or OUTN"""
+        trunk = self.unit.trunk if net == "OUTP" else bank_layout.mirrored(self.unit.trunk)
+        return fai.snap(self.column_x[column] + trunk.center().x)
+
+    def land(self, net, x, y, layer="Metal5"):
+        """A via stack from a trunk at x up to the tank metal at height y, with the trunk carried on Metal3
+        from the array's edge where y lies outside the array"""
+        half = STACK_BOX / 2
+        width = self.unit.trunk.width()
+        if y < self.array.bottom:
+            run = dbox(x - width / 2, y - half, x + width / 2, self.array.bottom + fai.OVERLAP)
+        elif y > self.array.top:
+            run = dbox(x - width / 2, self.array.top - fai.OVERLAP, x + width / 2, y + half)
+        else:
+            run = None
+        box = dbox(x - half, y - half, x + half, y + half)
+        shapes = fai.stack_shapes("Metal3", layer, box) + ([("Metal3", run)] if run else [])
+        if not self.board.clear(shapes, net):
+            raise LayoutError(f"the {net} bus at y = {y:.2f} um cannot land on the trunk at x = {x:.2f} um")
+        if run:
+            self.board.draw("Metal3", run, net)
+            self.tank.append(("Metal3", run, net))
+        self.board.via(box, "Metal3", layer, net)
+        self.tank += [(metal, shape, net) for metal, shape in fai.stack_shapes("Metal3", layer, box)
+                      if metal in p.METALS]
+
+    def tank_path(self, net, points, layer="Metal5"):
+        """A tank bus TANK_WIDTH wide through corner points on one metal, covering the via stacks at its
+        ends; returns its runs"""
+        half, width = STACK_BOX / 2, TANK_WIDTH / 2
+        runs = []
+        for a, b in zip(points, points[1:]):
+            if a.y == b.y:
+                runs.append(dbox(min(a.x, b.x) - half, a.y - width, max(a.x, b.x) + half, a.y + width))
+            else:
+                runs.append(dbox(a.x - width, min(a.y, b.y) - width, a.x + width, max(a.y, b.y) + width))
+        if not self.board.clear([(layer, run) for run in runs], net):
+            raise LayoutError(f"the {net} bus through {[(pt.x, pt.y) for pt in points]} runs into other metal")
+        for run in runs:
+            self.board.draw(layer, run, net)
+            self.tank.append((layer, run, net))
+        return runs
+
+    def fill_trunks(self):
+        """Carry both trunks over every empty slot, so that each column's trunks run the array's height"""
+        outer = self.unit.outer
+        for slot, bit in enumerate(self.slots):
+            if bit is not None:
+                continue
+            row, column = divmod(slot, self.columns)
+            y = self.row_y[row]
+            for net in ("OUTP", "OUTN"):
+                x = self.trunk_x(net, column)
+                half = self.unit.trunk.width() / 2
+                self.board.draw("Metal3", dbox(x - half, y + outer.bottom, x + half, y + outer.top), net)
+
+    def route_bank(self):
+        """Join the columns' trunks: along the top edge OUTP joins the left half and the middle, OUTN the
+        middle and the right half; under the array the other way round, crossing between the middle
+        trunks. Returns each net's top bus."""
+        middle = (self.columns - 1) // 2
+        top = self.array.top
+        buses = {}
+        for net, columns in (("OUTP", range(0, middle + 1)), ("OUTN", range(middle, self.columns))):
+            xs = [self.trunk_x(net, column) for column in columns]
+            for x in xs:
+                self.land(net, x, top)
+            buses[net] = self.tank_path(net, [db.DPoint(min(xs), top), db.DPoint(max(xs), top)])[0]
+        self.bank_bottom = self.array.bottom
+        if self.columns == 1:
+            return buses
+
+        # under the array: each net leaves the middle trunk on one track and steps to the other past the
+        # other net's middle trunk
+        near = fai.snap(self.array.bottom - TANK_DROP)
+        far = fai.snap(near - TANK_PITCH)
+        step = fai.snap(self.trunk_x("OUTN", middle) - self.trunk_x("OUTP", middle) + (STACK_BOX + TANK_WIDTH) / 2
+                        + TANK_CLEAR)
+        for net, outer, first, second, sign in (("OUTP", self.columns - 1, far, near, 1),
+                                                ("OUTN", 0, near, far, -1)):
+            start, end = self.trunk_x(net, middle), self.trunk_x(net, outer)
+            turn = fai.snap(start + sign * step)
+            self.land(net, start, first)
+            self.land(net, end, second)
+            self.tank_path(net, [db.DPoint(start, first), db.DPoint(turn, first), db.DPoint(turn, second),
+                                 db.DPoint(end, second)])
+        self.bank_bottom = fai.snap(far - TANK_WIDTH / 2)
+        return buses
+
     def route_outputs(self):
         """OUTP and OUTN from the pair's drains out to channels beside the core and up into the FAI's
-        ports high above its capacitors, and straight down to the bank's trunks"""
-        channel = fai.snap(max(self.core.top.dbbox().right, self.unit.outer.right) + 1.0)
+        ports high above its capacitors, and straight down to the bank's top buses"""
+        channel = fai.snap(self.core.top.dbbox().right + 1.0)
+        self.fill_trunks()
+        buses = self.route_bank()
         for net, port, side in (("OUTP", "P", -1), ("OUTN", "N", 1)):
             fai_shapes = self.net_shapes(self.fai, self.fai_trans, port)
             core_shapes = self.net_shapes(self.core, self.core_trans, net)
-            trunk = self.unit.trunk if net == "OUTP" else bank_layout.mirrored(self.unit.trunk)
-            bank_shapes = [("Metal3", trunk.transformed(self.unit_trans[-1]))]
             high = max(box.top for _, box in fai_shapes)
             at_core = self.stack_at(net, core_shapes, "Metal5", db.DPoint(side * channel, self.core_trans.disp.y))
             at_fai = self.stack_at(net, fai_shapes, "Metal5", db.DPoint(0.0, high))
-            at_bank = self.stack_at(net, bank_shapes, "Metal5", at_core)
+            bus = buses[net]
+            inset = STACK_BOX / 2
+            at_bank = db.DPoint(fai.snap(min(max(at_core.x, bus.left + inset), bus.right - inset)), bus.center().y)
             self.entries[net] = at_fai
             runs = self.route(net, at_core, at_fai, channel=side * channel)
             self.route(net, at_core, at_bank)
@@ -290,23 +456,37 @@ class Assembly:
                 self.labels[net] = ("Metal5", max(runs, key=lambda run: run.height()))
 
     def route_bank_bits(self):
-        """One Metal3 bus a bit beside the column, with each unit's EN line carried out to it"""
+        """In each column a Metal3 bus for each bit it holds, over the column's left ring side and down
+        through its units' EN lines, which it meets on a via; under the array a Metal2 bar a bit joins
+        that bit's buses and carries its port"""
         outer = self.unit.outer
         line = self.unit.en_line
-        for bit in range(len(vco.bank_map(self.record))):
-            x = fai.snap(outer.left - BUS_PITCH * (bit + 1))
-            slots = [slot for slot, b in enumerate(self.column) if b == bit]
-            ys = [line.center().y + self.unit_trans[slot].disp.y for slot in slots]
-            low = min(ys + [self.unit_trans[0].disp.y + outer.bottom])
-            bus = dbox(x - BUS_WIDTH / 2, low, x + BUS_WIDTH / 2, max(ys) + BUS_WIDTH / 2)
-            self.top.shapes(self.layout.layer(*fai.METAL["Metal3"])).insert(bus)
-            self.board.add("Metal3", bus, f"F{bit}")
-            for y in ys:
-                jog = dbox(x - fai.VIA_BOX / 2, y - line.height() / 2, outer.left + fai.OVERLAP, y + line.height() / 2)
-                self.top.shapes(self.layout.layer(*fai.METAL["Metal2"])).insert(jog)
-                p.via_stack(self.top, "Metal2", "Metal3", dbox(x - fai.VIA_BOX / 2, y - fai.VIA_BOX / 2,
-                                                                 x + fai.VIA_BOX / 2, y + fai.VIA_BOX / 2))
-            self.labels[f"F{bit}"] = ("Metal3", dbox(bus.left, low, bus.right, low + 1.0))
+        metal2 = self.top.shapes(self.layout.layer(*fai.METAL["Metal2"]))
+        metal3 = self.top.shapes(self.layout.layer(*fai.METAL["Metal3"]))
+        bits = len(vco.bank_map(self.record))
+        bar_y = [fai.snap(self.bank_bottom - FLAG_GAP - BUS_PITCH * bit) for bit in range(bits)]
+        buses = {bit: [] for bit in range(bits)}
+        for column in range(self.columns):
+            held = sorted({bit for c, _, bit, _ in self.units if c == column})
+            for k, bit in enumerate(held):
+                x = fai.snap(self.column_x[column] + outer.left + BUS_INSET + BUS_PITCH * k)
+                ys = [fai.snap(trans.disp.y + line.center().y) for c, _, b, trans in self.units
+                      if c == column and b == bit]
+                bus = dbox(x - BUS_WIDTH / 2, bar_y[bit] - BUS_WIDTH / 2, x + BUS_WIDTH / 2, max(ys) + BUS_WIDTH / 2)
+                metal3.insert(bus)
+                self.board.add("Metal3", bus, f"F{bit}")
+                for y in ys + [bar_y[bit]]:
+                    p.via_stack(self.top, "Metal2", "Metal3", dbox(x - fai.VIA_BOX / 2, y - fai.VIA_BOX / 2,
+                                                                     x + fai.VIA_BOX / 2, y + fai.VIA_BOX / 2))
+                buses[bit].append(x)
+        for bit, xs in buses.items():
+            if not xs:
+                raise LayoutError(f"bit {bit} of the bank has no unit")
+            start = fai.snap(self.array.left - FLAG_LENGTH)
+            bar = dbox(start, bar_y[bit] - BUS_WIDTH / 2, max(xs) + BUS_WIDTH / 2, bar_y[bit] + BUS_WIDTH / 2)
+            metal2.insert(bar)
+            self.board.add("Metal2", bar, f"F{bit}")
+            self.labels[f"F{bit}"] = ("Metal2", dbox(start, bar.bottom, start + FLAG_LENGTH, bar.top))
 
     def draw_labels(self):
         fai_labels = {port: self.fai.labels[port] for port in vco.COARSE_PINS + ("VDD",)}
@@ -314,8 +494,10 @@ class Assembly:
             self.labels[port] = (metal, box.transformed(self.fai_trans))
         metal, box = self.core.labels["EN"]
         self.labels["EN"] = (metal, box.transformed(self.core_trans))
-        side = self.unit.ring["bottom"].box.transformed(self.unit_trans[0])
-        self.labels["VSS"] = ("Metal1", dbox(-0.5, side.bottom, 0.5, side.top))
+        bottom = min(self.units, key=lambda unit: (unit[1], abs(unit[3].disp.x)))
+        side = self.unit.ring["bottom"].box.transformed(bottom[3])
+        x = bottom[3].disp.x
+        self.labels["VSS"] = ("Metal1", dbox(x - 0.5, side.bottom, x + 0.5, side.top))
         missing = sorted(set(vco.PINS) - set(self.labels))
         if missing:
             raise LayoutError(f"the VCO has no place for the ports {', '.join(missing)}")

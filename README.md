@@ -325,18 +325,31 @@ cell holds three parts, each in its own substrate-tie ring, on one vertical axis
 |---|---|---|
 | FAI | fai | the FAI's own layout, as `make layout` draws build/gds/fai.gds |
 | core | vco_core | the cross-coupled pair in the order A B B A, each half of M5A and M5B with a dummy gate at each end, the tail M5T, the tail's gate filter R5T and C5T, and the enable MOFF, MIP and MIN |
-| bank | bank_unit | 15 unit cells stacked on shared ring sides, whose Metal3 trunks form OUTP and OUTN |
+| bank | bank_unit | 15 unit cells in three columns of five under the core, the middle column on the axis, each column's units stacked on shared ring sides so that their Metal3 trunks run through it |
 
-The column places the bit with the most units on every other slot, the next on every fourth and so on,
-so that each bit's centroid sits at the column's middle for any bit-to-weight map (`rigyro.layout.vco.column_of`).
-OUTP, OUTN, IREF and VDD join the parts on Metal5, the outputs through channels beside the core, and the
-rings join across the gaps on Metal1. F0 to F3 run on Metal3 buses beside the column. Every port is
-labelled in the top cell. The layout covers 10960 um2 (the same CI run).
+The array takes the bank column's order (`rigyro.layout.vco.column_of`: the bit with the most units on every
+other slot, the next on every fourth and so on) row by row (`array_of`), so a slot and its image through the
+array's centre hold one bit, the one-unit bit sits on the centre and every bit's centroid is the centre in both
+directions, for any binary bit-to-weight map; a map with fewer units leaves an even number of slots empty at
+both ends. Every unit keeps its P trunk on its left, so the array is its own mirror image with OUTP and OUTN
+exchanged. Metal5 tank buses join the columns' trunks: along the array's top edge OUTP joins the left and
+middle columns and OUTN the middle and right ones; under the array the other way round, on two tracks that
+cross between the middle column's trunks, each net taking one long drop, one short drop and one step. OUTP,
+OUTN, IREF and VDD join the parts on Metal5: the outputs drop from the pair's drains straight onto the top
+buses, and run through channels beside the core up into the FAI's ports. The rings join across the gaps on
+Metal1. Each column carries a Metal3 bus for each bit it holds over its left ring side, dropping onto its
+units' EN lines, and the buses of a bit join on a Metal2 bar under the array that carries F0 to F3. Every
+port is labelled in the top cell. The generator draws 12689 um2 (91 x 140 um); the long column it replaced
+drew 10960 um2 (51.8 x 211.6 um).
 
-The sign-off run finds no DRC violation in the layout and an LVS match of 168 devices and 13 ports, and its
-extraction adds 966 fF of wiring (doc/design_review.rst, F16). A planted fault, cross_drain_open, opens the
-drain of one half of M5A in the layout generator, and lvs catches it.
-`tests/test_layout_vco.py` checks the pair's order and dummies, the column, the axis and the labels, and runs
+`signoff run signoff/vco.toml --only drc,lvs,pex` finds no DRC violation, an LVS match of 168 devices and
+13 ports, and 1005 fF of wiring in the extraction (966 fF with the long column, doc/design_review.rst, F16).
+OUTP carries 64.4 fF and OUTN 65.1 fF of it (the sum of every Magic Cw capacitor on the net, 6.6 fF of it
+between the two; 60.1 and 60.4 fF with the column), of which the FAI's own ports carry about 19 fF each and
+each unit cell about 1.9 fF a port, 0.66 fF of that in its Metal3 trunk. A planted fault, cross_drain_open,
+opens the drain of one half of M5A in the layout generator, and lvs catches it.
+`tests/test_layout_vco.py` checks the pair's order and dummies, the column and the array's centroids, the
+axis, the tank buses' symmetry and the labels, and runs
 the guard-ring check on the FAI inside the VCO.
 
 ## Matching and mismatch
