@@ -75,15 +75,30 @@ Written by `make annotate` (`python3 -m rigyro.annotate --write --pass N`), one 
 
 ### Pass 1
 
-The table moved by 0.00 % from the one before (the largest move of a row's differential figure).
+The table moved by 7.79 % from the one before (the largest move of a row's differential figure).
 
 | net | role | partner (fF) | other (fF) | differential (fF) |
 |---|---|---|---|---|
-| XP | c1 | 1.992 | 17.433 | 21.418 |
-| XN | c1 | 1.992 | 17.823 | 21.808 |
-| P | port | 1.338 | 17.572 | 20.248 |
-| N | port | 1.338 | 17.585 | 20.262 |
-| OUTP | tank | 6.060 | 54.042 | 66.161 |
-| OUTN | tank | 6.060 | 54.364 | 66.483 |
+| XP | c1 | 2.038 | 18.101 | 22.176 |
+| XN | c1 | 2.038 | 18.143 | 22.218 |
+| P | port | 1.221 | 18.508 | 20.950 |
+| N | port | 1.221 | 18.873 | 21.314 |
+| OUTP | tank | 6.520 | 58.921 | 71.960 |
+| OUTN | tank | 6.520 | 59.866 | 72.905 |
 
-c1_ff = 21.613, port_ff = 20.255, tank_ff = 66.322, tank_imbalance_ff = -0.322
+c1_ff = 22.197, port_ff = 21.132, tank_ff = 72.432, tank_imbalance_ff = -0.945
+
+### Pass 2
+
+The table moved by 0.30 % from the one before (the largest move of a row's differential figure). The pass settled, so the table was left as it is.
+
+| net | role | partner (fF) | other (fF) | differential (fF) |
+|---|---|---|---|---|
+| XP | c1 | 2.061 | 18.121 | 22.242 |
+| XN | c1 | 2.061 | 18.161 | 22.282 |
+| P | port | 1.221 | 18.508 | 20.950 |
+| N | port | 1.221 | 18.873 | 21.314 |
+| OUTP | tank | 6.520 | 58.922 | 71.961 |
+| OUTN | tank | 6.520 | 59.866 | 72.905 |
+
+c1_ff = 22.262, port_ff = 21.132, tank_ff = 72.433, tank_imbalance_ff = -0.945
