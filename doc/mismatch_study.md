@@ -2,64 +2,64 @@
 
 # Mismatch study
 
-The frequency spread of the VCO under device mismatch must stay narrow enough at every corner for the fine code to trim every part. Each sample is the VCO at C = 100, F = 0000 on the schematic netlist build/spice/vco.spice, simulated by the trim bench of rigyro.trim with the kit's mismatch models at one corner and one seed. The same seeds are used at every corner, so a seed stands for one die at each corner.
+The frequency spread of the VCO under device mismatch must stay narrow enough at every corner for the fine code to trim every part. Each sample is the VCO at C=1000 F=0000 on the schematic netlist build/spice/vco.spice, simulated by the trim bench of rigyro.trim with the kit's mismatch models at one corner and one seed. The same seeds are used at every corner, so a seed stands for one die at each corner.
 
-At tt the FAI of every seed is also fitted on its own by the small-signal bench of rigyro.fai_ac, on build/spice/fai.spice at the bias, coarse code (C = 100) and port sinks of build/sizing/fai.json. The port bench's cell is placed first in that deck, because ngspice draws the mismatch of each instance in netlist order. Its draws are then those of the FAI inside the VCO at the same seed, and the fitted L belongs to the die whose frequency it is compared with.
+At tt the FAI of every seed is also fitted on its own by the small-signal bench of rigyro.fai_ac, on build/spice/fai.spice at the bias, coarse code (C = 1000) and port sinks of build/sizing/fai.json. The port bench's cell is placed first in that deck, because ngspice draws the mismatch of each instance in netlist order. Its draws are then those of the FAI inside the VCO at the same seed, and the fitted L belongs to the die whose frequency it is compared with.
 
 ## Run
 
-Every figure on this page comes from one run of `python3 -m rigyro.mismatch --jobs 3`. It simulated 20 seeds (101 to 120) at tt, slow_hot and fast_cold, which makes 60 transients and 20 FAI fits, on 3 workers in 56 s. The extracted netlist was not simulated.
+Every figure on this page comes from one run of `python3 -m rigyro.mismatch --jobs 3`. It simulated 20 seeds (101 to 120) at tt, slow_hot and fast_cold, which makes 60 transients and 20 FAI fits, on 3 workers in 38 s. The extracted netlist was not simulated.
 
 ## Frequency
 
 | corner | samples | mean (GHz) | sigma (%) | min (GHz) | max (GHz) | worst seed | worst from mean (%) | least swing (mVpp) | mean supply (mA) | mismatch_sigma |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20 | 2.5331 | 3.457 | 2.4022 | 2.7197 | 106 | +7.37 | 395 | 1.923 | missed |
-| slow_hot | 20 | 2.1761 | 2.904 | 2.0834 | 2.3148 | 106 | +6.37 | 428 | 1.818 | missed |
-| fast_cold | 20 | 2.9167 | 3.771 | 2.7460 | 3.1471 | 106 | +7.90 | 346 | 2.077 | missed |
+| tt | 20 | 3.3391 | 3.200 | 3.1704 | 3.5500 | 113 | +6.32 | 313 | 1.942 | missed |
+| slow_hot | 20 | 2.9455 | 2.740 | 2.8146 | 3.1173 | 113 | +5.83 | 328 | 1.839 | missed |
+| fast_cold | 20 | 3.7422 | 3.516 | 3.5375 | 3.9857 | 113 | +6.51 | 283 | 2.098 | missed |
 
 The sigma is the sample standard deviation (n - 1) as a percentage of the corner's mean. The worst sample is the one farthest from that mean, and its column gives how far. The rule mismatch_sigma allows a sigma of at most 1.5% at every corner.
-The rule is missed at tt (3.46%), slow_hot (2.90%) and fast_cold (3.77%), so the design does not meet it. The command still exits with 0, because a missed rule is a result of the run and not an error of it.
+The rule is missed at tt (3.20%), slow_hot (2.74%) and fast_cold (3.52%), so the design does not meet it. The command still exits with 0, because a missed rule is a result of the run and not an error of it.
 
 ## Inductance at tt
 
 | samples | mean L (nH) | sigma (%) | min (nH) | max (nH) | worst seed | worst from mean (%) | largest fit error (%) |
 |---|---|---|---|---|---|---|---|
-| 20 | 28.932 | 3.922 | 26.934 | 31.146 | 104 | +7.65 | 0.87 |
+| 20 | 17.495 | 3.656 | 16.266 | 18.691 | 113 | -7.02 | 1.18 |
 
 The fit error is the rms misfit of the fitted network to the port impedance over the inductive band, relative to the impedance.
 
 | figure | value |
 |---|---|
-| correlation of frequency with L | -0.943 |
-| share of the frequency variance that goes with L (r squared) | 0.89 |
-| slope of ln f against ln L (-0.5 where f follows L alone) | -0.827 |
-| frequency sigma predicted from L alone, sigma_L / 2 (%) | 1.961 |
-| frequency sigma measured at tt (%) | 3.457 |
+| correlation of frequency with L | -0.913 |
+| share of the frequency variance that goes with L (r squared) | 0.83 |
+| slope of ln f against ln L (-0.5 where f follows L alone) | -0.801 |
+| frequency sigma predicted from L alone, sigma_L / 2 (%) | 1.828 |
+| frequency sigma measured at tt (%) | 3.200 |
 
-L alone accounts for a frequency sigma of 1.96% against the 3.46% measured at tt, and the correlation of -0.943 ties 89% of the frequency variance to L. The frequency moves with L at a slope of -0.827 on the log scale rather than the -0.5 of L alone, so the rest of the spread adds to the change of L from die to die.
+L alone accounts for a frequency sigma of 1.83% against the 3.20% measured at tt, and the correlation of -0.913 ties 83% of the frequency variance to L. The frequency moves with L at a slope of -0.801 on the log scale rather than the -0.5 of L alone, so the rest of the spread adds to the change of L from die to die.
 
 ## Samples
 
 | seed | tt f (GHz) | tt swing (mVpp) | tt supply (mA) | slow_hot f (GHz) | slow_hot swing (mVpp) | slow_hot supply (mA) | fast_cold f (GHz) | fast_cold swing (mVpp) | fast_cold supply (mA) | tt L (nH) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 101 | 2.5078 | 456 | 1.891 | 2.1573 | 486 | 1.791 | 2.8861 | 419 | 2.040 | 29.430 |
-| 102 | 2.6635 | 445 | 1.999 | 2.2687 | 478 | 1.877 | 3.0771 | 406 | 2.167 | 26.934 |
-| 103 | 2.5881 | 456 | 1.968 | 2.2229 | 483 | 1.857 | 2.9770 | 420 | 2.126 | 28.035 |
-| 104 | 2.4073 | 466 | 1.818 | 2.0834 | 498 | 1.732 | 2.7589 | 434 | 1.955 | 31.146 |
-| 105 | 2.6492 | 431 | 1.978 | 2.2660 | 460 | 1.865 | 3.0531 | 393 | 2.138 | 27.633 |
-| 106 | 2.7197 | 395 | 2.008 | 2.3148 | 428 | 1.886 | 3.1471 | 346 | 2.173 | 27.083 |
-| 107 | 2.5598 | 480 | 1.981 | 2.1954 | 510 | 1.865 | 2.9470 | 446 | 2.145 | 27.910 |
-| 108 | 2.5384 | 447 | 1.914 | 2.1642 | 487 | 1.807 | 2.9421 | 400 | 2.068 | 29.158 |
-| 109 | 2.4125 | 496 | 1.871 | 2.0937 | 524 | 1.776 | 2.7611 | 467 | 2.016 | 29.981 |
-| 110 | 2.4549 | 485 | 1.899 | 2.1180 | 514 | 1.798 | 2.8207 | 452 | 2.049 | 29.614 |
-| 111 | 2.5292 | 452 | 1.908 | 2.1753 | 481 | 1.804 | 2.9074 | 417 | 2.060 | 29.256 |
-| 112 | 2.5093 | 458 | 1.896 | 2.1637 | 486 | 1.799 | 2.8829 | 424 | 2.044 | 29.581 |
-| 113 | 2.6151 | 437 | 1.975 | 2.2331 | 472 | 1.861 | 3.0252 | 392 | 2.135 | 27.874 |
-| 114 | 2.5492 | 448 | 1.920 | 2.1869 | 482 | 1.816 | 2.9384 | 409 | 2.074 | 28.976 |
-| 115 | 2.4628 | 472 | 1.874 | 2.1314 | 501 | 1.780 | 2.8225 | 441 | 2.019 | 30.074 |
-| 116 | 2.4460 | 482 | 1.866 | 2.1109 | 513 | 1.771 | 2.8094 | 448 | 2.012 | 30.133 |
-| 117 | 2.5725 | 436 | 1.929 | 2.1960 | 476 | 1.821 | 2.9768 | 390 | 2.085 | 28.668 |
-| 118 | 2.5557 | 470 | 1.954 | 2.1889 | 502 | 1.839 | 2.9511 | 431 | 2.114 | 28.018 |
-| 119 | 2.4022 | 503 | 1.879 | 2.0886 | 529 | 1.786 | 2.7460 | 476 | 2.025 | 30.138 |
-| 120 | 2.5192 | 473 | 1.929 | 2.1631 | 505 | 1.822 | 2.9050 | 434 | 2.085 | 29.006 |
+| 101 | 3.1951 | 361 | 1.853 | 2.8245 | 378 | 1.763 | 3.5815 | 340 | 1.996 | 18.691 |
+| 102 | 3.2631 | 383 | 1.928 | 2.8900 | 395 | 1.827 | 3.6426 | 370 | 2.084 | 17.534 |
+| 103 | 3.3864 | 353 | 1.968 | 2.9685 | 370 | 1.859 | 3.8122 | 327 | 2.129 | 17.259 |
+| 104 | 3.1798 | 372 | 1.853 | 2.8313 | 385 | 1.768 | 3.5380 | 360 | 1.994 | 18.471 |
+| 105 | 3.3508 | 364 | 1.955 | 2.9538 | 376 | 1.850 | 3.7516 | 347 | 2.114 | 17.336 |
+| 106 | 3.3934 | 353 | 1.977 | 3.0056 | 359 | 1.869 | 3.7883 | 338 | 2.136 | 17.018 |
+| 107 | 3.4459 | 353 | 2.017 | 3.0143 | 370 | 1.897 | 3.8841 | 328 | 2.186 | 16.672 |
+| 108 | 3.2958 | 363 | 1.929 | 2.9228 | 372 | 1.831 | 3.6797 | 348 | 2.080 | 17.720 |
+| 109 | 3.2208 | 387 | 1.918 | 2.8833 | 393 | 1.825 | 3.5752 | 378 | 2.067 | 17.617 |
+| 110 | 3.3651 | 331 | 1.928 | 2.9623 | 346 | 1.828 | 3.7776 | 306 | 2.080 | 17.751 |
+| 111 | 3.1704 | 384 | 1.877 | 2.8146 | 398 | 1.784 | 3.5375 | 370 | 2.025 | 18.491 |
+| 112 | 3.3004 | 359 | 1.916 | 2.8983 | 378 | 1.815 | 3.7125 | 336 | 2.071 | 17.889 |
+| 113 | 3.5500 | 321 | 2.040 | 3.1173 | 329 | 1.923 | 3.9857 | 296 | 2.206 | 16.266 |
+| 114 | 3.5279 | 313 | 1.999 | 3.0881 | 328 | 1.885 | 3.9723 | 283 | 2.162 | 16.704 |
+| 115 | 3.2643 | 361 | 1.894 | 2.8919 | 374 | 1.801 | 3.6531 | 342 | 2.043 | 18.215 |
+| 116 | 3.4174 | 340 | 1.955 | 3.0022 | 355 | 1.849 | 3.8400 | 316 | 2.112 | 17.252 |
+| 117 | 3.3742 | 354 | 1.958 | 2.9589 | 372 | 1.849 | 3.7976 | 329 | 2.120 | 17.122 |
+| 118 | 3.3731 | 360 | 1.962 | 2.9666 | 375 | 1.853 | 3.7921 | 337 | 2.123 | 17.006 |
+| 119 | 3.2938 | 372 | 1.943 | 2.9179 | 383 | 1.841 | 3.6822 | 356 | 2.098 | 17.557 |
+| 120 | 3.4134 | 340 | 1.967 | 2.9973 | 355 | 1.859 | 3.8399 | 313 | 2.126 | 17.322 |

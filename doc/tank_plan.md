@@ -2,11 +2,11 @@
 
 # VCO tank plan
 
-The VCO's tank is the FAI of build/sizing/fai.json between OUTP and OUTN, the cross-coupled pair M5A/M5B on its own tail M5T, the 4-bit fine bank F[3:0] and a bench load of 20 fF from each output to VSS. This plan gives the tank's .ac resonance at every coarse code with the bank empty (F = 0000) and full (F = 1111) at tt, slow_hot and fast_cold, the oscillation at the two extreme codes, and the coverage of 2.5 GHz that follows. Every figure below comes from the command in the first line, which also writes doc/tank_plan.json. That run took 156 s on 8 workers, at schematic level.
+The VCO's tank is the FAI of build/sizing/fai.json between OUTP and OUTN, the cross-coupled pair M5A/M5B on its own tail M5T, the 4-bit fine bank F[3:0] and a bench load of 20 fF from each output to VSS. This plan gives the tank's .ac resonance at every coarse code with the bank empty (F = 0000) and full (F = 1111) at tt, slow_hot and fast_cold, the oscillation at the two extreme codes, and the coverage of 2.5 GHz that follows. Every figure below comes from the command in the first line, which also writes doc/tank_plan.json. That run took 87 s on 4 workers, at schematic level.
 
 ## Design
 
-design/vco.toml asks for 280 fF per port at the middle trim code, 0.13 mA for the pair and 500 mVpp of swing. The FAI is sized for that tank, with 0.065 mA drawn out of each port for the pair. At tt and C = 100 its fitted L is 28.91 nH and its port capacitance C2 70.5 fF.
+design/vco.toml asks for 280 fF per port at the middle trim code, 0.13 mA for the pair and 500 mVpp of swing. The FAI is sized for that tank, with 0.065 mA drawn out of each port for the pair. At tt and the middle code its fitted L is 17.37 nH and its port capacitance C2 72.2 fF.
 
 ### Pair
 
@@ -16,7 +16,7 @@ design/vco.toml asks for 280 fF per port at the middle trim code, 0.13 mA for th
 | M5T | 21.713 | 0.5 | 16 | tail, 8 times M5R, 0.13 mA |
 | M5R | 2.714 | 0.5 | 2 | diode of the bench mirror, fed 16.25 uA from VDD |
 
-The tables give gm5 1.18 mS and gds5 0.083 mS a device at tt. The loop gain (gm5 - gds5)/2 times the tank resistance is taken from every .ac run, with gm5 and gds5 from the operating point and the tank resistance from Re(Y) at the resonance with the pair's conductance taken off. It must be at least 2. Its lowest value is 2.95 at slow_hot, C=111 F=1111, where the tank resistance is 5916 Ohm differential.
+The tables give gm5 1.18 mS and gds5 0.083 mS a device at tt. The loop gain (gm5 - gds5)/2 times the tank resistance is taken from every .ac run, with gm5 and gds5 from the operating point and the tank resistance from Re(Y) at the resonance with the pair's conductance taken off. It must be at least 2. Its lowest value is 2.19 at slow_hot, C=1111 F=1111, where the tank resistance is 4386 Ohm differential.
 
 ### Bank
 
@@ -44,11 +44,11 @@ The sum below is a hand figure from the parts. The .ac runs measure the whole ta
 
 | part | F = 0000 (fF) | F = 1000 (fF) | F = 1111 (fF) |
 |---|---|---|---|
-| FAI port capacitance C2 (C = 100) | 70.5 | 70.5 | 70.5 |
+| FAI port capacitance C2 (middle code) | 72.2 | 72.2 | 72.2 |
 | pair | 57.2 | 57.2 | 57.2 |
 | load | 20.0 | 20.0 | 20.0 |
 | bank | 55.7 | 91.3 | 122.4 |
-| sum | 203.4 | 239.0 | 270.1 |
+| sum | 205.1 | 240.7 | 271.8 |
 
 The design's tank is 280 fF per port at F = 1000.
 
@@ -60,40 +60,64 @@ The resonance is where Im of the differential impedance between OUTP and OUTN fa
 
 | C | f, F = 0000 (GHz) | f, F = 1111 (GHz) | fine range (%) | step (%) | loop gain, F = 0000 |
 |---|---|---|---|---|---|
-| 000 | 2.1838 | 1.9016 | 12.92 | - | 5.13 |
-| 001 | 2.3961 | 2.0869 | 12.90 | 8.86 | 5.15 |
-| 010 | 2.5935 | 2.2592 | 12.89 | 7.61 | 5.12 |
-| 011 | 2.7783 | 2.4206 | 12.87 | 6.65 | 5.05 |
-| 100 | 2.9526 | 2.5729 | 12.86 | 5.90 | 4.93 |
-| 101 | 3.1176 | 2.7171 | 12.85 | 5.29 | 4.79 |
-| 110 | 3.2746 | 2.8543 | 12.84 | 4.79 | 4.62 |
-| 111 | 3.4244 | 2.9852 | 12.83 | 4.37 | 4.43 |
+| 0000 | 2.7882 | 2.4281 | 12.92 | - | 4.96 |
+| 0001 | 2.9360 | 2.5573 | 12.90 | 5.03 | 5.08 |
+| 0010 | 3.0778 | 2.6813 | 12.88 | 4.61 | 5.19 |
+| 0011 | 3.2141 | 2.8005 | 12.87 | 4.24 | 5.29 |
+| 0100 | 3.3456 | 2.9155 | 12.85 | 3.93 | 5.36 |
+| 0101 | 3.4726 | 3.0266 | 12.84 | 3.66 | 5.42 |
+| 0110 | 3.5955 | 3.1342 | 12.83 | 3.42 | 5.45 |
+| 0111 | 3.7147 | 3.2385 | 12.82 | 3.21 | 5.47 |
+| 1000 | 3.8304 | 3.3397 | 12.81 | 3.02 | 5.46 |
+| 1001 | 3.9429 | 3.4382 | 12.80 | 2.85 | 5.44 |
+| 1010 | 4.0524 | 3.5340 | 12.79 | 2.70 | 5.39 |
+| 1011 | 4.1591 | 3.6274 | 12.78 | 2.56 | 5.33 |
+| 1100 | 4.2631 | 3.7184 | 12.78 | 2.44 | 5.26 |
+| 1101 | 4.3646 | 3.8073 | 12.77 | 2.33 | 5.17 |
+| 1110 | 4.4638 | 3.8941 | 12.76 | 2.22 | 5.07 |
+| 1111 | 4.5606 | 3.9789 | 12.76 | 2.12 | 4.96 |
 
 ### slow_hot
 
 | C | f, F = 0000 (GHz) | f, F = 1111 (GHz) | fine range (%) | step (%) | loop gain, F = 0000 |
 |---|---|---|---|---|---|
-| 000 | 1.8661 | 1.5976 | 14.39 | - | 4.10 |
-| 001 | 2.0464 | 1.7524 | 14.37 | 8.81 | 4.03 |
-| 010 | 2.2138 | 1.8961 | 14.35 | 7.56 | 3.95 |
-| 011 | 2.3703 | 2.0305 | 14.34 | 6.60 | 3.85 |
-| 100 | 2.5174 | 2.1568 | 14.32 | 5.84 | 3.73 |
-| 101 | 2.6562 | 2.2762 | 14.31 | 5.23 | 3.60 |
-| 110 | 2.7877 | 2.3892 | 14.29 | 4.72 | 3.45 |
-| 111 | 2.9125 | 2.4965 | 14.28 | 4.29 | 3.30 |
+| 0000 | 2.4386 | 2.0872 | 14.41 | - | 3.61 |
+| 0001 | 2.5669 | 2.1975 | 14.39 | 5.00 | 3.63 |
+| 0010 | 2.6898 | 2.3033 | 14.37 | 4.57 | 3.64 |
+| 0011 | 2.8080 | 2.4050 | 14.35 | 4.21 | 3.64 |
+| 0100 | 2.9219 | 2.5030 | 14.34 | 3.90 | 3.64 |
+| 0101 | 3.0318 | 2.5976 | 14.32 | 3.63 | 3.62 |
+| 0110 | 3.1381 | 2.6891 | 14.31 | 3.39 | 3.60 |
+| 0111 | 3.2410 | 2.7776 | 14.30 | 3.17 | 3.57 |
+| 1000 | 3.3407 | 2.8635 | 14.28 | 2.99 | 3.53 |
+| 1001 | 3.4375 | 2.9468 | 14.27 | 2.82 | 3.49 |
+| 1010 | 3.5315 | 3.0278 | 14.26 | 2.66 | 3.43 |
+| 1011 | 3.6229 | 3.1065 | 14.25 | 2.52 | 3.38 |
+| 1100 | 3.7118 | 3.1831 | 14.25 | 2.40 | 3.31 |
+| 1101 | 3.7984 | 3.2576 | 14.24 | 2.28 | 3.24 |
+| 1110 | 3.8827 | 3.3302 | 14.23 | 2.17 | 3.17 |
+| 1111 | 3.9649 | 3.4009 | 14.22 | 2.07 | 3.09 |
 
 ### fast_cold
 
 | C | f, F = 0000 (GHz) | f, F = 1111 (GHz) | fine range (%) | step (%) | loop gain, F = 0000 |
 |---|---|---|---|---|---|
-| 000 | 2.4926 | 2.2085 | 11.40 | - | 5.47 |
-| 001 | 2.7301 | 2.4192 | 11.39 | 8.70 | 5.43 |
-| 010 | 2.9502 | 2.6146 | 11.37 | 7.46 | 5.32 |
-| 011 | 3.1562 | 2.7976 | 11.36 | 6.53 | 5.17 |
-| 100 | 3.3502 | 2.9699 | 11.35 | 5.79 | 4.99 |
-| 101 | 3.5340 | 3.1332 | 11.34 | 5.20 | 4.78 |
-| 110 | 3.7089 | 3.2886 | 11.33 | 4.71 | 4.55 |
-| 111 | 3.8759 | 3.4370 | 11.32 | 4.31 | 4.32 |
+| 0000 | 3.1119 | 2.7575 | 11.39 | - | 5.67 |
+| 0001 | 3.2738 | 2.9015 | 11.37 | 4.95 | 5.78 |
+| 0010 | 3.4289 | 3.0394 | 11.36 | 4.52 | 5.86 |
+| 0011 | 3.5779 | 3.1718 | 11.35 | 4.16 | 5.92 |
+| 0100 | 3.7213 | 3.2995 | 11.34 | 3.86 | 5.95 |
+| 0101 | 3.8599 | 3.4227 | 11.33 | 3.59 | 5.95 |
+| 0110 | 3.9939 | 3.5419 | 11.32 | 3.36 | 5.92 |
+| 0111 | 4.1238 | 3.6574 | 11.31 | 3.15 | 5.87 |
+| 1000 | 4.2499 | 3.7696 | 11.30 | 2.97 | 5.80 |
+| 1001 | 4.3724 | 3.8786 | 11.29 | 2.80 | 5.71 |
+| 1010 | 4.4917 | 3.9847 | 11.29 | 2.66 | 5.61 |
+| 1011 | 4.6079 | 4.0881 | 11.28 | 2.52 | 5.49 |
+| 1100 | 4.7213 | 4.1890 | 11.27 | 2.40 | 5.36 |
+| 1101 | 4.8319 | 4.2875 | 11.27 | 2.29 | 5.22 |
+| 1110 | 4.9400 | 4.3837 | 11.26 | 2.19 | 5.08 |
+| 1111 | 5.0458 | 4.4778 | 11.26 | 2.10 | 4.93 |
 
 ## Oscillation
 
@@ -101,23 +125,24 @@ Each transient starts from a differential kick of 1 fC at 1 ns, runs for 40 ns a
 
 | corner | code | f .ac (GHz) | f oscillation (GHz) | shift (%) | swing (mVpp) | f at 0.5 ps (GHz) | change (%) |
 |---|---|---|---|---|---|---|---|
-| slow_hot | C=111 F=0000 | 2.9125 | 2.5833 | 11.30 | 489 | 2.5835 | 0.008 |
-| fast_cold | C=000 F=1111 | 2.2085 | 1.7419 | 21.12 | 399 | 1.7420 | 0.004 |
+| slow_hot | C=1111 F=0000 | 3.9649 | 3.5926 | 9.39 | 372 | 3.5932 | 0.015 |
+| fast_cold | C=0000 F=1111 | 2.7575 | 2.3160 | 16.01 | 286 | 2.3163 | 0.010 |
 
-Coverage is judged with the larger size of the two shifts, 21.12%, at every corner.
+Coverage is judged with the larger size of the two shifts, 16.01%, at every corner.
 
 ## Coverage
 
-Coverage is met at a corner when the highest code (C = 111, F = 0000) still oscillates 2% above 2.5 GHz with the shift taken off its .ac resonance (it must reach 1.02 f0 / (1 - shift)), the lowest code (C = 000, F = 1111) reaches 2% below 2.5 GHz less the shift (0.98 f0 - shift f0), and every coarse step is smaller than the fine range of the code above less 2%. The shift moves with code and corner, so its largest size is taken as a band at both ends. A margin is positive when the figure is met.
+Coverage is met at a corner when the highest code (C = 1111, F = 0000) still oscillates 2% above 2.5 GHz with the shift taken off its .ac resonance (it must reach 1.02 f0 / (1 - shift)), the lowest code (C = 0000, F = 1111) reaches 2% below 2.5 GHz less the shift (0.98 f0 - shift f0), and every coarse step is smaller than the fine range of the code above less 2%. The shift moves with code and corner, so its largest size is taken as a band at both ends. A margin is positive when the figure is met.
 
 | corner | highest (GHz) | must reach (GHz) | margin (%) | lowest (GHz) | must reach (GHz) | margin (%) | worst step (%) | fine range less 2% (%) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.4244 | 3.2330 | 5.92 | 1.9016 | 1.9219 | 1.05 | 8.86 (000 to 001) | 10.90 | met |
-| slow_hot | 2.9125 | 3.2330 | -9.91 | 1.5976 | 1.9219 | 16.87 | 8.81 (000 to 001) | 12.37 | missed |
-| fast_cold | 3.8759 | 3.2330 | 19.89 | 2.2085 | 1.9219 | -14.91 | 8.70 (000 to 001) | 9.39 | missed |
+| tt | 4.5606 | 3.0361 | 50.21 | 2.4281 | 2.0497 | -18.46 | 5.03 (0000 to 0001) | 10.90 | missed |
+| slow_hot | 3.9649 | 3.0361 | 30.59 | 2.0872 | 2.0497 | -1.83 | 5.00 (0000 to 0001) | 12.39 | missed |
+| fast_cold | 5.0458 | 3.0361 | 66.19 | 2.7575 | 2.0497 | -34.53 | 4.95 (0000 to 0001) | 9.37 | missed |
 
-At slow_hot the highest code reaches 2.9125 GHz, 9.91% short of 3.2330 GHz.
-At fast_cold the lowest code stays at 2.2085 GHz, 14.91% above 1.9219 GHz.
+At tt the lowest code stays at 2.4281 GHz, 18.46% above 2.0497 GHz.
+At slow_hot the lowest code stays at 2.0872 GHz, 1.83% above 2.0497 GHz.
+At fast_cold the lowest code stays at 2.7575 GHz, 34.53% above 2.0497 GHz.
 
 ## Running the study
 

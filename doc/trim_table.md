@@ -6,14 +6,14 @@ Each corner was trimmed to 2.5 GHz by the search of rigyro.trim on build/extract
 
 | corner | C[3:0] | F[3:0] | frequency (GHz) | error (%) | swing (mVpp) | supply (mA) | target |
 |---|---|---|---|---|---|---|---|
-| tt | 0110 | 0000 | 2.5027 | +0.106 | 312 | 1.783 | in reach |
-| slow_hot | 1010 | 0001 | 2.4987 | -0.053 | 305 | 1.987 | in reach |
-| fast_cold | 0100 | 0101 | 2.5014 | +0.054 | 286 | 1.753 | in reach |
+| tt | 0110 | 0000 | 2.5039 | +0.158 | 304 | 1.784 | in reach |
+| slow_hot | 1010 | 0001 | 2.5014 | +0.056 | 297 | 1.987 | in reach |
+| fast_cold | 0100 | 0101 | 2.5036 | +0.144 | 280 | 1.754 | in reach |
 
 ## Codes measured
 
-The search at tt measured C=1000 F=0000 at 2.7016 GHz and 307 mVpp, C=0100 F=0000 at 2.2928 GHz and 316 mVpp, C=0110 F=0000 at 2.5027 GHz and 312 mVpp, C=0101 F=0000 at 2.3992 GHz and 314 mVpp, C=0110 F=1000 at 2.3342 GHz and 293 mVpp, C=0110 F=0100 at 2.4134 GHz and 302 mVpp, C=0110 F=0010 at 2.4567 GHz and 307 mVpp, C=0110 F=0001 at 2.4793 GHz and 309 mVpp.
+The search at tt measured C=1000 F=0000 at 2.7022 GHz and 300 mVpp, C=0100 F=0000 at 2.2948 GHz and 308 mVpp, C=0110 F=0000 at 2.5039 GHz and 304 mVpp, C=0101 F=0000 at 2.4009 GHz and 306 mVpp, C=0110 F=1000 at 2.3390 GHz and 286 mVpp, C=0110 F=0100 at 2.4173 GHz and 295 mVpp, C=0110 F=0010 at 2.4590 GHz and 300 mVpp, C=0110 F=0001 at 2.4811 GHz and 302 mVpp.
 
-The search at slow_hot measured C=1000 F=0000 at 2.3602 GHz and 315 mVpp, C=1100 F=0000 at 2.6825 GHz and 299 mVpp, C=1010 F=0000 at 2.5250 GHz and 307 mVpp, C=1001 F=0000 at 2.4435 GHz and 311 mVpp, C=1010 F=1000 at 2.3370 GHz and 287 mVpp, C=1010 F=0100 at 2.4248 GHz and 297 mVpp, C=1010 F=0010 at 2.4732 GHz and 302 mVpp, C=1010 F=0001 at 2.4987 GHz and 305 mVpp.
+The search at slow_hot measured C=1000 F=0000 at 2.3628 GHz and 307 mVpp, C=1100 F=0000 at 2.6842 GHz and 292 mVpp, C=1010 F=0000 at 2.5271 GHz and 300 mVpp, C=1001 F=0000 at 2.4459 GHz and 304 mVpp, C=1010 F=1000 at 2.3430 GHz and 279 mVpp, C=1010 F=0100 at 2.4297 GHz and 290 mVpp, C=1010 F=0010 at 2.4764 GHz and 295 mVpp, C=1010 F=0001 at 2.5014 GHz and 297 mVpp.
 
-The search at fast_cold measured C=1000 F=0000 at 3.0556 GHz and 286 mVpp, C=0100 F=0000 at 2.6026 GHz and 296 mVpp, C=0010 F=0000 at 2.3551 GHz and 300 mVpp, C=0011 F=0000 at 2.4809 GHz and 298 mVpp, C=0100 F=1000 at 2.4468 GHz and 281 mVpp, C=0100 F=0100 at 2.5206 GHz and 288 mVpp, C=0100 F=0110 at 2.4826 GHz and 284 mVpp, C=0100 F=0101 at 2.5014 GHz and 286 mVpp.
+The search at fast_cold measured C=1000 F=0000 at 3.0531 GHz and 280 mVpp, C=0100 F=0000 at 2.6020 GHz and 290 mVpp, C=0010 F=0000 at 2.3555 GHz and 294 mVpp, C=0011 F=0000 at 2.4808 GHz and 292 mVpp, C=0100 F=1000 at 2.4496 GHz and 274 mVpp, C=0100 F=0100 at 2.5225 GHz and 282 mVpp, C=0100 F=0110 at 2.4852 GHz and 278 mVpp, C=0100 F=0101 at 2.5036 GHz and 280 mVpp.
