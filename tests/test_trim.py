@@ -12,8 +12,8 @@ CODES = [(coarse, fine) for coarse in range(trim.COARSE_TOP + 1) for fine in ran
 TOP = (trim.COARSE_TOP, 0)
 BOTTOM = (0, trim.FINE_TOP)
 
-# three coarse trials, F=0000 at C=000, four fine trials
-EVALUATIONS_MAX = 8
+# four coarse trials, F=0000 at C=0000, four fine trials
+EVALUATIONS_MAX = 9
 
 # 6% coarse steps against an 18% fine range
 F0 = 2.2e9
@@ -28,8 +28,9 @@ def linear(coarse, fine):
     return 1.91e9 + 120e6 * coarse - 24e6 * fine
 
 
-# the step from C=011 to C=100 is 30%, wider than the fine range
-GAPPED_STEPS = (1.00, 1.06, 1.12, 1.18, 1.534, 1.594, 1.654, 1.714)
+# the step from C=0011 to C=0100 is 30%, wider than the fine range
+GAPPED_STEPS = (1.00, 1.06, 1.12, 1.18, 1.534, 1.594, 1.654, 1.714, 1.774, 1.834, 1.894, 1.954, 2.014,
+                2.074, 2.134, 2.194)
 
 
 def gapped(coarse, fine):
@@ -148,7 +149,7 @@ def test_gap_returns_best_reachable_code():
     for coarse in range(trim.COARSE_TOP + 1):
         sweep = {fine: gapped(coarse, fine) for fine in range(trim.FINE_TOP + 1)}
         count = trim.window_codes(sweep, target=middle)
-        print(f"C={coarse:03b}: {count} codes in the window")
+        print(f"C={coarse:04b}: {count} codes in the window")
         assert count == 0
 
 
@@ -188,7 +189,7 @@ def test_target_past_the_top_end():
         run(monotone, target, "past the top")
     message = str(caught.value)
     print(message)
-    assert "top end" in message and "C=111 F=0000" in message
+    assert "top end" in message and "C=1111 F=0000" in message
     assert trim.ghz(monotone(*TOP)) in message
 
     # report the code where trim logic stops
@@ -206,7 +207,7 @@ def test_target_past_the_bottom_end():
         run(monotone, target, "past the bottom")
     message = str(caught.value)
     print(message)
-    assert "bottom end" in message and "C=000 F=1111" in message
+    assert "bottom end" in message and "C=0000 F=1111" in message
     assert trim.ghz(monotone(*BOTTOM)) in message
     report = caught.value.report
     assert (report["coarse"], report["fine"]) == BOTTOM
@@ -299,14 +300,14 @@ def test_wrong_code_direction_is_refused(law):
 
 
 def test_visible_coarse_dip_is_refused():
-    steps = (1.00, 1.06, 1.12, 1.18, 1.24, 1.10, 1.30, 1.36)
+    steps = (1.00, 1.06, 1.12, 1.18, 1.24, 1.10, 1.30, 1.36, 1.42, 1.48, 1.54, 1.60, 1.66, 1.72, 1.78, 1.84)
 
     def dipped(coarse, fine):
         return F0 * steps[coarse] * (1 - 0.012 * fine)
 
-    # the search tries C=100, C=110 and then C=101, the dip
+    # the search tries C=1000, C=0100, C=0110 and then C=0101, the dip
     with pytest.raises(trim.TrimError, match="not monotone") as caught:
-        run(dipped, F0 * 1.27, "over a dip at C=101")
+        run(dipped, F0 * 1.27, "over a dip at C=0101")
     print(caught.value)
 
 
@@ -352,7 +353,7 @@ def test_lenient_search_of_an_ordered_bank_notes_nothing():
 
 
 def test_trim_table_notes_disorder(tmp_path):
-    problem = ("the frequency is not monotone in the codes (C=011 F=0100 measures 2.421340 GHz, C=011 F=1000 "
+    problem = ("the frequency is not monotone in the codes (C=0011 F=0100 measures 2.421340 GHz, C=0011 F=1000 "
                "measures 2.493305 GHz), so a successive approximation cannot be trusted")
     found = dict(coarse=3, fine=0, f_hz=2.5188e9, ferr_pct=0.75, vpp_mv=380.0, idd_ma=1.6, disorder=[problem])
     path = tmp_path / "trim_table.md"
@@ -363,16 +364,16 @@ def test_trim_table_notes_disorder(tmp_path):
 
 
 def test_hidden_coarse_fault_is_not_seen():
-    # Document the limit of the order check: C=001 sits above C=011, but the successive approximation for
-    # this target measures only C=100, C=010 and C=011, so it settles on C=100. The kept code still brackets
-    # the target within its own coarse code.
-    steps = (1.00, 1.20, 1.06, 1.12, 1.18, 1.24, 1.30, 1.36)
+    # Document the limit of the order check: C=0001 sits above C=0011, but the successive approximation for
+    # this target measures only C=1000, C=0100, C=0010 and C=0011, so it settles on C=0100. The kept code still
+    # brackets the target within its own coarse code.
+    steps = (1.00, 1.20, 1.06, 1.12, 1.18, 1.24, 1.30, 1.36, 1.42, 1.48, 1.54, 1.60, 1.66, 1.72, 1.78, 1.84)
 
     def misplaced(coarse, fine):
         return F0 * steps[coarse] * (1 - 0.012 * fine)
 
     target = F0 * 1.15
-    result, calls = run(misplaced, target, "with C=001 out of place")
+    result, calls = run(misplaced, target, "with C=0001 out of place")
     assert result["coarse"] == 4
     assert 1 not in {coarse for coarse, _ in calls}
     assert abs(result["ferr_pct"]) <= 0.6
@@ -387,7 +388,7 @@ def test_no_code_measured_twice():
 
 
 def test_nearer_of_final_and_next_code():
-    # C=101 spans 2.51 GHz down in 24 MHz steps, and C=100 tops out at 2.39 GHz
+    # C=0101 spans 2.51 GHz down in 24 MHz steps, and C=0100 tops out at 2.39 GHz
     assert linear(4, 0) < 2.414e9 and linear(5, 3) == 2.438e9 and linear(5, 4) == 2.414e9
 
     # take the final code when the target is nearer to it
@@ -470,16 +471,16 @@ def test_trim_table_lists_codes_and_failures(tmp_path):
     found = dict(coarse=5, fine=9, f_hz=2.5049e9, ferr_pct=0.196, vpp_mv=512.0, idd_ma=2.1)
     results = [dict(corner="tt", report=found, trace=[dict(coarse=5, fine=9, f_hz=2.5049e9, vpp_mv=512.0)]),
                dict(corner="slow_hot", error="the target 2.500000 GHz is out of reach at the top end",
-                    trace=[dict(coarse=7, fine=0, f_hz=2.1e9, vpp_mv=600.0)])]
+                    trace=[dict(coarse=15, fine=0, f_hz=2.1e9, vpp_mv=600.0)])]
     path = tmp_path / "trim_table.md"
     trim.write_table(results, path, "build/spice/vco.spice")
     text = path.read_text()
     print(text)
     assert text.startswith("*Generated by `python3 -m rigyro.trim table`")
-    assert "| tt | 101 | 1001 | 2.5049 | +0.196 | 512 | 2.100 |" in text
+    assert "| tt | 0101 | 1001 | 2.5049 | +0.196 | 512 | 2.100 |" in text
     assert "| slow_hot | - | - | - | - | - | - |" in text
     assert "At slow_hot the search stopped: the target 2.500000 GHz is out of reach at the top end." in text
-    assert "C=111 F=0000 at 2.1000 GHz and 600 mVpp" in text
+    assert "C=1111 F=0000 at 2.1000 GHz and 600 mVpp" in text
 
 
 def test_trim_table_without_a_netlist_fails(tmp_path):
@@ -529,13 +530,13 @@ def run_from(law, target, start):
     lines = []
     result = trim.search(measure, target=target, start=start, progress=lines.append)
     print("\n".join(lines))
-    print(f"start C={start:03b}: kept {trim.label(result['coarse'], result['fine'])} after "
+    print(f"start C={start:04b}: kept {trim.label(result['coarse'], result['fine'])} after "
           f"{result['evaluations']} evaluations, bracketed {result['bracketed']}")
     return result, measure.calls, lines
 
 
 def test_start_where_the_target_is_bracketed():
-    # the whole search lands on C=100 here, so the fine search alone must find the same code
+    # the whole search lands on C=0100 here, so the fine search alone must find the same code
     target = (monotone(4, 3) + monotone(4, 4)) / 2
     whole, _ = run(monotone, target)
     assert whole["coarse"] == 4
@@ -547,14 +548,14 @@ def test_start_where_the_target_is_bracketed():
     assert result["f_hz"] == monotone(result["coarse"], result["fine"])
 
 
-@pytest.mark.parametrize("start, side", [(0, "above"), (7, "below")])
+@pytest.mark.parametrize("start, side", [(0, "above"), (15, "below")])
 def test_start_where_the_target_is_not_bracketed(start, side):
-    # the target lies above the fine range of C=000 and below that of C=111
+    # the target lies above the fine range of C=0000 and below that of C=1111
     target = (monotone(1, 3) + monotone(1, 4)) / 2
-    assert monotone(0, 0) < target < monotone(7, trim.FINE_TOP)
+    assert monotone(0, 0) < target < monotone(15, trim.FINE_TOP)
     result, calls, lines = run_from(monotone, target, start)
     assert not result["bracketed"] and result["start"] == start
-    assert any(f"not bracketed at C={start:03b}" in line and side in line for line in lines)
+    assert any(f"not bracketed at C={start:04b}" in line and side in line for line in lines)
 
     # land where the whole search lands, measuring no code twice
     assert (result["coarse"], result["fine"]) == brute(monotone, target)

@@ -15,8 +15,8 @@ CORNER = "tt"
 WORKERS = 2
 DATA = "second.data"
 
-# the swing run
-SWING_CODE = (4, 0)
+# the swing run at the middle coarse code
+SWING_CODE = (8, 0)
 SWING_STOP_S = 24e-9
 SWING_WINDOW_S = 8e-9
 SWING_SETTLED = 0.01
@@ -164,7 +164,7 @@ def deck(header, coarse, fine_sources, kick_charge, stop):
     return f"""trim_second: the VCO on a second deck
 .include "{header}"
 .include "{VCO_NETLIST}"
-X1 OUTP OUTN VDD 0 IREF EN C0 C1 C2 F0 F1 F2 F3 vco
+X1 OUTP OUTN VDD 0 IREF EN C0 C1 C2 C3 F0 F1 F2 F3 vco
 Vdd VDD 0 {{vdd}}
 Iref VDD IREF 50u
 Ven EN 0 {{vdd}}
@@ -230,7 +230,7 @@ def sweep_figures(done):
 def steps_run(sweep_future, header, folder):
     """Every fine code in turn at the coarse code that the sweep chose"""
     coarse, _, _ = sweep_figures(sweep_future.result())
-    print(f"  stepping F[3:0] at C={coarse:03b}", flush=True)
+    print(f"  stepping F[3:0] at C={coarse:04b}", flush=True)
     sources = [pwl(points) for points in fine_steps()]
     return coarse, second_run(header, folder, coarse, sources, KICK_CHARGE, STEPS_STOP_S)
 
@@ -362,7 +362,7 @@ def test_each_fine_code_against_the_sweep(runs):
     print(done.stdout.strip())
 
     # print both per code
-    print(f"C={coarse:03b}   sweep (GHz)  second (GHz)  difference  halves")
+    print(f"C={coarse:04b}  sweep (GHz)  second (GHz)  difference  halves")
     off = {}
     for code in sorted(second):
         f_hz, drift = second[code]
@@ -383,7 +383,7 @@ def test_window_count_against_the_sweep(runs):
     sure = [code for code, error in errors.items() if error < trim.WINDOW - EDGE_GUARD]
     possible = [code for code, error in errors.items() if error <= trim.WINDOW + EDGE_GUARD]
     undecided = sorted(set(possible) - set(sure))
-    print(f"C={coarse:03b}: the sweep counts {count} codes within {trim.WINDOW:.0%} of "
+    print(f"C={coarse:04b}: the sweep counts {count} codes within {trim.WINDOW:.0%} of "
           f"{trim.TARGET_HZ / 1e9:g} GHz; the second run puts {len(sure)} to {len(possible)} there "
           f"(in: {', '.join(f'F={code:04b}' for code in sorted(sure)) or 'none'}; undecided within "
           f"{100 * EDGE_GUARD:g}% of an edge: {', '.join(f'F={code:04b}' for code in undecided) or 'none'})")
