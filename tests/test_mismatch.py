@@ -221,6 +221,7 @@ def test_only_the_full_study_writes_the_committed_report(tmp_path):
     (("--sizing", str(CASES / "garbled_sizing.json")), "not a readable sizing record"),
     (("--sizing", str(CASES / "sizing_without_bias.json")), "not a readable sizing record"),
     (("--sizing", str(CASES / "sizing_without_code.json")), "no coarse code"),
+    (("--sizing", str(CASES / "sizing_of_three_bits.json")), "no coarse code of 4 bits"),
     (("--samples", "1"), "2 or more"),
     (("--corners", "tt,typical"), "unknown corner 'typical'"),
     (("--corners", "tt", "tt"), "each once"),
@@ -248,7 +249,7 @@ def test_garbled_netlist_fails_naming_its_sample(capsys, tmp_path):
     status, out, err = run_main(capsys, "--netlist", str(CASES / "garbled_vco.spice"), "--corners", "tt",
                                 "--samples", "2", "--jobs", "1", "--work", str(tmp_path))
     assert status == 1
-    assert "mismatch: error: tt seed 101 (C=100 F=0000): ngspice failed" in err
+    assert "mismatch: error: tt seed 101 (C=1000 F=0000): ngspice failed" in err
     assert not (tmp_path / "mismatch_study.md").exists()
 
 
@@ -264,7 +265,7 @@ def test_port_bench_gets_the_draws_of_the_vcos_fai(tmp_path):
 
     # read the tail bias of the FAI inside the VCO
     vco = (f"vco operating point\n.include {header}\n.include {VCO_NETLIST}\n"
-           "X1 OUTP OUTN VDD 0 IREF EN 0 0 VDD 0 0 0 0 vco\nVdd VDD 0 {vdd}\nIref VDD IREF 50u\nVen EN 0 {vdd}\n"
+           "X1 OUTP OUTN VDD 0 IREF EN 0 0 0 VDD 0 0 0 0 vco\nVdd VDD 0 {vdd}\nIref VDD IREF 50u\nVen EN 0 {vdd}\n"
            ".control\nop\nlet vbt = v(x1.xfai.vbt)\nprint vbt\n.endc\n.end\n")
     _, inside = kit.ngspice(vco, tmp_path / "vco", "vco_op")
 
