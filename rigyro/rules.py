@@ -406,8 +406,8 @@ def swing_section(run):
              f"swing must be at least {SWING_MIN_MV:g} mVpp.", "",
              f"The figures come from `{COMMAND} crossings` on {shown(run['netlist'])}, which took "
              f"{run['seconds']:.0f} s on {run['jobs']} workers. Each row's run folder is in its last column.", "",
-             "| crossing | MOS | passives | temperature (C) | C[2:0] | F[3:0] | frequency (GHz) | error (%) | "
-             "swing (mVpp) | supply (mA) | target | verdict | run |", "|---" * 13 + "|"]
+             f"| crossing | MOS | passives | temperature (C) | C[{trim.COARSE_BITS - 1}:0] | F[{trim.FINE_BITS - 1}:0] | "
+             "frequency (GHz) | error (%) | swing (mVpp) | supply (mA) | target | verdict | run |", "|---" * 13 + "|"]
     for r in results:
         c = r["corner"]
         lines.append(f"| {r['crossing']} | {c.process} | {c.res} | {c.temp:g} | {r['coarse']:0{trim.COARSE_BITS}b} | "

@@ -17,7 +17,7 @@ WORKERS = 2
 HAND_BAR = 1e-3
 
 
-def point(corner, shift, coarse=7, fine=0):
+def point(corner, shift, coarse=15, fine=0):
     return dict(corner=corner, coarse=coarse, fine=fine, shift=shift)
 
 
@@ -33,7 +33,7 @@ def test_shift_at_its_limit(shift, met):
     line = rules.shift_line(point("tt", shift))
     print(line)
     assert line.endswith(" met" if met else " missed")
-    assert line.startswith("rule shift tt C=111 F=0000: shift = ")
+    assert line.startswith("rule shift tt C=1111 F=0000: shift = ")
 
 
 def test_shift_is_one_less_the_frequency_ratio():
@@ -104,9 +104,9 @@ def test_missing_netlist_fails(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ("this is not a netlist\n", "0 .subckt vco lines"),
-    (".subckt vco OUTP OUTN VDD VSS IREF EN C0 C1 C2 F0 F1 F2\n.ends vco\n", "pins are"),
-    (".subckt vco OUTN OUTP VDD VSS IREF EN C0 C1 C2 F0 F1 F2 F3\n.ends vco\n", "pins are"),
-    (".subckt vco OUTP OUTN VDD VSS IREF EN C0 C1 C2 F0 F1 F2 F3\nR1 OUTP OUTN 1k\n", "no .ends vco"),
+    (".subckt vco OUTP OUTN VDD VSS IREF EN C0 C1 C2 C3 F0 F1 F2\n.ends vco\n", "pins are"),
+    (".subckt vco OUTN OUTP VDD VSS IREF EN C0 C1 C2 C3 F0 F1 F2 F3\n.ends vco\n", "pins are"),
+    (".subckt vco OUTP OUTN VDD VSS IREF EN C0 C1 C2 C3 F0 F1 F2 F3\nR1 OUTP OUTN 1k\n", "no .ends vco"),
 ])
 def test_garbled_netlist_fails(tmp_path, text, message):
     path = tmp_path / "vco.spice"
@@ -135,18 +135,18 @@ def test_command_refuses_no_workers(tmp_path, capsys):
 
 def test_netlist_that_ngspice_refuses_fails(tmp_path):
     with pytest.raises(rules.RulesError, match="unknown subckt"):
-        rules.ac_resonance("tt", 7, 0, CASES / "garbled_vco.spice", tmp_path)
+        rules.ac_resonance("tt", 15, 0, CASES / "garbled_vco.spice", tmp_path)
 
 
 def test_unbalanced_operating_point_fails(tmp_path):
     # the stand-in cell's outputs sit 7.7 mV apart
     with pytest.raises(rules.RulesError, match=r"not balanced, OUTP - OUTN = \+7\.69 mV"):
-        rules.ac_resonance("tt", 7, 0, CASES / "unbalanced_vco.spice", tmp_path)
+        rules.ac_resonance("tt", 15, 0, CASES / "unbalanced_vco.spice", tmp_path)
 
 
 def test_ac_bench_on_an_ideal_tank(tmp_path):
     # 10 nH across 190 fF and the bench's two 20 fF loads in series
-    found = rules.ac_resonance("tt", 7, 0, CASES / "ideal_tank_vco.spice", tmp_path)
+    found = rules.ac_resonance("tt", 15, 0, CASES / "ideal_tank_vco.spice", tmp_path)
     hand = 1 / (2 * math.pi * math.sqrt(10e-9 * (190e-15 + 10e-15)))
     error = found["f_ac_hz"] / hand - 1
     print(f"ideal tank: .ac {found['f_ac_hz'] / 1e9:.5f} GHz against {hand / 1e9:.5f} GHz by hand "
@@ -171,21 +171,21 @@ def test_ac_deck_biases_as_the_trim_bench():
 # the crossings without ngspice
 
 def nearer_end(vpp_mv):
-    return dict(coarse=7, fine=0, f_hz=2.3e9, ferr_pct=-8.0, vpp_mv=vpp_mv, idd_ma=2.0, evaluations=3, disorder=[],
+    return dict(coarse=15, fine=0, f_hz=2.3e9, ferr_pct=-8.0, vpp_mv=vpp_mv, idd_ma=2.0, evaluations=3, disorder=[],
                 trace=[])
 
 
 @pytest.mark.parametrize("vpp_mv, met", [(400.0, True), (399.9, False)])
 def test_crossing_out_of_reach_is_judged_at_its_nearer_end(tmp_path, monkeypatch, vpp_mv, met):
     def search(*args, **options):
-        raise trim.OutOfReach("the target 2.500000 GHz is out of reach at the top end: C=111 F=0000 measures "
+        raise trim.OutOfReach("the target 2.500000 GHz is out of reach at the top end: C=1111 F=0000 measures "
                               "2.300000 GHz", nearer_end(vpp_mv))
 
     monkeypatch.setattr(rules.trim, "search", search)
     result = rules.crossing_trim("ss_wcs_0", VCO_NETLIST, tmp_path)
     line = rules.swing_line(result)
     print(line)
-    assert (result["coarse"], result["fine"], result["vpp_mv"]) == (7, 0, vpp_mv)
+    assert (result["coarse"], result["fine"], result["vpp_mv"]) == (15, 0, vpp_mv)
     assert "out of reach at the top end" in result["out_of_reach"]
     assert line.endswith(" met" if met else " missed")
     section = "\n".join(rules.swing_section(dict(results=[result], seconds=1.0, netlist=VCO_NETLIST, jobs=1)))
@@ -194,10 +194,10 @@ def test_crossing_out_of_reach_is_judged_at_its_nearer_end(tmp_path, monkeypatch
 
 def test_crossing_whose_search_fails_is_an_error(tmp_path, monkeypatch):
     def search(*args, **options):
-        raise trim.TrimError("C=100 F=0000 could not be measured: no oscillation")
+        raise trim.TrimError("C=1000 F=0000 could not be measured: no oscillation")
 
     monkeypatch.setattr(rules.trim, "search", search)
-    with pytest.raises(rules.RulesError, match="ff_bcs_85: C=100 F=0000 could not be measured"):
+    with pytest.raises(rules.RulesError, match="ff_bcs_85: C=1000 F=0000 could not be measured"):
         rules.crossing_trim("ff_bcs_85", VCO_NETLIST, tmp_path)
     with pytest.raises(rules.RulesError, match="unknown crossing"):
         rules.crossing_trim("tt", VCO_NETLIST, tmp_path)
@@ -300,7 +300,7 @@ def test_swing_at_the_crossings(crossing_figures):
     for r in results:
         reach = "out of reach, " if r["out_of_reach"] else ""
         print(rules.swing_line(r) + f" ({reach}{trim.label(r['coarse'], r['fine'])} at {r['f_hz'] / 1e9:.4f} GHz, "
-              f"{r['ferr_pct']:+.3f}%, {r['idd_ma']:.3f} mA, {r['evaluations']} evaluations from C={r['start']:03b})")
+              f"{r['ferr_pct']:+.3f}%, {r['idd_ma']:.3f} mA, {r['evaluations']} evaluations from C={r['start']:04b})")
     assert [r["crossing"] for r in results] == list(rules.CROSSINGS)
     least = rules.least_swing(results)
     assert rules.swing_met(least["vpp_mv"]), rules.swing_line(least)
