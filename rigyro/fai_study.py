@@ -113,7 +113,7 @@ def code_currents(block, record, netlist, corner, folder):
                                                  folder / f"code{code}", code, sink)
         stages = fai_studies.stage_currents(block, currents)
         least = min(margins, key=margins.get)
-        levels.append(dict(code=value, op_margin_mv=margins[least] * 1e3, op_margin_device=least,
+        levels.append(dict(code=str(code), op_margin_mv=margins[least] * 1e3, op_margin_device=least,
                            **{f"{k}_ma": v * 1e3 for k, v in stages.items()}))
     return levels
 
@@ -219,9 +219,9 @@ def judge(result):
                 met = met and monotone and abs(ratio / planned - 1) <= SPAN_TOLERANCE
                 texts.append(f"{corner} {stage} {ratio:.2f}{'' if monotone else ' (not monotone)'}")
         row("coarse_path", "; ".join(texts), f"monotone, ratio within {SPAN_TOLERANCE:.0%} of the planned {planned:.2f}",
-            met, "three corners, eight codes")
+            met, f"three corners, {len(ladder)} codes")
     else:
-        row("coarse_path", "no coarse code", "C[2:0] sets the stage current", False, "-")
+        row("coarse_path", "no coarse code", "a coarse code sets the stage current", False, "-")
 
     # headroom at the operating point of every code, and at the swing peaks of the extreme codes
     op = points + [dict(step, corner=corner) for corner, ladder in result["ladder"].items() for step in ladder

@@ -76,7 +76,7 @@ def test_supply_just_past_the_pair_refusal(tab):
         low, high = (mid, high) if gm_id > tailed_pair.PAIR_GM_ID_MAX else (low, mid)
     print(f"the stack leaves the pair gm/ID {tailed_pair.PAIR_GM_ID_MAX:g} at {high:.4f} V; "
           f"size 0.5% either side")
-    with pytest.raises(sizing.SizingError, match=r"runs at gm/ID 1\d\.\d at C = 100, past"):
+    with pytest.raises(sizing.SizingError, match=r"runs at gm/ID 1\d\.\d at the middle code, past"):
         tailed_pair.design(vco_target(vdd=high * 0.995), tab)
     inside = tailed_pair.design(vco_target(vdd=high * 1.005), tab)
     assert inside["predicted"]["gm_id_pair"] <= tailed_pair.PAIR_GM_ID_MAX
@@ -85,14 +85,14 @@ def test_supply_just_past_the_pair_refusal(tab):
 def test_record_holds_the_plan(record):
     p, code = record["predicted"], record["code"]
     print(f"stage current {p['stage_current_000_ma']:.3f} to {p['stage_current_111_ma']:.3f} mA, "
-          f"span {code['span']:g}, C2 {p['c2_ff']:.1f} fF, idd {p['idd_111_ma']:.2f} mA at C = 111")
+          f"span {code['span']:g}, C2 {p['c2_ff']:.1f} fF, idd {p['idd_111_ma']:.2f} mA at C = {ENDS[1]}")
     assert set(PREDICTED) <= set(p)
     assert all(isinstance(p[k], float) for k in PREDICTED)
     assert record["devices"]["topology"] == tailed_pair.NAME
     assert record["bias"]["ibias_ua"] == 50.0
     span = vco_target().coarse_span
     assert code["span"] == pytest.approx(span)
-    assert len(code["levels"]) == 8 and code["levels"] == sorted(code["levels"])
+    assert len(code["levels"]) == 16 and code["levels"] == sorted(code["levels"])
     assert code["levels"][-1] / code["levels"][0] == pytest.approx(span, rel=1e-3)
 
 

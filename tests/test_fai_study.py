@@ -18,14 +18,14 @@ def point(corner, code, **changes):
 
 
 def ladder(ratio, monotone=True):
-    levels = [1 + (ratio - 1) * k / 7 for k in range(8)]
+    levels = [1 + (ratio - 1) * k / 15 for k in range(16)]
     if not monotone:
         levels[3], levels[4] = levels[4], levels[3]
-    return [dict(code=k, gm1_ma=v, gm2_ma=v) for k, v in enumerate(levels)]
+    return [dict(code=f"{k:04b}", gm1_ma=v, gm2_ma=v) for k, v in enumerate(levels)]
 
 
 def result(changes=None, ladder_ratio=1.75, monotone=True):
-    points = [point(corner, code) for corner in ("tt", "slow_hot", "fast_cold") for code in (0, 7)]
+    points = [point(corner, code) for corner in ("tt", "slow_hot", "fast_cold") for code in ("0000", "1111")]
     for (corner, code), values in (changes or {}).items():
         next(p for p in points if p["corner"] == corner and p["code"] == code).update(values)
     return dict(name="candidate", title="a candidate", points=points,
@@ -43,23 +43,23 @@ def test_a_clean_candidate_meets_every_rule():
 
 
 @pytest.mark.parametrize("rule, corner, code, changes, met", [
-    ("cm_loop_gain", "fast_cold", 7, dict(cm_loop_gain=0.501), False),
-    ("cm_loop_gain", "fast_cold", 7, dict(cm_loop_gain=0.499), True),
-    ("headroom_op", "slow_hot", 0, dict(op_margin_mv=49.9), False),
-    ("headroom_op", "slow_hot", 0, dict(op_margin_mv=50.1), True),
-    ("headroom_peak", "tt", 7, dict(peak_margin_mv=49.9), False),
-    ("headroom_peak", "tt", 7, dict(peak_margin_mv=50.1), True),
-    ("linear_range_l", "slow_hot", 7, dict(l_fund_err_pct=10.1), False),
-    ("linear_range_l", "slow_hot", 7, dict(l_fund_err_pct=9.9), True),
-    ("linear_range_cm", "tt", 0, dict(cm_internal_shift_mv=-50.1), False),
-    ("linear_range_cm", "tt", 0, dict(cm_port_shift_mv=49.9), True),
-    ("c2_ff", "tt", 7, dict(c2_ff=72.1), False),
-    ("c2_ff", "slow_hot", 7, dict(c2_ff=90.0), True),
-    ("fsr_ghz", "slow_hot", 0, dict(fsr_ghz=3.99), False),
-    ("fsr_ghz", "slow_hot", 7, dict(fsr_ghz=3.5), True),
-    ("supply", "fast_cold", 7, dict(idd_ma=5.01), False),
-    ("supply", "fast_cold", 0, dict(idd_ma=5.5), True),
-    ("cm_step", "tt", 7, dict(step_rings="P"), False),
+    ("cm_loop_gain", "fast_cold", "1111", dict(cm_loop_gain=0.501), False),
+    ("cm_loop_gain", "fast_cold", "1111", dict(cm_loop_gain=0.499), True),
+    ("headroom_op", "slow_hot", "0000", dict(op_margin_mv=49.9), False),
+    ("headroom_op", "slow_hot", "0000", dict(op_margin_mv=50.1), True),
+    ("headroom_peak", "tt", "1111", dict(peak_margin_mv=49.9), False),
+    ("headroom_peak", "tt", "1111", dict(peak_margin_mv=50.1), True),
+    ("linear_range_l", "slow_hot", "1111", dict(l_fund_err_pct=10.1), False),
+    ("linear_range_l", "slow_hot", "1111", dict(l_fund_err_pct=9.9), True),
+    ("linear_range_cm", "tt", "0000", dict(cm_internal_shift_mv=-50.1), False),
+    ("linear_range_cm", "tt", "0000", dict(cm_port_shift_mv=49.9), True),
+    ("c2_ff", "tt", "1111", dict(c2_ff=72.1), False),
+    ("c2_ff", "slow_hot", "1111", dict(c2_ff=90.0), True),
+    ("fsr_ghz", "slow_hot", "0000", dict(fsr_ghz=3.99), False),
+    ("fsr_ghz", "slow_hot", "1111", dict(fsr_ghz=3.5), True),
+    ("supply", "fast_cold", "1111", dict(idd_ma=5.01), False),
+    ("supply", "fast_cold", "0000", dict(idd_ma=5.5), True),
+    ("cm_step", "tt", "1111", dict(step_rings="P"), False),
 ])
 def test_each_limit_either_side(rule, corner, code, changes, met):
     print(f"{rule} with {changes} at {corner}, C={code}")
@@ -73,9 +73,14 @@ def test_coarse_path_ratio_and_order(ratio, monotone, met):
     assert verdict(result(ladder_ratio=ratio, monotone=monotone), "coarse_path")["met"] is met
 
 
+def test_coarse_path_names_the_ladders_code_count():
+    print("a ladder of 16 codes at each corner")
+    assert verdict(result(), "coarse_path")["at"] == "three corners, 16 codes"
+
+
 def test_worst_in_both_orders():
     print("the worst of two unequal values, listed both ways")
-    low, high = point("tt", 0, cm_loop_gain=0.2), point("tt", 7, cm_loop_gain=0.45)
+    low, high = point("tt", "0000", cm_loop_gain=0.2), point("tt", "1111", cm_loop_gain=0.45)
     assert fai_study.worst([low, high], "cm_loop_gain")[0] == 0.45
     assert fai_study.worst([high, low], "cm_loop_gain")[0] == 0.45
     assert fai_study.worst([low, high], "cm_loop_gain", min)[0] == 0.2
@@ -102,33 +107,33 @@ def test_no_point_to_judge_fails():
 
 def test_choice_in_both_orders():
     print("two candidates with unequal misses, listed both ways")
-    good, bad = result(), result({("tt", 7): dict(c2_ff=80.0)})
+    good, bad = result(), result({("tt", "1111"): dict(c2_ff=80.0)})
     judged = {"bad": fai_study.judge(bad), "good": fai_study.judge(good)}
     assert fai_study.choose(judged) == "good"
     assert fai_study.choose(dict(reversed(list(judged.items())))) == "good"
-    tie = {"high": fai_study.judge(result({("fast_cold", 7): dict(idd_ma=4.5)})), "low": fai_study.judge(result())}
+    tie = {"high": fai_study.judge(result({("fast_cold", "1111"): dict(idd_ma=4.5)})), "low": fai_study.judge(result())}
     assert fai_study.choose(tie) == "low"
     assert fai_study.choose(dict(reversed(list(tie.items())))) == "low"
 
 
 def test_tie_goes_to_the_nearer_misses_in_both_orders():
     print("two candidates with one miss each, one far past its limit")
-    near = fai_study.judge(result({("slow_hot", 0): dict(fsr_ghz=3.5)}))
-    far = fai_study.judge(result({("slow_hot", 0): dict(fsr_ghz=1.0)}))
+    near = fai_study.judge(result({("slow_hot", "0000"): dict(fsr_ghz=3.5)}))
+    far = fai_study.judge(result({("slow_hot", "0000"): dict(fsr_ghz=1.0)}))
     assert fai_study.choose({"far": far, "near": near}) == "near"
     assert fai_study.choose({"near": near, "far": far}) == "near"
 
 
 @pytest.mark.parametrize("margin, met", [(49.9, False), (50.1, True)])
 def test_headroom_at_a_middle_code_counts(margin, met):
-    print(f"a least margin of {margin} mV at slow_hot, C = 011, from the code ladder")
+    print(f"a least margin of {margin} mV at slow_hot, C = 0011, from the code ladder")
     res = result()
     step = res["ladder"]["slow_hot"][3]
     step.update(op_margin_mv=margin, op_margin_device="MT1")
     row = verdict(res, "headroom_op")
     print(f"  {row['figure']} at {row['at']}")
     assert row["met"] is met
-    assert "MT1" in row["figure"] and "C=011" in row["at"]
+    assert "MT1" in row["figure"] and "C=0011" in row["at"]
 
 
 def test_rule_benches_carry_the_records_own_sink_and_swing():

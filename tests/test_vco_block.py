@@ -9,7 +9,7 @@ import pytest
 from rigyro import bank, vco
 from tests.build import ROOT, SIZING, TABLES, built, sizing
 
-PINS = "OUTP OUTN VDD VSS IREF EN C0 C1 C2 F0 F1 F2 F3"
+PINS = "OUTP OUTN VDD VSS IREF EN C0 C1 C2 C3 F0 F1 F2 F3"
 
 
 @pytest.fixture(scope="module")
