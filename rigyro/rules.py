@@ -109,6 +109,8 @@ def shift_met(shift):
 
 
 def swing_met(swing_mv):
+    if swing_mv is None:
+        return False
     if not is_number(swing_mv) or swing_mv < 0:
         raise RulesError(f"a swing of {swing_mv!r} mVpp is not a swing")
     return swing_mv >= SWING_MIN_MV
@@ -125,10 +127,12 @@ def worst_shift(points):
 
 
 def least_swing(results):
-    """The crossing with the least swing; the first on a tie"""
+    """The crossing with the least swing, one that never settled before any; the first on a tie"""
     if not results:
         raise RulesError("no crossing to take the swing from")
     for result in results:
+        if result.get("unsettled"):
+            return result
         if not is_number(result.get("vpp_mv")):
             raise RulesError(f"the crossing {result.get('crossing')} has no swing")
     return min(results, key=lambda result: result["vpp_mv"])
@@ -144,6 +148,9 @@ def shift_line(point):
 
 
 def swing_line(result):
+    if result.get("unsettled"):
+        return (f"rule crossing_swing {result['crossing']}: no settled oscillation (limit {SWING_MIN_MV:g}) missed: "
+                f"{result['unsettled']}")
     return (f"rule crossing_swing {result['crossing']}: swing = {result['vpp_mv']:.1f} mVpp (limit "
             f"{SWING_MIN_MV:g}) {verdict(swing_met(result['vpp_mv']))}")
 
@@ -254,7 +261,12 @@ def crossing_trim(name, netlist, folder, start=None, progress=None):
         report = error.report
         result["out_of_reach"] = str(error)
     except trim.TrimError as error:
-        raise RulesError(f"{name}: {error}") from None
+        # judge a code that never settles as a miss of its own, and any other failure as an error
+        cause = error.__cause__
+        if not isinstance(cause, (trim.Unsettled, trim.TooSlow)):
+            raise RulesError(f"{name}: {error}") from None
+        result.update(unsettled=str(error), vpp_mv=None, seconds=time.monotonic() - begun)
+        return result
     for figure in ("vpp_mv", "idd_ma", "f_hz", "ferr_pct"):
         if not is_number(report.get(figure)):
             raise RulesError(f"{name}: the trimmed code has no {figure}")
@@ -331,6 +343,8 @@ def run_crossings(netlist, work, jobs=2, names=tuple(CROSSINGS), starts=None):
           flush=True)
 
     def describe(result):
+        if result.get("unsettled"):
+            return f"{result['crossing']}: no settled oscillation, {result['unsettled']}"
         reach = " (out of reach)" if result["out_of_reach"] else ""
         return (f"{result['crossing']}: {code_text(result['coarse'], result['fine'])} at {result['f_hz'] / 1e9:.4f} "
                 f"GHz ({result['ferr_pct']:+.3f}%){reach}, {result['vpp_mv']:.1f} mVpp, {result['idd_ma']:.3f} mA, "
@@ -410,6 +424,10 @@ def swing_section(run):
              "frequency (GHz) | error (%) | swing (mVpp) | supply (mA) | target | verdict | run |", "|---" * 13 + "|"]
     for r in results:
         c = r["corner"]
+        if r.get("unsettled"):
+            lines.append(f"| {r['crossing']} | {c.process} | {c.res} | {c.temp:g} | - | - | - | - | not settled | - | - | "
+                         f"missed | {run_cell(r['folder'])} |")
+            continue
         lines.append(f"| {r['crossing']} | {c.process} | {c.res} | {c.temp:g} | {r['coarse']:0{trim.COARSE_BITS}b} | "
                      f"{r['fine']:0{trim.FINE_BITS}b} | {r['f_hz'] / 1e9:.4f} | {r['ferr_pct']:+.3f} | "
                      f"{r['vpp_mv']:.1f} | {r['idd_ma']:.3f} | {'out of reach' if r['out_of_reach'] else 'in reach'} | "
@@ -417,7 +435,10 @@ def swing_section(run):
     lines.append("")
     missed = [r for r in results if not swing_met(r["vpp_mv"])]
     least = least_swing(results)
-    if missed:
+    if missed and least.get("unsettled"):
+        lines.append(f"The swing is missed at {len(missed)} of {len(results)} crossings. At {least['crossing']} the "
+                     f"trim search found no settled oscillation ({least['unsettled']}).")
+    elif missed:
         lines.append(f"The swing is missed at {len(missed)} of {len(results)} crossings. The least is "
                      f"{least['vpp_mv']:.1f} mVpp at {least['crossing']}, "
                      f"{code_text(least['coarse'], least['fine'])}.")

@@ -486,7 +486,7 @@ def measure(coarse, fine, header, netlist, folder, step=STEP_S, t_stop=T_STOP_S,
             return oscillation(table[:, 0], table[:, 1], table[:, 3], t_from=t_from)
         except (TooSlow, Unsettled) as error:
             if attempt == len(tries):
-                raise TrimError(f"{error}; see {log}") from None
+                raise type(error)(f"{error}; see {log}") from None
             print(f"{label(coarse, fine)}: {error}; running again to {long_stop * 1e9:g} ns and measuring after "
                   f"{long_settle * 1e9:g} ns", file=sys.stderr, flush=True)
         except TrimError as error:

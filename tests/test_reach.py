@@ -91,7 +91,7 @@ def test_a_step_just_past_the_fine_range_fails(monkeypatch):
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     netlist = built(ROOT / "build" / "extracted" / "vco.spice")
-    result = reach.run(netlist, jobs=2, work=tmp_path_factory.mktemp("reach"))
+    result = reach.run(netlist, full=True, jobs=2, work=tmp_path_factory.mktemp("reach"))
     for line in reach.lines(result):
         print(line)
     return result
@@ -108,3 +108,12 @@ def test_middle_code_near_the_aim_after_extraction(extracted):
     a = extracted["aim"]
     print(f"tt middle code {a['middle_ghz']:.4f} GHz, {a['error_pct']:+.2f}% from the aim")
     assert a["met"]
+
+
+@pytest.mark.parametrize("corner", list(kit.CORNERS))
+def test_coarse_steps_within_the_fine_range_after_extraction(extracted, corner):
+    s = next(s for s in extracted["steps"] if s["corner"] == corner)
+    for step in s["steps"]:
+        print(f"{corner} C={step['lower']:0{trim.COARSE_BITS}b} to C={step['upper']:0{trim.COARSE_BITS}b}: step "
+              f"{100 * step['step']:.2f}%, fine range {100 * step['fine']:.2f}%, margin {100 * step['margin']:+.2f}%")
+    assert s["met"]

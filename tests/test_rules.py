@@ -192,6 +192,27 @@ def test_crossing_out_of_reach_is_judged_at_its_nearer_end(tmp_path, monkeypatch
     assert "| out of reach |" in section and "At ss_wcs_0 the target 2.500000 GHz is out of reach" in section
 
 
+def test_crossing_that_never_settles_is_a_miss(tmp_path, monkeypatch):
+    def search(*args, **options):
+        try:
+            raise trim.Unsettled("the swing moves by -4.88% between the halves")
+        except trim.Unsettled as error:
+            raise trim.TrimError("C=0011 F=1000 could not be measured: the swing moves") from error
+
+    monkeypatch.setattr(rules.trim, "search", search)
+    result = rules.crossing_trim("ff_wcs_85", VCO_NETLIST, tmp_path)
+    print(rules.swing_line(result))
+    assert result["vpp_mv"] is None and not rules.swing_met(result["vpp_mv"])
+    assert rules.swing_line(result).startswith("rule crossing_swing ff_wcs_85: no settled oscillation")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_swing_takes_a_crossing_that_never_settled(order):
+    results = [crossing("ff_bcs_85", 318.0), dict(crossing="ff_wcs_85", vpp_mv=None, unsettled="moves")][::order]
+    print([r["crossing"] for r in results])
+    assert rules.least_swing(results)["crossing"] == "ff_wcs_85"
+
+
 def test_crossing_whose_search_fails_is_an_error(tmp_path, monkeypatch):
     def search(*args, **options):
         raise trim.TrimError("C=1000 F=0000 could not be measured: no oscillation")
@@ -298,6 +319,9 @@ def test_shift_at_the_extreme_codes(shift_figures):
 def test_swing_at_the_crossings(crossing_figures):
     results = crossing_figures["results"]
     for r in results:
+        if r.get("unsettled"):
+            print(rules.swing_line(r))
+            continue
         reach = "out of reach, " if r["out_of_reach"] else ""
         print(rules.swing_line(r) + f" ({reach}{trim.label(r['coarse'], r['fine'])} at {r['f_hz'] / 1e9:.4f} GHz, "
               f"{r['ferr_pct']:+.3f}%, {r['idd_ma']:.3f} mA, {r['evaluations']} evaluations from C={r['start']:04b})")
