@@ -2,15 +2,15 @@
 
 # Reach, centring and coarse steps after extraction
 
-Every figure on this page comes from one run of `python3 -m rigyro.reach --full --jobs 2 --write` on build/extracted/vco.spice, which took 580 s. Each code is one transient of the trim bench (rigyro.trim) at the corner's models. The sigma of each corner is the frequency sigma of the mismatch study (doc/mismatch_study.md), and each end of the range must keep 3.5 sigma + 2% from 2.5 GHz: the top code (C=1111 F=0000) above it and the lowest code (C=0000 F=1111) below it.
+Every figure on this page comes from one run of `python3 -m rigyro.reach --full --jobs 2 --write` on build/extracted/vco.spice, which took 521 s. Each code is one transient of the trim bench (rigyro.trim) at the corner's models. The sigma of each corner is the frequency sigma of the mismatch study (doc/mismatch_study.md), and each end of the range must keep 3.5 sigma + 2% from 2.5 GHz: the top code (C=1111 F=0000) above it and the lowest code (C=0000 F=1111) below it.
 
 ## Reach
 
 | corner | sigma (%) | needed (%) | top (GHz) | above (%) | margin (%) | lowest (GHz) | below (%) | margin (%) | reach |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.46 | 14.10 | 3.3307 | +33.23 | +19.13 | 1.6309 | +34.76 | +20.66 | met |
-| slow_hot | 2.90 | 12.16 | 2.9080 | +16.32 | +4.16 | 1.4087 | +43.65 | +31.49 | met |
-| fast_cold | 3.77 | 15.20 | 3.7485 | +49.94 | +34.74 | 1.8817 | +24.73 | +9.53 | met |
+| tt | 3.20 | 13.20 | 3.3307 | +33.23 | +20.03 | 1.6309 | +34.76 | +21.56 | met |
+| slow_hot | 2.74 | 11.59 | 2.9080 | +16.32 | +4.73 | 1.4087 | +43.65 | +32.06 | met |
+| fast_cold | 3.52 | 14.31 | 3.7485 | +49.94 | +35.64 | 1.8817 | +24.73 | +10.43 | met |
 
 ## Middle code against the aim
 
