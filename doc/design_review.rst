@@ -7,7 +7,7 @@ review of the revision after the VCO's first layout (R4.1 to R4.5),
 the findings made while the first FAI cell was built (F1 and
 F2), those made with the device tables and the table-driven sizer (F3 to F6), those of the FAI topology
 study and the bank cell (F7 to F9), those of the chosen cell's layout and the tank study (F10 to
-F12), those of the VCO's schematic and layout (F13 to F16), and those of the matching study (F17 and F18). Each row names the test or run that covers it. Where the covering part is not built yet, the row
+F12), those of the VCO's schematic and layout (F13 to F16), and those of the matching study (F17 and F18) and of the centring for extraction (F19). Each row names the test or run that covers it. Where the covering part is not built yet, the row
 says so and names the part. The tests named here are in ``tests/`` and run in CI with
 ``make test``; the sign-off runs are ``signoff run signoff/fai.toml`` and ``signoff run signoff/vco.toml``.
 
@@ -295,13 +295,17 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - The reach rule does not close on three coarse bits once the mismatch sigma, 3 sigma + 2% at both
        ends and the unequal extraction shift are counted.
      - serious
-     - A fourth coarse bit with most of the added span at the low end, 20 samples and 3.5 sigma + 2%. This
-       comes with the centring for extraction, which is not built yet (row rigyro:vco_rule_*).
-     - The VCO's rows now run on the extracted netlist at three corners, so reach is measured there:
-       the top code C = 111, F = 0000 runs at 2.5816 GHz at tt (3.3% above 2.5 GHz) and 2.1869 GHz at
-       slow_hot, which is out of reach (doc/trim_table.md, rows vco:spec:trimmed_error and
-       vco:spec:trim_reach). The reach rule with 3.5 sigma and the coarse-step rule on the extracted
-       netlist come with the centring.
+     - A fourth coarse bit, C[3:0], with the DAC in steps of two units (21 to 51 units) and the span
+       widened from 2.05 to 2.2. The top code's current stays where the tails' headroom puts it, so the
+       added span lies at the low end, and the middle code moves down to 8/15 of the range, which puts
+       more of the range above it (F19). The reach rule takes 3.5 sigma + 2% with each corner's sigma
+       from the mismatch study.
+     - ``test_reach.py`` runs ``rigyro.reach`` on the extracted netlist at three corners: every coarse
+       code at F = 0000 and F = 1111, the reach of both ends and the middle code at tt. Reach is met at
+       every corner, the least margin +4.73% at slow_hot's top code (2.9080 GHz against the 2.790 GHz
+       that 3.5 x 2.74% + 2% asks), and every coarse step is under the fine range less 2%, the least
+       margin +1.96% at fast_cold from C = 0000 to 0001 (doc/extracted_rules.md,
+       ``python3 -m rigyro.reach --full --jobs 2 --write``).
    * - R4.2
      - Matching at gm/ID 8 leaves no headroom in 1.2 V.
      - serious
@@ -327,9 +331,16 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
    * - R4.4
      - Back-annotating the port wiring into the bank would remove the fine range.
      - serious
-     - Port and tank-net wiring is compensated in the FAI (C1 first, then gm), and the bank unit stays as
-       sized. This comes with the centring for extraction (row rigyro:back_annotation).
-     - Not built yet.
+     - Port and tank-net wiring is compensated in the FAI, C1's cap_cmim first and then gm, and the bank
+       unit stays as sized. design/wiring.csv holds the wiring of XP, XN, P, N, OUTP and OUTN from the
+       extraction (``python3 -m rigyro.annotate``), design/centring.csv the extracted middle code against
+       the aim (``python3 -m rigyro.centre``), and ``make annotate`` closes both on the builds (F19).
+     - ``test_annotation.py`` holds the table to a fresh extraction within 10%, ``test_centre.py`` the
+       centring table, and ``test_sizing.py::test_aim_compensates_the_wiring_and_the_centring`` the
+       compensation against a hand calculation. The loop's passes are in doc/back_annotation.md and
+       design/centring.csv. The internal swing after the compensation is read at the swing peaks by
+       ``test_vco_peaks.py`` (listed misses with their figures), and the middle code by
+       ``test_reach.py::test_middle_code_near_the_aim_after_extraction``.
    * - R4.5
      - The CI estimate was low and rested on a time step proven on the schematic only.
      - serious
@@ -701,3 +712,37 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        wider range of the centring for extraction.
      - ``python3 -m rigyro.rules shift`` and ``crossings`` on every design (doc/vco_rules.md), rows
        rigyro:vco_rule_shift and rigyro:vco_rule_crossing_swing.
+   * - F19
+     - Centred for extraction, the VCO trims into the window at every corner, but its swing fell. The
+       fourth coarse bit and the compensated FAI (``make annotate``, two passes on the bank array: the
+       table moved 7.79% and then 0.30%, the middle code lay +0.03% and then +0.92% from the aim) put the
+       extracted middle code at 2.5231 GHz at tt. The schematic now runs about 20% above the extracted
+       netlist at the same code (scratch runs of the trim bench at C = 1000, F = 1000), because the FAI's L of 17.36 nH (against 28.9 nH before) is aimed at the
+       tank with its 72.4 fF of wiring on each side and C1 holds its own 22.2 fF of wiring. The trimmed
+       codes swing about 300 mVpp after extraction (doc/trim_table.md) against 370 mVpp before, and the
+       crossings on the schematic give 211.7 mVpp (ff, bcs, 85 C), 391.4 and 362.1 mVpp (ss at 0 C), and
+       at ff, wcs, 85 C no settled oscillation; a 30 ns run there settles at 86 mVpp at C = 1000,
+       F = 0000 (``python3 -m rigyro.rules crossings``). The smaller C1 raises the internal swing for a
+       given port swing, as sqrt(port over internal capacitance), and the smaller L lowers the tank's
+       resistance, so the FAI compresses earlier and the pair's loop gain falls. The FAI rules show the
+       same: the common-mode step rings at slow_hot, C = 1111, MQTX keeps 43 mV at slow_hot, C = 1111,
+       C2 reaches 73.3 fF at tt, C = 1111, and the common-mode shift at 500 mVpp reaches 55.1 mV, while
+       the self-resonance rose to 4.22 GHz and now meets its rule.
+     - serious
+     - Open for the swing. The compact bank was built as planned (three columns of five units under the
+       pair, every bit on the array's centre, the tank nets on Metal5), but it carries more tank wiring
+       than the single column, because each unit's own Metal3 trunk holds 0.66 fF of its 1.89 fF a port
+       and the columns need links: on the three-bit design OUTP went from 60.10 to 64.37 fF and OUTN from
+       60.42 to 65.12 fF, their difference from -0.32 to -0.75 fF, and the area from 10960 to 12689 um2
+       (sums of the extracted Cw capacitors, scratch runs of the bank change). Three scratch attempts to
+       win the swing back were not adopted. Compensating with gm alone, C1 kept at 130 fF with its
+       wiring, settled in three passes at +0.48% and gave 311 to 313 mVpp at the trimmed codes, 111 mVpp
+       at ff, wcs, 85 C (C = 0011, F = 1000), a stage current of 0.72 mA against 0.62 mA at the middle
+       code and C2 of 81.4 fF. A pair current of 0.18 mA put the middle code 7.2% low, gave 227.6, 158.2,
+       376.2 and 363.0 mVpp at the crossings, and in its second pass the centring took the whole
+       cap_cmim of C1, which the FAI's floorplan cannot draw; 0.24 mA put it 15.6% low with the same end.
+       A negative-conductance gm/ID of 10 gave MQTX 52 mV but rang at two corners, with C2 at 74.5 fF.
+       The swing needs the loss-cancelling share below 1.0 with a larger pair current (F18), which the
+       wider range now has room for, and a floorplan that draws the FAI without C1's cap_cmim.
+     - Rows vco:spec:swing and rigyro:vco_rule_crossing_swing carry the figures, and
+       ``test_fai_chosen.py`` lists the FAI rules that the compensation missed.

@@ -295,7 +295,8 @@ def size(target, out=None, tables_dir=TABLES, fit=False, cell=None, progress=pri
                 (f["c1_ff"] + target.wiring_c1_ff) * 1e-15) / (2 * math.pi) * 1e-9
 
     record.update(source=f"rigyro.sizing ({name} cell, tables at tt" + (", closed on fai_ac at tt)" if fit else ")"),
-                  target=dict(asdict(target), l_nh=record["predicted"]["l_aim_nh"], l_given_nh=target.l_nh),
+                  target=dict(asdict(target), l_nh=record["predicted"].get("l_whole_nh", record["predicted"]["l_aim_nh"]),
+                              l_schematic_nh=record["predicted"]["l_aim_nh"], l_given_nh=target.l_nh),
                   tables=str(tab.nmos.path.parent), corrections=asdict(corrections), passes=passes)
     if out:
         out = Path(out)

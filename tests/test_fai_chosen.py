@@ -78,7 +78,7 @@ def test_port_sinks_move_l(result, tmp_path):
     print(f"tt, C={code}: L {free['l_nh']:.2f} nH without the sinks, {sunk['l_nh']:.2f} nH with them "
           f"({100 * (sunk['l_nh'] / free['l_nh'] - 1):+.1f}%), ports at {free['vcm_port_v']:.3f} and "
           f"{sunk['vcm_port_v']:.3f} V")
-    assert sunk["l_nh"] == pytest.approx(record["target"]["l_nh"], rel=0.02)
+    assert sunk["l_nh"] == pytest.approx(record["target"]["l_schematic_nh"], rel=0.02)
 
 
 def test_self_resonance_against_l_and_cp(result):

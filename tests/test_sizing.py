@@ -207,8 +207,8 @@ def test_built_sizing_meets_its_aims():
     p, f, t = record["predicted"], record["fitted"], record["target"]
     first = record["first_pass"]
     print(f"built sizing: first pass {first['l_err_pct']:+.2f}% from the tables alone, "
-          f"{len(record['passes'])} passes, fitted L {f['l_nh']:.3f} nH against {t['l_nh']:.3f} nH")
-    assert abs(f["l_nh"] / t["l_nh"] - 1) < sizing.SETTLED_PCT / 100
+          f"{len(record['passes'])} passes, fitted L {f['l_nh']:.3f} nH against {t['l_schematic_nh']:.3f} nH")
+    assert abs(f["l_nh"] / t["l_schematic_nh"] - 1) < sizing.SETTLED_PCT / 100
     assert f["cm_loop_gain"] < sizing.CM_LOOP_TARGET
     assert f["lossy_resonance_ghz"] == pytest.approx(2.5 / t["centring"], rel=0.01)
 

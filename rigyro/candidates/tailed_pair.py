@@ -501,7 +501,8 @@ def design(target, tab, corrections=None, progress=None):
     l_low = equations.inductance(c1, gm_low, gm_low)
     v_tails = [x[1] for x in chain]
     peak = max(port_peak, internal_peak)
-    predicted = dict(l_nh=equations.inductance(c1, gm_mid, gm_mid) * 1e9, l_aim_nh=l_aim * 1e9, gm1_ms=gm_mid * 1e3,
+    predicted = dict(l_nh=equations.inductance(c1, gm_mid, gm_mid) * 1e9, l_aim_nh=l_aim * 1e9,
+                     l_whole_nh=l_whole * 1e9, gm1_ms=gm_mid * 1e3,
                      c1_ff=c1 * 1e15, c1_parasitic_ff=c_parasitic * 1e15, c2_ff=c2 * 1e15, go1_ms=go1 * 1e3,
                      idd_ma=idd[MID_CODE] * 1e3, idd_000_ma=idd[0] * 1e3, idd_111_ma=idd[-1] * 1e3,
                      stage_current_ma=currents[MID_CODE] * 1e3, stage_current_000_ma=currents[0] * 1e3,

@@ -1,7 +1,7 @@
 # Back-annotation of the wiring
 
-The extracted VCO runs about 15% under the schematic's frequency because of the wiring that Magic extracts
-(doc/design_review.rst, F16). design/wiring.csv holds that wiring for the nets the FAI's sizing depends on,
+Before it was back-annotated, the extracted VCO ran about 15% under the schematic's frequency because of the
+wiring that Magic extracts (doc/design_review.rst, F16). design/wiring.csv holds that wiring for the nets the FAI's sizing depends on,
 so that the sizer can aim past it.
 
 ## What the table holds
@@ -40,26 +40,31 @@ row or repeats one, or whose differential figure is not other + 2 partner.
 a row moves by more than 10% (2 on an error). tests/test_annotation.py runs the same comparison in `make test` (the freshness
 test), so a layout change that moves the wiring fails CI until the table is written again and committed.
 
-`make annotate` closes the table on the builds. Each pass runs `make all extracted`, measures how far the
-committed table is from the fresh extraction (`--moved`), writes the table and logs the pass below. It stops
-when the table moved by less than 5%, and fails after 4 passes that did not settle. Until the sizing reads
-the table, a build does not change with it, so the loop settles in the first pass that finds a table (the
-second if there was none).
+`make annotate` closes the table and the centring on the builds. Each pass runs `make all extracted`,
+measures how far the committed table is from the fresh extraction (`--moved`) and how far the extracted
+middle code (C = 1000, F = 1000) lies from the 2.5 GHz aim at tt (`python3 -m rigyro.centre --error`). A
+pass that finds the table within 5% and the middle code within 1% logs its figures below and stops, leaving
+both tables as they are. Any other pass writes the table, adds a row to design/centring.csv and goes round
+again, up to 4 passes.
 
 ## How the sizer uses it
 
-The sizer (rigyro/candidates/tailed_pair.py, rigyro/sizing.py) reads the summary; the sizing does not
-depend on the table yet. The wiring is compensated in the FAI:
+design/vco.toml names both tables under `[back_annotation]`, and `make sizing` depends on them. The sizer
+(rigyro/candidates/tailed_pair.py, rigyro/sizing.py) reads the summary and the last centring:
 
-- `c1_ff` is capacitance on the internal nodes, so it is part of C1: the sizer takes it out of C1's cap_cmim.
-- The port and tank-net wiring (`tank_ff`, which holds `port_ff`) loads the tank, so the FAI's L must fall
-  to hold the frequency. L = C1 / (2 gm1 gm2), so the sizer shrinks C1's cap_cmim first, and raises gm once
-  the cap_cmim can shrink no further.
+- `tank_ff` loads the tank, so the FAI's whole L must resonate 280 fF plus `tank_ff` on each side at
+  2.5 GHz over the centring. `tank_ff` already holds `port_ff`, so `port_ff` is never added to it.
+- `c1_ff` is capacitance on the internal nodes, so it is part of C1. The whole C1 is the planned 130 fF
+  scaled by the tank's 280 fF over its wired capacitance and by the square of the centring, and C1's
+  cap_cmim gives way to both the wiring and the scaling, so the gm stays that of the bare tank. Where the
+  cap_cmim is gone, the gm rises instead.
+- The schematic's aim, which the fit on fai_ac closes, is the whole L scaled by C1 over C1 with its wiring.
 - The bank unit is kept as sized: its wiring is part of `tank_ff` and is compensated in the FAI, not in
   the bank.
 
-`port_ff` is the wiring that the FAI alone carries, which is what its own benches on
-build/extracted/fai.spice see.
+design/centring.csv holds one row a pass: the extracted middle code's frequency at tt, its ratio to the aim
+and the centring, which is the product of the ratios so far. It takes up what the wiring table does not
+explain, chiefly the oscillation's shift under the .ac resonance and the extracted devices' own capacitance.
 
 ## Limits
 
