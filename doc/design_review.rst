@@ -300,8 +300,9 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        added span lies at the low end, and the middle code moves down to 8/15 of the range, which puts
        more of the range above it (F19). The reach rule takes 3.5 sigma + 2% with each corner's sigma
        from the mismatch study.
-     - ``test_reach.py`` runs ``rigyro.reach`` on the extracted netlist at three corners: every coarse
-       code at F = 0000 and F = 1111, the reach of both ends and the middle code at tt. Reach is met at
+     - ``test_reach.py`` runs ``rigyro.reach`` on the extracted netlist at three corners in CI: the reach
+       of both ends, the middle code at tt and the first coarse step, which the full run finds the least
+       margin at every corner. The full run measures every coarse code at F = 0000 and F = 1111. Reach is met at
        every corner, the least margin +4.73% at slow_hot's top code (2.9080 GHz against the 2.790 GHz
        that 3.5 x 2.74% + 2% asks), and every coarse step is under the fine range less 2%, the least
        margin +1.96% at fast_cold from C = 0000 to 0001 (doc/extracted_rules.md,

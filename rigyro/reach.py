@@ -80,24 +80,25 @@ def aimed(f_middle, target=trim.TARGET_HZ, limit_pct=centre.AIM_LIMIT_PCT):
     return dict(middle_ghz=f_middle / 1e9, error_pct=error, limit_pct=limit_pct, met=abs(error) <= limit_pct)
 
 
-def steps(table, corner):
-    """Every coarse step against the fine range of the code above, less the overlap"""
-    found = tank.steps(table, corner)
+def steps(table, corner, coarse=None):
+    """Every coarse step of a run of coarse codes against the fine range of the code above, less the overlap"""
+    found = tank.steps(table, corner, coarse)
+    if not found:
+        raise ReachError(f"{corner}: no coarse step among the codes {coarse}")
     worst = min(found, key=lambda step: step["margin"])
     return dict(corner=corner, steps=found, worst=worst, met=all(step["met"] for step in found))
 
 
 # runs
 
-def codes(corner, full):
-    """The codes a corner needs: both ends, the middle at tt, and every coarse code at both fine ends in full"""
+def codes(corner, stepped=()):
+    """The codes a corner needs: both ends, the middle at tt, and the stepped coarse codes at both fine ends"""
     wanted = [TOP, BOTTOM] + ([MIDDLE] if corner == centre.CORNER else [])
-    if full:
-        wanted += [(coarse, fine) for coarse in range(trim.COARSE_TOP + 1) for fine in (0, trim.FINE_TOP)]
+    wanted += [(coarse, fine) for coarse in stepped for fine in (0, trim.FINE_TOP)]
     return list(dict.fromkeys(wanted))
 
 
-def corner_run(corner, netlist, folder, full, progress):
+def corner_run(corner, netlist, folder, stepped, progress):
     """One corner's codes in one bench held open"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -105,7 +106,7 @@ def corner_run(corner, netlist, folder, full, progress):
     header.write_text(kit.header(corner))
     found = {}
     with trim.Bench(header, netlist, folder / "bench") as bench:
-        for coarse, fine in codes(corner, full):
+        for coarse, fine in codes(corner, stepped):
             begun = time.monotonic()
             try:
                 figures = trim.measure(coarse, fine, header, netlist, folder, bench=bench)
@@ -117,22 +118,25 @@ def corner_run(corner, netlist, folder, full, progress):
     return found
 
 
-def run(netlist=NETLIST, study=STUDY, corners=tuple(kit.CORNERS), full=False, jobs=2, work=WORK, progress=print):
-    """Every rule at every corner on the extracted netlist"""
+def run(netlist=NETLIST, study=STUDY, corners=tuple(kit.CORNERS), stepped=(), jobs=2, work=WORK, progress=print):
+    """Every rule at every corner on the extracted netlist, the coarse steps over the stepped codes"""
+    stepped = tuple(stepped)
+    if stepped and stepped != tuple(range(stepped[0], stepped[-1] + 1)):
+        raise ReachError(f"the stepped coarse codes {stepped} are not a run of neighbours")
     netlist = Path(netlist)
     if not netlist.exists():
         raise ReachError(f"no extracted netlist {netlist}: run make extracted first")
     spread = sigmas(study, corners)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {corner: pool.submit(corner_run, corner, netlist.resolve(), Path(work) / corner, full, progress)
+        futures = {corner: pool.submit(corner_run, corner, netlist.resolve(), Path(work) / corner, stepped, progress)
                    for corner in corners}
         table = {corner: future.result() for corner, future in futures.items()}
-    result = dict(netlist=netlist, full=full, table=table,
+    result = dict(netlist=netlist, stepped=stepped, table=table,
                   reach=[reach(corner, table[corner][TOP], table[corner][BOTTOM], spread[corner]) for corner in corners])
     if centre.CORNER in corners:
         result["aim"] = aimed(table[centre.CORNER][MIDDLE])
-    if full:
-        result["steps"] = [steps(table, corner) for corner in corners]
+    if stepped:
+        result["steps"] = [steps(table, corner, stepped) for corner in corners]
     return result
 
 
@@ -193,7 +197,7 @@ def report(result, command, seconds):
                         f"{verdict(s['met'])} |")
         text += ["", "| corner | coarse | F = 0000 (GHz) | F = 1111 (GHz) |", "|---|---|---|---|"]
         for corner, found in result["table"].items():
-            for coarse in range(trim.COARSE_TOP + 1):
+            for coarse in result["stepped"]:
                 text.append(f"| {corner} | {coarse:0{trim.COARSE_BITS}b} | {found[(coarse, 0)] / 1e9:.4f} | "
                             f"{found[(coarse, trim.FINE_TOP)] / 1e9:.4f} |")
     return "\n".join(text) + "\n"
@@ -203,14 +207,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="judge reach, centring and coarse steps on the "
                                      "extracted VCO at every corner")
     parser.add_argument("--full", action="store_true", help="measure every coarse code at both fine ends too")
+    parser.add_argument("--lowest", type=int, help="measure the coarse codes up to this one at both fine ends")
     parser.add_argument("--jobs", type=int, default=3, help="corners run at once (default: 3)")
     parser.add_argument("--netlist", default=str(NETLIST))
     parser.add_argument("--write", action="store_true", help=f"write {REPORT.relative_to(ROOT)}")
     args = parser.parse_args(argv)
-    command = COMMAND + " --full" * args.full + f" --jobs {args.jobs}" + " --write"
+    stepped = range(trim.COARSE_TOP + 1) if args.full else range(args.lowest + 1) if args.lowest else ()
+    command = COMMAND + " --full" * args.full + f" --lowest {args.lowest}" * bool(args.lowest) + f" --jobs {args.jobs}" + " --write"
     begun = time.monotonic()
     try:
-        result = run(args.netlist, full=args.full, jobs=args.jobs,
+        result = run(args.netlist, stepped=stepped, jobs=args.jobs,
                      progress=lambda text: print(text, file=sys.stderr, flush=True))
     except (ReachError, trim.TrimError, tank.TankError, kit.SimulationError) as error:
         print(f"reach: error: {error}", file=sys.stderr)

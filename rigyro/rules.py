@@ -109,8 +109,6 @@ def shift_met(shift):
 
 
 def swing_met(swing_mv):
-    if swing_mv is None:
-        return False
     if not is_number(swing_mv) or swing_mv < 0:
         raise RulesError(f"a swing of {swing_mv!r} mVpp is not a swing")
     return swing_mv >= SWING_MIN_MV
@@ -433,7 +431,7 @@ def swing_section(run):
                      f"{r['vpp_mv']:.1f} | {r['idd_ma']:.3f} | {'out of reach' if r['out_of_reach'] else 'in reach'} | "
                      f"{verdict(swing_met(r['vpp_mv']))} | {run_cell(r['folder'])} |")
     lines.append("")
-    missed = [r for r in results if not swing_met(r["vpp_mv"])]
+    missed = [r for r in results if r.get("unsettled") or not swing_met(r["vpp_mv"])]
     least = least_swing(results)
     if missed and least.get("unsettled"):
         lines.append(f"The swing is missed at {len(missed)} of {len(results)} crossings. At {least['crossing']} the "

@@ -442,11 +442,12 @@ def reach(table, corner, shift, f0):
                 low_hz=low, low_need_hz=low_need, low_margin=1 - low / low_need, low_met=low <= low_need)
 
 
-def steps(table, corner):
+def steps(table, corner, codes=None):
     """Each coarse step at F = 0000 against the fine range of the upper code less the overlap, both as
-    fractions of the upper code's frequency at F = 0000"""
+    fractions of the upper code's frequency at F = 0000, over every coarse code or the run of codes given"""
     out = []
-    for lower, upper in zip(COARSE_CODES, COARSE_CODES[1:]):
+    codes = COARSE_CODES if codes is None else tuple(codes)
+    for lower, upper in zip(codes, codes[1:]):
         f_lower = frequency(table, corner, lower, FINE_OFF)
         f_upper = frequency(table, corner, upper, FINE_OFF)
         f_filled = frequency(table, corner, upper, FINE_ON)

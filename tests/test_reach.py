@@ -6,6 +6,7 @@ from rigyro import kit, reach, trim
 from tests.build import ROOT, built
 
 CASES = ROOT / "tests" / "cases" / "reach"
+FIRST_STEP = (0, 1)
 
 
 def test_needed_margin_by_hand():
@@ -76,6 +77,18 @@ def test_worst_step_is_the_largest_in_either_order(order, monkeypatch):
     assert (w["lower"], w["upper"]) == ((1, 2) if order == "rising" else (0, 1))
 
 
+def test_steps_over_a_run_of_codes():
+    f = [2.0e9, 2.1e9, 2.3e9, 2.35e9]
+    table = stepped(f, 0.12)
+    s = reach.steps(table, "tt", (1, 2))
+    print(f"C=0001 to 0010 alone: step {100 * s['worst']['step']:.2f}%")
+    assert [(x["lower"], x["upper"]) for x in s["steps"]] == [(1, 2)]
+    with pytest.raises(reach.ReachError, match="no coarse step"):
+        reach.steps(table, "tt", (1,))
+    with pytest.raises(reach.ReachError, match="not a run of neighbours"):
+        reach.run(ROOT / "tests" / "cases" / "reach" / "study.md", stepped=(0, 2))
+
+
 def test_a_step_just_past_the_fine_range_fails(monkeypatch):
     monkeypatch.setattr(reach.tank, "COARSE_CODES", (0, 1))
     fine = 0.12
@@ -91,7 +104,9 @@ def test_a_step_just_past_the_fine_range_fails(monkeypatch):
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     netlist = built(ROOT / "build" / "extracted" / "vco.spice")
-    result = reach.run(netlist, full=True, jobs=2, work=tmp_path_factory.mktemp("reach"))
+    # The DAC steps the current linearly, so the first coarse step is the largest in ratio; the full run of
+    # doc/extracted_rules.md finds it the least margin at every corner, and CI measures it alone.
+    result = reach.run(netlist, stepped=FIRST_STEP, jobs=2, work=tmp_path_factory.mktemp("reach"))
     for line in reach.lines(result):
         print(line)
     return result
@@ -111,7 +126,7 @@ def test_middle_code_near_the_aim_after_extraction(extracted):
 
 
 @pytest.mark.parametrize("corner", list(kit.CORNERS))
-def test_coarse_steps_within_the_fine_range_after_extraction(extracted, corner):
+def test_first_coarse_step_within_the_fine_range_after_extraction(extracted, corner):
     s = next(s for s in extracted["steps"] if s["corner"] == corner)
     for step in s["steps"]:
         print(f"{corner} C={step['lower']:0{trim.COARSE_BITS}b} to C={step['upper']:0{trim.COARSE_BITS}b}: step "

@@ -202,7 +202,7 @@ def test_crossing_that_never_settles_is_a_miss(tmp_path, monkeypatch):
     monkeypatch.setattr(rules.trim, "search", search)
     result = rules.crossing_trim("ff_wcs_85", VCO_NETLIST, tmp_path)
     print(rules.swing_line(result))
-    assert result["vpp_mv"] is None and not rules.swing_met(result["vpp_mv"])
+    assert result["vpp_mv"] is None and result["unsettled"].startswith("C=0011 F=1000 could not be measured")
     assert rules.swing_line(result).startswith("rule crossing_swing ff_wcs_85: no settled oscillation")
 
 
@@ -236,6 +236,16 @@ def crossings_run(tmp_path, vpp_mv):
     results = [dict(crossing=name, corner=corner, coarse=3, fine=5, f_hz=2.5e9, ferr_pct=0.0, vpp_mv=vpp_mv,
                     idd_ma=2.0, out_of_reach=None, folder=tmp_path / name) for name, corner in rules.CROSSINGS.items()]
     return dict(results=results, seconds=1.0, netlist=VCO_NETLIST, jobs=2)
+
+
+def test_report_names_a_crossing_that_never_settled(tmp_path):
+    run = crossings_run(tmp_path, 450.0)
+    run["results"][1] = dict(run["results"][1], vpp_mv=None, unsettled="C=1000 F=0000 could not be measured")
+    lines = rules.swing_section(run)
+    print("\n".join(lines))
+    row = next(line for line in lines if line.startswith("| ff_wcs_85 "))
+    assert "not settled" in row and "| missed |" in row
+    assert any("missed at 1 of 4 crossings" in line and "no settled oscillation" in line for line in lines)
 
 
 def test_report_keeps_the_other_section(tmp_path):
@@ -327,5 +337,6 @@ def test_swing_at_the_crossings(crossing_figures):
               f"{r['ferr_pct']:+.3f}%, {r['idd_ma']:.3f} mA, {r['evaluations']} evaluations from C={r['start']:04b})")
     assert [r["crossing"] for r in results] == list(rules.CROSSINGS)
     least = rules.least_swing(results)
+    assert not least.get("unsettled"), rules.swing_line(least)
     assert rules.swing_met(least["vpp_mv"]), rules.swing_line(least)
 

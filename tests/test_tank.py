@@ -37,7 +37,7 @@ def short(tmp_path_factory):
     points = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = [pool.submit(tank.ac_point, setup, corner, coarse, fine,
-                            work / f"ac_{corner}_{coarse:03b}_{fine:04b}") for corner, coarse, fine in SHORT_FORM]
+                            work / f"ac_{corner}_{coarse:0{tank.COARSE_BITS}b}_{fine:04b}") for corner, coarse, fine in SHORT_FORM]
         for future in as_completed(runs):
             p = future.result()
             points[(p["corner"], p["coarse"], p["fine"])] = p
@@ -61,10 +61,10 @@ def test_coverage_at_corner(short, plan, corner):
           f"against {v['low_need_hz'] * 1e-9:.4f} GHz ({100 * v['low_margin']:+.2f}%)")
     misses = []
     if not v["high_met"]:
-        misses.append(f"C=111 F=0000 reaches {v['high_hz'] * 1e-9:.4f} GHz, {-100 * v['high_margin']:.2f}% short of "
+        misses.append(f"{tank.code_text(*tank.HIGHEST)} reaches {v['high_hz'] * 1e-9:.4f} GHz, {-100 * v['high_margin']:.2f}% short of "
                       f"{v['high_need_hz'] * 1e-9:.4f} GHz")
     if not v["low_met"]:
-        misses.append(f"C=000 F=1111 stays at {v['low_hz'] * 1e-9:.4f} GHz, {-100 * v['low_margin']:.2f}% above "
+        misses.append(f"{tank.code_text(*tank.LOWEST)} stays at {v['low_hz'] * 1e-9:.4f} GHz, {-100 * v['low_margin']:.2f}% above "
                       f"{v['low_need_hz'] * 1e-9:.4f} GHz")
     assert not misses, f"{corner}: " + "; ".join(misses)
 
@@ -169,7 +169,7 @@ def test_step_at_the_fine_range_limit(upper):
         step_at[upper] = limit * factor
         rows = tank.steps(ladder(step_at, fine), "tt")
         row = next(r for r in rows if r["upper"] == upper)
-        print(f"step into C={upper:03b} at {100 * row['step']:.4f}% against {100 * limit:g}%: met {row['met']}")
+        print(f"step into C={upper:0{tank.COARSE_BITS}b} at {100 * row['step']:.4f}% against {100 * limit:g}%: met {row['met']}")
         assert row["lower"] == upper - 1 and row["fine"] == pytest.approx(fine, rel=1e-12)
         assert row["step"] == pytest.approx(limit * factor, rel=1e-9)
         assert row["met"] is met and (row["margin"] > 0) == met
@@ -195,14 +195,14 @@ def test_worst_shift_takes_the_larger_size_either_way():
         assert shift == 0.3 and run is above
 
 
-@pytest.mark.parametrize("tight", [1, 7])
+@pytest.mark.parametrize("tight", [1, tank.COARSE_CODES[-1]])
 def test_judge_names_the_least_margin(tight):
-    step_at = {code: 0.03 + 0.005 * code for code in tank.COARSE_CODES}
+    step_at = {code: 0.03 + 0.002 * code for code in tank.COARSE_CODES}
     step_at[tight] = 0.075
     table = ladder(step_at, top=2.7e9)
     v = tank.judge(table, "tt", 0.0, F0)
     w = v["worst_step"]
-    print(f"tightest step into C={tight:03b}: worst step {w['lower']:03b} to {w['upper']:03b}, "
+    print(f"tightest step into C={tight:0{tank.COARSE_BITS}b}: worst step {w['lower']:0{tank.COARSE_BITS}b} to {w['upper']:0{tank.COARSE_BITS}b}, "
           f"margin {100 * w['margin']:.2f}%, met {v['met']}")
     assert w["upper"] == tight
     assert w["margin"] == min(r["margin"] for r in v["steps"])
@@ -214,7 +214,7 @@ def test_judge_misses_on_a_step():
     step_at[3] = 0.09
     table = ladder(step_at, top=2.7e9)
     v = tank.judge(table, "tt", 0.0, F0)
-    print(f"one step of 9% against a fine range of 10%: met {v['met']}, worst into C={v['worst_step']['upper']:03b}")
+    print(f"one step of 9% against a fine range of 10%: met {v['met']}, worst into C={v['worst_step']['upper']:0{tank.COARSE_BITS}b}")
     assert v["high_met"] and v["low_met"] and not v["met"]
     assert tank.judge(table, "tt", 0.0, F0, full=False)["met"]
 
@@ -239,7 +239,7 @@ def test_transient_without_a_shift_is_refused():
 
 def test_missing_code_is_refused():
     full = ladder({code: 0.05 for code in tank.COARSE_CODES})
-    print("tables without C=111 F=0000, C=000 F=1111, C=011 F=1111 or a corner")
+    print("tables without the highest code, the lowest code, C=0011 F=1111 or a corner")
     for code, judged in ((tank.HIGHEST, tank.reach), (tank.LOWEST, tank.reach), ((3, tank.FINE_ON), tank.judge)):
         table = {"tt": dict(full["tt"])}
         del table["tt"][code]

@@ -19,7 +19,7 @@ EXTRACTED_NETLIST = ROOT / "build" / "extracted" / "vco.spice"
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
 WORKERS = 2
 MIDDLE = (2 ** (trim.COARSE_BITS - 1), 8)
-STEP_CODE = (4, 0)
+STEP_CODE = (2 ** (trim.COARSE_BITS - 1), 0)
 SEEDS = (1, 2)
 
 # second calculations
@@ -260,7 +260,7 @@ def test_trim_command_reaches_the_target(runs):
         assert name in values, f"no {name} on stdout"
     limit = tomllib.loads(LIMITS.read_text())
     error_max = next(row["max"] for row in limit["spec"] if row["name"] == "trimmed_error")
-    print(f"C={int(values['coarse']):03b} F={int(values['fine']):04b}: {values['ferr_pct']:.3f}% from the target "
+    print(f"C={int(values['coarse']):0{trim.COARSE_BITS}b} F={int(values['fine']):04b}: {values['ferr_pct']:.3f}% from the target "
           f"(limit {error_max:g}%)")
     assert values["ferr_pct"] <= error_max
     assert 0 <= values["coarse"] < 8 and 0 <= values["fine"] < 16
@@ -363,13 +363,13 @@ def test_sweep_command_figures(monkeypatch, capsys, tmp_path):
     assert {fine for c, fine in calls if c == coarse} == set(range(trim.FINE_TOP + 1))
 
 
-# the stand-in's top code, C=111 F=0000, at 3.124 GHz, and its bottom code, C=000 F=1111, at 1.804 GHz
-@pytest.mark.parametrize("scale, end, inside", [(2.5 / 3.124 * 0.985, 7, 0), (2.5 / 3.124 * 0.995, 7, 1),
+# the stand-in's top code, C=1111 F=0000, at 4.18 GHz, and its bottom code, C=0000 F=1111, at 1.804 GHz
+@pytest.mark.parametrize("scale, end, inside", [(2.5 / 4.18 * 0.985, 15, 0), (2.5 / 4.18 * 0.995, 15, 1),
                                                 (2.5 / 1.804 * 1.015, 0, 0), (2.5 / 1.804 * 1.005, 0, 1)])
 def test_sweep_out_of_reach_counts_the_nearer_end(monkeypatch, capsys, tmp_path, scale, end, inside):
     status, figures, calls, err = run_main(monkeypatch, capsys, tmp_path, "sweep", scale)
     assert status == 0
-    assert "out of reach" in err and f"C={end:03b}" in err
+    assert "out of reach" in err and f"C={end:0{trim.COARSE_BITS}b}" in err
     assert figures["coarse"] == end
     sweep = {fine: scale * stand_in(end, fine, None, None, None)["f_hz"] for fine in range(trim.FINE_TOP + 1)}
     expected = sum(abs(f_hz / trim.TARGET_HZ - 1) <= trim.WINDOW for f_hz in sweep.values())
@@ -377,7 +377,7 @@ def test_sweep_out_of_reach_counts_the_nearer_end(monkeypatch, capsys, tmp_path,
     assert figures["window_codes"] == expected == inside
 
 
-@pytest.mark.parametrize("scale, code", [(0.5, (7, 0)), (2.0, (0, 15))])
+@pytest.mark.parametrize("scale, code", [(0.5, (15, 0)), (2.0, (0, 15))])
 def test_trim_out_of_reach_prints_the_nearer_end(monkeypatch, capsys, tmp_path, scale, code):
     status, figures, _, err = run_main(monkeypatch, capsys, tmp_path, "trim", scale)
     assert status == 0
@@ -395,7 +395,7 @@ def table_results(codes):
     results = []
     for corner, code in codes.items():
         if code is None:
-            results.append(dict(corner=corner, error="C=100 F=0000 could not be measured", trace=[]))
+            results.append(dict(corner=corner, error="C=1000 F=0000 could not be measured", trace=[]))
             continue
         figures = stand_in(*code, None, None, None)
         report = dict(coarse=code[0], fine=code[1], f_hz=figures["f_hz"], ferr_pct=0.1, vpp_mv=500.0, idd_ma=2.0)
@@ -425,9 +425,9 @@ def test_table_codes_leave_out_a_failed_corner(tmp_path):
 @pytest.mark.parametrize("damage, words", [
     (None, "no trim table"),
     (lambda text: text.replace("| corner |", "| place |"), "no trim table with the heading"),
-    (lambda text: text.replace("| 100 |", "| 1x0 |"), "not a coarse code"),
-    (lambda text: text.replace("| 100 |", "| 1000 |"), "not a coarse code"),
-    (lambda text: text.replace("| tt | 100 | 0001 |", "| tt | 100 |"), "garbled"),
+    (lambda text: text.replace("| 0100 |", "| 01x0 |"), "not a coarse code"),
+    (lambda text: text.replace("| 0100 |", "| 100 |"), "not a coarse code"),
+    (lambda text: text.replace("| tt | 0100 | 0001 |", "| tt | 0100 |"), "garbled"),
     (lambda text: text.replace("| fast_cold |", "| tt |"), "repeated"),
 ])
 def test_table_codes_refuse_a_bad_table(tmp_path, damage, words):
@@ -448,17 +448,17 @@ def run_sample(monkeypatch, capsys, tmp_path, table_code, corner="tt"):
 
 
 def test_sample_runs_the_fine_search_at_its_corners_code(monkeypatch, capsys, tmp_path):
-    # the stand-in's whole search lands on C=100 at 2.5 GHz
+    # the stand-in's whole search lands on C=0011 at 2.5 GHz
     whole = trim.search(lambda coarse, fine: stand_in(coarse, fine, None, None, None), progress=lambda line: None)
     status, figures, calls, err = run_sample(monkeypatch, capsys, tmp_path, (whole["coarse"], 0))
     assert status == 0
-    assert f"starts at C={whole['coarse']:03b}" in err
+    assert f"starts at C={whole['coarse']:0{trim.COARSE_BITS}b}" in err
     assert (figures["coarse"], figures["fine"], figures["bracketed"]) == (whole["coarse"], whole["fine"], 1)
     assert figures["start"] == whole["coarse"]
     assert {coarse for coarse, _ in calls} == {whole["coarse"]} and len(calls) < whole["evaluations"]
 
 
-@pytest.mark.parametrize("table_code", [(1, 0), (7, 0)])
+@pytest.mark.parametrize("table_code", [(1, 0), (15, 0)])
 def test_sample_outside_its_bracket_runs_the_whole_search(monkeypatch, capsys, tmp_path, table_code):
     whole = trim.search(lambda coarse, fine: stand_in(coarse, fine, None, None, None), progress=lambda line: None)
     status, figures, calls, err = run_sample(monkeypatch, capsys, tmp_path, table_code)

@@ -87,7 +87,7 @@ def test_every_device_keeps_its_margin_at_the_swing_peaks(runs, corner, coarse):
     vpp, margins = runs[(corner, coarse)]
     short = sorted((m, name) for name, m in margins.items() if m < MARGIN_MIN_MV)
     name, least = worst(margins)
-    print(f"{corner}, C={coarse:03b} F=0000: {vpp:.0f} mVpp, {len(margins)} devices, least margin {least:.0f} mV "
+    print(f"{corner}, C={coarse:0{trim.COARSE_BITS}b} F=0000: {vpp:.0f} mVpp, {len(margins)} devices, least margin {least:.0f} mV "
           f"on {name}; under {MARGIN_MIN_MV:g} mV: " + (", ".join(f"{n} {m:.0f} mV" for m, n in short) or "none"))
     assert not short, f"{len(short)} devices under {MARGIN_MIN_MV:g} mV, the least {name} at {least:.0f} mV"
 

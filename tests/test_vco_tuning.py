@@ -91,7 +91,7 @@ def runs(tmp_path_factory):
         for coarse in range(trim.COARSE_TOP + 1):
             for fine in FINE_ENDS:
                 jobs[("code", corner, coarse, fine)] = (trim.measure, coarse, fine, headers[corner], VCO_NETLIST,
-                                                        work / corner / f"c{coarse:03b}_f{fine:04b}")
+                                                        work / corner / f"c{coarse:0{trim.COARSE_BITS}b}_f{fine:04b}")
     print(f"vco tuning: {len(jobs)} runs on {WORKERS} workers", flush=True)
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     futures = {key: pool.submit(timed, " ".join(map(str, key)), work_function, *args)
@@ -115,10 +115,10 @@ def test_each_coarse_step_within_the_fine_range(runs, corner):
         print(f"{corner} {trim.label(coarse, fine)}: {f_hz / 1e9:.4f} GHz")
     found = tank.steps(table, corner)
     for step in found:
-        print(f"C={step['lower']:03b} to C={step['upper']:03b}: step {100 * step['step']:.2f}%, fine range "
+        print(f"C={step['lower']:0{trim.COARSE_BITS}b} to C={step['upper']:0{trim.COARSE_BITS}b}: step {100 * step['step']:.2f}%, fine range "
               f"{100 * step['fine']:.2f}%, margin {100 * step['margin']:+.2f}% (overlap {100 * tank.OVERLAP:g}%)")
     short = [step for step in found if not step["met"]]
-    assert not short, ", ".join(f"C={s['lower']:03b} to C={s['upper']:03b} short by {-100 * s['margin']:.2f}%"
+    assert not short, ", ".join(f"C={s['lower']:0{trim.COARSE_BITS}b} to C={s['upper']:0{trim.COARSE_BITS}b} short by {-100 * s['margin']:.2f}%"
                                 for s in short)
 
 
@@ -149,21 +149,20 @@ def test_swing_against_the_tank_and_the_pair_current(runs):
 
 # the sweep against the search's own codes
 
-SEARCH_LINE = re.compile(r"^trim (C=[01]{3} F=[01]{4}) ([0-9.]+) GHz ", re.M)
+SEARCH_LINE = re.compile(r"^trim C=([01]+) F=([01]{4}) ([0-9.]+) GHz ", re.M)
 
 
 def codes_of(text):
     found = {}
     for match in SEARCH_LINE.finditer(text):
-        code = match.group(1)
-        found[(int(code[2:5], 2), int(code[8:12], 2))] = float(match.group(2)) * 1e9
+        found[(int(match.group(1), 2), int(match.group(2), 2))] = float(match.group(3)) * 1e9
     return found
 
 
 def test_codes_of_reads_the_progress_lines():
-    text = "trim C=011 F=0000 2.518752 GHz +0.750% (4.1 s)\ntrim C=011 F=1000 2.493305 GHz -0.268% (4.0 s)\n"
-    assert codes_of(text) == {(3, 0): 2.518752e9, (3, 8): 2.493305e9}
-    assert codes_of("sweep C=011 F=0001 2.5 GHz\n") == {}
+    text = "trim C=0011 F=0000 2.518752 GHz +0.750% (4.1 s)\ntrim C=1011 F=1000 2.493305 GHz -0.268% (4.0 s)\n"
+    assert codes_of(text) == {(3, 0): 2.518752e9, (11, 8): 2.493305e9}
+    assert codes_of("sweep C=0011 F=0001 2.5 GHz\n") == {}
 
 
 def fit_fine_law(found):
@@ -189,7 +188,7 @@ def test_sweep_against_the_search_codes(runs):
     coarse = int(values["coarse"])
     swept = {fine: values[f"fine_{fine:04b}_ghz"] * 1e9 for fine in range(trim.FINE_TOP + 1)}
     searched = {fine: f_hz for (c, fine), f_hz in codes_of(done.stderr).items() if c == coarse}
-    print(f"the search measured F = {', '.join(f'{fine:04b}' for fine in sorted(searched))} at C={coarse:03b}")
+    print(f"the search measured F = {', '.join(f'{fine:04b}' for fine in sorted(searched))} at C={coarse:0{trim.COARSE_BITS}b}")
     assert len(searched) >= 3
 
     # the sweep reuses the search's codes

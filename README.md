@@ -4,9 +4,9 @@ rigyro sizes gyrator-C floating active inductors (FAIs) and proves them on IHP S
 it a target inductance, frequency and load. It characterises the kit's sg13_lv_nmos and sg13_lv_pmos
 with its own ngspice sweeps, sizes the FAI from those tables, closes the sizing on a small-signal run,
 writes the SPICE netlist and a layout drawn from rigyro's own primitives, and hands the cell to
-`signoff`. The first block is the FAI of a trimmable 2.5 GHz active-inductor LC-VCO. The VCO is laid out and
-signed off on its extracted netlist, where it is not yet centred. The lattice all-pass filter follows in a
-later delivery.
+`signoff`. The first block is the FAI of a trimmable 2.5 GHz active-inductor LC-VCO. The VCO is laid out,
+centred for its extracted netlist by back-annotating the wiring into the sizer, and signed off on that
+netlist. The lattice all-pass filter follows in a later delivery.
 
 ## Getting started
 
@@ -38,8 +38,9 @@ the common mode without loading the difference. A small cross-coupled NMOS pair 
 sits on each node pair and cancels part of the node loss. C1 is the capacitance of XP and XN to VSS, a
 cap_cmim plus the devices' own.
 
-C[2:0] sets the current of both tails through a binary-weighted PMOS DAC, so gm, and with it L, steps by
-about 2 from C = 000 to C = 111 (the design file's span is 2.05). The cross-coupled NMOS pairs on each node
+C[3:0] sets the current of both tails through a binary-weighted PMOS DAC of 21 units plus 2, 4, 8 and 16
+units on C0 to C3, so gm, and with it L, steps by about 2.2 from C = 0000 to C = 1111 (the design file's span
+is 2.2). The cross-coupled NMOS pairs on each node
 pair cancel the whole node loss at the design's bias, which raises the cell's Q to about 10. The ports carry
 the VCO pair's DC current (0.045 mA each), which fixed PMOS sources on P and N supply, so every FAI bench
 draws it out of the ports.
@@ -50,7 +51,7 @@ draws it out of the ports.
 | XP, XN | analog | internal nodes, brought out for the stage measurements; leave them open in use |
 | VDD, VSS | supply | 1.2 V |
 | IBIAS | input | bias current into the cell, 50 uA |
-| C0, C1, C2 | input | coarse code, C2 the most significant bit, at VDD or VSS |
+| C0 to C3 | input | coarse code, C3 the most significant bit, at VDD or VSS |
 
 The equivalent circuit follows Equation (2.8) of the thesis, with gm1 and gm2 the transconductance of a
 whole stage (output current at one side per volt of differential input):
@@ -65,48 +66,51 @@ whole stage (output current at one side per volt of differential input):
 ## Figures of the default design
 
 These come from `signoff run signoff/fai.toml` on the extracted netlist of the sizing of
-design/vco.toml (fai_ac at each corner at C = 100 with the port sinks,
-`build/signoff/fai/spec/fai_ac/CORNER/command.log`), run on the sizing that put the bias mirrors at
-L = 1.0 um (doc/design_review.rst, F17). The run ends in SIGNOFF PASS.
+design/vco.toml (fai_ac at each corner at the middle code, C = 1000, with the port sinks,
+`build/signoff/fai/spec/fai_ac/CORNER/command.log`), run on the four-bit sizing that the back-annotation
+loop settled (doc/back_annotation.md). The run ends in SIGNOFF PASS.
 
 | figure | tt | slow_hot | fast_cold | row |
 |---|---|---|---|---|
-| fitted L (nH) | 32.69 | 45.09 | 25.29 | |
-| fitted L against the equation (%) | 1.01 | 0.99 | 1.16 | l_agreement, at most 20 |
-| fitted L against the sizer's target of 28.88 nH (%) | 13.2 | | | l_target, at most 20, tt only |
-| stage gm (mS) | 1.516 | 1.314 | 1.694 | |
-| C1 per internal node (fF) | 148.1 | 153.3 | 143.2 | |
-| C2 per port (fF) | 87.1 | 86.2 | 88.5 | |
-| self-resonance (GHz) | 4.23 | 3.63 | 4.79 | |
-| Q at 2.5 GHz | 12.14 | 7.29 | 12.31 | q, at least 10 (stretch, unmet at slow_hot) |
-| Rp (kOhm) | 36.9 | 23.5 | 44.5 | rp_agreement, at most 20% against 2 / go2 (stretch, unmet: 109% to 330%) |
-| DC conductance (mS) | 42.9 | 29.6 | 45.4 | |
-| common-mode loop gain | 0.073 | 0.082 | 0.058 | |
-| supply current with the port sinks (mA) | 1.91 | 1.81 | 2.06 | |
+| fitted L (nH) | 21.13 | 28.01 | 16.95 | |
+| fitted L against the equation (%) | 2.04 | 1.74 | 2.41 | l_agreement, at most 20 |
+| fitted L against the sizer's target of 22.29 nH (%) | 5.20 | | | l_target, at most 20, tt only |
+| stage gm (mS) | 1.530 | 1.327 | 1.712 | |
+| C1 per internal node (fF) | 96.5 | 96.4 | 96.8 | |
+| C2 per port (fF) | 89.3 | 88.3 | 90.7 | |
+| self-resonance (GHz) | 5.32 | 4.56 | 5.74 | |
+| Q at 2.5 GHz | 12.78 | 9.36 | 11.73 | q, at least 10 (stretch, unmet at slow_hot) |
+| DC conductance (mS) | 44.5 | 30.6 | 47.9 | |
+| common-mode loop gain | 0.073 | 0.082 | 0.059 | |
+| supply current with the port sinks (mA) | 1.94 | 1.83 | 2.09 | |
 
-The same run gives a cell area of 3020 um2. The wiring adds about 18 fF to each internal node and 16 fF
-to each port, so the extracted L sits 13% over the schematic's (doc/design_review.rst, F11). Because the
-loss-cancelling pairs cancel go2 as well, 2 / go2 no longer describes the fitted Rp. The spread of L over
-the corners is for the coarse code and the VCO's trim to absorb.
+The same run gives a cell area of 3210 um2. The sizer's target for the laid-out cell is the whole L, with
+the 22.2 fF of wiring that design/wiring.csv gives each internal node counted into C1, and the schematic is
+closed on that L scaled by C1 over C1 with its wiring (17.36 nH). Because the loss-cancelling pairs cancel
+go2 as well, 2 / go2 no longer describes the fitted Rp, and the stretch row rp_agreement is measured at
+slow_hot only. The spread of L over the corners is for the coarse code and the VCO's trim to absorb.
 
 `make sizing` also measures the rules of the revision on the schematic at three corners and both extreme
-codes, and prints each with its verdict. Three are missed, and each stays a row of signoff/pending.
+codes, and prints each with its verdict (build/sizing/fai_rules.json, from `make sizing` on the settled
+sizing). Six are missed, and each stays a row of signoff/pending.
 
 | rule | figure | limit | worst at |
 |---|---|---|---|
-| common-mode loop gain | 0.102 | at most 0.5 | slow_hot, C = 111 |
-| common-mode step | no ringing | no ringing of either node pair | every corner and code |
-| coarse path, stage current ratio | 2.00 to 2.02 | monotone, within 10% of 2.05 | three corners |
-| headroom at the operating point | 50 mV on MQTX | at least 50 mV | slow_hot, C = 111 |
-| headroom at the 500 mVpp swing peaks | -125 mV on MLXP | at least 50 mV (missed) | fast_cold, C = 111 |
-| L at 500 mVpp against the fit | 48.5% | at most 10% (missed) | fast_cold, C = 111 |
-| common-mode shift at 500 mVpp | 22.3 mV | at most 50 mV | fast_cold, C = 111 |
-| C2 | 71.4 fF | at most 72 fF at tt | tt, C = 111 |
-| self-resonance | 3.24 GHz | at least 4.0 GHz at slow_hot (missed) | slow_hot, C = 000 |
-| supply with the port sinks | 2.53 mA | at most 5 mA (5.4 mA less the pair's 0.4 mA budget) | fast_cold, C = 111 |
+| common-mode loop gain | 0.106 | at most 0.5 | slow_hot, C = 1111 |
+| common-mode step | rings on P and XP (missed) | no ringing of either node pair | slow_hot, C = 1111 |
+| coarse path, stage current ratio | 2.16 to 2.18 | monotone, within 10% of 2.2 | three corners, 16 codes |
+| headroom at the operating point | 43 mV on MQTX (missed) | at least 50 mV | slow_hot, C = 1111 |
+| headroom at the 500 mVpp swing peaks | -196 mV on MXXP (missed) | at least 50 mV | fast_cold, C = 1111 |
+| L at 500 mVpp against the fit | 68.4% (missed) | at most 10% | fast_cold, C = 0000 |
+| common-mode shift at 500 mVpp | 56.7 mV (missed) | at most 50 mV | fast_cold, C = 1111 |
+| C2 | 73.3 fF (missed) | at most 72 fF at tt | tt, C = 1111 |
+| self-resonance | 4.22 GHz | at least 4.0 GHz at slow_hot | slow_hot, C = 0000 |
+| supply with the port sinks | 2.68 mA | at most 5 mA (5.4 mA less the pair's 0.4 mA budget) | fast_cold, C = 1111 |
 
 The C2 limit stays at 72 fF, 40% of the 180 fF tank that the revision planned, although the design file
-now plans 280 fF.
+now plans 280 fF. The back-annotation shrinks C1 to make room for the tank's wiring, which raises the
+internal swing for a given port swing, so the rules at the swing peaks and the common-mode step at the top
+code are missed by more than before the centring (doc/design_review.rst, F19).
 
 ## Device tables
 
@@ -146,17 +150,19 @@ writes the coarse tables that the unit tests read (tests/cases/tables).
 
 The first form is the one `make sizing` runs. It takes the VCO's tank capacitance, swing, coarse span,
 pair current and supply row from the design file, sizes the cell that its `[fai] topology` names, and
-aims L at the lossy resonance of the tank, omega^2 = 1/(L C) - (go1/C1)^2. The second form sizes a named
+aims L at the lossy resonance of the tank, omega^2 = 1/(L C) - (go1/C1)^2. The design file's
+`[back_annotation]` names the wiring table and the centring table, whose wiring the sizer counts into the
+tank and into C1 and whose centring it folds into the aim (doc/back_annotation.md). The second form sizes a named
 cell for a given inductance. The sizer reads the tables at tt (`--tables`, default build/tables) and
 works out the cell from them. The stage gm follows from L and C1 by the equation module, the pair's
 gm/ID from the headroom that the stack leaves at 1.2 V, and the widths from the current densities. Where
 the devices give less than C1, a cap_cmim fills the rest.
 
-With `--fit`, the sizer runs fai_ac at tt at C = 100, with half the pair's current drawn out of each port, on the netlist
+With `--fit`, the sizer runs fai_ac at tt at the middle code, C = 1000, with half the pair's current drawn out of each port, on the netlist
 of each pass, folds the measured over the predicted figures into the next pass, and stops when the
 fitted L is within 1% of its aim. It prints `first_pass_l_err_pct`, the error of the tables alone, and
-`fitted_l_nh`. For design/vco.toml the first pass was 7.09% off and the closing reached 28.91 nH
-(`make sizing`). Without `--fit` the record holds the tables' prediction only.
+`fitted_l_nh`. For design/vco.toml the first pass was 10.04% off and the closing reached 17.37 nH against
+its aim of 17.36 nH (`make sizing`). Without `--fit` the record holds the tables' prediction only.
 
 With `--design` and `--fit`, the sizer then measures the revision's rules on the cell at three corners
 and both extreme codes (`--jobs N` runs them in parallel), prints one line a rule with its figure, limit
@@ -205,12 +211,13 @@ Vdsat, and its common-mode step reads as an overshoot, as doc/design_review.rst 
 
 sizes each candidate of the revision in rigyro/candidates/ (the tailed pair, the pseudo-differential
 pair with a common-mode tail resistor and the inverter-based Nauta cell) from the tables for the VCO's
-tank at 500 mVpp, closes each on fai_ac at tt at C = 100, and measures it at tt, slow_hot and fast_cold
-at C = 000 and C = 111 with half the design file's pair current drawn out of each port. It writes
+tank at 500 mVpp, closes each on fai_ac at tt at its middle code, and measures it at tt, slow_hot and
+fast_cold at its lowest and highest coarse code with half the design file's pair current drawn out of each port. It writes
 doc/fai_topologies.md, one table a candidate with every rule's figure, limit and verdict, and the
 choice, which design/vco.toml records under `[fai]`. The study takes about a minute on eight cores and runs outside CI; `tests/test_fai_chosen.py`
-runs the chosen cell in CI. Every candidate cell has the pins P, N, XP, XN, VDD, VSS, IBIAS (50 uA) and
-C[2:0], and the study's benches set the code with `code=` and the sinks with `sink_a=`.
+runs the chosen cell in CI. Every candidate cell has the pins P, N, XP, XN, VDD, VSS, IBIAS (50 uA) and a
+coarse code, C[3:0] for the tailed pair and C[2:0] for the two others, and the study's benches set the code
+with `code=` (a `rigyro.fai_ac.Code` of the cell's bits) and the sinks with `sink_a=`.
 
 ## The bank unit cell
 
@@ -229,19 +236,20 @@ builds the VCO's tank at schematic level from the FAI of build/spice/fai.spice, 
 M5A and M5B on its own tail (sized from the tables at gm/ID 18 for the design's 0.13 mA), the 4-bit fine
 bank (bit k holds 2^k unit cells, each an instance of its own) and a 20 fF load on each port. It finds the
 .ac resonance (Im Z between OUTP and OUTN falling through zero) at every coarse code with F = 0000 and
-F = 1111 at tt, slow_hot and fast_cold, and runs a transient from a small kick at C = 111, F = 0000 at
-slow_hot and at C = 000, F = 1111 at fast_cold, each again at half the time step. The shift between the
+F = 1111 at tt, slow_hot and fast_cold, and runs a transient from a small kick at C = 1111, F = 0000 at
+slow_hot and at C = 0000, F = 1111 at fast_cold, each again at half the time step. The shift between the
 oscillation and the .ac resonance sets the margin of the coverage judgement. The study writes
 doc/tank_plan.md and doc/tank_plan.json, and takes about three minutes on three cores.
 
-The run that made the committed plan meets coverage at tt and misses it at slow_hot and fast_cold by 9.7%
-and 15.1%. The oscillation runs 11.2% (slow_hot, C = 111, 493 mVpp) and 20.2% (fast_cold, C = 000,
-399 mVpp) under the .ac resonance, and coverage takes the larger shift as a band at both ends, although
-each end's own shift is smaller. The shift grows about as the square of the swing, so the larger swing of
-the adopted design (F15) costs the plan its coverage, while the trim search on the transient still finds
-2.5 GHz at every corner (doc/trim_table.md). doc/design_review.rst (F12, F15) follows this. `tests/test_tank.py` runs the
-extreme codes at three corners in CI, judges them with the plan's shift and compares one resonance with
-1 / (2 pi sqrt(L C / 2)) from the parts.
+The run that made the committed plan (`python3 -m rigyro.tank --jobs 4`) misses coverage at every corner at
+the low end: the lowest code stays 18.5% (tt), 1.8% (slow_hot) and 34.5% (fast_cold) above what the plan's
+shift band asks, while the top code clears its mark by 30.6% to 66.2%. The plan runs on the schematic, and
+the back-annotated sizer aims the schematic about 20% above the extracted VCO, so the plan's coverage no
+longer stands for the chip's. Reach is judged on the extracted netlist instead, by `rigyro.reach`
+(doc/extracted_rules.md), where it is met at every corner. The oscillation runs 9.4% (slow_hot, C = 1111,
+372 mVpp) and 16.0% (fast_cold, C = 0000, 286 mVpp) under the .ac resonance. doc/design_review.rst (F12,
+F15, F19) follows this. `tests/test_tank.py` runs the extreme codes at three corners in CI, judges them with
+the plan's shift and compares one resonance with 1 / (2 pi sqrt(L C / 2)) from the parts.
 
 ## The VCO
 
@@ -262,7 +270,7 @@ grounds the bias line, which takes IREF and turns every tail off.
 | VDD, VSS | supply | 1.2 V |
 | IREF | input | 50 uA reference current into the block |
 | EN | input | high enables every tail current |
-| C0, C1, C2 | input | coarse code, C2 the most significant bit, steps both FAI tails |
+| C0 to C3 | input | coarse code, C3 the most significant bit, steps both FAI tails |
 | F0 to F3 | input | fine code, F3 the most significant bit, switches the bank |
 
 `signoff run signoff/vco.toml` names the VCO's layout, so every row of the specification is judged on the
@@ -291,7 +299,7 @@ low. doc/trim_table.md gives the trimmed code of each corner on the extracted ne
 |---|---|---|
 | trim (`python3 -m rigyro.trim trim`) | the trim search in one ngspice session that reads the circuit once and sets each code by altering the code sources, each evaluation a 6.235 ns transient at a fixed 6 ps step with the KLU solver from a differential charge kick, measured over five periods after 3 ns. A code that oscillates under 1.7 GHz, or has not settled by then, is run again to 11.5 ns and measured after 6 ns. A mismatch sample starts at its corner's coarse code in doc/trim_table.md | idd_ma, ferr_pct, vpp_mv, coarse, fine, f_ghz |
 | sweep (`python3 -m rigyro.trim sweep`) | the trim search, then the 16 fine codes at the trimmed coarse code, in the same session | window_codes |
-| startup (`python3 -m rigyro.trim startup`) | EN steps high at 0.1 ns and a 0.2 mV kick follows at 3 ns, at C = 100, F = 1000, for 30 ns | t90_ns |
+| startup (`python3 -m rigyro.trim startup`) | EN steps high at 0.1 ns and a 0.2 mV kick follows at 3 ns, at C = 1000, F = 1000, for 30 ns | t90_ns |
 | vco_dc (benches/vco_dc.sp, `tests/test_vco_dc.py`) | the operating point with EN high and low, and a DC sweep of +-0.5 mA of differential current, up and down | supply, port common mode, stage and pair currents, hysteresis |
 
 With EN high, the VCO's operating point holds the FAI bench's stage currents within 3% at three corners
@@ -352,6 +360,42 @@ opens the drain of one half of M5A in the layout generator, and lvs catches it.
 axis, the tank buses' symmetry and the labels, and runs
 the guard-ring check on the FAI inside the VCO.
 
+## Centring for extraction
+
+    make annotate                    (python3 -m rigyro.annotate, python3 -m rigyro.centre)
+    python3 -m rigyro.reach --full --jobs 2 --write
+
+The sizer aims past the layout's wiring. `python3 -m rigyro.annotate --write` sums the extracted wiring
+capacitance of the internal nodes XP and XN, the FAI's ports and the tank nets OUTP and OUTN into
+design/wiring.csv, and `python3 -m rigyro.centre --write` adds the extracted middle code's frequency at tt
+against the 2.5 GHz aim to design/centring.csv. The sizer counts the tank nets' wiring into the tank and
+C1's into C1, shrinks C1's cap_cmim so that the gm stays that of the bare tank, and folds the centring into
+its aim. The bank unit is kept as sized. `make annotate` repeats build, extraction and both measurements until
+the table moves by less than 5% and the middle code lies within 1% of the aim, at most four passes, and logs
+each pass in doc/back_annotation.md. On the bank array it settled in two passes (7.79% and then 0.30%, with
+the middle code +0.03% and then +0.92% from the aim). `tests/test_annotation.py` holds the committed table to
+a fresh extraction within 10%, so a layout change that moves the wiring fails CI until the loop is run again.
+
+`python3 -m rigyro.reach` judges the extracted VCO at three corners, each corner's codes in one trim bench
+held open. The top code (C = 1111, F = 0000) must run at least 3.5 sigma + 2% above 2.5 GHz and the lowest
+code (C = 0000, F = 1111) as far below it, with each corner's sigma from the mismatch study, and the middle
+code (C = 1000, F = 1000) must lie within 2% of the aim at tt. `--full` measures every coarse code at both
+fine ends too and holds each coarse step under the fine range of the code above less 2%, and `--lowest N`
+does so for the coarse codes up to N. `--write` writes doc/extracted_rules.md. `tests/test_reach.py` runs the
+reach and the middle code in CI, with the first coarse step alone: the DAC steps the current linearly, so
+the first step is the largest in ratio, and the full run finds it the least margin at every corner. The full
+form takes about 10 minutes on two cores and runs outside CI.
+
+| rule | tt | slow_hot | fast_cold | limit |
+|---|---|---|---|---|
+| top code above 2.5 GHz (%) | +33.23 | +16.32 | +49.94 | 3.5 sigma + 2%: 13.20, 11.59, 14.31 |
+| lowest code below 2.5 GHz (%) | 34.76 | 43.65 | 24.73 | the same |
+| least coarse-step margin (%) | +2.89 | +3.92 | +1.96 | positive, C = 0000 to 0001 at each corner |
+| middle code against the aim (%) | +0.92 | | | within 2, tt only |
+
+The figures come from `python3 -m rigyro.reach --full --jobs 2 --write` on the settled design
+(doc/extracted_rules.md), which took about 10 minutes on two cores.
+
 ## Matching and mismatch
 
     python3 -m rigyro.pelgrom          (make pelgrom)
@@ -367,12 +411,12 @@ kit's own delvto by hand. The fit leaves out the kit's dl and dw draws, which do
 it understates the current-factor mismatch of the PMOS sources at L = 0.13 um (5.93 times at 28 x 0.13 um
 in the run that wrote the table, a listed miss).
 
-The sizer prints the predicted sigma of the stage current and of L at C = 100 from the chain that carries
+The sizer prints the predicted sigma of the stage current and of L at the middle code from the chain that carries
 IBIAS to the tails (the IBIAS diode MR, the DAC mirror MRD, the DAC diode MPD and units MU, the tail diode
-MNT and a tail MT), with the gm pairs' offset. For the default design it predicts 2.66% for the stage
-current and 3.37% for L (`make sizing`).
+MNT and a tail MT), with the gm pairs' offset. For the default design it predicts 2.57% for the stage
+current and 3.22% for L (`make sizing`).
 
-`python3 -m rigyro.mismatch` measures the VCO at C = 100, F = 0000 on the schematic over seeds 101 to 120
+`python3 -m rigyro.mismatch` measures the VCO at C = 1000, F = 0000 on the schematic over seeds 101 to 120
 at every corner, and fits the bare FAI's L over the same seeds at tt. It prints the sigma at each corner
 against the rule of at most 1.5% and writes doc/mismatch_study.md. `--samples 6` is the short form that
 `tests/test_mismatch.py` runs in CI. `--draw` names the groups of the block description, as cell.group
@@ -389,24 +433,24 @@ design misses stay in signoff/pending with their figures.
 ## Trim search
 
 `rigyro.trim.search(measure)` finds the VCO's trim code for 2.5 GHz from a function that measures the
-frequency at a coarse and fine code. It runs a successive approximation over C[2:0] at F = 0000 for the
+frequency at a coarse and fine code. It runs a successive approximation over C[3:0] at F = 0000 for the
 lowest coarse code at or above the target, then one over F[3:0] that keeps a fine bit while the frequency
 stays at or above the target, and keeps the nearer of the final code and the code just beneath it. When
 every fine bit is kept, the code beneath is the lower coarse code at F = 0000, so that a coarse step wider
-than the fine range still gives the nearest code. The search measures each code once, at most eight in
+than the fine range still gives the nearest code. The search measures each code once, at most nine in
 all, and ends with an error, never a code, when a measurement fails or when the target lies past either
 end of the range. Where the measured frequencies are not monotone in the codes, the trim, sweep and table
 commands print a warning and go on as trim logic on the chip would, so that the trimmed error shows what
 the disorder costs. `search(..., strict=True)`, the default, stops there instead. When the target is out
-of reach, the search reports the code at the nearer end, where trim logic stops (C = 111, F = 0000 at the
-top, C = 000, F = 1111 at the bottom), and the trim command prints that code's figures, so the trimmed error
+of reach, the search reports the code at the nearer end, where trim logic stops (C = 1111, F = 0000 at the
+top, C = 0000, F = 1111 at the bottom), and the trim command prints that code's figures, so the trimmed error
 shows how far the target lies outside. The sweep then counts the codes within 1% at that coarse code, which
 is usually none. `rigyro.trim.window_codes` counts the fine codes within 1% of the target at one coarse code.
 
 `search(measure, start=C)` runs the fine search at coarse code C alone, and the whole search, reusing every
 code already measured, when the target is not bracketed there (F = 0000 below it, or F = 1111 above it). A
 mismatch sample of the trim bench (`$SIGNOFF_SEED` set) starts this way at its corner's coarse code in
-doc/trim_table.md and takes about four evaluations, where the whole search takes up to eight. `--start C`
+doc/trim_table.md and takes about four evaluations, where the whole search takes up to nine. `--start C`
 gives the code by hand. The sample fails with an error when the table is missing or garbled or gives no code
 at its corner.
 
@@ -419,7 +463,7 @@ each search measured.
 
 | bench | what it does | figures |
 |---|---|---|
-| fai_ac (rigyro/fai_ac.py, benches/fai_ac.sp) | sets the coarse code (C = 100 for sign-off) and draws the record's port sink (0.045 mA) out of each port, drives each stage on the named nets with the other node pair held at AC ground by bench capacitors, sweeps the port impedance, and fits the network of Figure 2.6 | l_nh, l_model_err_pct, l_target_err_pct, rs/cp/rp_model_err_pct, q, the stage figures, cm_loop_gain |
+| fai_ac (rigyro/fai_ac.py, benches/fai_ac.sp) | sets the coarse code (the middle code, C = 1000, for sign-off) and draws the record's port sink (0.045 mA) out of each port, drives each stage on the named nets with the other node pair held at AC ground by bench capacitors, sweeps the port impedance, and fits the network of Figure 2.6 | l_nh, l_model_err_pct, l_target_err_pct, rs/cp/rp_model_err_pct, q, the stage figures, cm_loop_gain |
 | fai_large (rigyro/fai_large.py, benches/fai_large.sp) | drives the port with a 2.5 GHz differential sine at the design swing (500 mVpp) through 500 Ohm at a given corner and code, measures the fundamental over eight periods, and takes the small-signal Cp and Rp off it | l_fund_nh, l_fund_err_pct against the small-signal fit, the common-mode shift of both node pairs |
 | fai_op (rigyro/fai_studies.py) | operating point of every device, on the schematic netlist | Vds minus Vdsat per device |
 | fai_cmstep (rigyro/fai_studies.py) | a common-mode current step into one node pair | overshoot and settling |
@@ -432,7 +476,7 @@ with frequency there, or when a stage figure has the wrong sign.
 
 | configuration | cell | checks |
 |---|---|---|
-| signoff/fai.toml | fai | drc, lvs, pex, spec (fai_ac at three corners at C = 100), faults (sizer_factor_two, guard_ring_removed, gm1_width_halved) |
+| signoff/fai.toml | fai | drc, lvs, pex, spec (fai_ac at three corners at C = 1000), faults (sizer_factor_two, guard_ring_removed, gm1_width_halved) |
 | signoff/vco.toml | vco, with the fai inside | drc, lvs, pex, spec (trim, sweep and startup on the extracted netlist at three corners, trim at 40 mismatch samples at tt, area), faults (gm1_width_halved on trim_reach, bank_msb_lsb_swapped on trimmed_error, cross_drain_open on lvs) |
 
 The project's own layout check, `python3 -m rigyro.checks.guard_ring GDS CELL`, requires one closed ring
