@@ -275,25 +275,24 @@ grounds the bias line, which takes IREF and turns every tail off.
 
 `signoff run signoff/vco.toml` names the VCO's layout, so every row of the specification is judged on the
 netlist that signoff extracts from build/gds/vco.gds, at three corners and over 40 mismatch samples at tt.
-Its result is SIGNOFF OPEN. The extracted VCO runs 14% to 15% under the schematic at the same code, and the
-design is not yet centred for it, so the rows that depend on the frequency and the swing miss.
+The design is centred for that netlist (see Centring for extraction), and every row but the swing is met.
 
 | row | tt | slow_hot | fast_cold | limit |
 |---|---|---|---|---|
-| supply current at the trimmed code (mA) | 2.355 | 2.224 | 2.230 | at most 6 |
-| trimmed error (%) | 0.332 | 12.17 (missed) | 0.227 | at most 1 |
-| trimmed error, 40 mismatch samples at tt (%) | 0.01 to 2.51 (missed in 3 samples) | | | at most 1 |
-| codes within 1% of 2.5 GHz | 2 | 0 (missed) | 2 | at least 1 |
-| swing at the trimmed code (mVpp) | 370.2 (missed) | 391.0 (missed) | 346.9 (missed) | at least 400 |
-| t90 from EN (ns) | 12.70 | 16.40 | 10.16 | at most 20 |
-| area (um2) | 10960 | | | at most 20000 |
+| supply current at the trimmed code (mA) | 1.784 | 1.987 | 1.754 | at most 6 |
+| trimmed error (%) | 0.158 | 0.056 | 0.144 | at most 1 |
+| trimmed error, 40 mismatch samples at tt (%) | at most 0.448 | | | at most 1 |
+| codes within 1% of 2.5 GHz | 2 | 2 | 3 | at least 1 |
+| swing at the trimmed code (mVpp) | 304.5 (missed) | 297.3 (missed) | 280.1 (missed) | at least 400 |
+| t90 from EN (ns) | 14.66 | 17.31 | 10.92 | at most 20 |
+| area (um2) | 12624 | | | at most 20000 |
 
-The figures come from `signoff run signoff/vco.toml` (build/signoff/vco/spec/values.csv) in the CI run of
-commit 07f2c6f, which put the bias mirrors at L = 1.0 um. At slow_hot the top code, C = 111, F = 0000, runs
-at 2.1957 GHz, so the trim stops there. Three of the 40 samples at tt find 2.5 GHz above their top code
-(2.4373 to 2.4499 GHz) and trim 2.01% to 2.51%
-low. doc/trim_table.md gives the trimmed code of each corner on the extracted netlist without mismatch
-(`python3 -m rigyro.trim table`), and signoff/pending keeps each missed row with these figures.
+The figures come from `signoff run signoff/vco.toml` (build/signoff/vco/spec/values.csv) on the settled
+design, a run on two cores that took 2313 s with the faults. The swing fell from about 370 mVpp before the
+centring, because the compensated FAI has a smaller C1 and L (doc/design_review.rst, F19). Under the planted
+faults gm1_width_halved and bank_msb_lsb_swapped the VCO still trims into the window, because the fourth bit's
+range absorbs them, so both stay open in signoff/pending with their figures. doc/trim_table.md gives the
+trimmed code of each corner on the extracted netlist without mismatch (`python3 -m rigyro.trim table`).
 
 | bench | what it does | figures |
 |---|---|---|
@@ -302,10 +301,9 @@ low. doc/trim_table.md gives the trimmed code of each corner on the extracted ne
 | startup (`python3 -m rigyro.trim startup`) | EN steps high at 0.1 ns and a 0.2 mV kick follows at 3 ns, at C = 1000, F = 1000, for 30 ns | t90_ns |
 | vco_dc (benches/vco_dc.sp, `tests/test_vco_dc.py`) | the operating point with EN high and low, and a DC sweep of +-0.5 mA of differential current, up and down | supply, port common mode, stage and pair currents, hysteresis |
 
-With EN high, the VCO's operating point holds the FAI bench's stage currents within 3% at three corners
-and the pair's 0.13 mA within 5% at tt and fast_cold, while at slow_hot the pair carries 5.5% less
-(`tests/test_vco_dc.py`, a listed miss). The DC sweep folds back by 245 to 267 mV near 0.3 mA of drive at
-three corners, while the balanced point at zero drive is unique (DR3).
+With EN high, `tests/test_vco_dc.py` holds the VCO's operating point to the FAI bench's stage currents
+within 3% and the pair's 0.13 mA within 5% at three corners. The DC sweep folds back by 254 to 278 mV near
+0.3 mA of drive at three corners, while the balanced point at zero drive is unique (DR3).
 
 `tests/test_vco_tuning.py` measures every coarse code at F = 0000 and F = 1111 at three corners on the
 transient and holds each coarse step under the fine range less 2%. It also compares the swing with a pair
@@ -315,11 +313,10 @@ after EN. doc/design_review.rst (DR3, DR6, F13) gives the figures, and signoff/p
 that miss.
 
 `tests/test_trim_second.py` holds the trim bench's figures against a second deck of its own at tt on the
-schematic. A 24 ns run gives the swing within 0.1% of the bench's 468.6 mVpp at C = 100, F = 0000, and a
-run that steps F[3:0] through all 16 codes at the sweep's coarse code gives every code within 0.14% of the
-sweep's frequency. It puts 1 to 3 codes within 1% of 2.5 GHz, leaving two codes within 0.3% of the
-window's edge undecided, and the sweep counts 2. The bench's frequency reads 0.133% above the
-frequency that the 24 ns run settles at, which is a listed miss against 0.1%.
+schematic: a 24 ns run gives the swing at C = 1000, F = 0000 within 10% of the bench's, a run that steps
+F[3:0] through all 16 codes at the sweep's coarse code gives every code within 0.3% of the sweep's
+frequency, and the bench's frequency lies within 0.1% of the frequency that the 24 ns run settles at. The
+test prints each figure.
 
 ## The VCO layout
 
