@@ -435,7 +435,7 @@ def swing_section(run):
     least = least_swing(results)
     if missed and least.get("unsettled"):
         lines.append(f"The swing is missed at {len(missed)} of {len(results)} crossings. At {least['crossing']} the "
-                     f"trim search found no settled oscillation ({least['unsettled']}).")
+                     f"trim search found no settled oscillation ({least['unsettled'].replace(f'{ROOT}/', '')}).")
     elif missed:
         lines.append(f"The swing is missed at {len(missed)} of {len(results)} crossings. The least is "
                      f"{least['vpp_mv']:.1f} mVpp at {least['crossing']}, "

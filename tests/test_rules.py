@@ -240,12 +240,14 @@ def crossings_run(tmp_path, vpp_mv):
 
 def test_report_names_a_crossing_that_never_settled(tmp_path):
     run = crossings_run(tmp_path, 450.0)
-    run["results"][1] = dict(run["results"][1], vpp_mv=None, unsettled="C=1000 F=0000 could not be measured")
+    run["results"][1] = dict(run["results"][1], vpp_mv=None,
+                             unsettled=f"C=1000 F=0000 could not be measured; see {ROOT}/build/runs/x/bench/vco.log")
     lines = rules.swing_section(run)
     print("\n".join(lines))
     row = next(line for line in lines if line.startswith("| ff_wcs_85 "))
     assert "not settled" in row and "| missed |" in row
     assert any("missed at 1 of 4 crossings" in line and "no settled oscillation" in line for line in lines)
+    assert not any(str(ROOT) in line for line in lines)
 
 
 def test_report_keeps_the_other_section(tmp_path):

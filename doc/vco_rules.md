@@ -29,7 +29,7 @@ The shift is missed at 6 of 6 points. The largest is +16.00% at tt, C=0000 F=111
 
 Each crossing sets the MOS devices of one end of rigyro.kit.CORNERS, with the passives of either end, at the other end's temperature. The VCO is trimmed to 2.5 GHz there by the trim search (rigyro.trim.search on the trim bench held open), and the row gives the trimmed code's swing (peak to peak of OUTP - OUTN), frequency error and supply current from its own evaluation. Where the target is out of reach, the row gives the code at the nearer end, where trim logic stops, and the swing is judged there. The swing must be at least 400 mVpp.
 
-The figures come from `python3 -m rigyro.rules crossings` on build/spice/vco.spice, which took 10 s on 4 workers. Each row's run folder is in its last column.
+The figures come from `python3 -m rigyro.rules crossings` on build/spice/vco.spice, which took 12 s on 4 workers. Each row's run folder is in its last column.
 
 | crossing | MOS | passives | temperature (C) | C[3:0] | F[3:0] | frequency (GHz) | error (%) | swing (mVpp) | supply (mA) | target | verdict | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -38,4 +38,4 @@ The figures come from `python3 -m rigyro.rules crossings` on build/spice/vco.spi
 | ss_bcs_0 | ss | bcs | 0 | 0100 | 0001 | 2.5046 | +0.185 | 391.4 | 1.428 | in reach | missed | `build/runs/rules/crossings/ss_bcs_0` |
 | ss_wcs_0 | ss | wcs | 0 | 0101 | 0101 | 2.5003 | +0.014 | 362.1 | 1.511 | in reach | missed | `build/runs/rules/crossings/ss_wcs_0` |
 
-The swing is missed at 4 of 4 crossings. At ff_wcs_85 the trim search found no settled oscillation (C=1000 F=0000 could not be measured: not settled after 6 ns: the frequency moves +0.062% and the swing -6.33% between the halves of 20 periods (limits 0.2% and 2%); see /work/main/build/runs/rules/crossings/ff_wcs_85/bench/vco_tran.log).
+The swing is missed at 4 of 4 crossings. At ff_wcs_85 the trim search found no settled oscillation (C=1000 F=0000 could not be measured: not settled after 6 ns: the frequency moves +0.062% and the swing -6.33% between the halves of 20 periods (limits 0.2% and 2%); see build/runs/rules/crossings/ff_wcs_85/bench/vco_tran.log).
