@@ -348,8 +348,11 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
      - The VCO's rows run on the extracted netlist only. The trim bench takes KLU, a 6 ps step, 3 ns of
        settling and a 6.235 ns run, and runs a code again to 11.5 ns, measured after 6 ns, when it
        oscillates under 1.7 GHz or has not settled. A mismatch sample starts at its corner's coarse code in
-       doc/trim_table.md and runs the fine search, and the whole search when 2.5 GHz is not bracketed
-       there. Each trim, sweep and table search runs in one ngspice session (``rigyro.kit.Session``,
+       doc/trim_table.md and runs the fine search, then the fine search at the neighbouring coarse code
+       when 2.5 GHz is not bracketed there, and the whole search when it is bracketed at neither. With the
+       fourth bit's smaller steps 18 of the 40 samples at tt fell outside their start's bracket and took
+       309 evaluations in all through the whole search (scratch sign-off run on the settled design), which
+       the neighbour shortens. Each trim, sweep and table search runs in one ngspice session (``rigyro.kit.Session``,
        ngspice in pipe mode), which reads the circuit once and sets each code by altering the code
        sources, so an evaluation after the first costs no parsing of the 750-transistor netlist.
      - ``test_trim_bench.py::test_bench_held_open_matches_runs_of_their_own`` holds the session's

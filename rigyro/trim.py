@@ -195,8 +195,9 @@ class Search:
 def search(measure, target=TARGET_HZ, progress=print, strict=True, start=None):
     """The successive approximation over the coarse and then the fine code. Strict, it stops at the first
     code out of order; otherwise it notes the disorder and lands where trim logic on the chip would.
-    Given a start, it runs the fine search at that coarse code alone, and the whole search where the
-    target is not bracketed there; codes measured on the way are not measured again."""
+    Given a start, it runs the fine search at that coarse code, then at its neighbour on the target's side
+    where the target is not bracketed there, and the whole search where it is not bracketed at either; codes
+    measured on the way are not measured again."""
     steps = Search(measure, target, progress, strict)
 
     # try the fine search at the start
@@ -205,9 +206,22 @@ def search(measure, target=TARGET_HZ, progress=print, strict=True, start=None):
         fine = steps.fine(start)
         if steps.bracketed(start, fine):
             return dict(steps.finish(start, fine), start=start, bracketed=True)
+
+        # Try the neighbour on the target's side next. Its fine range overlaps this one's, so a sample that
+        # mismatch moved by less than a coarse step lands there, in about half the evaluations of the whole
+        # search.
         side = "above" if fine == 0 else "below"
-        progress(f"the target is not bracketed at C={start:0{COARSE_BITS}b}: it lies {side} the fine range, so "
-                 "the whole search runs")
+        neighbour = start + 1 if fine == 0 else start - 1
+        if 0 <= neighbour <= COARSE_TOP:
+            progress(f"the target is not bracketed at C={start:0{COARSE_BITS}b}: it lies {side} the fine range, so "
+                     f"the fine search runs at C={neighbour:0{COARSE_BITS}b}")
+            fine = steps.fine(neighbour)
+            if steps.bracketed(neighbour, fine):
+                return dict(steps.finish(neighbour, fine), start=start, bracketed=False)
+            progress(f"the target is not bracketed at C={neighbour:0{COARSE_BITS}b} either, so the whole search runs")
+        else:
+            progress(f"the target is not bracketed at C={start:0{COARSE_BITS}b}: it lies {side} the fine range, so "
+                     "the whole search runs")
 
     # search the coarse code, then the fine code
     coarse = steps.coarse()

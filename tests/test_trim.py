@@ -652,3 +652,40 @@ def test_measure_does_not_run_a_silent_code_again(monkeypatch):
     with pytest.raises(trim.TrimError, match="no oscillation"):
         trim.measure(4, 0, "h", "n", "folder")
     assert len(stops) == 1
+
+
+def test_start_just_under_the_bracket_runs_the_neighbour():
+    # the target lies above the fine range of C=0100 and inside that of C=0101, where the whole search lands
+    target = (monotone(5, 3) + monotone(5, 4)) / 2
+    assert monotone(4, 0) < target
+    whole, _ = run(monotone, target)
+    result, calls, lines = run_from(monotone, target, 4)
+    assert not result["bracketed"] and result["start"] == 4
+    assert any("not bracketed at C=0100" in line and "above" in line and "C=0101" in line for line in lines)
+    assert not any("whole search" in line for line in lines)
+    assert (result["coarse"], result["fine"]) == brute(monotone, target) == (whole["coarse"], whole["fine"])
+    assert {coarse for coarse, _ in calls} == {4, 5}
+    assert len(calls) == len(set(calls)) == result["evaluations"]
+
+
+def test_start_just_over_the_bracket_runs_the_neighbour():
+    # the target lies below the fine range of C=1001 and inside that of C=1000, where the nearest code is kept
+    target = (monotone(5, 3) + monotone(5, 4)) / 2
+    assert monotone(9, trim.FINE_TOP) > target > monotone(8, trim.FINE_TOP)
+    result, calls, lines = run_from(monotone, target, 9)
+    assert not result["bracketed"] and result["start"] == 9
+    assert any("not bracketed at C=1001" in line and "below" in line and "C=1000" in line for line in lines)
+    assert not any("whole search" in line for line in lines)
+    nearest = min(range(trim.FINE_TOP + 1), key=lambda fine: abs(monotone(8, fine) - target))
+    assert (result["coarse"], result["fine"]) == (8, nearest)
+    assert {coarse for coarse, _ in calls} <= {9, 8, 7}
+    assert len(calls) == len(set(calls)) == result["evaluations"]
+
+
+def test_start_at_the_top_end_runs_the_whole_search():
+    # past the top code there is no neighbour, so the whole search runs and finds the target out of reach
+    lines = []
+    with pytest.raises(trim.OutOfReach):
+        trim.search(stand_in(monotone), target=monotone(15, 0) * 1.001, start=15, progress=lines.append)
+    print("\n".join(lines))
+    assert any("not bracketed at C=1111" in line and "the whole search runs" in line for line in lines)

@@ -444,8 +444,10 @@ top, C = 0000, F = 1111 at the bottom), and the trim command prints that code's 
 shows how far the target lies outside. The sweep then counts the codes within 1% at that coarse code, which
 is usually none. `rigyro.trim.window_codes` counts the fine codes within 1% of the target at one coarse code.
 
-`search(measure, start=C)` runs the fine search at coarse code C alone, and the whole search, reusing every
-code already measured, when the target is not bracketed there (F = 0000 below it, or F = 1111 above it). A
+`search(measure, start=C)` runs the fine search at coarse code C, then at its neighbour on the target's
+side when the target is not bracketed at C (F = 0000 below it, or F = 1111 above it), and the whole search,
+reusing every code already measured, when it is bracketed at neither. The fine ranges of neighbouring coarse
+codes overlap, so a sample that mismatch moves by less than a coarse step lands on the neighbour. A
 mismatch sample of the trim bench (`$SIGNOFF_SEED` set) starts this way at its corner's coarse code in
 doc/trim_table.md and takes about four evaluations, where the whole search takes up to nine. `--start C`
 gives the code by hand. The sample fails with an error when the table is missing or garbled or gives no code
