@@ -10,7 +10,7 @@ import tomllib
 
 import pytest
 
-from rigyro import equations, sizing, tables
+from rigyro import annotate, centre, equations, sizing, tables
 from rigyro.candidates import tailed_pair
 from tests.build import ROOT, sizing as built_sizing
 
@@ -235,3 +235,29 @@ def test_unknown_cell_is_refused(full):
     print("a cell name the sizer does not know")
     with pytest.raises(sizing.SizingError, match="unknown cell 'nokit'"):
         sizing.size(sizing.Target(45.0, 2.5, 180.0), tables_dir=full, cell="nokit", progress=lambda text: None)
+
+
+@pytest.mark.parametrize("name, message", [("vco_without_wiring_table.toml", "no wiring table"),
+                                           ("vco_without_wiring_key.toml", "must name the wiring table")])
+def test_back_annotation_refuses_a_missing_table(name, message):
+    print(f"{name}: {message}")
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.target_from_design(ROOT / "tests" / "cases" / "sizing" / name)
+
+
+@pytest.mark.parametrize("field, value", [("wiring_port_ff", -1.0), ("wiring_c1_ff", float("nan")), ("centring", 2.5),
+                                          ("centring", True)])
+def test_target_refuses_bad_back_annotation(field, value):
+    target = sizing.target_from_design(ROOT / "design" / "vco.toml")
+    print(f"{field} = {value!r}")
+    with pytest.raises(sizing.SizingError, match=field):
+        dataclasses.replace(target, **{field: value})
+
+
+def test_design_file_reads_its_back_annotation():
+    # the design's own tables: the tank nets' and C1's differential wiring and the last centring
+    target = sizing.target_from_design(ROOT / "design" / "vco.toml")
+    _, summary = annotate.read(ROOT / "design" / "wiring.csv")
+    print(f"wiring {target.wiring_port_ff:.3f} and {target.wiring_c1_ff:.3f} fF, centring {target.centring:.6f}")
+    assert (target.wiring_port_ff, target.wiring_c1_ff) == (summary["tank_ff"], summary["c1_ff"])
+    assert target.centring == centre.centring(ROOT / "design" / "centring.csv")
