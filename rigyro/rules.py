@@ -261,7 +261,7 @@ def crossing_trim(name, netlist, folder, start=None, progress=None):
     except trim.TrimError as error:
         # judge a code that never settles as a miss of its own, and any other failure as an error
         cause = error.__cause__
-        if not isinstance(cause, (trim.Unsettled, trim.TooSlow)):
+        if not isinstance(cause, (trim.Unsettled, trim.TooSlow, trim.NoSwing)):
             raise RulesError(f"{name}: {error}") from None
         result.update(unsettled=str(error), vpp_mv=None, seconds=time.monotonic() - begun)
         return result

@@ -36,6 +36,10 @@ class TooSlow(TrimError):
     """An oscillation with too few zero crossings in the run to measure"""
 
 
+class NoSwing(TrimError):
+    """A swing too small to count as an oscillation"""
+
+
 class Unsettled(TrimError):
     """An oscillation whose frequency or swing still moves over the measured periods"""
 
@@ -447,8 +451,8 @@ def oscillation(t, vd, idd, t_from=SETTLE_S, periods=MEASURED_PERIODS):
     late = t >= t_from
     swing = float(np.ptp(vd[late])) if np.count_nonzero(late) > 1 else 0.0
     if swing * 1e3 < SWING_MIN_MV:
-        raise TrimError(f"the swing after {t_from * 1e9:g} ns is {swing * 1e3:.1f} mVpp, under {SWING_MIN_MV:g} mV: "
-                        "no oscillation")
+        raise NoSwing(f"the swing after {t_from * 1e9:g} ns is {swing * 1e3:.1f} mVpp, under {SWING_MIN_MV:g} mV: "
+                      "no oscillation")
 
     # count the zero crossings, which must alternate
     times, rises = zero_crossings(t, vd)
@@ -504,7 +508,7 @@ def measure(coarse, fine, header, netlist, folder, step=STEP_S, t_stop=T_STOP_S,
             print(f"{label(coarse, fine)}: {error}; running again to {long_stop * 1e9:g} ns and measuring after "
                   f"{long_settle * 1e9:g} ns", file=sys.stderr, flush=True)
         except TrimError as error:
-            raise TrimError(f"{error}; see {log}") from None
+            raise type(error)(f"{error}; see {log}") from None
 
 
 def envelope(t, vd):

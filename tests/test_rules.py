@@ -192,11 +192,12 @@ def test_crossing_out_of_reach_is_judged_at_its_nearer_end(tmp_path, monkeypatch
     assert "| out of reach |" in section and "At ss_wcs_0 the target 2.500000 GHz is out of reach" in section
 
 
-def test_crossing_that_never_settles_is_a_miss(tmp_path, monkeypatch):
+@pytest.mark.parametrize("kind", [trim.Unsettled, trim.NoSwing, trim.TooSlow])
+def test_crossing_that_never_settles_is_a_miss(tmp_path, monkeypatch, kind):
     def search(*args, **options):
         try:
-            raise trim.Unsettled("the swing moves by -4.88% between the halves")
-        except trim.Unsettled as error:
+            raise kind("the swing moves by -4.88% between the halves")
+        except kind as error:
             raise trim.TrimError("C=0011 F=1000 could not be measured: the swing moves") from error
 
     monkeypatch.setattr(rules.trim, "search", search)

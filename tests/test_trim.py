@@ -689,3 +689,19 @@ def test_start_at_the_top_end_runs_the_whole_search():
         trim.search(stand_in(monotone), target=monotone(15, 0) * 1.001, start=15, progress=lines.append)
     print("\n".join(lines))
     assert any("not bracketed at C=1111" in line and "the whole search runs" in line for line in lines)
+
+
+class QuietBench:
+    """A bench held open whose outputs barely move"""
+
+    def run(self, coarse, fine, step, stop):
+        t = np.arange(0, stop, step)
+        vd = 0.01 * np.sin(2 * np.pi * 2.5e9 * t)
+        return np.column_stack([t, vd, vd, np.full_like(t, 1e-3)]), "quiet.log"
+
+
+def test_measure_keeps_the_kind_of_a_missing_oscillation(tmp_path):
+    # a 20 mVpp swing is no oscillation, and the caller must still see which failure it was
+    with pytest.raises(trim.NoSwing, match="under 50 mV: no oscillation; see quiet.log") as caught:
+        trim.measure(8, 0, tmp_path / "h", tmp_path / "n", tmp_path, bench=QuietBench())
+    print(caught.value)
