@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .kit import shown
+
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m rigyro.annotate"
 DEFAULT = ROOT / "design" / "wiring.csv"
@@ -58,9 +60,6 @@ class Row:
     def of(cls, net, role, partner_ff, other_ff):
         return cls(net, role, partner_ff, other_ff, other_ff + 2 * partner_ff)
 
-    @property
-    def total_ff(self):
-        return self.other_ff + self.partner_ff
 
 
 # reading a netlist
@@ -159,11 +158,6 @@ def summary(rows):
 
 
 # the table
-
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
 
 def write(path, rows, vco=VCO, fai=FAI, cross=None):
     """Write the table; cross is the FAI-alone figures of XP and XN, noted for comparison"""

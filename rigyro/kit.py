@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / KIT / "libs.tech" / "ngspice" / "models"
@@ -20,6 +21,12 @@ VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.()\[\]@:-]*)\s*=\s*({NUMBER})\s*$",
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                         r"Unable to open input file|no such command|could not find a valid modelname|"
                         r"^Undefined parameter|Too (few|many) parameters for subcircuit", re.M)
+
+
+def shown(path):
+    """A path as the project names it, from its root where it lies inside"""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 class SimulationError(RuntimeError):

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bank, blocks, fai_ac, fit, kit, trim, vco
-from .kit import SimulationError
+from .kit import SimulationError, shown
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m rigyro.mismatch"
@@ -287,11 +287,6 @@ def study(netlist=VCO_NETLIST, fai_netlist=FAI_NETLIST, sizing=SIZING, corners=t
     result["met"] = all(entry["met"] for entry in result["corners"].values())
     result["seconds"] = time.monotonic() - begun
     return result
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
 
 
 # the report

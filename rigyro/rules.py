@@ -54,7 +54,7 @@ class RulesError(RuntimeError):
     """A rule run that gave no figure to judge"""
 
 
-shown = vco.shown
+shown = kit.shown
 code_text = trim.label
 
 

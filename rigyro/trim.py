@@ -763,8 +763,7 @@ def table(netlist=EXTRACTED_NETLIST, out=TABLE_DOC, work=TABLE_WORK, jobs=3):
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(lambda corner: corner_trim(corner, netlist.resolve(), Path(work) / corner),
                                 kit.CORNERS))
-    shown = netlist.resolve().relative_to(ROOT) if netlist.resolve().is_relative_to(ROOT) else netlist
-    write_table(results, out, shown)
+    write_table(results, out, kit.shown(netlist))
     return results
 
 

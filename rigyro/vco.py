@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import bank, blocks, tables, tank
+from .kit import shown
 from .blocks import CMIM, NMOS, PMOS, RPPD, Block, Device, Instance
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,12 +42,6 @@ INVERTER_L = 0.13
 
 class VcoError(ValueError):
     """A VCO description that cannot be built"""
-
-
-def shown(path):
-    """A path as the project names it, from its root where it lies inside"""
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def size(design_path=DESIGN, sizing_path=SIZING, tables_dir=TABLES):
