@@ -344,14 +344,16 @@ OUTN, IREF and VDD join the parts on Metal5: the outputs drop from the pair's dr
 buses, and run through channels beside the core up into the FAI's ports. The rings join across the gaps on
 Metal1. Each column carries a Metal3 bus for each bit it holds over its left ring side, dropping onto its
 units' EN lines, and the buses of a bit join on a Metal2 bar under the array that carries F0 to F3. Every
-port is labelled in the top cell. The generator draws 12689 um2 (91 x 140 um); the long column it replaced
-drew 10960 um2 (51.8 x 211.6 um).
+port is labelled in the top cell. For the four-bit design the generator draws 12624 um2 (the area row of
+`signoff run signoff/vco.toml` in the CI run of d84ac96).
 
-`signoff run signoff/vco.toml --only drc,lvs,pex` finds no DRC violation, an LVS match of 168 devices and
-13 ports, and 1005 fF of wiring in the extraction (966 fF with the long column, doc/design_review.rst, F16).
-OUTP carries 64.4 fF and OUTN 65.1 fF of it (the sum of every Magic Cw capacitor on the net, 6.6 fF of it
-between the two; 60.1 and 60.4 fF with the column), of which the FAI's own ports carry about 19 fF each and
-each unit cell about 1.9 fF a port, 0.66 fF of that in its Metal3 trunk. A planted fault, cross_drain_open,
+On the three-bit design, before the fourth bit was merged, a scratch `signoff run signoff/vco.toml --only
+drc,lvs,pex` of the array found no DRC violation, an LVS match of 168 devices and 13 ports, and 1005 fF of
+wiring in the extraction against 966 fF with the long column (doc/design_review.rst, F16). The array drew
+12689 um2 against the column's 10960 um2. OUTP carried 64.4 fF and OUTN 65.1 fF of that wiring (the sum of
+every Magic Cw capacitor on the net, 6.6 fF of it between the two; 60.1 and 60.4 fF with the column), of
+which the FAI's own ports carried about 19 fF each and each unit cell about 1.9 fF a port, 0.66 fF of that
+in its Metal3 trunk. design/wiring.csv gives the settled four-bit design's figures. A planted fault, cross_drain_open,
 opens the drain of one half of M5A in the layout generator, and lvs catches it.
 `tests/test_layout_vco.py` checks the pair's order and dummies, the column and the array's centroids, the
 axis, the tank buses' symmetry and the labels, and runs
