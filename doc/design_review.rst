@@ -7,14 +7,15 @@ review of the revision after the VCO's first layout (R4.1 to R4.5),
 the findings made while the first FAI cell was built (F1 and
 F2), those made with the device tables and the table-driven sizer (F3 to F6), those of the FAI topology
 study and the bank cell (F7 to F9), those of the chosen cell's layout and the tank study (F10 to
-F12), those of the VCO's schematic and layout (F13 to F16), those of the matching study (F17 and F18), of the centring for extraction (F19) and at fast devices and 85 C (F20). Each row names the test or run that covers it. Where the covering part is not built yet, the row
+F12), those of the VCO's schematic and layout (F13 to F16), those of the matching study (F17 and F18), of the centring for extraction (F19), at fast devices and 85 C (F20) and of a trim code held over temperature (F21). Each row names the test or run that covers it. Where the covering part is not built yet, the row
 says so and names the part. The tests named here are in ``tests/`` and run in CI with
 ``make test``; the sign-off runs are ``signoff run signoff/fai.toml`` and ``signoff run signoff/vco.toml``.
 
-The design was re-sized twice. F14 took the pair's current from 0.4 to 0.09 mA, the planned tank from
-180 to 245 fF a port, and let the FAI's loss-cancelling pairs cancel the whole node loss. F15, the design
-now adopted, raised the swing over 400 mVpp with the pair at 0.13 mA, the tank at 280 fF and more linear
-loss-cancelling pairs. The figures of rows DR1 to F13 were measured on the first tailed-pair sizing
+F14 took the pair's current from 0.4 to 0.09 mA, the planned tank from 180 to 245 fF a port, and let the
+FAI's loss-cancelling pairs cancel the whole node loss. F15 raised the swing over 400 mVpp with the pair
+at 0.13 mA, the tank at 280 fF and more linear loss-cancelling pairs. F19 centred the design for
+extraction, and F20, the design now adopted, took the pair back to 0.4 mA at gm/ID 12 and the port sinks
+to L = 0.26 um. The figures of rows DR1 to F13 were measured on the first tailed-pair sizing
 (commit 53cb725) unless a row names F14 or F15, and those two rows give their designs' figures with
 their runs. Figures quoted
 below come from these runs. The first cell's figures (F1, F2) are from
@@ -22,7 +23,8 @@ below come from these runs. The first cell's figures (F1, F2) are from
 longer built. The chosen tailed pair's schematic figures are from ``make sizing``, which measures the
 revision's rules at three corners and both extreme codes into build/sizing/fai_rules.json, and from
 ``tests/test_fai_studies.py`` and ``tests/test_fai_large_signal.py``. Its extracted figures are from
-``signoff run signoff/fai.toml`` (SIGNOFF PASS). The tank figures are from ``python3 -m rigyro.tank``
+``signoff run signoff/fai.toml``, which on the present design ends in SIGNOFF OPEN with only the
+listed fault fai:faults:gm1_width_halved failing. The tank figures are from ``python3 -m rigyro.tank``
 (doc/tank_plan.md), and the lattice cell's from
 ``python3 -m rigyro size-fai --nh 1.047 --ghz 3.6 --load-ff 105 --fit``.
 
@@ -750,10 +752,16 @@ revision's rules at three corners and both extreme codes into build/sizing/fai_r
        A negative-conductance gm/ID of 10 gave MQTX 52 mV but rang at two corners, with C2 at 74.5 fF.
        The larger pair of F20 raised the swing, and the floorplan now draws the FAI without C1's
        cap_cmim.
-     - Rows vco:spec:swing and rigyro:vco_rule_crossing_swing carry the figures, and
-       ``test_fai_chosen.py`` lists the FAI rules that the compensation missed.
+     - Row rigyro:vco_rule_crossing_swing carries the figures, and ``test_fai_chosen.py`` lists the
+       FAI rules that the compensation missed. The sign-off's swing row is met since F20.
    * - F20
      - After extraction at ff, bcs passives, 85 C the VCO stopped oscillating from C = 1000 up.
      - serious
      - The pair runs at 0.4 mA and gm/ID 12, and the port sinks at L = 0.26 um.
      - ``tests/test_fast_hot.py``
+   * - F21
+     - A code found at 27 C leaves the 1% window at 85 C: +1.25% with tt and +2.15% with ff, bcs
+       passives.
+     - moderate
+     - The README says to run the trim search again after the temperature changes.
+     - README, The VCO

@@ -306,6 +306,21 @@ because the fourth bit's range absorbs them, so both stay open in signoff/pendin
 doc/trim_table.md gives the trimmed code of each corner on the extracted netlist without mismatch
 (`python3 -m rigyro.trim table`).
 
+A trimmed code holds the 1% window only near the temperature at which the search ran. A code found at 27 C
+leaves the window at 85 C with typical and fast devices, so run the search again after the temperature
+changes. The table gives the error of a code found at 27 C and then held at 0 C and at 85 C, on
+build/extracted/vco.spice of commit 4177284 at 1.2 V with 50 uA into IREF: the whole search of
+rigyro.trim at 27 C (`rigyro.trim.corner_trim`), then one trim-bench transient of the held code at each
+temperature (`rigyro.trim.measure`), in a scratch run of the three device sets with only `.temp` changed.
+Held, the code's frequency rises by 0.9% to 2.0% from 27 C to 85 C and falls by 0.4% to 0.8% from 27 C to
+0 C.
+
+| devices and passives | code found at 27 C | error at 27 C (%) | error at 0 C (%) | error at 85 C (%) |
+|---|---|---|---|---|
+| tt, typ | C = 0111, F = 0100 | -0.18 | -0.71 | +1.25 (outside) |
+| ff, bcs | C = 0100, F = 0011 | +0.11 | -0.65 | +2.15 (outside) |
+| ss, wcs | C = 1010, F = 0001 | -0.25 | -0.62 | +0.69 |
+
 | bench | what it does | figures |
 |---|---|---|
 | trim (`python3 -m rigyro.trim trim`) | the trim search in one ngspice session that reads the circuit once and sets each code by altering the code sources, each evaluation a 6.235 ns transient at a fixed 6 ps step with the KLU solver from a differential charge kick, measured over five periods after 3 ns. A code that oscillates under 1.7 GHz, or has not settled by then, is run again to 11.5 ns and measured after 6 ns. A mismatch sample starts at its corner's coarse code in doc/trim_table.md | idd_ma, ferr_pct, vpp_mv, coarse, fine, f_ghz |
@@ -519,9 +534,8 @@ The project's own layout check, `python3 -m rigyro.checks.guard_ring GDS CELL`, 
 of substrate tie (Activ, pSD, Cont and Metal1) around every device shape of the cell.
 
 The faults in tests/faults/ are deliberate bugs that `signoff` plants in a copy of the project. The VCO's
-entries gm1_width_halved (on trim_reach) and bank_msb_lsb_swapped (on trimmed_error) can catch nothing while
-those rows fail without them at slow_hot, so both stay in signoff/pending with their figures until the
-design is centred for extraction.
+entries gm1_width_halved (on trim_reach) and bank_msb_lsb_swapped (on trimmed_error) are not caught on the
+present design, because the trim's range absorbs both, so both stay in signoff/pending with their figures.
 
 ## Design review
 
