@@ -760,8 +760,7 @@ listed fault fai:faults:gm1_width_halved failing. The tank figures are from ``py
      - The pair runs at 0.4 mA and gm/ID 12, and the port sinks at L = 0.26 um.
      - ``tests/test_fast_hot.py``
    * - F21
-     - A code found at 27 C leaves the 1% window at 85 C: +1.25% with tt and +2.15% with ff, bcs
-       passives.
+     - A code found at 27 C leaves the 1% window at 85 C: +1.25% (tt) and +2.15% (ff, bcs).
      - moderate
-     - The README says to run the trim search again after the temperature changes.
-     - README, The VCO
+     - The README says to rerun the trim search after temperature changes.
+     - The held-code run in the README's VCO section

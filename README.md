@@ -533,9 +533,8 @@ with frequency there, or when a stage figure has the wrong sign.
 The project's own layout check, `python3 -m rigyro.checks.guard_ring GDS CELL`, requires one closed ring
 of substrate tie (Activ, pSD, Cont and Metal1) around every device shape of the cell.
 
-The faults in tests/faults/ are deliberate bugs that `signoff` plants in a copy of the project. The VCO's
-entries gm1_width_halved (on trim_reach) and bank_msb_lsb_swapped (on trimmed_error) are not caught on the
-present design, because the trim's range absorbs both, so both stay in signoff/pending with their figures.
+The faults in tests/faults/ are deliberate bugs that `signoff` plants in a copy of the project; those that
+the present design does not catch stay in signoff/pending with their figures.
 
 ## Design review
 
